@@ -1,0 +1,268 @@
+"""Deck text for the whole-loop runs."""
+
+from loop import kit
+
+REFERENCE_HZ = 200e6
+PERIOD = 1 / REFERENCE_HZ
+RATIO = 32
+EDGE = 50e-12
+
+CODE_NETS = ([f"band{bit}" for bit in reversed(range(7))] +
+             [f"icp{bit}" for bit in reversed(range(6))])
+COUNT_NETS = [f"q{bit}" for bit in reversed(range(14))]
+
+
+def ns(value):
+    return f"{value * 1e9:.5f}n"
+
+
+def tie_lines(prefix, value, width):
+    lines = []
+    for bit in reversed(range(width)):
+        cell = "sg13g2_tiehi" if (value >> bit) & 1 else "sg13g2_tielo"
+        lines.append(f"xtie_{prefix}{bit} {prefix}{bit} vdd 0 {cell}")
+    return lines
+
+
+def includes(header, netlist):
+    return [
+        f".include {header}",
+        f".include {netlist}",
+        f".include {kit.ROOT / 'spice' / 'pll_core.sp'}",
+        f".include {kit.ROOT / 'benches' / 'lib' / 'strobe_load.sp'}",
+    ]
+
+
+def reference_lines(first_edge):
+    high = PERIOD / 2 - EDGE
+    return [
+        "* reference through its source impedance",
+        f"vref refsource 0 pulse(0 {{vdd}} {ns(first_edge)} 50p 50p {ns(high)} {ns(PERIOD)})",
+        "rref refsource ref 50",
+    ]
+
+
+def enable_lines(release):
+    return [
+        "* pump released by the sequencer's buffer",
+        f"venable enable_source 0 pulse(0 {{vdd}} {ns(release)} 50p 50p 1 2)",
+        "renable enable_source enable_in 1k",
+        "xenable en_cp enable_in vdd 0 sg13g2_buf_1",
+    ]
+
+
+def preset_lines(preset):
+    return [
+        "* preset codes from tie cells",
+        *tie_lines("band", preset["band"], 7),
+        *tie_lines("icp", preset["icp"], 6),
+        "xtie_frc frc vdd 0 sg13g2_tielo",
+        "xtie_fsel1 fsel1 vdd 0 sg13g2_tielo",
+        "xtie_fsel0 fsel0 vdd 0 sg13g2_tielo",
+        "xtie_enbias en_bias vdd 0 sg13g2_tiehi",
+        "xtie_envco en_vco vdd 0 sg13g2_tiehi",
+        "xtie_gate gate vdd 0 sg13g2_tielo",
+        "xtie_clr clr vdd 0 sg13g2_tiehi",
+    ]
+
+
+def oscillator_fit(header, netlist, preset, vtune, stop, step):
+    """Oscillator with its real loads at one fixed VTUNE, for the fit."""
+    lines = [
+        "oscillator at the preset band with its divider and strobe loads",
+        *includes(header, netlist),
+        "",
+        "vdd vdd 0 {vdd}",
+        "vddl vddl 0 {vdd}",
+        f"vtune_source tune_source 0 {vtune}",
+        "rtune tune_source vtune 5k",
+        "",
+        *tie_lines("band", preset["band"], 7),
+        "xtie_en en vdd 0 sg13g2_tiehi",
+        "",
+        "xbias en ibcp ibcml ibvco ibbuf vdd 0 bias",
+        "xvco tp tn vtune " + " ".join(CODE_NETS[:7]) + " en ibvco vdd 0 vco",
+        "xcoil tp tn vdd 0 coil",
+        "xiqdiv tp tn ip in qp qn ck0_p ck0_n ck90_p ck90_n ibcml ibbuf vdd 0 iqdiv",
+        "xdivq qp qn d2p d2n ibcml vdd 0 div2",
+        "xdivi ip in dump dumn ibcml vdd 0 div2",
+        "xtspc d2p d2n f800 vdd 0 tspc",
+        "xtspcdummy dump dumn f800dummy vdd 0 tspc",
+        "xload0p ck0_p vddl 0 strobe_load",
+        "xload0n ck0_n vddl 0 strobe_load",
+        "xload90p ck90_p vddl 0 strobe_load",
+        "xload90n ck90_n vddl 0 strobe_load",
+        "",
+        "* estimated wire loads as in pll_core",
+        "cw_tp tp 0 10f",
+        "cw_tn tn 0 10f",
+        "cw_ip ip 0 5f",
+        "cw_in in 0 5f",
+        "cw_qp qp 0 5f",
+        "cw_qn qn 0 5f",
+        "cw_d2p d2p 0 5f",
+        "cw_d2n d2n 0 5f",
+        "cw_dump dump 0 5f",
+        "cw_dumn dumn 0 5f",
+        "cw_f800 f800 0 10f",
+        "cw_vtune vtune 0 20f",
+        "",
+        "* start from a small tank imbalance",
+        ".ic v(tp)={vdd+0.01} v(tn)={vdd-0.01}",
+        ".options method=trap reltol=1e-3",
+        ".control",
+        "save v(tp) v(tn)",
+        f"tran {step * 1e12:.1f}p {ns(stop)} 0 {step * 1e12:.1f}p",
+        "wrdata waves.txt v(tp) v(tn)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def refbuf_delay(header, netlist):
+    """REF to REFCK delay of refbuf driving the pfd, for placing REF edges."""
+    lines = [
+        "reference buffer delay into the phase detector",
+        *includes(header, netlist),
+        "",
+        "vdd vdd 0 {vdd}",
+        *reference_lines(2e-9),
+        "xtie_fdiv fdiv vdd 0 sg13g2_tielo",
+        "xrefbuf ref refck lclk vdd 0 refbuf",
+        "xpfd refck fdiv up upb dn dnb vdd 0 pfd",
+        "cw_refck refck 0 10f",
+        "cw_lclk lclk 0 30f",
+        ".options method=trap reltol=1e-3",
+        ".control",
+        "save v(ref) v(refck)",
+        "tran 2p 14n 0 5p",
+        "wrdata waves.txt v(ref) v(refck)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def transistor_loop(header, netlist, preset, vdd, vtune, probe_until, applied_error,
+                    settle_cycles, step, save):
+    """Whole transistor deck started in lock.
+
+    REF stays low while the oscillator and dividers start with the pump off.
+    At probe_until the run stops, the next FDIV edge is found, REF is started
+    applied_error after it and the pump is released in the idle part of that
+    cycle, then the run resumes.
+    """
+    stop = probe_until + 2 * PERIOD + (settle_cycles + 2) * PERIOD
+    lines = [
+        "whole loop on transistors started in lock",
+        *includes(header, netlist),
+        "",
+        "vdd vdd 0 {vdd}",
+        "vddl vddl 0 {vdd}",
+        "",
+        *reference_lines(1.0),
+        "",
+        *preset_lines(preset),
+        "",
+        *enable_lines(1.0),
+        "",
+        "xcore ref ck0_p ck0_n ck90_p ck90_n lclk fdivl " + " ".join(CODE_NETS) +
+        " frc fsel1 fsel0 en_bias en_vco en_cp gate clr " + " ".join(COUNT_NETS) + " vdd 0 pll_core",
+        "",
+        "* strobe-path loads and the logic's clock pins",
+        "xload0p ck0_p vddl 0 strobe_load",
+        "xload0n ck0_n vddl 0 strobe_load",
+        "xload90p ck90_p vddl 0 strobe_load",
+        "xload90n ck90_n vddl 0 strobe_load",
+        "cw_lclk lclk 0 30f",
+        "cw_fdivl fdivl 0 20f",
+        "",
+        "* preset voltages",
+        f".ic v(xcore.vtune)={vtune} v(xcore.vcp)={vtune} v(xcore.xlpf.nz)={vtune}",
+        ".ic v(xcore.tp)={vdd+0.01} v(xcore.tn)={vdd-0.01}",
+        ".options method=trap reltol=1e-3",
+        ".control",
+        f"save {' '.join(save)}",
+        f"stop when time > {ns(probe_until)}",
+        f"tran {step * 1e12:.1f}p {ns(stop)} 0 {step * 1e12:.1f}p",
+        f"meas tran edge_a when v(xcore.fdiv)={vdd / 2:.4f} rise=1 from={ns(probe_until - 2.1 * PERIOD)}",
+        f"meas tran edge_b when v(xcore.fdiv)={vdd / 2:.4f} rise=2 from={ns(probe_until - 2.1 * PERIOD)}",
+        "let fdiv_period = edge_b - edge_a",
+        f"let next_edge = edge_b + fdiv_period * ceil(({probe_until + 0.5e-9:.6e} - edge_b) / fdiv_period)",
+        f"let first_ref = next_edge + {applied_error:.6e}",
+        f"let release = first_ref + 1.5e-9",
+        "echo probe: fdiv_period $&fdiv_period first_ref $&first_ref release $&release",
+        "delete all",
+        f"alter @vref[pulse] = [ 0 {vdd} $&first_ref 50p 50p {ns(PERIOD / 2 - EDGE)} {ns(PERIOD)} ]",
+        f"alter @venable[pulse] = [ 0 {vdd} $&release 50p 50p 1 2 ]",
+        "resume",
+        f"wrdata waves.txt {' '.join(save)}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def settling_loop(header, netlist, preset, fit, vtune, first_fdiv_edge, applied_error,
+                  stop, step, save):
+    """Transistor refbuf, pfd, cp, lpf and bias around a behavioural oscillator
+    and divider chain fitted at the corner.
+
+    fit gives the oscillator frequency as f0 + f1 (V - 0.6) + f2 (V - 0.6)^2.
+    The behavioural chain divides the oscillator phase by exactly 32 and makes
+    FDIV with the edge rate of the div4 output buffer.
+    """
+    f0, f1, f2 = fit
+    frequency_at_preset = f0 + f1 * (vtune - 0.6) + f2 * (vtune - 0.6) ** 2
+    phase_start = 0.25 - first_fdiv_edge * frequency_at_preset / RATIO
+    first_ref = first_fdiv_edge + applied_error
+    release = first_ref + 1.5e-9
+    lines = [
+        "loop with a behavioural oscillator and dividers fitted at the corner",
+        *includes(header, netlist),
+        "",
+        "vdd vdd 0 {vdd}",
+        "",
+        *reference_lines(first_ref),
+        "",
+        *preset_lines(preset),
+        "",
+        *enable_lines(release),
+        "",
+        "xrefbuf ref refck lclk vdd 0 refbuf",
+        "xpfd refck fdiv up upb dn dnb vdd 0 pfd",
+        "xcp up upb dn dnb vcp " + " ".join(CODE_NETS[7:]) + " frc fsel1 fsel0 en_cp ibcp vdd 0 cp",
+        "xlpf vcp vtune 0 lpf",
+        "xbias en_bias ibcp ibcml ibvco ibbuf vdd 0 bias",
+        "",
+        "* behavioural oscillator: phase in feedback cycles",
+        f"btheta 0 theta i={{({f0:.6e} + {f1:.6e}*(v(vtune)-0.6) + {f2:.6e}*(v(vtune)-0.6)**2)/{RATIO}}}",
+        "ctheta theta 0 1",
+        "cvaractor vtune 0 0.15p",
+        "* behavioural divider output, about 30 ps edges",
+        "bfdiv fdiv_source 0 v={vdd/2*(1+tanh(58*sin(2*pi*v(theta)-pi/2)))}",
+        "rfdiv fdiv_source fdiv 100",
+        "",
+        "* estimated wire loads as in pll_core",
+        "cw_fdiv fdiv 0 10f",
+        "cw_refck refck 0 10f",
+        "cw_up up 0 5f",
+        "cw_upb upb 0 5f",
+        "cw_dn dn 0 5f",
+        "cw_dnb dnb 0 5f",
+        "cw_vcp vcp 0 10f",
+        "cw_vtune vtune 0 20f",
+        "cw_ibcp ibcp 0 20f",
+        "cw_lclk lclk 0 30f",
+        "",
+        f".ic v(theta)={phase_start:.9f} v(vtune)={vtune} v(vcp)={vtune} v(xlpf.nz)={vtune}",
+        ".options method=trap reltol=1e-3",
+        ".control",
+        f"save {' '.join(save)}",
+        f"tran 2p {ns(stop)} 0 {step * 1e12:.1f}p",
+        f"wrdata waves.txt {' '.join(save)}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", release

@@ -1,0 +1,63 @@
+"""Plots for the documentation, from the typical-corner loop runs.
+
+Generated files: doc/lock_transient.png and doc/loop_response.png.
+"""
+
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+from loop import kit, linear, measure
+
+RUN = kit.ROOT / "build" / "run" / "loop_tt_1v20_25c"
+DOC = kit.ROOT / "doc"
+
+
+def lock_transient():
+    data = np.loadtxt(RUN / "settling" / "waves.txt")
+    time, refck, fdiv, vtune = data[:, 0], data[:, 1], data[:, 3], data[:, 5]
+    ref_edges = measure.edges(time, refck, 0.6)
+    ref_edges = ref_edges[(ref_edges > 11e-9) & (ref_edges < time[-1] - 2.5e-9)]
+    errors = measure.pair_errors(ref_edges, measure.edges(time, fdiv, 0.6), 5e-9)
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
+    top.plot(ref_edges * 1e9, errors * 1e12, ".-", markersize=3)
+    top.set_ylabel("FDIV - REFCK (ps)")
+    top.grid(True, alpha=0.3)
+    bottom.plot(time * 1e9, vtune)
+    bottom.set_ylabel("VTUNE (V)")
+    bottom.set_xlabel("time (ns)")
+    bottom.grid(True, alpha=0.3)
+    top.set_title("settling run, tt_1v20_25c (schematic pump, behavioural oscillator)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(DOC / "lock_transient.png", dpi=90)
+
+
+def loop_response():
+    frequency = np.logspace(5, 8.5, 400)
+    figure, axis = plt.subplots(figsize=(6, 3.5))
+    for scale_rc, trim in ((0.80, 1.15), (1.0, 1.0), (1.24, 0.85)):
+        g = linear.open_loop(frequency, 390e-6 * trim / scale_rc, 200e6, 0.5e-9, scale_rc)
+        h = 20 * np.log10(np.abs(g / (1 + g)))
+        axis.semilogx(frequency / 1e6, h, label=f"RC x{scale_rc:.2f}, trim x{trim:.2f}")
+    axis.set_xlabel("offset (MHz)")
+    axis.set_ylabel("closed loop (dB)")
+    axis.set_ylim(-20, 4)
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend(fontsize=8)
+    axis.set_title("linear loop, 390 uA and 200 MHz/V, 0.5 ns delay", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(DOC / "loop_response.png", dpi=90)
+
+
+def main():
+    loop_response()
+    lock_transient()
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,139 @@
+.subckt cp UP UPB DN DNB VCP ICP5 ICP4 ICP3 ICP2 ICP1 ICP0 FRC FSEL1 FSEL0 EN IBCP VDD VSS
+* enable and park
+xinven enb EN VDD VSS sg13g2_inv_1
+xinvfrc frcb FRC VDD VSS sg13g2_inv_1
+xnandpark park frcb EN VDD VSS sg13g2_nand2_1
+xinvpark run park VDD VSS sg13g2_inv_1
+
+* steering gates
+xnandupgate upoffset UP run VDD VSS sg13g2_nand2_1
+xnorupgate uponset UPB park VDD VSS sg13g2_nor2_2
+xnanddngate dnonset DN run VDD VSS sg13g2_nand2_1
+xnordngate dnoffset DNB park VDD VSS sg13g2_nor2_1
+* cross-coupled so the up pair only overlaps low and the down pair only overlaps high
+xnorupon gupon uponset gupoff VDD VSS sg13g2_nor2_2
+xnorupoff gupoff upoffset gupon VDD VSS sg13g2_nor2_2
+xnanddnon gdnon dnonset gdnoff VDD VSS sg13g2_nand2_2
+xnanddnoff gdnoff dnoffset gdnon VDD VSS sg13g2_nand2_2
+
+* local bias
+xmbpass nbias EN IBCP VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ gate-only load, no drop
+xmbclamp nbias enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ holds the local bias off
+xmpbref pbias nbias VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 10 uA from the 20 uA ibcp mirror
+xmpbdiode pbias pbias VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ pmos tail reference at 10 uA
+xmpboff pbias EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ holds the pmos tails off
+
+* ratio ladder
+xrladder7 VDD tap7 VSS rppd w=1u l=14.5u  $ 3.75 kohm unit, 40 uA through 30 kohm
+xrladder6 tap7 tap6 VSS rppd w=1u l=14.5u  $ equal units keep the taps exact
+xrladder5 tap6 tap5 VSS rppd w=1u l=14.5u  $ equal units keep the taps exact
+xrladder4 tap5 tap4 VSS rppd w=1u l=14.5u  $ equal units keep the taps exact
+xrladder3 tap4 tap3 VSS rppd w=1u l=14.5u  $ equal units keep the taps exact
+xrladder2 tap3 tap2 VSS rppd w=1u l=14.5u  $ equal units keep the taps exact
+xrladder1 tap2 tap1 VSS rppd w=1u l=14.5u  $ equal units keep the taps exact
+xrladder0 tap1 VSS VSS rppd w=1u l=14.5u  $ equal units keep the taps exact
+
+* reference, vdd/8 over two ladder units
+xmatail atail pbias VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 10 uA tail
+xmainp adiode xref atail atail sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ pair at 5 uA, input near vss
+xmainm agate tap1 atail atail sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ pair at 5 uA, input near vss
+xmaloadp adiode adiode VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ mirror load, long for gain
+xmaloadm agate adiode VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ mirror load, long for gain
+xmref refdrain agate VDD VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ puts agate near the load diode voltage
+xmrefsw xref enb refdrain VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ inside the loop, its drop does not count
+xrref0 xref xrefmid VSS rppd w=1u l=14.5u  $ same unit as the ladder for the ratio
+xrref1 xrefmid VSS VSS rppd w=1u l=14.5u  $ same unit as the ladder for the ratio
+xmrefcopy copydrain agate VDD VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ copy of the 20 uA reference
+xmcopysw vbn enb copydrain VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ same drop as the reference switch
+xmvbn vbn vbn VSS VSS sg13_lv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u  $ two down units at 20 uA
+xmvbnoff vbn enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ holds the down sources off
+
+* replica branch
+xmrepup repup vbp VDD VDD sg13_lv_pmos w=24u l=1u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u  $ two up units
+xmrepupsw repupsw VSS repup VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ bit switch density
+xmrepupst rep VSS repupsw VDD sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u  $ matches the main steering drop at code 39
+xmrepdnst rep VDD repdnsw VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ matches the main steering drop at code 39
+xmrepdnsw repdnsw VDD repdn VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ bit switch density
+xmrepdn repdn vbn VSS VSS sg13_lv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u  $ two down units
+
+* replica amplifier, output vbp
+xmrntail rntail nbias VSS VSS sg13_lv_nmos w=0.4u l=0.5u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u  $ 2 uA, low gm for the miller split
+xmrnp rnd rep rntail VSS sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ 1 uA a side, long for offset
+xmrnm vbp VCP rntail VSS sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ 1 uA a side, long for offset
+xmrnloadp rnd rnd VDD VDD sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ long for gain at 1 uA
+xmrnloadm vbp rnd VDD VDD sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ long for gain at 1 uA
+xmrptail rptail pbias VDD VDD sg13_lv_pmos w=0.8u l=0.5u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u  $ 2 uA, low gm for the miller split
+xmrpp rpd rep rptail rptail sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 1 uA a side, long for offset
+xmrpm vbp VCP rptail rptail sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 1 uA a side, long for offset
+xmrploadp rpd rpd VSS VSS sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ long for gain at 1 uA
+xmrploadm vbp rpd VSS VSS sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ long for gain at 1 uA
+xccomp vbp rep cap_cmim w=26u l=26u  $ 1 pf miller, splits vbp and the replica node
+
+* dummy buffer
+xmdntail dntail nbias VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 20 uA, enough for the dummy mismatch
+xmdnp dnd VCP dntail VSS sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 10 uA a side, gm for the dummy pole
+xmdnm dummy dummy dntail VSS sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 10 uA a side, gm for the dummy pole
+xmdnloadp dnd dnd VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 10 uA, matched to the pair
+xmdnloadm dummy dnd VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 10 uA, matched to the pair
+xmdptail dptail pbias VDD VDD sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ 20 uA, enough for the dummy mismatch
+xmdpp dpd VCP dptail dptail sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ 10 uA a side, gm for the dummy pole
+xmdpm dummy dummy dptail dptail sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ 10 uA a side, gm for the dummy pole
+xmdploadp dpd dpd VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 10 uA, matched to the pair
+xmdploadm dummy dpd VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 10 uA, matched to the pair
+xcdummy dummy VSS cap_cmim w=18u l=18u  $ 0.5 pf holds the dummy through steering edges
+
+* current dac
+xinvicp5 icpb5 ICP5 VDD VSS sg13g2_inv_1
+xinvicp4 icpb4 ICP4 VDD VSS sg13g2_inv_1
+xinvicp3 icpb3 ICP3 VDD VSS sg13g2_inv_1
+xinvicp2 icpb2 ICP2 VDD VSS sg13g2_inv_1
+xinvicp1 icpb1 ICP1 VDD VSS sg13g2_inv_1
+xinvicp0 icpb0 ICP0 VDD VSS sg13g2_inv_1
+xmup5 upsrc5 vbp VDD VDD sg13_lv_pmos w=384u l=1u ng=32 as=76.56p ad=72.96p ps=420.8u pd=396.2u  $ 32 up units of 10 uA, l 1u for output resistance
+xmupsw5 upnode icpb5 upsrc5 VDD sg13_lv_pmos w=32u l=0.13u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u  $ small drop at full bit current
+xmdnsw5 dnnode ICP5 dnsrc5 VSS sg13_lv_nmos w=16u l=0.13u ng=16 as=3.34p ad=3.04p ps=24.68u pd=22.08u  $ small drop at full bit current
+xmdn5 dnsrc5 vbn VSS VSS sg13_lv_nmos w=256u l=2u ng=32 as=51.04p ad=48.64p ps=284.8u pd=268.2u  $ 32 down units of 10 uA, l 2u against drain-induced drift
+xmup4 upsrc4 vbp VDD VDD sg13_lv_pmos w=192u l=1u ng=16 as=40.08p ad=36.48p ps=222.7u pd=198.1u  $ 16 up units of 10 uA, l 1u for output resistance
+xmupsw4 upnode icpb4 upsrc4 VDD sg13_lv_pmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u  $ small drop at full bit current
+xmdnsw4 dnnode ICP4 dnsrc4 VSS sg13_lv_nmos w=8u l=0.13u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u  $ small drop at full bit current
+xmdn4 dnsrc4 vbn VSS VSS sg13_lv_nmos w=128u l=2u ng=16 as=26.72p ad=24.32p ps=150.7u pd=134.1u  $ 16 down units of 10 uA, l 2u against drain-induced drift
+xmup3 upsrc3 vbp VDD VDD sg13_lv_pmos w=96u l=1u ng=8 as=21.84p ad=18.24p ps=123.6u pd=99.04u  $ 8 up units of 10 uA, l 1u for output resistance
+xmupsw3 upnode icpb3 upsrc3 VDD sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u  $ small drop at full bit current
+xmdnsw3 dnnode ICP3 dnsrc3 VSS sg13_lv_nmos w=4u l=0.13u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u  $ small drop at full bit current
+xmdn3 dnsrc3 vbn VSS VSS sg13_lv_nmos w=64u l=2u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u  $ 8 down units of 10 uA, l 2u against drain-induced drift
+xmup2 upsrc2 vbp VDD VDD sg13_lv_pmos w=48u l=1u ng=4 as=12.72p ad=9.12p ps=74.12u pd=49.52u  $ 4 up units of 10 uA, l 1u for output resistance
+xmupsw2 upnode icpb2 upsrc2 VDD sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u  $ small drop at full bit current
+xmdnsw2 dnnode ICP2 dnsrc2 VSS sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u  $ small drop at full bit current
+xmdn2 dnsrc2 vbn VSS VSS sg13_lv_nmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u  $ 4 down units of 10 uA, l 2u against drain-induced drift
+xmup1 upsrc1 vbp VDD VDD sg13_lv_pmos w=24u l=1u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u  $ 2 up units of 10 uA, l 1u for output resistance
+xmupsw1 upnode icpb1 upsrc1 VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ small drop at full bit current
+xmdnsw1 dnnode ICP1 dnsrc1 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ small drop at full bit current
+xmdn1 dnsrc1 vbn VSS VSS sg13_lv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u  $ 2 down units of 10 uA, l 2u against drain-induced drift
+xmup0 upsrc0 vbp VDD VDD sg13_lv_pmos w=12u l=1u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u  $ 1 up units of 10 uA, l 1u for output resistance
+xmupsw0 upnode icpb0 upsrc0 VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ small drop at full bit current
+xmdnsw0 dnnode ICP0 dnsrc0 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ small drop at full bit current
+xmdn0 dnsrc0 vbn VSS VSS sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ 1 down units of 10 uA, l 2u against drain-induced drift
+
+* steering
+xmupon VCP gupon upnode VDD sg13_lv_pmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u  $ about 50 mV at 490 uA
+xmupoff dummy gupoff upnode VDD sg13_lv_pmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u  $ matches the output side
+xmdnon VCP gdnon dnnode VSS sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u  $ width trims the net charge of an overlap pulse
+xmdnoff dummy gdnoff dnnode VSS sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u  $ matches the output side
+
+* force select
+xinvsel1 fsel1b FSEL1 VDD VSS sg13g2_inv_1
+xinvsel0 fsel0b FSEL0 VDD VSS sg13g2_inv_1
+xnandlow forcelowb FRC fsel1b FSEL0 VDD VSS sg13g2_nand3_1
+xnandhigh forcehighb FRC FSEL1 fsel0b VDD VSS sg13g2_nand3_1
+xxnormid selmid FSEL1 FSEL0 VDD VSS sg13g2_xnor2_1
+xnandmid forcemidb FRC selmid VDD VSS sg13g2_nand2_1
+xinvlow forcelow forcelowb VDD VSS sg13g2_inv_1
+xinvhigh forcehigh forcehighb VDD VSS sg13g2_inv_1
+xinvmid forcemid forcemidb VDD VSS sg13g2_inv_1
+xmforcenlow VCP forcelow tap3 VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ about 1 kohm with the p side
+xmforceplow VCP forcelowb tap3 VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ about 1 kohm with the n side
+xmforcenmid VCP forcemid tap4 VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ about 1 kohm with the p side
+xmforcepmid VCP forcemidb tap4 VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ about 1 kohm with the n side
+xmforcenhigh VCP forcehigh tap5 VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ about 1 kohm with the p side
+xmforcephigh VCP forcehighb tap5 VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ about 1 kohm with the n side
+.ends cp
