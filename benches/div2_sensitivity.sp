@@ -21,7 +21,7 @@ xdut cp cn op on ibcml vdd 0 div2
 xload op on out vdd_tspc 0 tspc
 cw_out out 0 25f
 
-* a swing counts as divided when the tspc output runs at fin/4 with full levels
+* a swing divides when ratio_div2 reads 2 and ratio_out reads 4
 .tran 2p 20n
 .control
 foreach amplitude 0.02 0.04 0.06 0.1 0.2 0.4 0.6 0.8

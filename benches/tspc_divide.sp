@@ -2,7 +2,7 @@ tspc divides a 1.6 GHz CML clock, loaded by div4 and the counter input
 .include header.spice
 .include cells.spice
 .options method=trap
-.param fin=1.6g swing=0.42 edge=60p common=0.97
+.param fin=1.6g swing=0.4 edge=60p common=0.97
 .param period={1/fin}
 
 * supplies
@@ -10,11 +10,11 @@ vdd vdd 0 {vdd}
 vdd_tspc vdd_tspc 0 {vdd}
 vdd_load vdd_load 0 {vdd}
 
-* div2 output, 1.1 kohm rppd loads
+* div2 output, 1.5 kohm rppd loads
 vclock_p source_p 0 pulse({common-swing/2} {common+swing/2} 0 {edge} {edge} {period/2-edge} {period})
 vclock_n source_n 0 pulse({common+swing/2} {common-swing/2} 0 {edge} {edge} {period/2-edge} {period})
-rsource_p source_p cp 1.1k
-rsource_n source_n cn 1.1k
+rsource_p source_p cp 1.5k
+rsource_n source_n cn 1.5k
 
 xdut cp cn out vdd_tspc 0 tspc
 

@@ -115,10 +115,10 @@ xmdnsw0 dnnode ICP0 dnsrc0 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17
 xmdn0 dnsrc0 vbn VSS VSS sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ 1 down units of 10 uA, l 2u against drain-induced drift
 
 * steering
-xmupon VCP gupon upnode VDD sg13_lv_pmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u  $ about 50 mV at 490 uA
-xmupoff dummy gupoff upnode VDD sg13_lv_pmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u  $ matches the output side
-xmdnon VCP gdnon dnnode VSS sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u  $ width trims the net charge of an overlap pulse
-xmdnoff dummy gdnoff dnnode VSS sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u  $ matches the output side
+xmupon VCP gupon upnode VDD sg13_lv_pmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u  $ about 50 mV at 490 uA
+xmupoff dummy gupoff upnode VDD sg13_lv_pmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u  $ matches the output side
+xmdnon VCP gdnon dnnode VSS sg13_lv_nmos w=13u l=0.13u ng=2 as=4.42p ad=2.47p ps=27.36u pd=13.76u  $ width trims the net charge of an overlap pulse
+xmdnoff dummy gdnoff dnnode VSS sg13_lv_nmos w=13u l=0.13u ng=2 as=4.42p ad=2.47p ps=27.36u pd=13.76u  $ matches the output side
 
 * force select
 xinvsel1 fsel1b FSEL1 VDD VSS sg13g2_inv_1

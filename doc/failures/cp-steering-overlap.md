@@ -1,3 +1,3 @@
 # Charge pump steering edges
 
-In the first version each steering switch was driven by a single NAND or NOR gate, so at every edge both switches of a pair were partly off around the crossing. The common source nodes of the up and down pairs then moved by 0.13 to 0.19 V and were recharged from VCP when the output switch closed. With UP and DN pulses of 0.4 ns at 200 MHz the net charge was -7.4 fC per cycle at code 39 and the ripple on VCP was 35 mV peak to peak. The gates are now cross-coupled latches (NOR for the PMOS pair, NAND for the NMOS pair), so the PMOS pair only overlaps low and the NMOS pair only overlaps high, and the common nodes move by less than 0.05 V. The steering switches were then resized to balance the NOR and NAND edge delays. The testbench benches/cp_pulse.sp shows it.
+In the first version each steering switch was driven by a single NAND or NOR gate, so at every edge both switches of a pair were partly off around the crossing. The common source nodes of the up and down pairs then moved by 0.13 to 0.19 V and were recharged from VCP when the output switch closed. With coincident UP and DN pulses of 0.4 ns at 200 MHz the net charge was -7.4 fC per cycle at code 39. The gates are now cross-coupled latches (NOR for the PMOS pair, NAND for the NMOS pair), so the PMOS pair only overlaps low and the NMOS pair only overlaps high. The NMOS steering width was then trimmed against the net charge, which is now -0.9 fC per cycle over the first ten cycles after release at typical. The ripple on VCP is still about 35 mV peak to peak, because the up pair switches 20 to 60 ps later than the down pair. The testbench benches/cp_pulse.sp shows it.
