@@ -33,14 +33,17 @@ First review
      - FDIV counts resolve 12.5 MHz, too coarse for the band search.
      - blocks lock time
      - fcount counts the 800 MHz TSPC output, four times finer.
-     - open: fcount is built (bench ``fcount_count``); the logic bench and
-       the model's lock time are not.
+     - open: fcount is built, and bench ``fcount_count`` reads 32 counts
+       for a 40 ns gate at tt, ss and ff. The logic bench and the model's
+       lock time are not built.
    * - DR3
      - The pump stays on while VTUNE is forced and pulls the forced node.
      - blocks bandwidth
      - Both pump currents go to the dummy branch while FRC is asserted.
-     - cp bench ``cp_force``: FRC asserted, UP and DN toggling at 200 MHz,
-       VCP held within 5 mV of the forced value.
+     - cp bench ``cp_force``: FRC asserted, UP 1.5 ns and DN 0.5 ns at
+       200 MHz into the filter. VCP stays within 0.07 mV of the forced value
+       for FSEL 00, 01 and 10 at tt_1v20_25c, ss_1v14_125c and ff_1v26_m40c
+       (schematic).
    * - DR4
      - A stopped reference or a change of bin leaves LOCK high.
      - risks logic bench
@@ -52,16 +55,21 @@ First review
      - risks tuning at 125 C
      - Tail reference sums a constant-gm and a VBE/R current (bias block).
      - open: the osc bench with swing and VBC at three temperatures. The
-       bias bench ``bias_dc`` shows IBVCO flat within about 1% over
-       -40 to 125 C at typical.
+       bias bench ``bias_dc`` gives IBVCO of 102.5, 101.4 and 102.3 uA at
+       -40, 25 and 125 C (tt, 1.2 V, schematic). The first-cut oscillator
+       bench ``vco_tran`` still reaches 0.434 V of VBC at band 0 and 0.9 V
+       at -40 C and 1.14 V with a fixed bench reference.
    * - DR6
      - Reset overlap of kit flip-flops and unequal FDIV and REFCK edges
        give a static offset above the lock row.
      - blocks lock rows
      - Identical kit inverters drive both PFD clock pins, FDIV has its own
        buffer, pump currents matched within 1.5%.
-     - pfd bench ``pfd_timing``, cp bench ``cp_current``, and rows
-       lock_typical and static_offset from bench loop.
+     - pfd bench ``pfd_timing`` (reset overlap 417, 588 and 302 ps at tt,
+       ss and ff, UP to UPB alignment within 2.1 ps), cp bench
+       ``cp_current`` (up and down within 0.12% at code 39 and 0.6 V, 1.49%
+       worst over 0.3 to 0.9 V at tt), and rows lock_typical and
+       static_offset from bench loop.
    * - DR7
      - The gain trim measured the secant, not the local slope.
      - risks bandwidth
@@ -114,7 +122,10 @@ Second review
      - risks lock over temperature
      - A band chosen at either extreme must hold 6.2 and 6.4 GHz at the
        other with VTUNE inside 0.3 to 0.9 V.
-     - open: the osc bench case at -40 and 125 C.
+     - open: the osc bench case at every corner. A first check at tt
+       process with ``benches/vco_sweep.py`` met it both ways: band 47,
+       nearest 6.4 GHz at -40 C, still reaches 6.4 GHz near 0.68 V at 125 C,
+       and band 46, nearest at 125 C, reaches it near 0.56 V at -40 C.
    * - R2.3
      - The register bus is clocked by LCLK, which is not an IP port, and
        LCLK's phase against REF is set at power-up.

@@ -1,5 +1,7 @@
 """Deck text for the whole-loop runs."""
 
+import numpy as np
+
 from loop import kit
 
 REFERENCE_HZ = 200e6
@@ -42,12 +44,12 @@ def reference_lines(first_edge):
     ]
 
 
-def enable_lines(release):
+def release_lines(release):
     return [
-        "* pump released by the sequencer's buffer",
-        f"venable enable_source 0 pulse(0 {{vdd}} {ns(release)} 50p 50p 1 2)",
-        "renable enable_source enable_in 1k",
-        "xenable en_cp enable_in vdd 0 sg13g2_buf_1",
+        "* VTUNE forced and the pump parked until the sequencer's buffer releases FRC",
+        f"vforce force_source 0 pulse({{vdd}} 0 {ns(release)} 50p 50p 1 2)",
+        "rforce force_source force_in 1k",
+        "xforce frc force_in vdd 0 sg13g2_buf_1",
     ]
 
 
@@ -56,7 +58,7 @@ def preset_lines(preset):
         "* preset codes from tie cells",
         *tie_lines("band", preset["band"], 7),
         *tie_lines("icp", preset["icp"], 6),
-        "xtie_frc frc vdd 0 sg13g2_tielo",
+        "xtie_encp en_cp vdd 0 sg13g2_tiehi",
         "xtie_fsel1 fsel1 vdd 0 sg13g2_tielo",
         "xtie_fsel0 fsel0 vdd 0 sg13g2_tielo",
         "xtie_enbias en_bias vdd 0 sg13g2_tiehi",
@@ -148,10 +150,12 @@ def transistor_loop(header, netlist, preset, vdd, vtune, probe_until, applied_er
                     settle_cycles, step, save):
     """Whole transistor deck started in lock.
 
-    REF stays low while the oscillator and dividers start with the pump off.
-    At probe_until the run stops, the next FDIV edge is found, REF is started
-    applied_error after it and the pump is released in the idle part of that
-    cycle, then the run resumes.
+    REF stays low while the oscillator and dividers start, with VTUNE forced
+    and the pump parked. At probe_until the run stops, the next FDIV edge is
+    found, REF is started applied_error after it and FRC is released in the
+    idle part of that cycle, then the run resumes. With REF low the PFD holds
+    DN, so the first REF edge only clears it and every later REF edge pairs
+    with the FDIV edge just before it.
     """
     stop = probe_until + 2 * PERIOD + (settle_cycles + 2) * PERIOD
     lines = [
@@ -165,7 +169,7 @@ def transistor_loop(header, netlist, preset, vdd, vtune, probe_until, applied_er
         "",
         *preset_lines(preset),
         "",
-        *enable_lines(1.0),
+        *release_lines(1.0),
         "",
         "xcore ref ck0_p ck0_n ck90_p ck90_n lclk fdivl " + " ".join(CODE_NETS) +
         " frc fsel1 fsel0 en_bias en_vco en_cp gate clr " + " ".join(COUNT_NETS) + " vdd 0 pll_core",
@@ -178,8 +182,9 @@ def transistor_loop(header, netlist, preset, vdd, vtune, probe_until, applied_er
         "cw_lclk lclk 0 30f",
         "cw_fdivl fdivl 0 20f",
         "",
-        "* preset voltages",
+        "* the operating point needs the filter nodes near the forced value",
         f".ic v(xcore.vtune)={vtune} v(xcore.vcp)={vtune} v(xcore.xlpf.nz)={vtune}",
+        "* start from a small tank imbalance",
         ".ic v(xcore.tp)={vdd+0.01} v(xcore.tn)={vdd-0.01}",
         ".options method=trap reltol=1e-3",
         ".control",
@@ -195,7 +200,7 @@ def transistor_loop(header, netlist, preset, vdd, vtune, probe_until, applied_er
         "echo probe: fdiv_period $&fdiv_period first_ref $&first_ref release $&release",
         "delete all",
         f"alter @vref[pulse] = [ 0 {vdd} $&first_ref 50p 50p {ns(PERIOD / 2 - EDGE)} {ns(PERIOD)} ]",
-        f"alter @venable[pulse] = [ 0 {vdd} $&release 50p 50p 1 2 ]",
+        f"alter @vforce[pulse] = [ {vdd} 0 $&release 50p 50p 1 2 ]",
         "resume",
         f"wrdata waves.txt {' '.join(save)}",
         ".endc",
@@ -209,12 +214,15 @@ def settling_loop(header, netlist, preset, fit, vtune, first_fdiv_edge, applied_
     """Transistor refbuf, pfd, cp, lpf and bias around a behavioural oscillator
     and divider chain fitted at the corner.
 
-    fit gives the oscillator frequency as f0 + f1 (V - 0.6) + f2 (V - 0.6)^2.
-    The behavioural chain divides the oscillator phase by exactly 32 and makes
+    fit lists (VTUNE, frequency) points of the oscillator with its real loads,
+    joined piecewise linearly and extended linearly past both ends. The
+    behavioural chain divides the oscillator phase by exactly 32 and makes
     FDIV with the edge rate of the div4 output buffer.
     """
-    f0, f1, f2 = fit
-    frequency_at_preset = f0 + f1 * (vtune - 0.6) + f2 * (vtune - 0.6) ** 2
+    voltages = [point[0] for point in fit]
+    frequencies = [point[1] for point in fit]
+    frequency_at_preset = float(np.interp(vtune, voltages, frequencies))
+    table = ", ".join(f"{v:.4f}, {f / RATIO:.6e}" for v, f in fit)
     phase_start = 0.25 - first_fdiv_edge * frequency_at_preset / RATIO
     first_ref = first_fdiv_edge + applied_error
     release = first_ref + 1.5e-9
@@ -228,7 +236,7 @@ def settling_loop(header, netlist, preset, fit, vtune, first_fdiv_edge, applied_
         "",
         *preset_lines(preset),
         "",
-        *enable_lines(release),
+        *release_lines(release),
         "",
         "xrefbuf ref refck lclk vdd 0 refbuf",
         "xpfd refck fdiv up upb dn dnb vdd 0 pfd",
@@ -237,7 +245,7 @@ def settling_loop(header, netlist, preset, fit, vtune, first_fdiv_edge, applied_
         "xbias en_bias ibcp ibcml ibvco ibbuf vdd 0 bias",
         "",
         "* behavioural oscillator: phase in feedback cycles",
-        f"btheta 0 theta i={{({f0:.6e} + {f1:.6e}*(v(vtune)-0.6) + {f2:.6e}*(v(vtune)-0.6)**2)/{RATIO}}}",
+        f"btheta 0 theta i=pwl(v(vtune), {table})",
         "ctheta theta 0 1",
         "cvaractor vtune 0 0.15p",
         "* behavioural divider output, about 30 ps edges",
@@ -256,7 +264,7 @@ def settling_loop(header, netlist, preset, fit, vtune, first_fdiv_edge, applied_
         "cw_ibcp ibcp 0 20f",
         "cw_lclk lclk 0 30f",
         "",
-        f".ic v(theta)={phase_start:.9f} v(vtune)={vtune} v(vcp)={vtune} v(xlpf.nz)={vtune}",
+        f".ic v(theta)={phase_start:.9f}",
         ".options method=trap reltol=1e-3",
         ".control",
         f"save {' '.join(save)}",

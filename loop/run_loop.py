@@ -2,7 +2,8 @@
 
 The settling run has transistor refbuf, pfd, cp, lpf and bias around a
 behavioural oscillator and divider chain fitted at the corner. The transistor
-run is the whole transistor deck started in lock. Run as signoff's bench
+run is the whole transistor deck started in lock. Both start with VTUNE forced
+to VDD/2 and the pump parked, as the sequencer leaves them, and release FRC. Run as signoff's bench
 `loop` (through $SIGNOFF_HEADER and $SIGNOFF_NETLIST), or by hand with
 `python3 -m loop.run_loop` at the typical corner.
 """
@@ -20,7 +21,7 @@ from loop import decks, kit, measure
 from loop.presets import PRESETS
 
 TARGET_HZ = decks.REFERENCE_HZ * decks.RATIO
-FIT_POINTS = (0.45, 0.60, 0.75)
+FIT_POINTS = (0.30, 0.45, 0.60, 0.75, 0.90)
 FIT_STOP = 8e-9
 FIT_WINDOW = 3e-9
 SETTLING_ERROR = 200e-12
@@ -63,16 +64,15 @@ def fit_oscillator(folder, header, netlist, preset, vdd):
 
     with ThreadPoolExecutor(len(FIT_POINTS)) as pool:
         frequencies = list(pool.map(one, FIT_POINTS))
-    offsets = np.array(FIT_POINTS) - 0.6
-    f2, f1, f0 = np.polyfit(offsets, frequencies, 2)
-    roots = [root.real for root in np.roots([f2, f1, f0 - TARGET_HZ]) if abs(root.imag) < 1e-12]
-    roots = [root + 0.6 for root in roots if 0.3 <= root + 0.6 <= 0.9]
-    if not roots:
+    listed = ", ".join(f"{f / 1e9:.4f}" for f in frequencies)
+    if np.any(np.diff(frequencies) <= 0):
+        raise measure.MeasurementError(f"the oscillator does not rise with VTUNE ({listed} GHz)")
+    if not frequencies[0] <= TARGET_HZ <= frequencies[-1]:
         raise measure.MeasurementError(
             f"the preset band does not reach {TARGET_HZ / 1e9:.2f} GHz inside 0.3 to 0.9 V "
-            f"(fit points " + ", ".join(f"{f / 1e9:.4f}" for f in frequencies) + " GHz)")
-    lock_voltage = min(roots, key=lambda root: abs(root - vdd / 2))
-    return (f0, f1, f2), frequencies, lock_voltage
+            f"({listed} GHz at {FIT_POINTS} V)")
+    lock_voltage = float(np.interp(TARGET_HZ, frequencies, FIT_POINTS))
+    return list(zip(FIT_POINTS, frequencies)), lock_voltage
 
 
 def measure_refbuf_delay(folder, header, netlist, vdd):
@@ -158,13 +158,12 @@ def main(argv=None):
         return 0
 
     # oscillator fit at the corner
-    fit, frequencies, lock_voltage = fit_oscillator(folder, header, netlist, preset, vdd)
-    gain = fit[1]
+    fit, lock_voltage = fit_oscillator(folder, header, netlist, preset, vdd)
+    slopes = [(f2 - f1) / (v2 - v1) for (v1, f1), (v2, f2) in zip(fit, fit[1:])]
     print(f"note: oscillator fit at band {preset['band']}: "
-          + ", ".join(f"{v:.2f} V {f / 1e9:.4f} GHz" for v, f in zip(FIT_POINTS, frequencies))
-          + f"; lock voltage {lock_voltage:.4f} V, gain {gain / 1e6:.1f} MHz/V")
-    if gain <= 0:
-        raise measure.MeasurementError("the oscillator gain is not positive")
+          + ", ".join(f"{v:.2f} V {f / 1e9:.4f} GHz" for v, f in fit)
+          + f"; lock voltage {lock_voltage:.4f} V; gain by segment "
+          + ", ".join(f"{slope / 1e6:.0f}" for slope in slopes) + " MHz/V")
 
     buffer_delay = measure_refbuf_delay(folder, header, netlist, vdd)
     print(f"note: REF to REFCK delay {buffer_delay * 1e12:.1f} ps, taken off the REF source's delay")
@@ -175,7 +174,7 @@ def main(argv=None):
         header, netlist, preset, fit, vdd / 2, 10e-9, SETTLING_ERROR - buffer_delay,
         10e-9 + SETTLING_TIME, SETTLING_STEP, settling_names)
     transistor_text = decks.transistor_loop(
-        header, netlist, preset, vdd, lock_voltage, PROBE_UNTIL, TRANSISTOR_ERROR - buffer_delay,
+        header, netlist, preset, vdd, vdd / 2, PROBE_UNTIL, TRANSISTOR_ERROR - buffer_delay,
         args.cycles, STEP, names)
     jobs = {}
     if args.only != "transistor":
@@ -200,8 +199,8 @@ def main(argv=None):
         time, wave = load(results["transistor"][0], names)
         transistor = transistor_figures(time, wave, vdd)
         np.savetxt(folder / "transistor_errors.txt", transistor["errors"])
-        print(f"note: transistor run (whole schematic deck started in lock at VTUNE "
-              f"{lock_voltage:.4f} V): edge errors "
+        print(f"note: transistor run (whole schematic deck started in lock, VTUNE forced to "
+              f"{vdd / 2:.3f} V until released, fitted lock voltage {lock_voltage:.4f} V): edge errors "
               + " ".join(f"{e * 1e12:.1f}" for e in transistor["errors"])
               + f" ps; VTUNE {transistor['before']:.4f} V before, {transistor['after']:.4f} V after")
         print(f"ratio = {transistor['ratio']:.5f}")
