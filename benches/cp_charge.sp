@@ -44,7 +44,7 @@ vset vhold 0 {vhold}
 
 .control
 set noaskquit
-echo "vcp_v offset_ps charge_fc expected_fc error_pct"
+echo "vcp_v offset_ps charge_fc expected_fc"
 foreach level 0.4 0.6 0.8
   foreach offset -155 0 155
     alterparam vhold = $level
@@ -53,7 +53,7 @@ foreach level 0.4 0.6 0.8
     tran 2p 62n 0 2p
     meas tran charge integ i(vmeas) from=11n to=61n
     meas tran supply avg i(vdd) from=11n to=61n
-    let charge_fc = -1e15 * charge / 10
+    let charge_fc = 1e15 * charge / 10
     let expected_fc = 1e15 * 407e-6 * $offset * 1e-12
     echo "charge $level $offset $&charge_fc $&expected_fc"
     destroy all

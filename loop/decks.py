@@ -26,10 +26,14 @@ def tie_lines(prefix, value, width):
     return lines
 
 
+BENCH_CELLS = {"sg13g2_dfrbp_2", "sg13g2_tiehi", "sg13g2_tielo", "sg13g2_buf_1"}
+
+
 def includes(header, netlist):
     return [
         f".include {header}",
         f".include {netlist}",
+        f".include {kit.Path(netlist).parent / 'bench_cells.spice'}",
         f".include {kit.ROOT / 'spice' / 'pll_core.sp'}",
         f".include {kit.ROOT / 'benches' / 'lib' / 'strobe_load.sp'}",
     ]

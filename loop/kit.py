@@ -74,6 +74,42 @@ def netlist_text(blocks=BLOCKS):
     return "\n".join(parts)
 
 
+def kit_cells(names):
+    """Subcircuit text of the named kit standard cells."""
+    found = {}
+    current = None
+    for line in STDCELL.read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            current = words[1].lower() if words[1].lower() in names else None
+            if current:
+                found[current] = []
+        if current:
+            found[current].append(line)
+            if words and words[0].lower() == ".ends":
+                current = None
+    missing = set(names) - set(found)
+    if missing:
+        raise RuntimeError(f"the kit has no cell {sorted(missing)}")
+    return "\n".join("\n".join(found[name]) for name in sorted(found)) + "\n"
+
+
+def bench_cells(folder, netlist, names):
+    """Write the kit cells that the bench itself uses and the netlist lacks.
+
+    signoff's netlist holds only the cells that the listed blocks use, so the
+    strobe-path load's flip-flops and the bench's tie cells may be missing.
+    """
+    defined = set()
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt":
+            defined.add(words[1].lower())
+    path = Path(folder) / "bench_cells.spice"
+    path.write_text(kit_cells(set(names) - defined) if set(names) - defined else "* none\n")
+    return path
+
+
 def prepare(folder, corner=None):
     """Write the header, the netlist and .spiceinit into a run folder.
 

@@ -144,6 +144,7 @@ def main(argv=None):
         return 1
     folder = Path(os.environ.get("SIGNOFF_DIR", kit.ROOT / "build" / "run" / f"loop_{corner['name']}"))
     header, netlist = kit.prepare(folder, corner)
+    kit.bench_cells(Path(netlist).parent, netlist, decks.BENCH_CELLS)
     vdd = corner["vdd"]
     names = ["v(xcore.refck)", "v(xcore.fdiv)", "v(xcore.tp)", "v(xcore.tn)", "v(xcore.vtune)", "i(vdd)"]
 

@@ -6,10 +6,11 @@ xnandpark park frcb EN VDD VSS sg13g2_nand2_1
 xinvpark run park VDD VSS sg13g2_inv_1
 
 * steering gates
-xnandupgate upoffset UP run VDD VSS sg13g2_nand2_1
-xnorupgate uponset UPB park VDD VSS sg13g2_nor2_2
-xnanddngate dnonset DN run VDD VSS sg13g2_nand2_1
-xnordngate dnoffset DNB park VDD VSS sg13g2_nor2_1
+* every latch input switches through an inverter output stage, so the on and off edges of a pair see equal delay
+xandupgate uponset UP run VDD VSS sg13g2_and2_1
+xorupgate upoffset UPB park VDD VSS sg13g2_or2_1
+xordngate dnonset DNB park VDD VSS sg13g2_or2_1
+xanddngate dnoffset DN run VDD VSS sg13g2_and2_1
 * cross-coupled so the up pair only overlaps low and the down pair only overlaps high
 xnorupon gupon uponset gupoff VDD VSS sg13g2_nor2_2
 xnorupoff gupoff upoffset gupon VDD VSS sg13g2_nor2_2
