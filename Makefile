@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt_1v20_25c
 CONFIG = signoff/topquadclock.toml
 
-.PHONY: setup test loop behavioural linear bench signoff clean
+.PHONY: setup test loop behavioural linear bench plots signoff clean
 
 setup:
 	bash scripts/setup
@@ -21,6 +21,10 @@ linear:
 # one bench deck: make bench DECK=benches/cp_force.sp CORNER=ss_1v14_125c
 bench:
 	$(PYTHON) -m loop.bench $(DECK) --corner $(CORNER)
+
+# doc/loop_response.png and, after make loop, doc/lock_transient.png
+plots:
+	$(PYTHON) -m loop.plots
 
 test:
 	$(PYTHON) -m pytest -q tests

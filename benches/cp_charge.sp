@@ -50,10 +50,9 @@ foreach level 0.4 0.6 0.8
     alterparam vhold = $level
     alterparam offset = {$offset*1e-12}
     reset
-    tran 2p 62n 0 2p
-    meas tran charge integ i(vmeas) from=11n to=61n
-    meas tran supply avg i(vdd) from=11n to=61n
-    let charge_fc = 1e15 * charge / 10
+    tran 5p 37n 0 5p
+    meas tran charge integ i(vmeas) from=11n to=36n
+    let charge_fc = 1e15 * charge / 5
     let expected_fc = 1e15 * 407e-6 * $offset * 1e-12
     echo "charge $level $offset $&charge_fc $&expected_fc"
     destroy all

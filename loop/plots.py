@@ -55,7 +55,10 @@ def loop_response():
 
 def main():
     loop_response()
-    lock_transient()
+    if (RUN / "settling" / "waves.txt").exists():
+        lock_transient()
+    else:
+        print(f"plots: no settling run in {RUN}, so doc/lock_transient.png was not made")
     return 0
 
 

@@ -6,11 +6,11 @@ xnandpark park frcb EN VDD VSS sg13g2_nand2_1
 xinvpark run park VDD VSS sg13g2_inv_1
 
 * steering gates
-* every latch input switches through an inverter output stage, so the on and off edges of a pair see equal delay
+* the up inputs rise through an inverter stage, not a series pmos pull-up, so both up edges see equal delay
 xandupgate uponset UP run VDD VSS sg13g2_and2_1
 xorupgate upoffset UPB park VDD VSS sg13g2_or2_1
-xordngate dnonset DNB park VDD VSS sg13g2_or2_1
-xanddngate dnoffset DN run VDD VSS sg13g2_and2_1
+xnanddngate dnonset DN run VDD VSS sg13g2_nand2_1
+xnordngate dnoffset DNB park VDD VSS sg13g2_nor2_1
 * cross-coupled so the up pair only overlaps low and the down pair only overlaps high
 xnorupon gupon uponset gupoff VDD VSS sg13g2_nor2_2
 xnorupoff gupoff upoffset gupon VDD VSS sg13g2_nor2_2
@@ -58,14 +58,19 @@ xmrepdnsw repdnsw VDD repdn VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p
 xmrepdn repdn vbn VSS VSS sg13_lv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u  $ two down units
 
 * replica amplifier, output vbp
+* pump pulses swing vcp by hundreds of mV through the zero resistor, and a replica loop near the pll's
+* bandwidth modulates the up current and sustains a slow oscillation of the pll, so the amplifier sees vcp
+* through a 1 us low pass and follows only the settled control voltage
+xrvcpslow VCP vcpslow VSS rppd w=0.5u l=480u  $ about 250 kohm, gate load only
+xcvcpslow vcpslow VSS cap_cmim w=51.6u l=51.6u  $ 4 pf, 1 us with the resistor, far below the 8 mhz loop
 xmrntail rntail nbias VSS VSS sg13_lv_nmos w=0.4u l=0.5u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u  $ 2 uA, low gm for the miller split
 xmrnp rnd rep rntail VSS sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ 1 uA a side, long for offset
-xmrnm vbp VCP rntail VSS sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ 1 uA a side, long for offset
+xmrnm vbp vcpslow rntail VSS sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ 1 uA a side, long for offset
 xmrnloadp rnd rnd VDD VDD sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ long for gain at 1 uA
 xmrnloadm vbp rnd VDD VDD sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ long for gain at 1 uA
 xmrptail rptail pbias VDD VDD sg13_lv_pmos w=0.8u l=0.5u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u  $ 2 uA, low gm for the miller split
 xmrpp rpd rep rptail rptail sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 1 uA a side, long for offset
-xmrpm vbp VCP rptail rptail sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 1 uA a side, long for offset
+xmrpm vbp vcpslow rptail rptail sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 1 uA a side, long for offset
 xmrploadp rpd rpd VSS VSS sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ long for gain at 1 uA
 xmrploadm vbp rpd VSS VSS sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ long for gain at 1 uA
 xccomp vbp rep cap_cmim w=26u l=26u  $ 1 pf miller, splits vbp and the replica node
@@ -81,7 +86,7 @@ xmdpp dpd VCP dptail dptail sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=1
 xmdpm dummy dummy dptail dptail sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ 10 uA a side, gm for the dummy pole
 xmdploadp dpd dpd VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 10 uA, matched to the pair
 xmdploadm dummy dpd VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 10 uA, matched to the pair
-xcdummy dummy VSS cap_cmim w=18u l=18u  $ 0.5 pf holds the dummy through steering edges
+xcdummy dummy VSS cap_cmim w=36.5u l=36.5u  $ 2 pf keeps the dummy within about 25 mV of vcp while one pair is on alone
 
 * current dac
 xinvicp5 icpb5 ICP5 VDD VSS sg13g2_inv_1
