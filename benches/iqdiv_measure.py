@@ -59,6 +59,9 @@ def spacing_degrees(reference, late, period):
 def duty(time, value, threshold, start):
     rise = window_edges(crossings(time, value, threshold, True), start)
     fall = window_edges(crossings(time, value, threshold, False), start)
+    periods = np.diff(rise)
+    if np.any(np.abs(periods / np.median(periods) - 1) > 0.1):
+        raise MeasurementError("a cycle is missing an edge")
     shares = []
     for k in range(rise.size - 1):
         falls = fall[(fall > rise[k]) & (fall < rise[k + 1])]

@@ -28,6 +28,9 @@ First review
      - ``make linear`` (closed-loop -3 dB point and peaking over RC x0.80 to
        x1.24, trim +/-15% and 0.5 ns delay) and ``make behavioural`` (loop
        with behavioural pfd, pump and oscillator around the kit filter).
+       The linear loop gives 7.2 to 10.0 MHz and at most 1.24 dB over those
+       spreads at 390 uA and 200 MHz/V. The behavioural bench settles from a
+       200 ps step to 1.0 ps of deviation and 4.9 ps of offset after 600 ns.
        Rows bandwidth and peaking wait for the model.
    * - DR2
      - FDIV counts resolve 12.5 MHz, too coarse for the band search.
@@ -69,7 +72,8 @@ First review
        ss and ff, UP to UPB alignment within 2.1 ps), cp bench
        ``cp_current`` (up and down within 0.12% at code 39 and 0.6 V, 1.49%
        worst over 0.3 to 0.9 V at tt), and rows lock_typical and
-       static_offset from bench loop.
+       static_offset from bench loop, whose settling run reads 0.40 ps of
+       deviation and 12.2 ps of offset at tt_1v20_25c.
    * - DR7
      - The gain trim measured the secant, not the local slope.
      - risks bandwidth
@@ -81,8 +85,9 @@ First review
      - blocks loop rows
      - Deck cost measured first, two-run form where a settling run would
        pass 30 minutes.
-     - Bench loop in its two-run form with its minutes set; the CPU cost is
-       in the README and CI prints its wall time.
+     - A 20 ns run of the whole transistor deck took 26.1 CPU s a simulated
+       ns at typical, so bench loop runs in its two-run form with its minutes
+       set to 90. CI prints its wall time.
    * - DR9
      - The release point after the gain measurement was misstated.
      - minor

@@ -1,9 +1,11 @@
 """Plots for the documentation, from the typical-corner loop runs.
 
-Generated files: doc/lock_transient.png and doc/loop_response.png.
+Generated files: doc/lock_transient.png and doc/loop_response.png. The run
+folder of bench loop may be given, by default the one of `make loop`.
 """
 
 import sys
+from pathlib import Path
 
 import matplotlib
 
@@ -17,8 +19,8 @@ RUN = kit.ROOT / "build" / "run" / "loop_tt_1v20_25c"
 DOC = kit.ROOT / "doc"
 
 
-def lock_transient():
-    data = np.loadtxt(RUN / "settling" / "waves.txt")
+def lock_transient(run=RUN):
+    data = np.loadtxt(run / "settling" / "waves.txt")
     time, refck, fdiv, vtune = data[:, 0], data[:, 1], data[:, 3], data[:, 5]
     ref_edges = measure.edges(time, refck, 0.6)
     ref_edges = ref_edges[(ref_edges > 11e-9) & (ref_edges < time[-1] - 2.5e-9)]
@@ -53,12 +55,14 @@ def loop_response():
     figure.savefig(DOC / "loop_response.png", dpi=90)
 
 
-def main():
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    run = Path(argv[0]) if argv else RUN
     loop_response()
-    if (RUN / "settling" / "waves.txt").exists():
-        lock_transient()
+    if (run / "settling" / "waves.txt").exists():
+        lock_transient(run)
     else:
-        print(f"plots: no settling run in {RUN}, so doc/lock_transient.png was not made")
+        print(f"plots: no settling run in {run}, so doc/lock_transient.png was not made")
     return 0
 
 

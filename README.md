@@ -30,8 +30,8 @@ No layout has been drawn or extracted yet.
 
 | Figure | Value | Limit | Run | From |
 |---|---|---|---|---|
-| edge error deviation, last 20 cycles (loop.phase_error_ps) | 168.6 ps, not settled | at most 10 ps | bench loop, settling run | schematic pfd, cp, lpf, bias, refbuf; behavioural oscillator and dividers |
-| static offset (loop.offset_ps) | 234.6 ps, not settled | at most 25 ps | bench loop, settling run | as above |
+| edge error deviation, last 20 cycles (loop.phase_error_ps) | 0.40 ps | at most 10 ps | bench loop, settling run (190 ps start, 800 ns) | schematic pfd, cp, lpf, bias, refbuf; behavioural oscillator and dividers |
+| static offset (loop.offset_ps) | 12.2 ps | at most 25 ps | bench loop, settling run | as above |
 | oscillator to reference ratio (loop.ratio) | 31.976 | 31.99 to 32.01 | bench loop, transistor run | schematic, whole deck |
 | correction sign (loop.correction_sign) | 1 | 1 | bench loop, transistor run | schematic, whole deck |
 | power in lock with the strobe-path load (loop.power_mw) | 12.98 mW | at most 30 mW (stretch 18 mW) | bench loop, transistor run | schematic, whole deck |
@@ -56,6 +56,8 @@ run is the whole transistor deck, started in lock with a 20 ps phase error,
 for sixteen reference cycles after FRC is released. Rows not met
 yet, and every part of the specification not built yet, are listed in
 signoff/pending with their reasons.
+
+![lock transient](doc/lock_transient.png)
 
 ## Use
 
