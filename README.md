@@ -32,12 +32,12 @@ No layout has been drawn or extracted yet.
 |---|---|---|---|---|
 | edge error deviation, last 20 cycles (loop.phase_error_ps) | 0.40 ps | at most 10 ps | bench loop, settling run (190 ps start, 800 ns) | schematic pfd, cp, lpf, bias, refbuf; behavioural oscillator and dividers |
 | static offset (loop.offset_ps) | 12.2 ps | at most 25 ps | bench loop, settling run | as above |
-| oscillator to reference ratio (loop.ratio) | 31.976 | 31.99 to 32.01 | bench loop, transistor run | schematic, whole deck |
+| oscillator to reference ratio (loop.ratio) | 31.998 | 31.99 to 32.01 | bench loop, transistor run (last 10 of 16 cycles) | schematic, whole deck |
 | correction sign (loop.correction_sign) | 1 | 1 | bench loop, transistor run | schematic, whole deck |
-| power in lock with the strobe-path load (loop.power_mw) | 12.98 mW | at most 30 mW (stretch 18 mW) | bench loop, transistor run | schematic, whole deck |
+| power in lock with the strobe-path load (loop.power_mw) | 12.99 mW | at most 30 mW (stretch 18 mW) | bench loop, transistor run | schematic, whole deck |
 | whole transistor deck cost | 26.1 CPU s a simulated ns | | `python3 -m loop.run_loop --time-ns 20` | schematic |
 | oscillator range, all bands, VTUNE 0.3 to 0.9 V | 5.842 to 6.816 GHz | covers 6.15 to 6.45 GHz | benches/vco_sweep.py | schematic, oscillator with 40 fF a side of divider load |
-| oscillator gain at band 49, by segment from 0.3 to 0.9 V | 109, 251, 180, 65 MHz/V | 150 to 250 MHz/V at mid-rail | bench loop, oscillator fit | schematic, oscillator with its real loads |
+| oscillator gain at band 49, by segment from 0.3 to 0.9 V (6.4 GHz at 0.6077 V) | 109, 251, 180, 65 MHz/V | 150 to 250 MHz/V at mid-rail | bench loop, oscillator fit | schematic, oscillator with its real loads |
 | I/Q spacing, no mismatch | 89.98 degrees (89.88 to 90.06 over cycles) | 88.5 to 91.5 degrees, extracted, 30 samples | benches/iqdiv_quadrature.sp | schematic |
 | duty of the four CMOS outputs, no mismatch | 50.35 to 50.38% | 48 to 52% | benches/iqdiv_quadrature.sp | schematic |
 | PFD reset overlap | 417 ps | | benches/pfd_timing.sp | schematic |
