@@ -1,0 +1,287 @@
+module calibration #(
+    parameter int K = 2000,
+    parameter int START_CYCLES = 50,
+    parameter int SETTLE_CYCLES = 185,
+    parameter int GAIN_WINDOW = 768,
+    parameter int READ_DELAY = 3,
+    parameter int ERR_COUNTS = 5,
+    parameter int ACQUIRE_CYCLES = 1024
+) (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        enabled,
+    input  logic        manual,
+    input  logic [6:0]  manual_band,
+    input  logic [5:0]  manual_icp,
+    input  logic        restart,
+    input  logic        locked,
+    input  logic        lost,
+    input  logic        stall_event,
+    input  logic [13:0] q,
+    output logic [6:0]  band,
+    output logic [5:0]  icp,
+    output logic        frc,
+    output logic [1:0]  fsel,
+    output logic        gate,
+    output logic        clr,
+    output logic        err,
+    output logic        track,
+    output logic        gain_fault,
+    output logic [3:0]  state_code,
+    output logic [13:0] search_count,
+    output logic [13:0] count_low,
+    output logic [13:0] count_high
+);
+
+    typedef enum logic [3:0] {
+        IDLE      = 4'd0,
+        SEARCH    = 4'd1,
+        CHECK     = 4'd2,
+        GAIN_LOW  = 4'd3,
+        GAIN_HIGH = 4'd4,
+        TRIM      = 4'd5,
+        TRACK     = 4'd6,
+        FAIL      = 4'd7,
+        MANUAL    = 4'd8
+    } state_t;
+
+    typedef enum logic [2:0] {
+        SETTLE,
+        CLEAR,
+        COUNT,
+        READ,
+        DECIDE
+    } phase_t;
+
+    localparam logic [1:0] FORCE_HALF = 2'b00;
+    localparam logic [1:0] FORCE_LOW = 2'b01;
+    localparam logic [1:0] FORCE_HIGH = 2'b10;
+
+    state_t      state;
+    phase_t      phase;
+    logic [11:0] timer;
+    logic [2:0]  step;
+    logic [13:0] count;
+
+    logic [5:0]  trim_code;
+    logic [16:0] trim_remainder;
+    logic        trim_busy;
+    logic [13:0] gain_counts;
+
+    // window of the present count
+    function automatic logic [11:0] window_of(input state_t which, input logic [2:0] search_step);
+        if (which == GAIN_LOW || which == GAIN_HIGH)
+            return 12'(GAIN_WINDOW);
+        else if (which == SEARCH && search_step < 3'd5)
+            return 12'd128;
+        else
+            return 12'd256;
+    endfunction
+
+    logic [11:0] window;
+    logic [16:0] target;
+    assign window = window_of(state, step);
+    assign target = {2'b00, window, 3'b000};
+
+    // search decision
+    logic [2:0] search_bit;
+    logic [6:0] band_kept;
+    assign search_bit = 3'd6 - step;
+
+    always_comb begin
+        band_kept = band;
+        if ({3'b000, count} <= target)
+            band_kept[search_bit] = 1'b0;
+    end
+
+    // distance of the check count from its target
+    logic [16:0] check_error;
+    assign check_error = ({3'b000, count} > target) ? {3'b000, count} - target : target - {3'b000, count};
+
+    // pump code, round(K / gain_counts) as floor((2K + gain_counts) / (2 gain_counts))
+    logic [16:0] trim_divisor;
+    logic        trim_keep;
+    assign trim_divisor = {2'b00, gain_counts, 1'b0};
+    assign trim_keep = trim_remainder >= trim_divisor && trim_code != 6'd63;
+
+    logic restart_search;
+    assign restart_search = state == IDLE || state == MANUAL || restart || stall_event
+                            || (state == TRACK && (lost || (!locked && timer == '0)));
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state <= IDLE;
+            phase <= SETTLE;
+            timer <= '0;
+            step <= '0;
+            count <= '0;
+            band <= 7'd64;
+            icp <= 6'd35;
+            frc <= 1'b1;
+            fsel <= FORCE_HALF;
+            gate <= 1'b0;
+            clr <= 1'b1;
+            err <= 1'b0;
+            gain_fault <= 1'b0;
+            search_count <= '0;
+            count_low <= '0;
+            count_high <= '0;
+            trim_code <= '0;
+            trim_remainder <= '0;
+            trim_busy <= 1'b0;
+            gain_counts <= '0;
+        end else if (!enabled || manual) begin
+            if (enabled) begin
+                state <= MANUAL;
+                band <= manual_band;
+                icp <= manual_icp;
+            end else begin
+                state <= IDLE;
+            end
+            frc <= !enabled;
+            fsel <= FORCE_HALF;
+            gate <= 1'b0;
+            clr <= 1'b1;
+            err <= 1'b0;
+            trim_busy <= 1'b0;
+        end else if (restart_search) begin
+            state <= SEARCH;
+            phase <= SETTLE;
+            timer <= 12'(START_CYCLES);
+            step <= '0;
+            band <= 7'd64;
+            frc <= 1'b1;
+            fsel <= FORCE_HALF;
+            gate <= 1'b0;
+            clr <= 1'b1;
+            err <= 1'b0;
+            trim_busy <= 1'b0;
+        end else begin
+            case (state)
+                SEARCH, CHECK, GAIN_LOW, GAIN_HIGH: begin
+                    case (phase)
+                        SETTLE: begin
+                            if (timer == '0) begin
+                                clr <= 1'b0;
+                                phase <= CLEAR;
+                            end else begin
+                                timer <= timer - 12'd1;
+                            end
+                        end
+
+                        CLEAR: begin
+                            gate <= 1'b1;
+                            timer <= window - 12'd1;
+                            phase <= COUNT;
+                        end
+
+                        COUNT: begin
+                            if (timer == '0) begin
+                                gate <= 1'b0;
+                                timer <= 12'(READ_DELAY - 1);
+                                phase <= READ;
+                            end else begin
+                                timer <= timer - 12'd1;
+                            end
+                        end
+
+                        READ: begin
+                            if (timer == '0) begin
+                                count <= q;
+                                clr <= 1'b1;
+                                phase <= DECIDE;
+                            end else begin
+                                timer <= timer - 12'd1;
+                            end
+                        end
+
+                        default: begin
+                            phase <= SETTLE;
+                            timer <= '0;
+                            case (state)
+                                SEARCH: begin
+                                    search_count <= count;
+                                    if (step == 3'd6) begin
+                                        band <= band_kept;
+                                        if (band_kept == 7'd0 || band_kept == 7'd127) begin
+                                            state <= CHECK;
+                                        end else begin
+                                            state <= GAIN_LOW;
+                                            fsel <= FORCE_LOW;
+                                            timer <= 12'(SETTLE_CYCLES);
+                                        end
+                                    end else begin
+                                        band <= band_kept | (7'd1 << (search_bit - 3'd1));
+                                        step <= step + 3'd1;
+                                    end
+                                end
+
+                                CHECK: begin
+                                    search_count <= count;
+                                    if (check_error > 17'(ERR_COUNTS)) begin
+                                        state <= FAIL;
+                                        err <= 1'b1;
+                                    end else begin
+                                        state <= GAIN_LOW;
+                                        fsel <= FORCE_LOW;
+                                        timer <= 12'(SETTLE_CYCLES);
+                                    end
+                                end
+
+                                GAIN_LOW: begin
+                                    count_low <= count;
+                                    state <= GAIN_HIGH;
+                                    fsel <= FORCE_HIGH;
+                                    timer <= 12'(SETTLE_CYCLES);
+                                end
+
+                                default: begin
+                                    count_high <= count;
+                                    gain_fault <= (count <= count_low);
+                                    gain_counts <= (count > count_low) ? count - count_low : '0;
+                                    trim_code <= '0;
+                                    trim_remainder <= 17'(2 * K) + ((count > count_low) ? {3'b000, count - count_low} : '0);
+                                    trim_busy <= 1'b1;
+                                    state <= TRIM;
+                                    fsel <= FORCE_HALF;
+                                    timer <= 12'(SETTLE_CYCLES);
+                                end
+                            endcase
+                        end
+                    endcase
+                end
+
+                // the forced node settles back to mid-rail while the code is worked out
+                TRIM: begin
+                    if (trim_busy) begin
+                        if (trim_keep) begin
+                            trim_remainder <= trim_remainder - trim_divisor;
+                            trim_code <= trim_code + 6'd1;
+                        end else begin
+                            trim_busy <= 1'b0;
+                            icp <= (trim_code == '0) ? 6'd1 : trim_code;
+                        end
+                    end
+                    if (timer == '0 && !trim_busy) begin
+                        frc <= 1'b0;
+                        state <= TRACK;
+                        timer <= 12'(ACQUIRE_CYCLES);
+                    end else if (timer != '0) begin
+                        timer <= timer - 12'd1;
+                    end
+                end
+
+                TRACK: begin
+                    if (!locked)
+                        timer <= timer - 12'd1;
+                end
+
+                default: ;
+            endcase
+        end
+    end
+
+    assign track = state == TRACK || state == MANUAL;
+    assign state_code = state;
+
+endmodule

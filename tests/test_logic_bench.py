@@ -1,0 +1,31 @@
+from pathlib import Path
+
+from verif.bench import SINGLE, plan
+
+
+def test_no_parameter_sets_fails_every_model_case():
+    cases, unrunnable = plan([])
+    assert [case["name"] for case in cases] == ["registers"]
+    assert len(unrunnable) == 1 + len(SINGLE)
+
+
+def test_every_set_locks_at_both_bins():
+    sets = [Path("tests/cases/model_ff_1v26_m40c.json"), Path("tests/cases/model_tt_1v20_25c.json")]
+    cases, unrunnable = plan(sets)
+    names = [case["name"] for case in cases]
+    assert not unrunnable
+    assert len(names) == len(set(names))
+    locks = [case for case in cases if case["kind"] == "lock"]
+    assert {(case["params"], case["reference_hz"]) for case in locks} == {
+        (str(path), hz) for path in sets for hz in (200e6, 193.75e6)}
+    assert {case["lclk_parity"] for case in locks} == {0, 1}
+    singles = [case for case in cases if case["name"] in SINGLE]
+    assert len(singles) == len(SINGLE)
+    assert all(case["params"] == str(sets[1]) for case in singles)
+
+
+def test_error_cases_lie_outside_the_bins():
+    cases, _ = plan([Path("tests/cases/model_tt_1v20_25c.json")])
+    errors = {case["band"]: case["reference_hz"] for case in cases if case["kind"] == "error"}
+    assert errors[0] > 200e6 * 1.1
+    assert errors[127] < 193.75e6 * 0.9

@@ -1,0 +1,144 @@
+import math
+
+import pytest
+
+from verif.measure import NoLock, band_steps, lock_time, trim_code
+
+
+def trace(rise, stop, step=10e-9, start=0.0):
+    samples = []
+    time = start
+    while time <= stop + 1e-15:
+        samples.append((time, int(time >= rise)))
+        time += step
+    return samples
+
+
+def test_known_lock_time():
+    samples = trace(rise=35.0e-6, stop=40e-6)
+    assert lock_time(samples, release=0.1e-6) == pytest.approx(34.9e-6, abs=1e-11)
+
+
+def test_lock_time_counts_from_release_not_from_zero():
+    samples = trace(rise=20e-6, stop=25e-6)
+    early = lock_time(samples, release=1e-6)
+    late = lock_time(samples, release=10e-6)
+    assert early == pytest.approx(19e-6, abs=1e-11)
+    assert late == pytest.approx(10e-6, abs=1e-11)
+
+
+def test_last_rise_counts_after_a_drop():
+    samples = [(0.0, 0), (5e-6, 1), (6e-6, 0), (12e-6, 1), (20e-6, 1)]
+    assert lock_time(samples, release=1e-6) == pytest.approx(11e-6)
+
+
+def test_lock_never_rising_raises():
+    samples = [(time * 1e-6, 0) for time in range(50)]
+    with pytest.raises(NoLock):
+        lock_time(samples, release=0.0)
+
+
+def test_lock_falling_at_the_end_raises():
+    samples = [(0.0, 0), (10e-6, 1), (30e-6, 0)]
+    with pytest.raises(NoLock):
+        lock_time(samples, release=0.0)
+
+
+def test_short_hold_raises():
+    samples = [(0.0, 0), (10e-6, 1), (11e-6, 1)]
+    assert lock_time(samples, release=0.0, hold=0.5e-6) == pytest.approx(10e-6)
+    with pytest.raises(NoLock):
+        lock_time(samples, release=0.0, hold=3e-6)
+
+
+def test_empty_trace_raises():
+    with pytest.raises(ValueError):
+        lock_time([], release=0.0)
+
+
+@pytest.mark.parametrize("samples", [
+    [(0.0, 0), (2e-6, 1), (1e-6, 1)],
+    [(0.0, 0), (1e-6, 2)],
+    [(0.0, 0), (1e-6, True)],
+    [(0.0, 0), (math.nan, 1)],
+    [(0.0, 0), ("1e-6", 1)],
+    [(0.0, 0, 1)],
+    [(0.0, 1), (1e-6, 1)],
+])
+def test_garbled_trace_raises(samples):
+    with pytest.raises(ValueError):
+        lock_time(samples, release=0.0)
+
+
+def test_rise_before_release_raises():
+    samples = [(0.0, 0), (1e-6, 1), (5e-6, 1)]
+    with pytest.raises(ValueError):
+        lock_time(samples, release=2e-6)
+
+
+def test_bad_release_raises():
+    with pytest.raises(ValueError):
+        lock_time(trace(1e-6, 2e-6), release=None)
+    with pytest.raises(ValueError):
+        lock_time(trace(1e-6, 2e-6), release=math.inf)
+
+
+def counts(low, high):
+    return [dict(fsel=0, count=1024), dict(fsel=1, count=low), dict(fsel=2, count=high)]
+
+
+def test_trim_code_known_answers():
+    assert trim_code(counts(6123, 6181)) == 34
+    assert trim_code(counts(6000, 6057)) == 35
+    assert trim_code(counts(6000, 6040)) == 50
+    assert trim_code(counts(6000, 6080), constant=4000) == 50
+
+
+def test_trim_code_rounds_half_up():
+    assert trim_code(counts(6000, 6016), constant=24) == 2
+    assert trim_code(counts(6000, 6016), constant=23) == 1
+
+
+def test_trim_code_clamps():
+    assert trim_code(counts(6000, 6010)) == 63
+    assert trim_code(counts(6000, 6000)) == 63
+    assert trim_code(counts(6100, 6000)) == 63
+    assert trim_code(counts(0, 16000)) == 1
+
+
+def test_trim_code_takes_the_last_counts():
+    measured = counts(5000, 5100) + counts(6000, 6040)
+    assert trim_code(measured) == 50
+
+
+@pytest.mark.parametrize("measured", [
+    [dict(fsel=1, count=6000)],
+    [dict(fsel=2, count=6000)],
+    [],
+    counts(6000, "6040"),
+    counts(6000, 60.5),
+    counts(-1, 6040),
+])
+def test_trim_code_garbled_raises(measured):
+    with pytest.raises(ValueError):
+        trim_code(measured)
+
+
+def linear_bank(band, vtune):
+    return 6.8e9 - 8e6 * band + 200e6 * (vtune - 0.6)
+
+
+def test_band_steps_known_answers():
+    assert band_steps(linear_bank, 50, 0.6, 6.4e9) == pytest.approx(0.0)
+    assert band_steps(linear_bank, 48, 0.6, 6.4e9) == pytest.approx(2.0)
+    assert band_steps(linear_bank, 52, 0.6, 6.4e9) == pytest.approx(-2.0)
+    assert band_steps(linear_bank, 127, 0.6, 6.4e9) == pytest.approx(-77.0)
+
+
+def test_band_steps_bad_input_raises():
+    with pytest.raises(ValueError):
+        band_steps(linear_bank, 128, 0.6, 6.4e9)
+    with pytest.raises(ValueError):
+        band_steps(lambda band, vtune: 6.4e9, 10, 0.6, 6.4e9)
+    with pytest.raises(ValueError):
+        band_steps(lambda band, vtune: math.nan, 10, 0.6, 6.4e9)

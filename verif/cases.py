@@ -1,0 +1,247 @@
+"""Cases of the logic bench, run one after another in one simulator."""
+
+import traceback
+
+import cocotb
+
+from model.loop import Loop
+from model.params import load
+from verif import sim
+from verif.harness import Harness
+from verif.measure import NoLock, band_steps, lock_time, trim_code
+from verif.registers import register_case
+
+LOCK_LIMIT = 40e-6
+HOLD = 3e-6
+MARGIN = 20e-9
+RELEASE = 100e-9
+STATUS = 0x8
+LOSS = 0x4
+TUNING_RANGE = (0.3, 0.9)
+BAND_TOLERANCE = 2
+
+
+def new_loop(case, reference_hz):
+    params = load(case["params"])
+    return Loop(params, reference_hz=reference_hz, oscillator_phase=case.get("oscillator_phase", 0.25))
+
+
+async def acquire(dut, case, reference_hz):
+    """Reset, release and run until LOCK rises and holds, or the time limit passes."""
+    loop = new_loop(case, reference_hz)
+    harness = Harness(dut, loop, lclk_parity=case.get("lclk_parity", 0), seed=case.get("seed", 1))
+    await harness.start()
+    release = RELEASE
+    harness.release_reset(release)
+    await harness.run_until(release + 1.5 * LOCK_LIMIT, stop=lambda h: h.outputs.get("LOCK") == 1)
+    if harness.outputs.get("LOCK") == 1:
+        await harness.run_until(loop.time + HOLD + MARGIN)
+    try:
+        lock_us = lock_time(harness.lock_samples, release, hold=HOLD) * 1e6
+    except NoLock:
+        lock_us = None
+    return harness, lock_us
+
+
+def summary(harness):
+    return dict(band=harness.outputs.get("BAND"), icp=harness.outputs.get("ICP"),
+                err=bool(harness.outputs.get("ERR")), violations=harness.violations[:5],
+                counts=[(item["window"], item["fsel"], item["band"], item["count"]) for item in harness.counts])
+
+
+async def lock_case(dut, case):
+    harness, lock_us = await acquire(dut, case, case["reference_hz"])
+    result = dict(lock_us=lock_us, locked=lock_us is not None, **summary(harness))
+    problems = list(harness.violations[:3])
+    try:
+        wanted_icp = trim_code(harness.counts, int(dut.K.value))
+    except ValueError as error:
+        wanted_icp = str(error)
+    if wanted_icp != result["icp"]:
+        problems.append(f"ICP {result['icp']}, the trim rule gives {wanted_icp}")
+    loop = harness.loop
+    result["band_steps"] = band_steps(loop.oscillator.frequency, result["band"], loop.vdd / 2,
+                                      32 * case["reference_hz"])
+    if abs(result["band_steps"]) > BAND_TOLERANCE:
+        problems.append(f"band {result['band']} is {result['band_steps']:.1f} steps from the target")
+    if lock_us is None:
+        problems.append("LOCK did not rise and hold")
+    elif case.get("timed", True) and lock_us > LOCK_LIMIT * 1e6:
+        problems.append(f"lock took {lock_us:.2f} us")
+    if result["err"]:
+        problems.append("ERR set")
+    result["passed"] = not problems
+    result["detail"] = "; ".join(problems) or f"locked in {lock_us:.2f} us at band {result['band']}, ICP {result['icp']}"
+    return result
+
+
+async def end_band_case(dut, case):
+    """Lock at band 127 with the target half a step below it, where ERR must stay low.
+
+    The reference lies below the low bin and the end-band check adds a count, so
+    the lock time is not held to the limit here.
+    """
+    loop = new_loop(case, 200e6)
+    middle = loop.vdd / 2
+    bottom = loop.oscillator.frequency(127, middle)
+    step = loop.oscillator.frequency(126, middle) - bottom
+    reference_hz = (bottom - 0.5 * step) / 32
+    result = await lock_case(dut, dict(case, reference_hz=reference_hz, timed=False))
+    if result["band"] != 127:
+        result["passed"] = False
+        result["detail"] = f"search ended at band {result['band']}, not 127; " + result["detail"]
+    result["detail"] += f" ({reference_hz / 1e6:.2f} MHz reference)"
+    return result
+
+
+def reachable(loop, reference_hz):
+    """True when some band reaches 32 times the reference inside the tuning range."""
+    target = 32 * reference_hz
+    for band in range(128):
+        low = loop.oscillator.frequency(band, TUNING_RANGE[0])
+        high = loop.oscillator.frequency(band, TUNING_RANGE[1])
+        if min(low, high) <= target <= max(low, high):
+            return True
+    return False
+
+
+async def error_case(dut, case):
+    reference_hz = case["reference_hz"]
+    loop = new_loop(case, reference_hz)
+    if reachable(loop, reference_hz):
+        return dict(passed=False, detail=f"{reference_hz / 1e6:.2f} MHz is inside a band of this set")
+    harness = Harness(dut, loop, seed=case.get("seed", 1))
+    await harness.start()
+    harness.release_reset(RELEASE)
+    await harness.run_until(RELEASE + LOCK_LIMIT, stop=lambda h: h.outputs.get("ERR") == 1)
+    err_time = harness.first_rise("ERR")
+    if err_time is not None:
+        await harness.run_until(loop.time + 2e-6)
+    problems = list(harness.violations[:3])
+    if err_time is None:
+        problems.append("ERR never rose")
+    elif harness.outputs["ERR"] != 1:
+        problems.append("ERR did not stay set")
+    if harness.first_rise("LOCK") is not None:
+        problems.append("LOCK rose")
+    wanted_band = case["band"]
+    if harness.outputs.get("BAND") != wanted_band:
+        problems.append(f"search ended at band {harness.outputs.get('BAND')}, not {wanted_band}")
+    result = summary(harness)
+    result["err_us"] = None if err_time is None else (err_time - RELEASE) * 1e6
+    result["passed"] = not problems
+    result["detail"] = "; ".join(problems) or f"ERR at {result['err_us']:.2f} us, band {wanted_band}, LOCK low"
+    return result
+
+
+async def restarted(harness, after, cycles=8):
+    """True when the search restarts (FRC high, BAND 64) within a few cycles of after."""
+    await harness.run_cycles(cycles)
+    frc = harness.first_rise("FRC", after)
+    band = next((time for time, value in harness.traces["BAND"] if time >= after and value == 64), None)
+    return frc is not None and band is not None
+
+
+async def drift_case(dut, case):
+    harness, lock_us = await acquire(dut, case, case["reference_hz"])
+    if lock_us is None:
+        return dict(passed=False, detail="no lock before the drift")
+    loop = harness.loop
+    start = loop.time
+    loop.scale_frequency(case["factor"], stuck=True)
+    await harness.run_until(start + case["within"], stop=lambda h: h.outputs.get("LOCK") == 0)
+    fall = harness.first_fall("LOCK", start)
+    problems = []
+    if fall is None:
+        problems.append(f"LOCK stayed high for {case['within'] * 1e6:.1f} us")
+    else:
+        if not await restarted(harness, fall):
+            problems.append("the search did not restart")
+        if not await harness.read_register(STATUS) & LOSS:
+            problems.append("loss-of-lock bit not set")
+    result = summary(harness)
+    result["fall_us"] = None if fall is None else (fall - start) * 1e6
+    result["passed"] = not problems
+    result["detail"] = "; ".join(problems) or f"LOCK fell {result['fall_us']:.2f} us after the drift"
+    return result
+
+
+async def stopped_case(dut, case):
+    reference_hz = case["reference_hz"]
+    harness, lock_us = await acquire(dut, case, reference_hz)
+    if lock_us is None:
+        return dict(passed=False, detail="no lock before the reference stopped")
+    loop = harness.loop
+    start = loop.time
+    loop.set_reference(None)
+    await harness.run_until(start + case["stopped"])
+    fall = harness.first_fall("LOCK", start)
+    problems = []
+    if fall is None or fall - start > case["within"]:
+        problems.append("LOCK did not fall while the reference was stopped")
+    elif any(level for time, level in harness.lock_samples if time > fall):
+        problems.append("LOCK rose again while the reference was stopped")
+    loop.set_reference(reference_hz)
+    back = loop.time
+    if not await restarted(harness, back, cycles=16):
+        problems.append("the search did not restart when the reference returned")
+    if not await harness.read_register(STATUS) & LOSS:
+        problems.append("loss-of-lock bit not set")
+    result = summary(harness)
+    result["fall_ns"] = None if fall is None else (fall - start) * 1e9
+    result["passed"] = not problems
+    result["detail"] = "; ".join(problems) or f"LOCK fell {result['fall_ns']:.0f} ns after the reference stopped"
+    return result
+
+
+async def bin_change_case(dut, case):
+    first, second = case["reference_hz"], case["new_reference_hz"]
+    harness, lock_us = await acquire(dut, case, first)
+    if lock_us is None:
+        return dict(passed=False, detail="no lock before the bin change")
+    loop = harness.loop
+    old_band = harness.outputs["BAND"]
+    change = loop.time
+    loop.set_reference(second)
+    await harness.run_until(change + 1.5 * LOCK_LIMIT,
+                            stop=lambda h: h.first_fall("LOCK", change) is not None
+                            and h.outputs.get("LOCK") == 1)
+    if harness.outputs.get("LOCK") == 1:
+        await harness.run_until(loop.time + HOLD + MARGIN)
+    problems = list(harness.violations[:3])
+    try:
+        relock_us = lock_time([item for item in harness.lock_samples if item[0] >= change],
+                              change, hold=HOLD) * 1e6
+    except (NoLock, ValueError) as error:
+        relock_us = None
+        problems.append(f"no relock ({error})")
+    if relock_us is not None and relock_us > LOCK_LIMIT * 1e6:
+        problems.append(f"relock took {relock_us:.2f} us")
+    result = summary(harness)
+    result.update(relock_us=relock_us, old_band=old_band)
+    result["passed"] = not problems
+    result["detail"] = "; ".join(problems) or (f"relocked in {relock_us:.2f} us, band {old_band} "
+                                               f"to {result['band']}")
+    return result
+
+
+CASES = dict(lock=lock_case, end_band=end_band_case, error=error_case, drift=drift_case,
+             stopped=stopped_case, bin_change=bin_change_case,
+             registers=lambda dut, case: register_case(dut))
+
+
+@cocotb.test()
+async def logic_cases(dut):
+    settings = sim.settings()
+    results = []
+    for case in settings["cases"]:
+        try:
+            outcome = await CASES[case["kind"]](dut, case)
+        except Exception as error:
+            outcome = dict(passed=False, detail=f"{type(error).__name__}: {error}",
+                           trace=traceback.format_exc())
+        outcome["name"] = case["name"]
+        results.append(outcome)
+        sim.write_results(dict(cases=results))
+        dut._log.info("%s: %s (%s)", case["name"], "pass" if outcome["passed"] else "FAIL",
+                      outcome["detail"])

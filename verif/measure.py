@@ -1,0 +1,78 @@
+"""Lock time from a sampled LOCK trace."""
+
+import math
+
+
+class NoLock(ValueError):
+    """LOCK did not rise and stay high."""
+
+
+def lock_time(samples, release, hold=0.0):
+    """Seconds from release to the rise of LOCK after which it stays high.
+
+    samples holds (time, level) pairs in rising time order, levels 0 or 1. The
+    rise must come after release and LOCK must then stay high for at least hold
+    seconds up to the last sample.
+    """
+    if not isinstance(release, (int, float)) or not math.isfinite(release):
+        raise ValueError(f"release time {release!r} is not a number")
+    if not samples:
+        raise ValueError("the LOCK trace is empty")
+    last_time = -math.inf
+    for entry in samples:
+        if len(entry) != 2:
+            raise ValueError(f"trace entry {entry!r} is not a (time, level) pair")
+        time, level = entry
+        if not isinstance(time, (int, float)) or not math.isfinite(time):
+            raise ValueError(f"trace time {time!r} is not a number")
+        if time < last_time:
+            raise ValueError(f"trace time {time} comes after {last_time}")
+        if isinstance(level, bool) or level not in (0, 1):
+            raise ValueError(f"LOCK level {level!r} is neither 0 nor 1")
+        last_time = time
+
+    if samples[-1][1] != 1:
+        raise NoLock("LOCK is low at the end of the trace")
+    low = [time for time, level in samples if level == 0]
+    if not low:
+        raise ValueError("the trace never shows LOCK low, so its rise is unknown")
+    rise = next(time for time, level in samples if level == 1 and time > low[-1])
+    if rise < release:
+        raise ValueError(f"LOCK rose at {rise} before the release at {release}")
+    if samples[-1][0] - rise < hold:
+        raise NoLock(f"LOCK held for {samples[-1][0] - rise:.3g} s, less than {hold:.3g} s")
+    return rise - release
+
+
+def trim_code(counts, constant=2000):
+    """Pump code by the trim rule, round(constant / (N5 - N3)) clamped to 1..63.
+
+    counts holds dicts with fsel and count, in the order measured. The last
+    count at each tap (fsel 1 for 3VDD/8, 2 for 5VDD/8) is used, and a
+    difference of zero or less gives the top code.
+    """
+    low = [item["count"] for item in counts if item["fsel"] == 1]
+    high = [item["count"] for item in counts if item["fsel"] == 2]
+    if not low or not high:
+        raise ValueError("no count at one of the forced taps")
+    for value in (low[-1], high[-1]):
+        if isinstance(value, bool) or not isinstance(value, int) or value < 0:
+            raise ValueError(f"count {value!r} is not a count")
+    difference = high[-1] - low[-1]
+    if difference <= 0:
+        return 63
+    return min(63, max(1, math.floor(constant / difference + 0.5)))
+
+
+def band_steps(frequency, band, vtune, target_hz):
+    """Distance of a band from target_hz at vtune, in steps to its neighbour.
+
+    frequency(band, vtune) gives the oscillator frequency in Hz.
+    """
+    if not 0 <= band <= 127:
+        raise ValueError(f"band {band!r} is outside 0..127")
+    here = frequency(band, vtune)
+    there = frequency(band + 1 if band < 127 else band - 1, vtune)
+    if not math.isfinite(here) or not math.isfinite(there) or here == there:
+        raise ValueError(f"band {band} has no step to its neighbour at {vtune} V")
+    return (here - target_hz) / abs(here - there)

@@ -1,0 +1,186 @@
+"""Register case: every register written and read, with ideal clocks and an ideal fcount."""
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
+
+CONTROL, MANUAL_BAND, MANUAL_ICP, BAND, ICP, SEARCH_COUNT, COUNT_LOW, COUNT_HIGH, STATUS = range(9)
+
+RESET_VALUES = {CONTROL: 0x0007, MANUAL_BAND: 0x0040, MANUAL_ICP: 0x0023, BAND: 0x0040,
+                ICP: 0x0023, SEARCH_COUNT: 0, COUNT_LOW: 0, COUNT_HIGH: 0}
+WRITABLE = {CONTROL: 0x000F, MANUAL_BAND: 0x007F, MANUAL_ICP: 0x003F}
+READ_ONLY = (BAND, ICP, SEARCH_COUNT, COUNT_LOW, COUNT_HIGH)
+GAIN_COUNTS = 58
+
+
+class Bus:
+    def __init__(self, dut):
+        self.dut = dut
+
+    async def write(self, address, data):
+        await FallingEdge(self.dut.LCLK)
+        self.dut.REG_ADDR.value = address
+        self.dut.REG_WDATA.value = data
+        self.dut.REG_WE.value = 1
+        await FallingEdge(self.dut.LCLK)
+        self.dut.REG_WE.value = 0
+
+    async def read(self, address):
+        await FallingEdge(self.dut.LCLK)
+        self.dut.REG_ADDR.value = address
+        await RisingEdge(self.dut.LCLK)
+        await ReadOnly()
+        return int(self.dut.REG_RDATA.value)
+
+
+async def divided_clock(dut, running):
+    """FDIVL at twice LCLK, falling edges half a reference period from LCLK edges."""
+    await RisingEdge(dut.LCLK)
+    await Timer(1250, unit="ps")
+    while True:
+        if running["on"]:
+            dut.FDIVL.value = 1
+        await Timer(2500, unit="ps")
+        dut.FDIVL.value = 0
+        await Timer(2500, unit="ps")
+
+
+async def ideal_fcount(dut, log):
+    """Counts of exactly 8W at mid-rail, and GAIN_COUNTS more at the upper tap than the lower."""
+    cycles = 0
+    while True:
+        await RisingEdge(dut.LCLK)
+        await ReadOnly()
+        gate, clear, fsel = int(dut.GATE.value), int(dut.CLR.value), int(dut.FSEL.value)
+        await FallingEdge(dut.LCLK)
+        if clear:
+            dut.Q.value = 0
+        if gate:
+            cycles += 1
+        elif cycles:
+            value = 8 * cycles + (GAIN_COUNTS if fsel == 2 else 0)
+            log.append((cycles, fsel, value))
+            dut.Q.value = value
+            cycles = 0
+
+
+async def wait_for(dut, port, level, cycles):
+    for _ in range(cycles):
+        await RisingEdge(dut.LCLK)
+        await ReadOnly()
+        if int(getattr(dut, port).value) == level:
+            return True
+    return False
+
+
+async def register_case(dut):
+    failures = []
+
+    def expect(what, got, wanted):
+        if got != wanted:
+            failures.append(f"{what}: read 0x{got:04x}, expected 0x{wanted:04x}")
+
+    dut.RST_N.value = 0
+    dut.REG_WE.value = 0
+    dut.REG_ADDR.value = 0
+    dut.REG_WDATA.value = 0
+    dut.Q.value = 0
+    dut.FDIVL.value = 0
+    clock = Clock(dut.LCLK, 10, unit="ns")
+    clock.start()
+    running = {"on": True}
+    counts = []
+    tasks = [cocotb.start_soon(divided_clock(dut, running)), cocotb.start_soon(ideal_fcount(dut, counts))]
+    bus = Bus(dut)
+    for _ in range(4):
+        await RisingEdge(dut.LCLK)
+    # hold the sequencer idle while the reset values are read
+    await FallingEdge(dut.LCLK)
+    dut.RST_N.value = 1
+    for _ in range(3):
+        await RisingEdge(dut.LCLK)
+    await bus.write(CONTROL, 0)
+
+    # reset values
+    for address, value in RESET_VALUES.items():
+        wanted = 0 if address == CONTROL else value
+        expect(f"reset value of register {address}", await bus.read(address), wanted)
+    expect("status after reset", await bus.read(STATUS) & 0x000F, 0)
+    for address in range(9, 16):
+        expect(f"unused address {address}", await bus.read(address), 0)
+
+    # read and write, two patterns
+    for pattern in (0xFFFF, 0x5555, 0xAAAA):
+        for address, mask in WRITABLE.items():
+            if address == CONTROL:
+                continue
+            await bus.write(address, pattern)
+            expect(f"register {address} after writing 0x{pattern:04x}", await bus.read(address),
+                   pattern & mask)
+    before = {address: await bus.read(address) for address in READ_ONLY}
+    for address in READ_ONLY:
+        await bus.write(address, 0xFFFF ^ before[address])
+        expect(f"read-only register {address}", await bus.read(address), before[address])
+
+    # manual mode drives the codes and closes the loop at once
+    await bus.write(MANUAL_BAND, 0x55)
+    await bus.write(MANUAL_ICP, 0x2A)
+    await bus.write(CONTROL, 0x000F)
+    expect("control in manual mode", await bus.read(CONTROL), 0x000F)
+    await RisingEdge(dut.LCLK)
+    await ReadOnly()
+    expect("BAND port in manual mode", int(dut.BAND.value), 0x55)
+    expect("ICP port in manual mode", int(dut.ICP.value), 0x2A)
+    expect("FRC port in manual mode", int(dut.FRC.value), 0)
+    expect("band register in manual mode", await bus.read(BAND), 0x55)
+    expect("pump register in manual mode", await bus.read(ICP), 0x2A)
+    if not await wait_for(dut, "LOCK", 1, 400):
+        failures.append("LOCK did not rise in manual mode with exact FDIVL")
+    expect("status lock bit", await bus.read(STATUS) & 0x1, 0x1)
+
+    # loss of lock is sticky until a one is written back
+    running["on"] = False
+    if not await wait_for(dut, "LOCK", 0, 20):
+        failures.append("LOCK stayed high with FDIVL stopped")
+    running["on"] = True
+    expect("sticky loss bit", await bus.read(STATUS) & 0x4, 0x4)
+    await bus.write(STATUS, 0x0004)
+    expect("loss bit after clearing", await bus.read(STATUS) & 0x4, 0)
+
+    # enables off, then a full calibration against the ideal fcount
+    await bus.write(CONTROL, 0)
+    await RisingEdge(dut.LCLK)
+    await ReadOnly()
+    for port in ("EN_BIAS", "EN_VCO", "EN_CP"):
+        expect(f"{port} with its enable cleared", int(getattr(dut, port).value), 0)
+    expect("FRC while idle", int(dut.FRC.value), 1)
+    await bus.write(CONTROL, 0x0007)
+    if not await wait_for(dut, "FRC", 0, 6000):
+        failures.append("the pump was never released")
+    wanted_icp = round(2000 / GAIN_COUNTS)
+    expect("band chosen with every count at its target", await bus.read(BAND), 0)
+    expect("search count", await bus.read(SEARCH_COUNT), 2048)
+    expect("count at 3VDD/8", await bus.read(COUNT_LOW), 6144)
+    expect("count at 5VDD/8", await bus.read(COUNT_HIGH), 6144 + GAIN_COUNTS)
+    expect("trimmed pump code", await bus.read(ICP), wanted_icp)
+    expect("ICP port", int(dut.ICP.value), wanted_icp)
+    if not await wait_for(dut, "LOCK", 1, 400):
+        failures.append("LOCK did not rise after calibration")
+    status = await bus.read(STATUS)
+    expect("status after calibration", status & 0xF, 0x1)
+    expect("state after calibration", (status >> 4) & 0xF, 6)
+
+    # restart reads back as zero and starts a new search
+    await bus.write(CONTROL, 0x0017)
+    expect("control after restart", await bus.read(CONTROL), 0x0007)
+    await RisingEdge(dut.LCLK)
+    await ReadOnly()
+    expect("FRC after restart", int(dut.FRC.value), 1)
+    expect("LOCK after restart", int(dut.LOCK.value), 0)
+
+    for task in tasks:
+        task.cancel()
+    clock.stop()
+    windows = sorted({cycles for cycles, _, _ in counts})
+    return dict(passed=not failures, detail="; ".join(failures) or "every register read back",
+                windows=windows)
