@@ -44,19 +44,37 @@ vset vhold 0 {vhold}
 
 .control
 set noaskquit
-echo "vcp_v offset_ps charge_fc expected_fc"
-foreach level 0.4 0.6 0.8
-  foreach offset -155 0 155
+echo "vcp_v offset_ps charge_fc"
+foreach level 0.3 0.6 0.9
+  foreach offset -155 -20 0 20 155
     alterparam vhold = $level
     alterparam offset = {$offset*1e-12}
     reset
-    tran 5p 37n 0 5p
-    meas tran charge integ i(vmeas) from=11n to=36n
-    let charge_fc = 1e15 * charge / 5
-    let expected_fc = 1e15 * 407e-6 * $offset * 1e-12
-    echo "charge $level $offset $&charge_fc $&expected_fc"
+    * the second cycle is measured, because later ones differ by under 0.05 fC
+    tran 5p 11.5n 0 5p
+    meas tran charge integ i(vmeas) from=6n to=11n
+    let charge_fc = 1e15 * charge
+    echo "charge $level $offset $&charge_fc"
+    if $offset = -155
+      set early = $&charge_fc
+    end
+    if $offset = -20
+      set lead = $&charge_fc
+    end
+    if $offset = 0
+      set centre = $&charge_fc
+    end
+    if $offset = 20
+      set lag = $&charge_fc
+    end
+    if $offset = 155
+      set late = $&charge_fc
+    end
     destroy all
   end
+  let current_ua = 1e3 * (($late) - ($early)) / 310
+  let zero_offset_ps = -($centre) * 40 / (($lag) - ($lead))
+  echo "vcp $level current_ua $&current_ua zero_crossing_ps $&zero_offset_ps"
 end
 quit
 .endc

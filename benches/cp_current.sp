@@ -60,7 +60,7 @@ vvcp vcp 0 0.6
 
 .control
 set noaskquit
-foreach code 29 39 49
+foreach code 25 35 39 50
   let c = $code
   let b5 = floor(c / 32)
   let b4 = floor(c / 16) - 2 * floor(c / 32)
@@ -83,7 +83,9 @@ foreach code 29 39 49
   let idn = i(vmeasdn)
   let inet = -i(vmeasboth)
   let ipivot = 0.5 * (iup[35] + idn[35])
-  foreach vpoint 0.25 0.3 0.6 0.9 0.95
+  * the last point is the forced lock voltage, vdd/2
+  let half = v(vdd)[0] / 2
+  foreach vpoint 0.25 0.3 0.4 0.5 0.6 0.7 0.8 0.9 0.95 half
     let n = floor(($vpoint - 0.25) / 0.01 + 0.5)
     let a = iup[n]
     let b = idn[n]
@@ -91,7 +93,8 @@ foreach code 29 39 49
     let net = inet[n]
     let updev = 100 * (a / ipivot - 1)
     let dndev = 100 * (b / ipivot - 1)
-    echo "code $code vcp $vpoint iup $&a idn $&b mismatch_pct $&mis both_on_net $&net up_dev_pct $&updev dn_dev_pct $&dndev"
+    let vnow = v(vcp)[n]
+    echo "code $code vcp $&vnow iup $&a idn $&b mismatch_pct $&mis both_on_net $&net up_dev_pct $&updev dn_dev_pct $&dndev"
   end
 end
 quit

@@ -27,8 +27,9 @@ xicp3 icp3 vdd vss sg13g2_tielo
 xicp2 icp2 vdd vss sg13g2_tiehi
 xicp1 icp1 vdd vss sg13g2_tiehi
 xicp0 icp0 vdd vss sg13g2_tiehi
-* forced and parked first, so the replica loop starts settled
-vfrcin frcin 0 pwl(0 0 148n 0 148.1n {vdd})
+* the operating point is solved forced and parked, so the replica loop starts
+* settled and FRC can drop after the first idle cycle
+vfrcin frcin 0 pwl(0 0 8n 0 8.1n {vdd})
 xdrvfrc frc frcin vdd vss sg13g2_inv_1
 xfsel1 fsel1 vdd vss sg13g2_tielo
 xfsel0 fsel0 vdd vss sg13g2_tielo
@@ -41,18 +42,18 @@ xlpf vcpfilter vtune vss lpf
 
 .control
 set noaskquit
-tran 5p 300n 0 5p
-meas tran charge integ i(vmeas) from=200n to=300n
-meas tran chargefirst integ i(vmeas) from=150n to=200n
-meas tran vcpstart avg v(vcp) from=200n to=205n
-meas tran vcpend avg v(vcp) from=295n to=300n
-meas tran tunemax max v(vtune) from=295n to=300n
-meas tran tunemin min v(vtune) from=295n to=300n
-meas tran cpmax max v(vcp) from=295n to=300n
-meas tran cpmin min v(vcp) from=295n to=300n
-meas tran dummymax max v(xcp.dummy) from=295n to=300n
-meas tran dummymin min v(xcp.dummy) from=295n to=300n
-meas tran supply avg i(vddcp) from=200n to=300n
+tran 5p 160n 0 5p
+meas tran charge integ i(vmeas) from=60n to=160n
+meas tran chargefirst integ i(vmeas) from=10n to=60n
+meas tran vcpstart avg v(vcp) from=60n to=65n
+meas tran vcpend avg v(vcp) from=155n to=160n
+meas tran tunemax max v(vtune) from=155n to=160n
+meas tran tunemin min v(vtune) from=155n to=160n
+meas tran cpmax max v(vcp) from=155n to=160n
+meas tran cpmin min v(vcp) from=155n to=160n
+meas tran dummymax max v(xcp.dummy) from=155n to=160n
+meas tran dummymin min v(xcp.dummy) from=155n to=160n
+meas tran supply avg i(vddcp) from=60n to=160n
 let cycle_charge_fc = 1e15 * charge / 20
 let first_charge_fc = 1e15 * chargefirst / 10
 let drift_uv_per_cycle = 1e6 * (vcpend - vcpstart) / 19

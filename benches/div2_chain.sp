@@ -39,6 +39,9 @@ cw_fdiv fdiv 0 5f
 xlogic logic_q logic_n fdivl logic_n vdd_load vdd_load 0 sg13g2_dfrbp_1
 cw_fdivl fdivl 0 20f
 
+* start the latches off their balanced point
+.ic v(op)={vdd-0.1} v(on)={vdd-0.3}
+
 .tran 2p 36n
 .control
 foreach frequency 3.2e9 3.1e9

@@ -21,6 +21,9 @@ xdut cp cn op on ibcml vdd 0 div2
 xload op on out vdd_tspc 0 tspc
 cw_out out 0 25f
 
+* start the latches off their balanced point
+.ic v(op)={vdd-0.1} v(on)={vdd-0.3}
+
 .tran 2p 20n
 .control
 run
@@ -29,6 +32,10 @@ meas tran t_first when out_diff=0 rise=10
 meas tran t_last when out_diff=0 rise=20
 let f_out = 10/(t_last - t_first)
 print f_out
+meas tran t_down when out_diff=0 fall=1 from=$&t_first
+let duty = (t_down - t_first)*f_out
+print duty
+meas tran out_offset avg out_diff from=$&t_first to=$&t_last
 meas tran swing_max max out_diff from=10n to=20n
 meas tran swing_min min out_diff from=10n to=20n
 meas tran op_high max v(op) from=10n to=20n

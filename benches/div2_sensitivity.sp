@@ -21,6 +21,9 @@ xdut cp cn op on ibcml vdd 0 div2
 xload op on out vdd_tspc 0 tspc
 cw_out out 0 25f
 
+* start the latches off their balanced point
+.ic v(op)={vdd-0.1} v(on)={vdd-0.3}
+
 * a swing divides when ratio_div2 reads 2 and ratio_out reads 4
 .tran 2p 20n
 .control

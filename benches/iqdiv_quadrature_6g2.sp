@@ -37,6 +37,10 @@ xload0n CK0_N VDDL 0 strobe_load
 xload90p CK90_P VDDL 0 strobe_load
 xload90n CK90_N VDDL 0 strobe_load
 
+* start the latches off their balanced point
+.ic v(IP)={vdd-0.2} v(IN)={vdd-0.4} v(QP)={vdd-0.2} v(QN)={vdd-0.4}
+.ic v(divq_p)={vdd-0.1} v(divq_n)={vdd-0.3} v(divi_p)={vdd-0.1} v(divi_n)={vdd-0.3}
+
 .control
 tran 2p 10n 0 2p
 wrdata iqdiv_quadrature.data v(TP) v(TN) v(IP) v(IN) v(QP) v(QN) v(CK0_P) v(CK0_N) v(CK90_P) v(CK90_N) i(vsupply) i(vtp) i(vtn)

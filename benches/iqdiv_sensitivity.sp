@@ -38,6 +38,10 @@ xload0n CK0_N VDDL 0 strobe_load
 xload90p CK90_P VDDL 0 strobe_load
 xload90n CK90_N VDDL 0 strobe_load
 
+* start the latches off their balanced point
+.ic v(IP)={vdd-0.2} v(IN)={vdd-0.4} v(QP)={vdd-0.2} v(QN)={vdd-0.4}
+.ic v(divq_p)={vdd-0.1} v(divq_n)={vdd-0.3} v(divi_p)={vdd-0.1} v(divi_n)={vdd-0.3}
+
 .control
 foreach millivolts 140 100 70 50 35
   let amplitude = $millivolts / 1000

@@ -19,9 +19,7 @@ xsin_p ON MP strack VSS sg13_lv_nmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76
 xsin_n OP MN strack VSS sg13_lv_nmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u  $ pair of xsin_p
 xslatch_p ON OP shold VSS sg13_lv_nmos w=14u l=0.13u ng=4 ad=2.66p as=3.71p pd=15.52u ps=23.12u  $ 2.3x the input pair for a firm hold
 xslatch_n OP ON shold VSS sg13_lv_nmos w=14u l=0.13u ng=4 ad=2.66p as=3.71p pd=15.52u ps=23.12u  $ pair of xslatch_p
-* xrs_p is 25 ohm above xrs_n. With equal loads the balanced op point is a
-* saddle that needs the transient op fallback, and the start rests on noise.
-xrs_p VDD OP VSS rppd w=1u l=5.7u  $ 1.5 kohm sets the free-running rate near 1.8 GHz
-xrs_n VDD ON VSS rppd w=1u l=5.6u  $ 1.5 kohm sets the free-running rate near 1.8 GHz
+xrs_p VDD OP VSS rppd w=1u l=5.6u  $ 1.5 kohm sets the free-running rate near 1.8 GHz
+xrs_n VDD ON VSS rppd w=1u l=5.6u  $ pair of xrs_p
 
 .ends div2

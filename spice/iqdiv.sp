@@ -23,7 +23,7 @@ xmin_n IP QP mtrack VSS sg13_lv_nmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.
 xmlatch_p IP IN mhold VSS sg13_lv_nmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u  $ regenerates at ss and 125 C
 xmlatch_n IN IP mhold VSS sg13_lv_nmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u  $ pair of xmlatch_p
 xrm_p VDD IP VSS rppd w=2u l=3.8u  $ 520 ohm, sets the latch gain
-xrm_n VDD IN VSS rppd w=2u l=3.88u  $ 2% long, so the divider leaves its symmetric op point
+xrm_n VDD IN VSS rppd w=2u l=3.8u  $ pair of xrm_p
 
 * slave latch, Q
 xsclk_track strack clk_n VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u  $ 0.42 mA at rest from the replica
