@@ -21,10 +21,10 @@ vb2 band2 0 {b2*vdd}
 vb1 band1 0 {b1*vdd}
 vb0 band0 0 {b0*vdd}
 
-* bias diode, on its own supply so that idd is the oscillator's alone
+* bias block on its own supply, so that idd is the oscillator's alone
 vbias vbias 0 {vdd}
-ibias vbias ibvco 100u
-xdiode ibvco ibvco 0 0 sg13_lv_nmos w=4u l=0.5u as=1.36e-12 ad=1.36e-12 ps=8.68u pd=8.68u
+xbias en ibcp ibcml ibvco ibbuf vbias 0 bias
+cw_ibvco ibvco 0 20f
 
 xlpf vcp vtune 0 lpf
 xcoil tp tn vdd 0 coil
@@ -37,10 +37,9 @@ cload_n tn 0 40f
 * kick
 ikick 0 tp pulse(0 200u 50p 10p 10p 40p 1)
 
-.tran 3p {tstop}
+.tran 3p {tstop} 0 3p
 .control
 op
-print v(xvco.vb) v(xvco.e) v(xvco.gate) v(xvco.vgate) v(xvco.vhalf) i(vdd)
 run
 let vd = v(tp) - v(tn)
 let vbc1 = v(xvco.b1) - v(tp)
@@ -51,10 +50,12 @@ let freq = 15 / (tb - ta)
 meas tran amp max vd from=$&tfrom
 meas tran vbc max vbc1 from=$&tfrom
 meas tran vemin min v(xvco.e) from=$&tfrom
+meas tran veavg avg v(xvco.e) from=$&tfrom
+meas tran vb avg v(xvco.vb) from=$&tfrom
 meas tran idd avg i(vdd) from=$&tfrom
 let settled = 0.9 * amp
 meas tran tstart when vd=$&settled rise=1
-print freq amp vbc vemin idd tstart
+print freq amp vbc vemin veavg vb idd tstart
 wrdata vco_tran.txt vd
 .endc
 .end

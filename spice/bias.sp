@@ -31,14 +31,14 @@ xcc NZ VR cap_cmim w=25.8u l=25.8u  $ 1 pF miller
 xlcp IBCP PG VDD VDD sg13_lv_pmos w=8u l=2u m=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ 20 uA
 xlcml IBCML PG VDD VDD sg13_lv_pmos w=8u l=2u m=10 as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ 100 uA
 xlbuf IBBUF PG VDD VDD sg13_lv_pmos w=8u l=2u m=10 as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ 100 uA
-xlvg IBVCO PG VDD VDD sg13_lv_pmos w=7.8u l=2u m=3 as=2.652p ad=2.652p ps=16.28u pd=16.28u  $ 29 uA constant-gm share, rises with temperature
-xlvb IBVCO OA VDD VDD sg13_lv_pmos w=8u l=2u m=7 as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ 71 uA vbe/r share, falls with temperature
+xlvg IBVCO PG VDD VDD sg13_lv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u  $ 12.5 uA constant-gm share, rises toward 125 C
+xlvb IBVCO OA VDD VDD sg13_lv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u  $ 12.5 uA vbe/r share, holds the swing at -40 C
 
 * output diodes
 xdcp IBCP IBCP VSS VSS sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ interface diode, 20 uA
 xdcml IBCML IBCML VSS VSS sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ interface diode, 100 uA
 xdbuf IBBUF IBBUF VSS VSS sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ interface diode, 100 uA
-xdvco IBVCO IBVCO VSS VSS sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ interface diode, 100 uA
+xdvco IBVCO IBVCO VSS VSS sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ interface diode, 25 uA
 
 * disable
 xoff1 PG EN VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ small, only holds a gate at the rail
