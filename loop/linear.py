@@ -2,18 +2,11 @@
 
 import numpy as np
 
+from model.filter import transimpedance
+
 FILTER = dict(r2=15e3, c2=16e-12, c1=0.6e-12, r3=5e3, c3=0.1e-12)
 VARACTOR_LOAD = 0.15e-12
 RATIO = 32
-
-
-def transimpedance(s, r2, c2, c1, r3, c3, load=VARACTOR_LOAD):
-    """VTUNE over pump current, from the whole network."""
-    c3 = c3 + load
-    branch_zero = r2 + 1 / (s * c2)
-    branch_ripple = r3 + 1 / (s * c3)
-    admittance = s * c1 + 1 / branch_zero + 1 / branch_ripple
-    return (1 / admittance) / (1 + s * r3 * c3)
 
 
 def open_loop(frequency, current, gain_hz_per_v, delay=0.0, scale_rc=1.0, **filter_values):
@@ -21,7 +14,7 @@ def open_loop(frequency, current, gain_hz_per_v, delay=0.0, scale_rc=1.0, **filt
     values["r2"] *= scale_rc
     values["r3"] *= scale_rc
     s = 2j * np.pi * np.asarray(frequency)
-    z = transimpedance(s, **values)
+    z = transimpedance(frequency, dict({"load": VARACTOR_LOAD}, **values))
     return current * gain_hz_per_v * z / (RATIO * s) * np.exp(-s * delay)
 
 
