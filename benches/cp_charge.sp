@@ -50,7 +50,7 @@ foreach level 0.3 0.6 0.9
     alterparam vhold = $level
     alterparam offset = {$offset*1e-12}
     reset
-    * the second cycle is measured, because later ones differ by under 0.05 fC
+    * the second cycle is measured, because later ones differ by under 0.2 fC
     tran 5p 11.5n 0 5p
     meas tran charge integ i(vmeas) from=6n to=11n
     let charge_fc = 1e15 * charge

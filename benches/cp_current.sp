@@ -60,7 +60,7 @@ vvcp vcp 0 0.6
 
 .control
 set noaskquit
-foreach code 25 35 39 50
+foreach code 25 35 39 50 63
   let c = $code
   let b5 = floor(c / 32)
   let b4 = floor(c / 16) - 2 * floor(c / 32)

@@ -8,10 +8,10 @@ VDD over a resistor of the filter's kind. The up sources are set by a replica
 branch of two up and two down units, whose amplifier holds the replica node at
 VCP. The amplifier sees VCP through a low pass of about 1 us (250 kohm and
 4 pF), so it follows the settled control voltage and not the ripple of each
-pulse. While UP or DN is low, its current is steered into a dummy node of 2 pF,
-which a complementary unity-gain buffer holds at VCP. The steering gates are
-cross-coupled latches, so the PMOS pair only overlaps low and the NMOS pair
-only overlaps high, and the common source nodes never float.
+pulse. While UP or DN is low, its current is steered into a dummy node of 8 pF,
+which a buffer holds at VCP. The steering gates are cross-coupled latches, so
+the PMOS pair only overlaps low and the NMOS pair only overlaps high, and the
+common source nodes never float.
 
 .. list-table::
    :header-rows: 1
@@ -41,7 +41,36 @@ from the oscillator gain, and the trimmed code lies between about 25 and 50.
 
 The design target is an up to down match within 1.5% at the operating point
 (VCP at VDD/2 after the trim), which keeps the static offset under 10 ps with
-the pfd reset overlap of 0.41 ns (0.64 ns slow).
+the pfd reset overlap of 0.41 ns (0.64 ns slow). Because temperature drift
+after calibration moves the lock point toward the ends of the control range,
+the static offset must also hold from 0.3 to 0.9 V.
+
+Amplifiers
+----------
+
+The replica amplifier and the dummy buffer have the same first stage. An NMOS
+and a PMOS input pair are folded into one cascoded NMOS mirror, so the loop
+keeps its gain and its offset stays within about 1 mV while the weight moves
+from one pair to the other across 0.3 to 0.9 V at 1.14 V. Both share one
+cascode bias.
+
+The replica amplifier drives the up-source gates (vbp) directly. Its 1 pF
+Miller capacitor to the replica node, in series with 20 kohm, keeps the
+replica loop between 1.2 and 6.2 MHz with 70 degrees or more of phase margin.
+
+The dummy buffer adds a common-source output stage of 40 uA, because the
+off-side steering devices load the dummy with the DAC's output conductance and
+leave an output stage little gain of its own. It is compensated by 0.8 pF
+from the dummy to the first-stage output through 30 kohm, which gives 62
+degrees or more of phase margin. The 8 pF on the dummy holds the node while
+one current is steered into it alone, which happens at every edge because the
+down pair switches 20 to 60 ps ahead of the up pair.
+
+The loop figures of this section come from AC runs of a copy of the pump
+with each loop broken at its amplifier's input (schematic, tt_1v20_25c,
+ss_1v14_125c and ff_1v26_m40c, VCP 0.3, 0.6 and 0.9 V, code 39). These are
+diagnostic runs and no bench keeps them. The closed-loop response of the
+dummy is in the results below.
 
 Results
 -------
@@ -51,6 +80,79 @@ Every figure below is a schematic simulation of the pump, from
 the table. The IBCP bias is an ideal 20 uA into a diode, and UP and DN come
 through kit inverters or the real pfd. Mismatch is (up - down) over the mean
 of the two.
+
+Dummy node
+~~~~~~~~~~
+
+Largest difference between the dummy and VCP from 0.3 to 0.9 V in mV, with UP
+and DN idle so that both currents run through the dummy, from a DC sweep of
+VCP (benches/cp_dummy.sp, schematic). The same sweep at tt_1v20_25c with VDD
+at 1.14 V gives 0.10 mV or less at every code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 12 12 12
+
+   * - Corner
+     - code 0
+     - code 25
+     - code 39
+     - code 50
+     - code 63
+   * - tt_1v20_25c
+     - 0.08
+     - 0.07
+     - 0.08
+     - 0.08
+     - 0.09
+   * - ss_1v14_125c
+     - 0.25
+     - 0.26
+     - 0.25
+     - 0.22
+     - 0.21
+   * - ff_1v26_m40c
+     - 0.03
+     - 0.03
+     - 0.03
+     - 0.04
+     - 0.05
+
+Closed-loop response from VCP to the dummy at code 39, peaking in dB and -3 dB
+bandwidth in MHz (benches/cp_dummy.sp, schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner
+     - 0.3 V peak
+     - 0.3 V band
+     - 0.6 V peak
+     - 0.6 V band
+     - 0.9 V peak
+     - 0.9 V band
+   * - tt_1v20_25c
+     - 0.02
+     - 26.7
+     - 0.25
+     - 36.4
+     - 0.17
+     - 14.0
+   * - ss_1v14_125c
+     - 0.05
+     - 12.9
+     - 0.54
+     - 17.8
+     - 0.08
+     - 4.7
+   * - ff_1v26_m40c
+     - 0.02
+     - 52.9
+     - 0.09
+     - 63.4
+     - 0.19
+     - 38.6
 
 Current against VCP
 ~~~~~~~~~~~~~~~~~~~
@@ -84,92 +186,91 @@ and ff_1v26_m40c). VDD/2 is 0.60, 0.57 and 0.63 V at the three corners.
      - down
      - mismatch
    * - 0.3
-     - 381.9
+     - 378.1
      - 377.0
-     - +1.29
-     - 305.7
-     - 302.5
-     - +1.07
-     - 495.9
-     - 480.5
-     - +3.17
-   * - 0.4
-     - 392.6
-     - 391.1
-     - +0.37
-     - 313.2
-     - 312.3
      - +0.29
-     - 504.8
+     - 303.3
+     - 302.5
+     - +0.28
+     - 482.2
+     - 480.5
+     - +0.36
+   * - 0.4
+     - 392.1
+     - 391.1
+     - +0.25
+     - 313.0
+     - 312.3
+     - +0.21
+     - 502.1
      - 500.5
-     - +0.86
+     - +0.32
    * - 0.5
-     - 401.9
+     - 402.2
      - 401.5
-     - +0.11
-     - 318.6
+     - +0.18
+     - 319.0
      - 318.7
-     - -0.01
-     - 518.0
-     - 516.4
-     - +0.31
-   * - 0.6
-     - 406.7
-     - 407.2
-     - -0.12
-     - 321.0
-     - 321.7
-     - -0.20
-     - 527.8
-     - 527.3
      - +0.10
-   * - 0.7
-     - 408.6
-     - 409.5
-     - -0.21
-     - 322.1
-     - 322.9
-     - -0.25
-     - 532.4
-     - 532.6
-     - -0.05
-   * - 0.8
-     - 409.5
-     - 410.4
-     - -0.24
-     - 322.5
-     - 323.5
-     - -0.32
-     - 534.1
-     - 534.7
-     - -0.10
-   * - 0.9
-     - 409.5
-     - 411.1
-     - -0.39
-     - 320.9
-     - 324.0
-     - -0.99
-     - 534.7
-     - 535.7
-     - -0.18
-   * - VDD/2
-     - 406.7
+     - 517.9
+     - 516.4
+     - +0.28
+   * - 0.6
+     - 407.4
      - 407.2
-     - -0.12
-     - 320.5
-     - 321.1
-     - -0.16
-     - 529.7
-     - 529.4
      - +0.05
+     - 321.6
+     - 321.7
+     - -0.02
+     - 528.3
+     - 527.3
+     - +0.20
+   * - 0.7
+     - 409.4
+     - 409.5
+     - -0.03
+     - 322.7
+     - 322.9
+     - -0.07
+     - 533.1
+     - 532.6
+     - +0.10
+   * - 0.8
+     - 410.3
+     - 410.4
+     - -0.05
+     - 323.3
+     - 323.5
+     - -0.06
+     - 534.9
+     - 534.7
+     - +0.05
+   * - 0.9
+     - 411.0
+     - 411.1
+     - -0.03
+     - 324.1
+     - 324.0
+     - +0.04
+     - 535.9
+     - 535.7
+     - +0.04
+   * - VDD/2
+     - 407.4
+     - 407.2
+     - +0.05
+     - 321.1
+     - 321.1
+     - +0.01
+     - 530.3
+     - 529.4
+     - +0.17
 
 Mean current in uA and mismatch in percent at VDD/2 for codes across the trim
-range, with the largest mismatch between 0.3 and 0.9 V (benches/cp_current.sp,
-schematic, same three corners). The match at the operating point is within
-0.66% at every corner and code. Outside it the mismatch grows toward 0.3 V,
-where the replica amplifier runs on its PMOS half alone, and reaches 3.4% at
-ff_1v26_m40c.
+range and at full scale, with the largest mismatch between 0.3 and 0.9 V
+(benches/cp_current.sp, schematic, same three corners). The match is within
+0.59% at VDD/2 and 0.61% over the whole range for codes 25 to 50 at every
+corner.
 
 .. list-table::
    :header-rows: 2
@@ -196,45 +297,59 @@ ff_1v26_m40c.
      - at VDD/2
      - worst, 0.3 to 0.9 V
    * - 25
-     - 262
-     - -0.64
-     - +1.02 at 0.3 V
+     - 263
+     - -0.47
+     - -0.55 at 0.7 V
      - 207
-     - -0.66
-     - +0.74 at 0.3 V
-     - 341
-     - -0.51
-     - +2.88 at 0.3 V
+     - -0.49
+     - -0.52 at 0.7 V
+     - 342
+     - -0.39
+     - -0.54 at 0.8 V
    * - 35
      - 366
-     - -0.27
-     - +1.21 at 0.3 V
-     - 288
-     - -0.30
-     - +0.97 at 0.3 V
+     - -0.09
+     - +0.21 at 0.3 V
+     - 289
+     - -0.13
+     - -0.19 at 0.7 V
      - 476
-     - -0.11
-     - +3.09 at 0.3 V
+     - +0.01
+     - +0.27 at 0.3 V
    * - 39
      - 407
-     - -0.12
-     - +1.29 at 0.3 V
-     - 321
-     - -0.16
-     - +1.07 at 0.3 V
-     - 530
      - +0.05
-     - +3.17 at 0.3 V
+     - +0.29 at 0.3 V
+     - 321
+     - +0.01
+     - +0.28 at 0.3 V
+     - 530
+     - +0.17
+     - +0.36 at 0.3 V
    * - 50
      - 520
-     - +0.27
-     - +1.51 at 0.3 V
+     - +0.44
+     - +0.52 at 0.4 V
      - 410
-     - +0.21
-     - -1.51 at 0.9 V
-     - 676
-     - +0.47
-     - +3.40 at 0.3 V
+     - +0.38
+     - +0.56 at 0.3 V
+     - 677
+     - +0.59
+     - +0.61 at 0.5 V
+   * - 63
+     - 652
+     - +0.88
+     - +0.90 at 0.5 V
+     - 514
+     - +0.81
+     - -1.42 at 0.9 V
+     - 848
+     - +1.07
+     - +1.07 at 0.6 V
+
+With EN low the pump draws the ladder current alone (39.7 uA at
+tt_1v20_25c) and puts at most 1.1 nA into VCP between 0.25 and 0.95 V
+(11 nA at ss_1v14_125c).
 
 Charge per cycle against phase offset
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -242,10 +357,10 @@ Charge per cycle against phase offset
 Net charge into VCP in fC over one reference cycle, with the real pfd driven
 at 200 MHz through 50 ohm and FDIV late by the offset, VCP held on 1 nF, at
 code 39 (benches/cp_charge.sp, schematic, at each corner named). The second
-cycle after the first reference edge is measured. The zero crossing is the
-offset at which the charge is zero, from the points at -20, 0 and +20 ps, and
-is the static offset that the pump and pfd would give a loop locked at that
-VCP.
+cycle after the first reference edge is measured, and later cycles differ by
+under 0.2 fC. The zero crossing is the offset at which the charge is zero,
+from the points at -20, 0 and +20 ps, and is the static offset that the pump
+and pfd would give a loop locked at that VCP.
 
 .. list-table::
    :header-rows: 1
@@ -261,81 +376,80 @@ VCP.
      - zero crossing (ps)
    * - tt_1v20_25c
      - 0.3
-     - -38.1
-     - +6.4
-     - +13.3
-     - +20.5
-     - +62.8
-     - -37.6
+     - -54.0
+     - -5.4
+     - +2.2
+     - +10.0
+     - +58.8
+     - -5.6
    * - tt_1v20_25c
      - 0.6
-     - -57.2
-     - -7.1
-     - +0.9
-     - +9.3
-     - +62.7
+     - -60.7
+     - -6.9
+     - +1.6
+     - +10.4
+     - +66.3
+     - -3.7
+   * - tt_1v20_25c
+     - 0.9
+     - -53.7
+     - -6.4
+     - +1.3
+     - +9.4
+     - +61.4
+     - -3.2
+   * - ss_1v14_125c
+     - 0.3
+     - -42.3
+     - -3.2
+     - +2.9
+     - +9.1
+     - +48.8
+     - -9.4
+   * - ss_1v14_125c
+     - 0.6
+     - -46.8
+     - -4.3
+     - +2.3
+     - +9.2
+     - +53.4
+     - -7.0
+   * - ss_1v14_125c
+     - 0.9
+     - -39.4
+     - -2.7
+     - +3.2
+     - +9.4
+     - +49.6
+     - -10.7
+   * - ff_1v26_m40c
+     - 0.3
+     - -69.5
+     - -7.3
+     - +2.4
+     - +12.4
+     - +73.6
+     - -4.8
+   * - ff_1v26_m40c
+     - 0.6
+     - -79.2
+     - -9.3
+     - +1.7
+     - +13.2
+     - +84.9
+     - -3.0
+   * - ff_1v26_m40c
+     - 0.9
+     - -72.4
+     - -9.0
+     - +1.2
+     - +12.1
+     - +80.9
      - -2.3
-   * - tt_1v20_25c
-     - 0.9
-     - -46.9
-     - -14.3
-     - -8.8
-     - -2.9
-     - +38.3
-     - +31.0
-   * - ss_1v14_125c
-     - 0.3
-     - -29.0
-     - +6.9
-     - +12.5
-     - +18.2
-     - +53.6
-     - -44.2
-   * - ss_1v14_125c
-     - 0.6
-     - -44.7
-     - -5.2
-     - +1.1
-     - +7.5
-     - +49.7
-     - -3.4
-   * - ss_1v14_125c
-     - 0.9
-     - -43.6
-     - -18.0
-     - -13.9
-     - -9.5
-     - +20.4
-     - +65.1
-   * - ff_1v26_m40c
-     - 0.3
-     - -39.3
-     - +16.9
-     - +25.7
-     - +35.0
-     - +88.1
-     - -56.8
-   * - ff_1v26_m40c
-     - 0.6
-     - -72.9
-     - -8.3
-     - +2.0
-     - +12.9
-     - +81.1
-     - -3.8
-   * - ff_1v26_m40c
-     - 0.9
-     - -55.7
-     - -11.7
-     - -4.1
-     - +4.1
-     - +61.9
-     - +10.5
 
-Near 0.6 V the slope for small offsets is close to the DC current (408 uA
-against 407 uA at tt_1v20_25c), and the zero crossing is within 4 ps at every
-corner. Toward either end of the range the charge at zero offset grows and the
-slope falls, which the section on the range ends explains.
+The zero crossing stays within 11 ps from 0.3 to 0.9 V at every corner, and
+the charge slope over +/-155 ps is 363 to 410 uA at tt_1v20_25c against a DC
+current of 407 uA.
 
 Pulses in lock
 ~~~~~~~~~~~~~~
@@ -357,57 +471,176 @@ cycles.
      - ss_1v14_125c
      - ff_1v26_m40c
    * - net charge per cycle, cycles 11 to 30 after release (fC)
-     - +5.32
-     - -3.33
-     - +9.05
+     - +6.66
+     - -3.72
+     - +10.95
    * - net charge per cycle, first 10 cycles (fC)
-     - +5.21
-     - -3.15
-     - +8.85
+     - +6.06
+     - -3.23
+     - +10.06
    * - VCP drift per cycle (uV)
-     - +349
-     - -211
-     - +594
+     - +442
+     - -247
+     - +742
    * - VCP ripple, peak to peak (mV)
-     - 52.2
-     - 44.6
-     - 61.0
+     - 50.9
+     - 43.5
+     - 59.6
    * - VTUNE ripple, peak to peak (mV)
-     - 24.0
-     - 17.0
-     - 30.6
+     - 23.7
+     - 16.7
+     - 30.3
    * - dummy node ripple, peak to peak (mV)
-     - 21.0
-     - 15.2
-     - 25.1
+     - 5.1
+     - 3.6
+     - 6.3
    * - pump supply power (uW)
-     - 737
-     - 569
-     - 974
+     - 780
+     - 611
+     - 1021
    * - pump current at VDD/2, code 39 (uA)
-     - 407.0
-     - 320.8
-     - 529.5
+     - 407.3
+     - 321.1
+     - 529.9
    * - static offset, net charge over current (ps)
-     - -13.1
-     - +10.4
-     - -17.1
+     - -16.3
+     - +11.6
+     - -20.7
 
-These offsets are larger than the zero crossings of the pfd bench at 0.6 V,
-because the pulses here are ideal and coincident and VCP carries the filter
-ripple, which the dummy buffer follows only in part. They are for the record,
-and the loop model takes its offset from a pulse bench of its own.
+These offsets are larger than the zero crossings of the charge bench, because
+the pulses here are ideal and coincident and VCP carries the filter ripple.
+During the pulse VCP falls by about 40 mV while the dummy stays at the mean
+of VCP, and when the pairs switch back, their overlap sends the current
+toward the lower of the two nodes. A copy of the pump with an ideal follower
+on the dummy gives +5.2 fC at tt_1v20_25c. The loop model takes its offset
+from a pulse bench of its own.
 
-Range ends
-----------
+Current in pulses
+~~~~~~~~~~~~~~~~~
 
-At either end of the tuning range one steering pair works in triode, so its
-common source node follows whichever node it is steered to. The dummy buffer
-holds the dummy 10.9 mV above VCP at 0.3 V and 16.5 mV below it at 0.9 V
-(tt_1v20_25c), and each switching event then moves about 0.8 pF of DAC and
-switch capacitance by that difference, once a cycle and always from VCP. This
-is the source of the VCP dependence in the charge table. A loop that locks
-near VDD/2 after the trim is not affected, but the static offset grows after
-temperature drift moves the lock point toward 0.3 or 0.9 V. The buffer must
-track VCP within about 1 mV over the range to remove it, and that change is
-still open (doc/failures/cp-dummy-tracking.md).
+Charge per cycle against edge error with the real pfd and the pump driving
+the loop filter itself, every filter node started at VDD/2, expressed as the
+current that the extra width of UP or DN delivers, from the points at -100,
+0 and +100 ps (benches/cp_efficiency.sp, schematic). The ratio is that
+current over the DC current at VDD/2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 8 14 14 14 14
+
+   * - Corner
+     - Code
+     - up (uA)
+     - down (uA)
+     - up ratio
+     - down ratio
+   * - tt_1v20_25c
+     - 39
+     - 268
+     - 267
+     - 0.66
+     - 0.66
+   * - tt_1v20_25c
+     - 63
+     - 376
+     - 374
+     - 0.57
+     - 0.58
+   * - ss_1v14_125c
+     - 39
+     - 217
+     - 211
+     - 0.68
+     - 0.66
+   * - ss_1v14_125c
+     - 63
+     - 312
+     - 298
+     - 0.60
+     - 0.58
+   * - ff_1v26_m40c
+     - 39
+     - 313
+     - 341
+     - 0.59
+     - 0.64
+   * - ff_1v26_m40c
+     - 63
+     - 427
+     - 471
+     - 0.50
+     - 0.56
+
+With VCP held on 1 nF the same pulses deliver the DC current. With the real
+filter VCP rises by tens of millivolts through C1 during the pulse. The
+steering pairs work in triode, so the common node of each pair that is on
+follows VCP, and the charge that moves it is returned to the dummy when the pair switches back, never reaching
+the filter. Each switched node adds about 160 fF at code 39 (a 10 mV step of
+VCP in a copy of benches/cp_current.sp, tt_1v20_25c), most of it the drains
+of the DAC sources behind the closed bit switches, so the ratio falls as the
+code rises. A copy of the pump with the bit-switch gates held at cascode
+levels by ideal sources (0.30 and 0.90 V, diagnostic only) raised the ratio at
+code 63 to 0.76 and 0.77 at tt_1v20_25c.
+
+Forced VCP
+~~~~~~~~~~
+
+Deviation of VCP from its tap in mV with FRC asserted and UP and DN toggling
+at 200 MHz with unequal widths, code 39, from 20 to 80 ns (benches/cp_force.sp,
+schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Corner
+     - FSEL 00
+     - FSEL 01
+     - FSEL 10
+   * - tt_1v20_25c
+     - -0.05 to +0.04
+     - -0.05 to +0.04
+     - -0.05 to +0.04
+   * - ss_1v14_125c
+     - -0.01 to +0.07
+     - -0.01 to +0.07
+     - -0.02 to +0.05
+   * - ff_1v26_m40c
+     - -0.06 to +0.05
+     - -0.06 to +0.05
+     - -0.06 to +0.04
+
+Start-up
+~~~~~~~~
+
+Time in ns from EN rising until vbp and vbn are within 1 mV of their final
+values and the dummy is within 1 mV of its final offset from VCP, with VCP
+forced to VDD/2 through the filter, code 39 and UP and DN idle
+(benches/cp_start.sp, schematic). The pump is ready when the last of the
+three has settled.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21
+
+   * - Corner
+     - vbp
+     - vbn
+     - dummy
+   * - tt_1v20_25c
+     - 516
+     - 355
+     - 584
+   * - ss_1v14_125c
+     - 524
+     - 207
+     - 614
+   * - ff_1v26_m40c
+     - 522
+     - 397
+     - 574
+
+While the replica loop settles, the up and down currents parked in the dummy
+differ by hundreds of microamperes, so the dummy swings by several hundred
+millivolts before it settles, and its swing couples into vbp and vbn through
+the DAC.

@@ -52,7 +52,7 @@ xmvbnoff vbn enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1
 * replica branch
 xmrepup repup vbp VDD VDD sg13_lv_pmos w=24u l=1u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u  $ two up units
 xmrepupsw repupsw VSS repup VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ bit switch density
-xmrepupst rep VSS repupsw VDD sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u  $ matches the main steering drop at code 39
+xmrepupst rep VSS repupsw VDD sg13_lv_pmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u  $ up and down equal at vdd/2 and code 39
 xmrepdnst rep VDD repdnsw VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ matches the main steering drop at code 39
 xmrepdnsw repdnsw VDD repdn VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ bit switch density
 xmrepdn repdn vbn VSS VSS sg13_lv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u  $ two down units
@@ -63,30 +63,54 @@ xmrepdn repdn vbn VSS VSS sg13_lv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.3
 * through a 1 us low pass and follows only the settled control voltage
 xrvcpslow VCP vcpslow VSS rppd w=0.5u l=480u  $ about 250 kohm, gate load only
 xcvcpslow vcpslow VSS cap_cmim w=51.6u l=51.6u  $ 4 pf, 1 us with the resistor, far below the 8 mhz loop
+* two complementary halves with mirrors of their own each carry an offset, and the output moves as the
+* weight shifts from one half to the other across the range, so both amplifiers below fold both pairs
+* into one cascoded mirror, which holds the offset within about 1 mV from 0.3 to 0.9 V at 1.14 V
 xmrntail rntail nbias VSS VSS sg13_lv_nmos w=0.4u l=0.5u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u  $ 2 uA, low gm for the miller split
-xmrnp rnd rep rntail VSS sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ 1 uA a side, long for offset
-xmrnm vbp vcpslow rntail VSS sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ 1 uA a side, long for offset
-xmrnloadp rnd rnd VDD VDD sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ long for gain at 1 uA
-xmrnloadm vbp rnd VDD VDD sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ long for gain at 1 uA
+xmrnp rfoldp rep rntail VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 1 uA a side, long for offset
+xmrnm rfoldm vcpslow rntail VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 1 uA a side, long for offset
 xmrptail rptail pbias VDD VDD sg13_lv_pmos w=0.8u l=0.5u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u  $ 2 uA, low gm for the miller split
-xmrpp rpd rep rptail rptail sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 1 uA a side, long for offset
-xmrpm vbp vcpslow rptail rptail sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 1 uA a side, long for offset
-xmrploadp rpd rpd VSS VSS sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ long for gain at 1 uA
-xmrploadm vbp rpd VSS VSS sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ long for gain at 1 uA
-xccomp vbp rep cap_cmim w=26u l=26u  $ 1 pf miller, splits vbp and the replica node
+xmrpp rlowp rep rptail rptail sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 1 uA a side, long for offset
+xmrpm rlowm vcpslow rptail rptail sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 1 uA a side, long for offset
+xmrtopp rfoldp pbias VDD VDD sg13_lv_pmos w=0.8u l=0.5u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u  $ 2 uA, twice the nmos pair's share
+xmrtopm rfoldm pbias VDD VDD sg13_lv_pmos w=0.8u l=0.5u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u  $ 2 uA, twice the nmos pair's share
+xmrfoldp rmirror pcascode rfoldp VDD sg13_lv_pmos w=0.8u l=0.5u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u  $ dummy amplifier density, shares its bias
+xmrfoldm vbp pcascode rfoldm VDD sg13_lv_pmos w=0.8u l=0.5u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u  $ dummy amplifier density, shares its bias
+xmrmirp rlowp rmirror VSS VSS sg13_lv_nmos w=0.4u l=2u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u  $ dummy amplifier density
+xmrmirm rlowm rmirror VSS VSS sg13_lv_nmos w=0.4u l=2u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u  $ dummy amplifier density
+xmrcasp rmirror ncascode rlowp VSS sg13_lv_nmos w=3.2u l=2u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u  $ dummy amplifier density, shares its bias
+xmrcasm vbp ncascode rlowm VSS sg13_lv_nmos w=3.2u l=2u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u  $ dummy amplifier density, shares its bias
+xrrzero vbp rzero VSS rppd w=0.5u l=38.5u  $ 20 kohm, zero near the replica node's pole
+xccomp rzero rep cap_cmim w=25.8u l=25.8u  $ 1 pf miller, splits vbp and the replica node
 
 * dummy buffer
-xmdntail dntail nbias VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 20 uA, enough for the dummy mismatch
-xmdnp dnd VCP dntail VSS sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 10 uA a side, gm for the dummy pole
-xmdnm dummy dummy dntail VSS sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 10 uA a side, gm for the dummy pole
-xmdnloadp dnd dnd VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 10 uA, matched to the pair
-xmdnloadm dummy dnd VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 10 uA, matched to the pair
-xmdptail dptail pbias VDD VDD sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ 20 uA, enough for the dummy mismatch
-xmdpp dpd VCP dptail dptail sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ 10 uA a side, gm for the dummy pole
-xmdpm dummy dummy dptail dptail sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ 10 uA a side, gm for the dummy pole
-xmdploadp dpd dpd VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 10 uA, matched to the pair
-xmdploadm dummy dpd VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 10 uA, matched to the pair
-xcdummy dummy VSS cap_cmim w=36.5u l=36.5u  $ 2 pf keeps the dummy within about 25 mV of vcp while one pair is on alone
+* the off-side steering devices load the dummy with the dac's output conductance, so a common-source
+* stage follows the folded stage and the folded stage carries the loop gain
+xmdntail dntail nbias VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 10 uA, carries the loop above mid-rail
+xmdnp dfoldp VCP dntail VSS sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ 5 uA a side, wide to stay saturated at 0.9 V and 1.14 V
+xmdnm dfoldm dummy dntail VSS sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ 5 uA a side, wide to stay saturated at 0.9 V and 1.14 V
+xmdptail dptail pbias VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 10 uA, carries the loop below mid-rail
+xmdpp dlowp VCP dptail dptail sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ 5 uA a side, long for offset
+xmdpm dlowm dummy dptail dptail sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ 5 uA a side, long for offset
+xmdtopp dfoldp pbias VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 10 uA, twice the nmos pair's share
+xmdtopm dfoldm pbias VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 10 uA, twice the nmos pair's share
+xmdfoldp dout pcascode dfoldp VDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 5 to 10 uA, low drop into the mirror
+xmdfoldm dmirror pcascode dfoldm VDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 5 to 10 uA, low drop into the mirror
+xmdmirp dlowp dmirror VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ narrow, so dmirror clears the cascode at 5 uA and 125 C
+xmdmirm dlowm dmirror VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ narrow, so dmirror clears the cascode at 5 uA and 125 C
+xmdcasp dout ncascode dlowp VSS sg13_lv_nmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u  $ wide for a low drop, long for output resistance
+xmdcasm dmirror ncascode dlowm VSS sg13_lv_nmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u  $ wide for a low drop, long for output resistance
+xmdout dummy dout VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ gm for the output pole, gate near dmirror
+xmdload dummy pbias VDD VDD sg13_lv_pmos w=16u l=0.5u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u  $ 40 uA, sources the pump's up and down mismatch
+xrdzero dout dzero VSS rppd w=0.5u l=57.7u  $ 30 kohm, zero below the output pole
+xcdcomp dzero dummy cap_cmim w=23.1u l=23.1u  $ 0.8 pf miller, 60 degrees or more from 0.3 to 0.9 V
+xcdummy dummy VSS cap_cmim w=73u l=73u  $ 8 pf holds the dummy while one current is steered in alone
+
+* cascode bias
+xmpcascode pcascode pcascode VDD VDD sg13_lv_pmos w=0.5u l=3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ weak diode, fold sources about 0.3 V below vdd
+xmpcassink pcascode nbias VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ 2.5 uA
+xmncascode ncascode ncascode VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ weak diode, mirror drains near 0.24 V
+xmncassource ncascode pbias VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ 2.5 uA
 
 * current dac
 xinvicp5 icpb5 ICP5 VDD VSS sg13g2_inv_1
