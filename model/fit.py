@@ -22,11 +22,12 @@ from loop import kit, measure
 from model import benches, params as parameter_sets
 from model.oscillator import Oscillator, fit_tank
 from osc import measure as oscillator_measure
+from verif.measure import pump_code, trim_constant
 
 WORKERS = 2
 WINDOW = 768
 RATIO = 32
-TRIM_K = 2000
+TRIM_K = trim_constant()
 BINS = (200e6, 193.75e6)
 BAND_ENDS = (0, 63, 64, 127)
 CURVE_POINTS = (0.25, 0.375, 0.5, 0.625, 0.75)
@@ -281,7 +282,7 @@ def trim_code(frequency_low, frequency_high, reference_hz):
     counts = (frequency_high - frequency_low) * WINDOW * 2 / reference_hz / 8
     if counts <= 0:
         raise FitError("the oscillator gain is not positive")
-    return int(min(63, max(1, round(TRIM_K / round(counts)))))
+    return pump_code(int(round(counts)), TRIM_K)
 
 
 # pfd and pump pulses

@@ -2,6 +2,7 @@ import math
 
 import pytest
 
+from verif import measure
 from verif.measure import NoLock, band_steps, lock_time, trim_code
 
 
@@ -142,3 +143,28 @@ def test_band_steps_bad_input_raises():
         band_steps(lambda band, vtune: 6.4e9, 10, 0.6, 6.4e9)
     with pytest.raises(ValueError):
         band_steps(lambda band, vtune: math.nan, 10, 0.6, 6.4e9)
+
+
+def test_pump_code_known_answers_and_clamps():
+    assert measure.pump_code(58, 2000) == 34
+    assert measure.pump_code(29, 2000) == 63
+    assert measure.pump_code(57, 2900) == 51
+    assert measure.pump_code(4000, 2000) == 1
+    assert measure.pump_code(0, 2000) == 63
+    assert measure.pump_code(-3, 2000) == 63
+
+
+def test_pump_code_refuses_a_count_that_is_not_whole():
+    for value in (57.6, "57", None, True):
+        with pytest.raises(ValueError):
+            measure.pump_code(value, 2000)
+
+
+def test_trim_constant_read_from_the_logic(tmp_path):
+    assert measure.trim_constant() > 0
+    source = tmp_path / "top.sv"
+    source.write_text("module top #(\n    parameter int K = 3150,\n    parameter int W = 8\n) ();\nendmodule\n")
+    assert measure.trim_constant(source) == 3150
+    source.write_text("module top #(parameter int W = 8) ();\nendmodule\n")
+    with pytest.raises(ValueError):
+        measure.trim_constant(source)

@@ -1,6 +1,8 @@
-"""Lock time from a sampled LOCK trace."""
+"""Lock time from a sampled LOCK trace, and the logic's trim rule."""
 
 import math
+import re
+from pathlib import Path
 
 
 class NoLock(ValueError):
@@ -44,7 +46,29 @@ def lock_time(samples, release, hold=0.0):
     return rise - release
 
 
-def trim_code(counts, constant=2000):
+def trim_constant(source=None):
+    """The trim constant K, the default of the parameter in the logic's top module."""
+    source = Path(source) if source else Path(__file__).resolve().parent.parent / "rtl" / "pll_logic.sv"
+    found = re.findall(r"parameter\s+int\s+K\s*=\s*(\d+)", source.read_text())
+    if len(found) != 1:
+        raise ValueError(f"{source} does not give the trim constant K exactly once")
+    return int(found[0])
+
+
+def pump_code(difference, constant=None):
+    """ICP by the trim rule, round(K / (N5 - N3)) clamped to 1..63.
+
+    A difference of zero or less gives the top code, as the logic does.
+    """
+    if isinstance(difference, bool) or not isinstance(difference, int):
+        raise ValueError(f"count difference {difference!r} is not a whole number")
+    if difference <= 0:
+        return 63
+    constant = trim_constant() if constant is None else constant
+    return min(63, max(1, math.floor(constant / difference + 0.5)))
+
+
+def trim_code(counts, constant=None):
     """Pump code by the trim rule, round(constant / (N5 - N3)) clamped to 1..63.
 
     counts holds dicts with fsel and count, in the order measured. The last
@@ -58,10 +82,7 @@ def trim_code(counts, constant=2000):
     for value in (low[-1], high[-1]):
         if isinstance(value, bool) or not isinstance(value, int) or value < 0:
             raise ValueError(f"count {value!r} is not a count")
-    difference = high[-1] - low[-1]
-    if difference <= 0:
-        return 63
-    return min(63, max(1, math.floor(constant / difference + 0.5)))
+    return pump_code(high[-1] - low[-1], constant)
 
 
 def band_steps(frequency, band, vtune, target_hz):

@@ -4,6 +4,8 @@ import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 
+from verif.measure import pump_code
+
 CONTROL, MANUAL_BAND, MANUAL_ICP, BAND, ICP, SEARCH_COUNT, COUNT_LOW, COUNT_HIGH, STATUS = range(9)
 
 RESET_VALUES = {CONTROL: 0x0007, MANUAL_BAND: 0x0040, MANUAL_ICP: 0x0023, BAND: 0x0040,
@@ -157,7 +159,7 @@ async def register_case(dut):
     await bus.write(CONTROL, 0x0007)
     if not await wait_for(dut, "FRC", 0, 6000):
         failures.append("the pump was never released")
-    wanted_icp = round(2000 / GAIN_COUNTS)
+    wanted_icp = pump_code(GAIN_COUNTS, int(dut.K.value))
     expect("band chosen with every count at its target", await bus.read(BAND), 0)
     expect("search count", await bus.read(SEARCH_COUNT), 2048)
     expect("count at 3VDD/8", await bus.read(COUNT_LOW), 6144)
