@@ -34,6 +34,12 @@ CURVE_POINTS = (0.25, 0.375, 0.5, 0.625, 0.75)
 DRIFT_POINTS = (0.375, 0.625)
 FIRST_HOLD = 3e-9
 HOLD = 1.5e-9
+# After a VTUNE step the slice gates settle through 20 kohm and the weakly
+# inverted gate replicas with a tail of 10 to 20 ns, and 1.5 ns after a step
+# the tank reads about 20% of that step short (band 41 at tt_1v20_25c, 0.45 to
+# 0.6 V). A point started from its own operating point is within 0.6 MHz at
+# 8 ns, high by about the same at every VTUNE, so curve points run alone.
+POINT_HOLD = 8e-9
 MEASURE_WINDOW = 0.75e-9
 TRACE_WINDOW = 2e-9
 OSCILLATOR_STEP = 4e-12
@@ -208,7 +214,7 @@ def read_force(folder):
 
 # oscillator
 
-def oscillator_job(name, settings, temp=None):
+def oscillator_job(name, settings, temp=None, first=FIRST_HOLD):
     """The oscillator run, with a finer-stepped one to fall back on.
 
     At 5 ps steps the transient aborted at -40 C (ff_1v26_m40c, and
@@ -218,8 +224,24 @@ def oscillator_job(name, settings, temp=None):
     """
     def make(step):
         return lambda header, netlist, folder: benches.oscillator_steps(
-            header, netlist, folder, settings, FIRST_HOLD, HOLD, step, temp)
+            header, netlist, folder, settings, first, HOLD, step, temp)
     return name, make(OSCILLATOR_STEP), make(FALLBACK_STEP)
+
+
+def point_jobs(name, band, shares, vdd, temp=None):
+    return [oscillator_job(f"{name}_{share * 1000:.0f}", [(band, share * vdd)], temp, POINT_HOLD)
+            for share in shares]
+
+
+def curve_points(runner, name, band, shares, vdd):
+    """Frequency at each VTUNE share, every point its own run, and the middle run's delay."""
+    results = runner.many(point_jobs(name, band, shares, vdd))
+    frequencies, counts = [], []
+    for folder, _, made in results:
+        (frequency,), count = read_oscillator(folder, made, vdd)
+        frequencies.append(frequency)
+        counts.append(count)
+    return frequencies, counts[len(counts) // 2]
 
 
 def read_oscillator(folder, made, vdd):
@@ -480,9 +502,7 @@ def fit(folder, header, netlist, corner, log=print):
     # the band that the search reaches in the 200 MHz bin, through the whole VTUNE range
     tap = force["voltage"][0]
     rough = rough_bands(ends, inductance, vdd, tap)[0]
-    (band_folder, _, made), = runner.many([oscillator_job(f"oscillator_band{rough}",
-                                                          [(rough, f * vdd) for f in CURVE_POINTS])])
-    frequencies, count = read_oscillator(band_folder, made, vdd)
+    frequencies, count = curve_points(runner, f"oscillator_band{rough}", rough, CURVE_POINTS, vdd)
     curves = {str(rough): dict(vtune=[f * vdd for f in CURVE_POINTS], frequency=frequencies)}
 
     def tank_with(curves):
@@ -502,14 +522,14 @@ def fit(folder, header, netlist, corner, log=print):
     # because a prediction of the search to the band is not reliable
     drift_temps = [other for other in (-40.0, 125.0) if other != temp]
     jobs = [pulse_job(code)]
-    jobs += [oscillator_job(f"oscillator_drift{int(other)}",
-                            [(main_band, f * vdd) for f in DRIFT_POINTS], other)
-             for other in drift_temps]
+    for other in drift_temps:
+        jobs += point_jobs(f"oscillator_drift{int(other)}", main_band, DRIFT_POINTS, vdd, other)
     results = runner.many(jobs)
     pulse = pulse_fit(read_pulse(results[0][0], vdd, PULSE_RELEASE), pump, code)
     drift = {}
-    for other, (drift_folder, _, made) in zip(drift_temps, results[1:]):
-        frequencies, _ = read_oscillator(drift_folder, made, vdd)
+    for index, other in enumerate(drift_temps):
+        runs = results[1 + index * len(DRIFT_POINTS):1 + (index + 1) * len(DRIFT_POINTS)]
+        frequencies = [read_oscillator(folder, made, vdd)[0][0] for folder, _, made in runs]
         drift[str(int(other))] = dict(band=main_band, vtune=[f * vdd for f in DRIFT_POINTS],
                                       frequency=frequencies)
     tank, chosen = tank_with(curves)

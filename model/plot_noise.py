@@ -1,6 +1,6 @@
 """doc/phase_noise.png, phase noise by source at the typical corner.
 
-    python3 -m model.plot_noise [--sources build/noise/tt_band40.json]
+    python3 -m model.plot_noise [--sources build/noise/tt_band41.json]
 
 Without --sources it runs measure_sources at tt_1v20_25c first (under a CPU
 minute). The lock point (band, VTUNE, pump code and current, local gain and
@@ -21,11 +21,11 @@ import matplotlib.pyplot as plt
 from loop import kit
 from model import noise
 
-BAND = 40
-VTUNE = 0.5405
-ICP = 43
-CURRENT = 274.2e-6
-KV = 162.5e6
+BAND = 41
+VTUNE = 0.5695
+ICP = 54
+CURRENT = 336.1e-6
+KV = 207.1e6
 DELAY = 0.97e-9
 OUTPUT = kit.ROOT / "doc" / "phase_noise.png"
 LABELS = {"oscillator": "oscillator", "pump": "pump", "filter_r2": "R2", "filter_r3": "R3",

@@ -68,9 +68,7 @@ def measure_band(params, band, header, netlist, folder):
     vdd = float(params["corner"]["vdd"])
     runner = fit.Runner(folder, header, netlist, log=lambda text: print(f"note: {text}"))
     fractions = fit.CURVE_POINTS[1:3]
-    (run_folder, _, made), = runner.many([fit.oscillator_job(f"oscillator_band{band}",
-                                                             [(band, f * vdd) for f in fractions])])
-    frequencies, _ = fit.read_oscillator(run_folder, made, vdd)
+    frequencies, _ = fit.curve_points(runner, f"oscillator_band{band}", band, fractions, vdd)
     measured = copy.deepcopy(params)
     measured["oscillator"]["bands"][str(band)] = dict(vtune=[f * vdd for f in fractions],
                                                      frequency=frequencies)

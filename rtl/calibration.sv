@@ -1,5 +1,5 @@
 module calibration #(
-    parameter int K = 2000,
+    parameter int K = 3300,
     parameter int START_CYCLES = 50,
     parameter int SETTLE_CYCLES = 185,
     parameter int GAIN_WINDOW = 768,

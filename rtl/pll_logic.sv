@@ -1,5 +1,5 @@
 module pll_logic #(
-    parameter int K = 2000,
+    parameter int K = 3300,
     parameter int START_CYCLES = 50,
     parameter int SETTLE_CYCLES = 185
 ) (

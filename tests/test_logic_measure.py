@@ -89,9 +89,9 @@ def counts(low, high):
 
 
 def test_trim_code_known_answers():
-    assert trim_code(counts(6123, 6181)) == 34
-    assert trim_code(counts(6000, 6057)) == 35
-    assert trim_code(counts(6000, 6040)) == 50
+    assert trim_code(counts(6123, 6181), constant=2000) == 34
+    assert trim_code(counts(6000, 6057), constant=2000) == 35
+    assert trim_code(counts(6000, 6040), constant=2000) == 50
     assert trim_code(counts(6000, 6080), constant=4000) == 50
 
 
@@ -104,12 +104,12 @@ def test_trim_code_clamps():
     assert trim_code(counts(6000, 6010)) == 63
     assert trim_code(counts(6000, 6000)) == 63
     assert trim_code(counts(6100, 6000)) == 63
-    assert trim_code(counts(0, 16000)) == 1
+    assert trim_code(counts(0, 16000), constant=2000) == 1
 
 
 def test_trim_code_takes_the_last_counts():
     measured = counts(5000, 5100) + counts(6000, 6040)
-    assert trim_code(measured) == 50
+    assert trim_code(measured, constant=2000) == 50
 
 
 @pytest.mark.parametrize("measured", [

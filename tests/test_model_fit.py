@@ -53,8 +53,9 @@ def test_pulse_fit_needs_both_signs_of_error():
         fit.pulse_fit(rows(0.61, 0.66, 0.0, [60e-12, 120e-12, 180e-12, 240e-12]), PUMP, 36)
 
 
-def test_trim_rule_as_the_logic_applies_it():
+def test_trim_rule_as_the_logic_applies_it(monkeypatch):
     # 60 MHz over the two forced points at 200 MHz is 57.6 counts, so ICP = round(2000 / 58)
+    monkeypatch.setattr(fit, "TRIM_K", 2000)
     assert fit.trim_code(6.37e9, 6.43e9, 200e6) == 34
     with pytest.raises(fit.FitError):
         fit.trim_code(6.43e9, 6.37e9, 200e6)

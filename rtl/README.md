@@ -82,7 +82,7 @@ Unlisted bits read 0 and ignore writes. The sequencer runs only while all three 
 
 | Parameter | Default | Use |
 |---|---|---|
-| K | 2000 | trim constant |
+| K | 3300 | trim constant: ICP = round(K / (N5 - N3)), set from the model so that the trimmed loop sits near 7.6 MHz |
 | START_CYCLES | 50 | wait after reset before the first search count |
 | SETTLE_CYCLES | 185 | wait after every change of the forced tap |
 
