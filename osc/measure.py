@@ -8,7 +8,7 @@ import math
 
 import numpy as np
 
-from loop.measure import MeasurementError, edges
+from loop.measure import MeasurementError, edges, trap_corrected  # noqa: F401
 
 LOW = 0.3
 HIGH = 0.9
@@ -64,25 +64,6 @@ def frequency(time, value, start, stop, settle=5e-4, name="oscillator"):
         raise MeasurementError(f"{name}: {first / 1e9:.4f} GHz then {second / 1e9:.4f} GHz, "
                                "not settled")
     return float(mean)
-
-
-def trap_corrected(measured, steps):
-    """Frequency of the circuit from one simulated with trapezoidal steps.
-
-    The trapezoidal rule turns a phase step w*h into 2*atan(w*h/2), so the
-    simulated tank runs slow by about (w*h)^2/12 (0.12% at 6.4 GHz and 3 ps).
-    Uneven steps are taken at the power mean that the same error weights.
-    """
-    steps = np.asarray(steps, dtype=float)
-    if steps.size == 0 or not np.all(np.isfinite(steps)) or np.any(steps <= 0):
-        raise MeasurementError("time steps are missing or not positive")
-    if not (math.isfinite(measured) and measured > 0):
-        raise MeasurementError(f"frequency {measured} is not a positive number")
-    step = math.sqrt(np.sum(steps ** 3) / np.sum(steps))
-    half_turn = math.pi * measured * step
-    if half_turn >= 0.5:
-        raise MeasurementError(f"{step * 1e12:.2f} ps steps are too coarse for {measured / 1e9:.3f} GHz")
-    return math.tan(half_turn) / (math.pi * step)
 
 
 def window_steps(time, start, stop):

@@ -1,0 +1,182 @@
+"""Reference spur with the transistor pump in lock, as signoff's bench `spur`.
+
+Run by hand with `python3 -m spur.bench`; SIGNOFF_CORNER picks the corner.
+"""
+
+import argparse
+import math
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from loop import decks, kit
+from loop import measure as loop_measure
+from loop.presets import PRESETS
+from loop.run_loop import cpu_seconds, fit_point, load, measure_refbuf_delay, simulate
+from spur import measure
+from verif.measure import pump_code as trim_rule, trim_constant
+
+TARGET_HZ = decks.REFERENCE_HZ * decks.RATIO
+TRIM_K = trim_constant()
+TRIM_CYCLES = 768
+TSPC_RATIO = 8
+
+# 2.5 ns points keep the bench near 3 CPU minutes. Against 8 ns points at
+# ss_1v14_125c they read the local gain within 1% and the lock voltage within 4 mV.
+OSCILLATOR_STOP = 2.5e-9
+OSCILLATOR_WINDOW = 1e-9
+OSCILLATOR_STEP = 4e-12
+LOCK_SPAN = 0.04
+WORKERS = 2
+
+# a whole number of FDIV periods leaves FDIV at mid-rail at the operating
+# point, which then fails at ss_1v14_125c
+FIRST_EDGE = 6.25e-9
+APPLIED_ERROR = 10e-12
+# The filter zero (R2 C2, 240 ns) leaves a slow ring with a period near 130 ns
+# after release. 90 ns puts the window past its first swing, where the edge
+# error still moves 2.2 ps across the window at 50 ns.
+SETTLE_TIME = 90e-9
+CYCLES = 6
+STEP = 20e-12
+NAMES = ["v(refck)", "v(fdiv)", "v(vtune)"]
+
+
+def fcount(frequency_hz, reference_hz=decks.REFERENCE_HZ, cycles=TRIM_CYCLES):
+    """Whole 800 MHz edges in cycles of LCLK (REF / 2)."""
+    return math.floor(frequency_hz / TSPC_RATIO * cycles * 2 / reference_hz)
+
+
+def pump_code(low_hz, high_hz, reference_hz=decks.REFERENCE_HZ, constant=TRIM_K):
+    """ICP from the oscillator at 3VDD/8 and 5VDD/8 by the logic's trim rule."""
+    low = fcount(low_hz, reference_hz)
+    high = fcount(high_hz, reference_hz)
+    if high <= low:
+        raise loop_measure.MeasurementError(
+            f"the count does not rise from 3VDD/8 to 5VDD/8 ({low} to {high})")
+    return low, high, trim_rule(high - low, constant)
+
+
+def lock_point(points):
+    """Lock voltage and local gain from the two points that bracket 6.4 GHz."""
+    for first, second in zip(points, points[1:]):
+        if first["circuit"] <= TARGET_HZ <= second["circuit"]:
+            gain = (second["circuit"] - first["circuit"]) / (second["vtune"] - first["vtune"])
+            return first["vtune"] + (TARGET_HZ - first["circuit"]) / gain, gain
+    raise loop_measure.MeasurementError(
+        f"{TARGET_HZ / 1e9:.2f} GHz lies outside {points[0]['vtune']:.3f} to "
+        f"{points[-1]['vtune']:.3f} V at this band")
+
+
+def oscillator_points(folder, header, netlist, band, voltages):
+    def one(vtune):
+        text = decks.oscillator_fit(header, netlist, band, vtune, OSCILLATOR_STOP, OSCILLATOR_STEP)
+        waves, _ = simulate(folder / f"oscillator_{vtune:.4f}", text)
+        time, wave = load(waves, ["v(tp)", "v(tn)", "v(vtune)"])
+        return fit_point(time, wave, OSCILLATOR_STOP, OSCILLATOR_WINDOW)
+
+    with ThreadPoolExecutor(WORKERS) as pool:
+        points = list(pool.map(one, voltages))
+    for first, second in zip(points, points[1:]):
+        if second["vtune"] <= first["vtune"] or second["circuit"] <= first["circuit"]:
+            listed = ", ".join(f"{point['circuit'] / 1e9:.4f}" for point in points)
+            raise loop_measure.MeasurementError(f"the oscillator does not rise with VTUNE ({listed} GHz)")
+    return points
+
+
+def lock_deck(header, netlist, band, code, points, vdd, lock_voltage, applied_error, stop):
+    fit = [(point["vtune"], point["circuit"]) for point in points]
+    text, release = decks.settling_loop(header, netlist, dict(band=band, icp=code), fit, vdd / 2,
+                                        FIRST_EDGE, applied_error, stop, STEP, NAMES)
+
+    # C2 starts at the lock voltage, so that only the small phase error has to
+    # settle. With this .ic the first Newton pass at ss_1v14_125c ends in a NaN
+    # from the bias block's diode HBT, so the operating point is found by gmin
+    # stepping alone (noopiter).
+    anchor = ".options method=trap reltol=1e-3"
+    if text.count(anchor) != 1:
+        raise RuntimeError("the settling deck has no single options line")
+    text = text.replace(anchor, f".ic v(xlpf.nz)={lock_voltage:.5f}\n{anchor} noopiter")
+    return text, release
+
+
+def window(time, wave, vdd, release):
+    """The last CYCLES whole reference cycles, once SETTLE_TIME has passed."""
+    ref_edges = loop_measure.edges(time, wave["v(refck)"], vdd / 2, name="REFCK")
+    ref_edges = ref_edges[ref_edges < time[-1] - decks.PERIOD / 2]
+    if ref_edges.size < CYCLES + 1:
+        raise loop_measure.MeasurementError(f"the run has {ref_edges.size} reference edges")
+    start = ref_edges[-CYCLES - 1]
+    if start < release + SETTLE_TIME - decks.PERIOD:
+        raise loop_measure.MeasurementError(
+            f"the window starts {(start - release) * 1e9:.1f} ns after release, before the loop has settled")
+    ref_edges = ref_edges[-CYCLES - 1:]
+    feedback_edges = loop_measure.edges(time, wave["v(fdiv)"], vdd / 2, name="FDIV")
+    errors = loop_measure.pair_errors(ref_edges, feedback_edges, decks.PERIOD)
+    return start, start + CYCLES * decks.PERIOD, ref_edges, errors
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--band", type=int, help="band code in place of the corner's preset")
+    args = parser.parse_args(argv)
+
+    corner = kit.corner_from_env()
+    band = args.band if args.band is not None else PRESETS.get(corner["name"], {}).get("band")
+    if band is None:
+        print(f"spur: no preset band for corner {corner['name']}", file=sys.stderr)
+        return 1
+    folder = Path(os.environ.get("SIGNOFF_DIR", kit.ROOT / "build" / "spur" / corner["name"])).resolve()
+    header, netlist = kit.prepare(folder, corner)
+    kit.bench_cells(Path(netlist).parent, netlist, decks.BENCH_CELLS)
+    vdd = corner["vdd"]
+    mark = cpu_seconds()
+
+    # oscillator with its real loads
+    voltages = [3 * vdd / 8, vdd / 2 - LOCK_SPAN, vdd / 2 + LOCK_SPAN, 5 * vdd / 8]
+    points = oscillator_points(folder, header, netlist, band, voltages)
+    low, high, code = pump_code(points[0]["circuit"], points[-1]["circuit"])
+    lock_voltage, gain = lock_point(points[1:3])
+    print(f"note: oscillator at band {band} (schematic, real loads, step-corrected): "
+          + ", ".join(f"{point['vtune']:.4f} V {point['circuit'] / 1e9:.4f} GHz" for point in points)
+          + f"; {TARGET_HZ / 1e9:.2f} GHz at {lock_voltage:.4f} V, local gain {gain / 1e6:.1f} MHz/V")
+    print(f"note: trim counts N3 {low} and N5 {high} give pump code {code}")
+
+    buffer_delay = measure_refbuf_delay(folder, header, netlist, vdd)
+
+    # pump in lock
+    stop = FIRST_EDGE + APPLIED_ERROR + 1.5e-9 + SETTLE_TIME + (CYCLES + 1) * decks.PERIOD
+    text, release = lock_deck(header, netlist, band, code, points, vdd, lock_voltage,
+                              APPLIED_ERROR - buffer_delay, stop)
+    waves, _ = simulate(folder / "lock", text)
+    time, wave = load(waves, NAMES)
+    start, finish, ref_edges, errors = window(time, wave, vdd, release)
+    settling = measure.settling(time, wave["v(vtune)"], ref_edges, errors)
+    print(f"note: over {start * 1e9:.2f} to {finish * 1e9:.2f} ns the edge error moves "
+          f"{settling['edge_drift_s'] * 1e12:.2f} ps (at most {measure.EDGE_DRIFT_LIMIT * 1e12:.1f}) "
+          f"and VTUNE's cycle mean {settling['vtune_drift_v'] * 1e3:.3f} mV "
+          f"(at most {measure.VTUNE_DRIFT_LIMIT * 1e3:.1f})")
+    measure.check_settled(settling)
+    figures = measure.reference_spur(time, wave["v(vtune)"], gain, decks.REFERENCE_HZ, start, finish)
+
+    print(f"note: pump in lock (schematic refbuf, pfd, cp, lpf and bias around the fitted "
+          f"oscillator), {start * 1e9:.2f} to {finish * 1e9:.2f} ns: settled VTUNE "
+          f"{figures['mean_v']:.4f} V against {lock_voltage:.4f} V fitted, edge error "
+          f"{np.mean(errors) * 1e12:.2f} ps with a spread of {np.ptp(errors) * 1e12:.2f} ps, "
+          f"VTUNE ripple {figures['ripple_v'] * 1e3:.3f} mV at 200 MHz and "
+          f"{figures['second_v'] * 1e3:.3f} mV at 400 MHz")
+    print(f"note: second harmonic sideband {figures['second_dbc']:.2f} dBc")
+    print(f"note: cpu time of this bench {(cpu_seconds() - mark) / 60:.2f} min")
+    print(f"spur_dbc = {figures['spur_dbc']:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (ValueError, RuntimeError, OSError) as error:
+        print(f"spur: {error}", file=sys.stderr)
+        sys.exit(1)
