@@ -2,12 +2,17 @@
 
 import numpy as np
 
-from loop import kit
+from loop import kit, linear
 
 REFERENCE_HZ = 200e6
 PERIOD = 1 / REFERENCE_HZ
 RATIO = 32
 EDGE = 50e-12
+
+FINISH_AFTER = 0.4e-9
+
+# wrdata's default six digits give two steps under 0.1 ps apart the same time
+CONTROL = [".control", "set numdgt=12"]
 
 CODE_NETS = ([f"band{bit}" for bit in reversed(range(7))] +
              [f"icp{bit}" for bit in reversed(range(6))])
@@ -16,6 +21,10 @@ COUNT_NETS = [f"q{bit}" for bit in reversed(range(14))]
 
 def ns(value):
     return f"{value * 1e9:.5f}n"
+
+
+def ps(value):
+    return f"{value * 1e12:.2f}p"
 
 
 def tie_lines(prefix, value, width):
@@ -72,18 +81,22 @@ def preset_lines(preset):
     ]
 
 
-def oscillator_fit(header, netlist, preset, vtune, stop, step):
-    """Oscillator with its real loads at one fixed VTUNE, for the fit."""
+def oscillator_fit(header, netlist, band, vtune, stop, step):
+    """Oscillator with its real loads at one band and VTUNE, for the fit."""
     lines = [
-        "oscillator at the preset band with its divider and strobe loads",
+        "oscillator with its divider and strobe loads at one band and VTUNE",
         *includes(header, netlist),
         "",
         "vdd vdd 0 {vdd}",
         "vddl vddl 0 {vdd}",
-        f"vtune_source tune_source 0 {vtune}",
-        "rtune tune_source vtune 5k",
         "",
-        *tie_lines("band", preset["band"], 7),
+        "* VTUNE through the loop filter, so the varactor sees the loop's own",
+        "* ripple impedance; 1 kohm stands for the force switch and ladder tap",
+        f"vtune_source tune_source 0 {vtune:.5f}",
+        "rtune tune_source vcp 1k",
+        "xlpf vcp vtune 0 lpf",
+        "",
+        *tie_lines("band", band, 7),
         "xtie_en en vdd 0 sg13g2_tiehi",
         "",
         "xbias en ibcp ibcml ibvco ibbuf vdd 0 bias",
@@ -111,15 +124,21 @@ def oscillator_fit(header, netlist, preset, vtune, stop, step):
         "cw_dump dump 0 5f",
         "cw_dumn dumn 0 5f",
         "cw_f800 f800 0 10f",
+        "cw_vcp vcp 0 10f",
         "cw_vtune vtune 0 20f",
         "",
+        "* the operating point needs the filter nodes near the forced value",
+        f".ic v(vcp)={vtune:.5f} v(xlpf.nz)={vtune:.5f} v(vtune)={vtune:.5f}",
         "* start from a small tank imbalance",
         ".ic v(tp)={vdd+0.01} v(tn)={vdd-0.01}",
+        "* start the divider latches off their balanced point",
+        ".ic v(ip)={vdd-0.2} v(in)={vdd-0.4} v(qp)={vdd-0.2} v(qn)={vdd-0.4}",
+        ".ic v(d2p)={vdd-0.1} v(d2n)={vdd-0.3} v(dump)={vdd-0.1} v(dumn)={vdd-0.3}",
         ".options method=trap reltol=1e-3",
-        ".control",
-        "save v(tp) v(tn)",
-        f"tran {step * 1e12:.1f}p {ns(stop)} 0 {step * 1e12:.1f}p",
-        "wrdata waves.txt v(tp) v(tn)",
+        *CONTROL,
+        "save v(tp) v(tn) v(vtune)",
+        f"tran {ps(step)} {ns(stop)} 0 {ps(step)}",
+        "wrdata waves.txt v(tp) v(tn) v(vtune)",
         ".endc",
         ".end",
     ]
@@ -140,7 +159,7 @@ def refbuf_delay(header, netlist):
         "cw_refck refck 0 10f",
         "cw_lclk lclk 0 30f",
         ".options method=trap reltol=1e-3",
-        ".control",
+        *CONTROL,
         "save v(ref) v(refck)",
         "tran 2p 14n 0 5p",
         "wrdata waves.txt v(ref) v(refck)",
@@ -150,18 +169,21 @@ def refbuf_delay(header, netlist):
     return "\n".join(lines) + "\n"
 
 
-def transistor_loop(header, netlist, preset, vdd, vtune, probe_until, applied_error,
-                    settle_cycles, step, save):
+def transistor_loop(header, netlist, preset, vdd, lock_voltage, first_error, buffer_delay,
+                    cycles, step, save):
     """Whole transistor deck started in lock.
 
-    REF stays low while the oscillator and dividers start, with VTUNE forced
-    and the pump parked. At probe_until the run stops, the next FDIV edge is
-    found, REF is started applied_error after it and FRC is released in the
-    idle part of that cycle, then the run resumes. With REF low the PFD holds
-    DN, so the first REF edge only clears it and every later REF edge pairs
-    with the FDIV edge just before it.
+    VTUNE, VCP and the C2 node start at the lock voltage with FRC low and the
+    pfd reset. A first pass with REF low runs to
+    the first FDIV rising edge. The second pass repeats the start with REF
+    edges from first_error (FDIV minus REFCK) after that edge on, for the
+    counted cycles. The oscillator's start pushes charge into VTUNE through
+    the varactor, so the second pass starts VTUNE and VCP lower by the level
+    that charge gave them in the first pass.
     """
-    stop = probe_until + 2 * PERIOD + (settle_cycles + 2) * PERIOD
+    half = vdd / 2
+    vcp_load = linear.FILTER["c1"] + 10e-15
+    vtune_load = linear.FILTER["c3"] + linear.VARACTOR_LOAD + 20e-15
     lines = [
         "whole loop on transistors started in lock",
         *includes(header, netlist),
@@ -172,8 +194,7 @@ def transistor_loop(header, netlist, preset, vdd, vtune, probe_until, applied_er
         *reference_lines(1.0),
         "",
         *preset_lines(preset),
-        "",
-        *release_lines(1.0),
+        "xtie_frc frc vdd 0 sg13g2_tielo",
         "",
         "xcore ref ck0_p ck0_n ck90_p ck90_n lclk fdivl " + " ".join(CODE_NETS) +
         " frc fsel1 fsel0 en_bias en_vco en_cp gate clr " + " ".join(COUNT_NETS) + " vdd 0 pll_core",
@@ -186,26 +207,48 @@ def transistor_loop(header, netlist, preset, vdd, vtune, probe_until, applied_er
         "cw_lclk lclk 0 30f",
         "cw_fdivl fdivl 0 20f",
         "",
-        "* the operating point needs the filter nodes near the forced value",
-        f".ic v(xcore.vtune)={vtune} v(xcore.vcp)={vtune} v(xcore.xlpf.nz)={vtune}",
+        "* filter nodes at the lock voltage; the pump's 1 us copy of VCP follows at the",
+        "* operating point, and forcing it too leaves the replica amplifier no solution",
+        f".param filter_start={lock_voltage:.5f}",
+        ".ic v(xcore.vtune)={filter_start} v(xcore.vcp)={filter_start}",
+        f".ic v(xcore.xlpf.nz)={lock_voltage:.5f}",
+        "* pfd flops reset through both latches of the kit cell, because a flop whose",
+        "* clock is high at the operating point keeps its master's state whatever Q starts at",
+        *[f".ic v(xcore.xpfd.{flop}.net4)=0 v(xcore.xpfd.{flop}.net6)={{vdd}} "
+          f"v(xcore.xpfd.{flop}.net5)=0 v(xcore.xpfd.{flop}.net2)={{vdd}}" for flop in ("xupff", "xdnff")],
         "* start from a small tank imbalance",
         ".ic v(xcore.tp)={vdd+0.01} v(xcore.tn)={vdd-0.01}",
+        "* start the divider latches off their balanced point",
+        ".ic v(xcore.ip)={vdd-0.2} v(xcore.in)={vdd-0.4} v(xcore.qp)={vdd-0.2} v(xcore.qn)={vdd-0.4}",
+        ".ic v(xcore.d2p)={vdd-0.1} v(xcore.d2n)={vdd-0.3} v(xcore.dump)={vdd-0.1} v(xcore.dumn)={vdd-0.3}",
         ".options method=trap reltol=1e-3",
-        ".control",
+        *CONTROL,
         f"save {' '.join(save)}",
-        f"stop when time > {ns(probe_until)}",
-        f"tran {step * 1e12:.1f}p {ns(stop)} 0 {step * 1e12:.1f}p",
-        f"meas tran edge_a when v(xcore.fdiv)={vdd / 2:.4f} rise=1 from={ns(probe_until - 2.1 * PERIOD)}",
-        f"meas tran edge_b when v(xcore.fdiv)={vdd / 2:.4f} rise=2 from={ns(probe_until - 2.1 * PERIOD)}",
-        "let fdiv_period = edge_b - edge_a",
-        f"let next_edge = edge_b + fdiv_period * ceil(({probe_until + 0.5e-9:.6e} - edge_b) / fdiv_period)",
-        f"let first_ref = next_edge + {applied_error:.6e}",
-        f"let release = first_ref + 1.5e-9",
-        "echo probe: fdiv_period $&fdiv_period first_ref $&first_ref release $&release",
+        "",
+        "* first pass up to the first FDIV rising edge",
+        f"stop when v(xcore.fdiv) < {half:.4f}",
+        f"tran {ps(step)} {ns(3 * PERIOD)} 0 {ps(step)}",
         "delete all",
-        f"alter @vref[pulse] = [ 0 {vdd} $&first_ref 50p 50p {ns(PERIOD / 2 - EDGE)} {ns(PERIOD)} ]",
-        f"alter @vforce[pulse] = [ {vdd} 0 $&release 50p 50p 1 2 ]",
+        f"stop when v(xcore.fdiv) > {half:.4f}",
         "resume",
+        "delete all",
+        f"meas tran divider_first when v(xcore.fdiv)={half:.4f} rise=1",
+        "let level_from = divider_first - 1e-9",
+        "meas tran vcp_end avg v(xcore.vcp) from=$&level_from to=$&divider_first",
+        "meas tran vtune_end avg v(xcore.vtune) from=$&level_from to=$&divider_first",
+        f"let kick = ({vcp_load:.4e} * (vcp_end - {lock_voltage:.5f}) + {vtune_load:.4e} * "
+        f"(vtune_end - {lock_voltage:.5f})) / {vcp_load + vtune_load:.4e}",
+        f"let start_level = {lock_voltage:.5f} - kick",
+        f"let first_edge = divider_first - {first_error + buffer_delay:.5e}",
+        f"let finish = first_edge + {cycles * PERIOD + buffer_delay + FINISH_AFTER:.5e}",
+        "echo start: divider_first $&divider_first vcp_end $&vcp_end vtune_end $&vtune_end "
+        "start_level $&start_level first_edge $&first_edge finish $&finish",
+        "",
+        "* second pass from the start with the reference",
+        "alterparam filter_start = $&start_level",
+        "reset",
+        f"alter @vref[pulse] = [ 0 {vdd} $&first_edge 50p 50p {ns(PERIOD / 2 - EDGE)} {ns(PERIOD)} ]",
+        f"tran {ps(step)} $&finish 0 {ps(step)}",
         f"wrdata waves.txt {' '.join(save)}",
         ".endc",
         ".end",
@@ -214,14 +257,16 @@ def transistor_loop(header, netlist, preset, vdd, vtune, probe_until, applied_er
 
 
 def settling_loop(header, netlist, preset, fit, vtune, first_fdiv_edge, applied_error,
-                  stop, step, save):
+                  stop, step, save, filter_start=None, noopiter=False):
     """Transistor refbuf, pfd, cp, lpf and bias around a behavioural oscillator
     and divider chain fitted at the corner.
 
     fit lists (VTUNE, frequency) points of the oscillator with its real loads,
     joined piecewise linearly and extended linearly past both ends. The
     behavioural chain divides the oscillator phase by exactly 32 and makes
-    FDIV with the edge rate of the div4 output buffer.
+    FDIV with the edge rate of the div4 output buffer. filter_start, when
+    given, starts the C2 node there and VCP and VTUNE at the forced vtune,
+    and noopiter goes straight to gmin stepping for the operating point.
     """
     voltages = [point[0] for point in fit]
     frequencies = [point[1] for point in fit]
@@ -269,8 +314,10 @@ def settling_loop(header, netlist, preset, fit, vtune, first_fdiv_edge, applied_
         "cw_lclk lclk 0 30f",
         "",
         f".ic v(theta)={phase_start:.9f}",
-        ".options method=trap reltol=1e-3",
-        ".control",
+        *([f".ic v(xlpf.nz)={filter_start:.5f} v(vcp)={vtune:.5f} v(vtune)={vtune:.5f}"]
+          if filter_start is not None else []),
+        ".options method=trap reltol=1e-3" + (" noopiter" if noopiter else ""),
+        *CONTROL,
         f"save {' '.join(save)}",
         f"tran 2p {ns(stop)} 0 {step * 1e12:.1f}p",
         f"wrdata waves.txt {' '.join(save)}",

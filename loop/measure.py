@@ -71,12 +71,17 @@ def settled_deviation(errors, count=20):
     return float(np.max(np.abs(last - last.mean())))
 
 
-def static_offset(errors, count=20):
-    """Magnitude of the mean of the last count errors."""
+def settled_mean(errors, count=20):
+    """Mean of the last count errors, with its sign."""
     errors = np.asarray(errors, dtype=float)
     if errors.size < count:
         raise MeasurementError(f"need {count} edge errors, have {errors.size}")
-    return float(abs(errors[-count:].mean()))
+    return float(errors[-count:].mean())
+
+
+def static_offset(errors, count=20):
+    """Magnitude of the mean of the last count errors."""
+    return abs(settled_mean(errors, count))
 
 
 def frequency(edge_times, start, stop):
@@ -106,23 +111,88 @@ def ratio(oscillator_edges, reference_edges, cycles):
     return cycles_counted / cycles
 
 
-def correction_sign(initial_error, control_before, control_after, gain_sign=1):
-    """1 when the control voltage moved to cancel the initial phase error.
+def cycle_means(time, value, cycle_edges, start, stop):
+    """Mean of value over each whole cycle between start and stop.
 
-    initial_error is the feedback edge time minus the reference edge time.
-    A late feedback edge needs a faster oscillator, so with a positive gain
-    the control voltage must rise.
+    Averaging over whole cycles of the oscillator removes its ripple, which
+    on VTUNE is tens of mV at twice the oscillator frequency.
     """
-    for value in (initial_error, control_before, control_after):
-        if value is None or not math.isfinite(value):
-            raise MeasurementError("correction sign needs finite inputs")
-    if initial_error == 0:
-        raise MeasurementError("no phase error was applied")
-    moved = control_after - control_before
-    if moved == 0:
-        raise MeasurementError("the control voltage did not move")
-    wanted = math.copysign(1, initial_error) * math.copysign(1, gain_sign)
-    return 1 if math.copysign(1, moved) == wanted else -1
+    time, value = _clean(time, value, "cycle means")
+    cycle_edges = np.asarray(cycle_edges, dtype=float)
+    inside = cycle_edges[(cycle_edges >= start) & (cycle_edges <= stop)]
+    if inside.size < 3:
+        raise MeasurementError("fewer than two whole cycles in the window")
+    if inside[0] < time[0] or inside[-1] > time[-1]:
+        raise MeasurementError("cycle window lies outside the waveform")
+    integral = np.concatenate(([0.0], np.cumsum(np.diff(time) * (value[1:] + value[:-1]) / 2)))
+    at_edges = np.interp(inside, time, integral)
+    return np.diff(at_edges) / np.diff(inside)
+
+
+def filter_charges(time, voltages, capacitances, cycle_edges, reference_edges, before, after):
+    """Charge that each pump event leaves in the loop filter.
+
+    The filter's capacitors hold all the charge that the pump delivers, so the
+    sum of C*V over its nodes, averaged over whole oscillator cycles in the
+    quiet part [edge - before, edge - after] ahead of each reference edge,
+    steps by one event's charge from one edge to the next. voltages and
+    capacitances are matched lists, one per filter node.
+    """
+    if len(voltages) != len(capacitances) or not voltages:
+        raise MeasurementError("filter charges need one capacitance a node")
+    reference_edges = np.asarray(reference_edges, dtype=float)
+    if reference_edges.size < 2:
+        raise MeasurementError("filter charges need two reference edges")
+    totals = []
+    for edge in reference_edges:
+        totals.append(sum(capacitance * float(np.mean(cycle_means(time, voltage, cycle_edges,
+                                                                  edge - before, edge - after)))
+                          for voltage, capacitance in zip(voltages, capacitances)))
+    return np.diff(totals)
+
+
+def charge_line(errors, charges, spread=3.0):
+    """Slope of event charge against edge error, and the error where it crosses zero.
+
+    Returns (slope, zero). A slope within spread standard errors of zero, or
+    fewer than four events, has no sign that can be trusted.
+    """
+    errors = np.asarray(errors, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if errors.shape != charges.shape or errors.size < 4:
+        raise MeasurementError("the charge line needs four or more events, one charge an error")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(charges))):
+        raise MeasurementError("the charge line needs finite inputs")
+    if np.ptp(errors) == 0:
+        raise MeasurementError("the edge errors do not vary, so the charge line has no slope")
+    (slope, intercept), covariance = np.polyfit(errors, charges, 1, cov="unscaled")
+    residual = charges - (slope * errors + intercept)
+    variance = float(np.sum(residual ** 2)) / (errors.size - 2)
+    error = math.sqrt(max(covariance[0, 0] * variance, 0.0))
+    if abs(slope) <= spread * error:
+        raise MeasurementError(f"the charge line's slope {slope:.3e} C/s is within {spread:g} "
+                               f"standard errors ({error:.3e}) of zero")
+    return float(slope), float(-intercept / slope)
+
+
+def trap_corrected(measured, steps):
+    """Circuit frequency behind a tank frequency simulated with trapezoidal steps.
+
+    A sine integrated by the trapezoidal rule with step h advances by
+    2*atan(w*h/2) a step instead of w*h, so the simulated tank is slow by
+    about (w*h)^2/12 (0.34% at 6.4 GHz and 5 ps). Unequal steps count by the
+    mean of their cubes over the mean step.
+    """
+    steps = np.asarray(steps, dtype=float)
+    if steps.size == 0 or not np.all(np.isfinite(steps)) or np.any(steps <= 0):
+        raise MeasurementError("time steps are missing or not positive")
+    if not (math.isfinite(measured) and measured > 0):
+        raise MeasurementError(f"frequency {measured} is not a positive number")
+    step = math.sqrt(np.sum(steps ** 3) / np.sum(steps))
+    half_turn = math.pi * measured * step
+    if half_turn >= 0.5:
+        raise MeasurementError(f"{step * 1e12:.2f} ps steps are too coarse for {measured / 1e9:.3f} GHz")
+    return math.tan(half_turn) / (math.pi * step)
 
 
 def mean_power(time, current, voltage, start, stop):

@@ -4,6 +4,7 @@ Generated files: doc/lock_transient.png and doc/loop_response.png. The run
 folder of bench loop may be given, by default the one of `make loop`.
 """
 
+import json
 import sys
 from pathlib import Path
 
@@ -13,18 +14,18 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from loop import kit, linear, measure
+from loop import kit, linear
 
-RUN = kit.ROOT / "build" / "run" / "loop_tt_1v20_25c"
+RUN = kit.ROOT / "build" / "corners" / "loop_tt_1v20_25c"
 DOC = kit.ROOT / "doc"
 
 
 def lock_transient(run=RUN):
+    record = json.loads((run / "settling.json").read_text())
+    ref_edges = np.array(record["reference_edges"])
+    errors = np.array(record["errors"])
     data = np.loadtxt(run / "settling" / "waves.txt")
-    time, refck, fdiv, vtune = data[:, 0], data[:, 1], data[:, 3], data[:, 5]
-    ref_edges = measure.edges(time, refck, 0.6)
-    ref_edges = ref_edges[(ref_edges > 11e-9) & (ref_edges < time[-1] - 2.5e-9)]
-    errors = measure.pair_errors(ref_edges, measure.edges(time, fdiv, 0.6), 5e-9)
+    time, vtune = data[:, 0], data[:, 5]
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
     top.plot(ref_edges * 1e9, errors * 1e12, ".-", markersize=3)
     top.set_ylabel("FDIV - REFCK (ps)")
@@ -33,7 +34,8 @@ def lock_transient(run=RUN):
     bottom.set_ylabel("VTUNE (V)")
     bottom.set_xlabel("time (ns)")
     bottom.grid(True, alpha=0.3)
-    top.set_title("settling run, tt_1v20_25c (schematic pump, behavioural oscillator)", fontsize=9)
+    top.set_title(f"settling run, tt_1v20_25c, band {record['band']}, ICP {record['icp']} "
+                  "(schematic pump, behavioural oscillator)", fontsize=9)
     figure.tight_layout()
     figure.savefig(DOC / "lock_transient.png", dpi=90)
 
@@ -59,7 +61,7 @@ def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     run = Path(argv[0]) if argv else RUN
     loop_response()
-    if (run / "settling" / "waves.txt").exists():
+    if (run / "settling.json").exists():
         lock_transient(run)
     else:
         print(f"plots: no settling run in {run}, so doc/lock_transient.png was not made")

@@ -113,22 +113,6 @@ def test_ratio_needs_enough_reference_cycles():
         measure.ratio(np.arange(100) * 1e-10, np.arange(5) * 5e-9, 20)
 
 
-def test_correction_sign():
-    assert measure.correction_sign(200e-12, 0.60, 0.61) == 1
-    assert measure.correction_sign(200e-12, 0.60, 0.59) == -1
-    assert measure.correction_sign(-200e-12, 0.60, 0.59) == 1
-    assert measure.correction_sign(-200e-12, 0.60, 0.61) == -1
-    assert measure.correction_sign(200e-12, 0.60, 0.59, gain_sign=-1) == 1
-
-
-@pytest.mark.parametrize("args", [
-    (0.0, 0.6, 0.61), (1e-10, 0.6, 0.6), (float("nan"), 0.6, 0.61), (1e-10, None, 0.6),
-])
-def test_correction_sign_refuses_bad_input(args):
-    with pytest.raises(MeasurementError):
-        measure.correction_sign(*args)
-
-
 def test_mean_power_of_known_current():
     time = np.linspace(0, 10e-9, 1001)
     current = -10e-3 - 5e-3 * np.sin(2 * math.pi * time / 1e-9)
@@ -140,3 +124,112 @@ def test_mean_power_window_outside_fails():
     time = np.linspace(0, 10e-9, 11)
     with pytest.raises(MeasurementError):
         measure.mean_power(time, -np.ones(11), 1.2, 0, 20e-9)
+
+
+def test_settled_mean_keeps_its_sign():
+    errors = np.concatenate((np.full(10, 50e-12), np.full(20, -12e-12)))
+    assert measure.settled_mean(errors, 20) == pytest.approx(-12e-12)
+    assert measure.settled_mean(-errors, 20) == pytest.approx(12e-12)
+    assert measure.static_offset(errors, 20) == pytest.approx(12e-12)
+    with pytest.raises(MeasurementError):
+        measure.settled_mean(errors[:19], 20)
+
+
+def test_cycle_means_remove_the_ripple():
+    time = np.arange(0, 4e-9, 0.5e-12)
+    period = 1 / 6.4e9
+    value = 0.6 + 0.025 * np.sin(2 * math.pi * 2 * time / period) + 1e6 * np.where(time > 2e-9, 1e-9, 0)
+    cycles = np.arange(0, 4e-9, period)
+    before = measure.cycle_means(time, value, cycles, 0.5e-9, 1.9e-9)
+    after = measure.cycle_means(time, value, cycles, 2.1e-9, 3.5e-9)
+    assert np.allclose(before, 0.6, atol=2e-5)
+    assert np.allclose(after, 0.601, atol=2e-5)
+    # a window of a partial cycle at each end would leave about 1 mV of ripple
+    assert np.mean(value[(time > 0.5e-9) & (time < 1.9e-9)]) != pytest.approx(0.6, abs=2e-5)
+
+
+def test_cycle_means_refuse_short_or_outside_windows():
+    time = np.linspace(0, 1e-9, 101)
+    value = np.ones(101)
+    with pytest.raises(MeasurementError):
+        measure.cycle_means(time, value, [0.1e-9, 0.2e-9], 0, 1e-9)
+    with pytest.raises(MeasurementError):
+        measure.cycle_means(time, value, [0.5e-9, 1.0e-9, 1.5e-9], 0, 2e-9)
+    with pytest.raises(MeasurementError):
+        measure.cycle_means(time, value[:-1], [0.1e-9, 0.2e-9, 0.3e-9], 0, 1e-9)
+
+
+def test_trap_corrected_frequency():
+    # a 4 ps step makes a 6.4 GHz tank run at atan(pi*f*h)/(pi*h)
+    true = 6.4e9
+    step = 4e-12
+    simulated = math.atan(math.pi * true * step) / (math.pi * step)
+    assert simulated == pytest.approx(true * (1 - 0.00215), rel=2e-4)
+    assert measure.trap_corrected(simulated, np.full(100, step)) == pytest.approx(true, rel=1e-9)
+    # steps of half the length count for an eighth of the lag each
+    assert measure.trap_corrected(simulated, np.full(100, step / 2)) < true
+
+
+@pytest.mark.parametrize("measured,steps", [
+    (6.4e9, []), (6.4e9, [4e-12, 0.0]), (float("nan"), [4e-12]), (-1.0, [4e-12]), (6.4e9, [80e-12]),
+])
+def test_trap_corrected_refuses_bad_input(measured, steps):
+    with pytest.raises(MeasurementError):
+        measure.trap_corrected(measured, steps)
+
+
+def stepped_filter(charges, capacitances=(0.61e-12, 16e-12, 0.27e-12)):
+    """Filter nodes that share each event's charge equally in voltage, with ripple."""
+    period = 5e-9
+    time = np.arange(0, (len(charges) + 1) * period + 1e-9, 1e-12)
+    cycle = 1 / 6.4e9
+    total = sum(capacitances)
+    level = 0.6 + np.zeros_like(time)
+    for index, charge in enumerate(charges):
+        level += np.where(time > (index + 1) * period + 0.2e-9, charge / total, 0.0)
+    ripple = 0.02 * np.sin(2 * math.pi * 2 * time / cycle)
+    voltages = [level + ripple, level, level - ripple]
+    reference_edges = period * (1 + np.arange(len(charges) + 1))
+    return time, voltages, list(capacitances), np.arange(0, time[-1], cycle), reference_edges
+
+
+def test_filter_charges_known_answer():
+    charges = np.array([2e-15, -1e-15, 0.5e-15, 0.0, 3e-15])
+    time, voltages, capacitances, cycles, edges = stepped_filter(charges)
+    found = measure.filter_charges(time, voltages, capacitances, cycles, edges, 1.2e-9, 0.3e-9)
+    assert np.allclose(found, charges, atol=2e-18)
+    # leaving out C2 misses most of every event's charge
+    small = measure.filter_charges(time, voltages[:1], capacitances[:1], cycles, edges, 1.2e-9, 0.3e-9)
+    assert np.all(np.abs(small[charges != 0]) < 0.1 * np.abs(charges[charges != 0]))
+
+
+def test_filter_charges_refuse_unmatched_inputs():
+    time, voltages, capacitances, cycles, edges = stepped_filter([1e-15, 1e-15])
+    with pytest.raises(MeasurementError):
+        measure.filter_charges(time, voltages, capacitances[:2], cycles, edges, 1.2e-9, 0.3e-9)
+    with pytest.raises(MeasurementError):
+        measure.filter_charges(time, voltages, capacitances, cycles, edges[:1], 1.2e-9, 0.3e-9)
+
+
+def test_charge_line_slope_and_zero():
+    errors = np.array([-20e-12, -18e-12, -16e-12, -14e-12, -12e-12])
+    charges = 0.26e-3 * (errors + 21e-12) + np.array([1, -1, 2, -2, 0]) * 1e-18
+    slope, zero = measure.charge_line(errors, charges)
+    assert slope == pytest.approx(0.26e-3, rel=0.02)
+    assert zero == pytest.approx(-21e-12, abs=0.1e-12)
+    # a pump wired the wrong way round gives the opposite slope, in either order
+    slope, zero = measure.charge_line(errors[::-1], -charges[::-1])
+    assert slope == pytest.approx(-0.26e-3, rel=0.02)
+    assert zero == pytest.approx(-21e-12, abs=0.1e-12)
+
+
+@pytest.mark.parametrize("errors,charges", [
+    ([-20e-12, -18e-12, -16e-12], [1e-16, 2e-16, 3e-16]),
+    ([-20e-12] * 5, [1e-16, 2e-16, 3e-16, 4e-16, 5e-16]),
+    ([-20e-12, -18e-12, -16e-12, -14e-12], [1e-16, -1e-16, 1e-16, -1e-16]),
+    ([-20e-12, -18e-12, float("nan"), -14e-12], [1e-16, 2e-16, 3e-16, 4e-16]),
+    ([-20e-12, -18e-12, -16e-12, -14e-12], [1e-16, 2e-16, 3e-16]),
+])
+def test_charge_line_refuses_no_slope_or_garbled_input(errors, charges):
+    with pytest.raises(MeasurementError):
+        measure.charge_line(errors, charges)
