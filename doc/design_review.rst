@@ -31,14 +31,18 @@ First review
        The linear loop gives 7.2 to 10.0 MHz and at most 1.24 dB over those
        spreads at 390 uA and 200 MHz/V. The behavioural bench settles from a
        200 ps step to 1.0 ps of deviation and 4.9 ps of offset after 600 ns.
-       Rows bandwidth and peaking wait for the model.
+       Bench ``model`` rows bandwidth and peaking, after the logic's trim at
+       every corner and both bins: 7.34 to 7.93 MHz and at most 1.31 dB
+       (model fitted from the schematic blocks).
    * - DR2
      - FDIV counts resolve 12.5 MHz, too coarse for the band search.
      - blocks lock time
      - fcount counts the 800 MHz TSPC output, four times finer.
-     - open: fcount is built, and bench ``fcount_count`` reads 32 counts
-       for a 40 ns gate at tt, ss and ff. The logic bench and the model's
-       lock time are not built.
+     - Bench ``fcount_count`` reads 32 counts for a 40 ns gate at tt, ss
+       and ff (schematic). The band search of the logic bench ends on the
+       band that the model's tank predicts in every parameter set at both
+       reference bins, and bench ``model`` row lock_time gives 34.8 and
+       36.2 us at tt_1v20_25c (model, logic in Icarus).
    * - DR3
      - The pump stays on while VTUNE is forced and pulls the forced node.
      - blocks bandwidth
@@ -51,17 +55,18 @@ First review
      - A stopped reference or a change of bin leaves LOCK high.
      - risks logic bench
      - Watchdog in the FDIV domain and a return to band search.
-     - open: logic bench cases.
+     - Logic bench cases reference_stopped (LOCK falls 100 ns after REF
+       stops) and bin_change (relock from band 41 to 69 in 36.3 us), model
+       around the tt fit.
    * - DR5
      - The oscillator swing was set wrong and the base-collector limit binds
        hot.
      - risks tuning at 125 C
      - Tail reference sums a constant-gm and a VBE/R current (bias block).
-     - open: the osc bench with swing and VBC at three temperatures. The
-       bias bench ``bias_dc`` gives IBVCO of 102.5, 101.4 and 102.3 uA at
-       -40, 25 and 125 C (tt, 1.2 V, schematic). The first-cut oscillator
-       bench ``vco_tran`` still reaches 0.434 V of VBC at band 0 and 0.9 V
-       at -40 C and 1.14 V with a fixed bench reference.
+     - Bench ``osc`` rows osc_tail_headroom and osc_base_collector at
+       every corner and -40, 25 and 125 C (least tail VDS 0.1455 V, largest
+       VBC 0.347 V, schematic). The bias bench ``bias_dc`` gives IBVCO of
+       102.5, 101.4 and 102.3 uA at -40, 25 and 125 C (tt, 1.2 V).
    * - DR6
      - Reset overlap of kit flip-flops and unequal FDIV and REFCK edges
        give a static offset above the lock row.
@@ -72,14 +77,17 @@ First review
        ss and ff, UP to UPB alignment within 2.1 ps), cp bench
        ``cp_current`` (up and down within 0.12% at code 39 and 0.6 V, 1.49%
        worst over 0.3 to 0.9 V at tt), and rows lock_typical and
-       static_offset from bench loop, whose settling run reads 0.40 ps of
-       deviation and 12.2 ps of offset at tt_1v20_25c.
+       static_offset from bench loop, whose settling runs read 8.90, 8.89
+       and 16.55 ps of offset at tt, ss and ff (schematic pump around the
+       fitted oscillator).
    * - DR7
      - The gain trim measured the secant, not the local slope.
      - risks bandwidth
      - Gain measured at VDD/2 +/- VDD/8.
-     - open: the logic and the model. Bench loop already fits the local
-       slope at 0.45, 0.6 and 0.75 V.
+     - The logic counts at 3VDD/8 and 5VDD/8 after the forced node has
+       settled, and bench ``model`` prints the trimmed bandwidth at the
+       lock point (7.83 and 7.42 MHz at tt_1v20_25c, model). Bench loop
+       fits the local slope at 0.45, 0.6 and 0.75 V.
    * - DR8
      - The whole transistor deck is too slow for one settling run.
      - blocks loop rows
@@ -92,8 +100,9 @@ First review
      - The release point after the gain measurement was misstated.
      - minor
      - VTUNE forced back to VDD/2 before release.
-     - Settling run of bench loop starts from VTUNE = VDD/2. The logic and
-       model's lock time are open.
+     - The logic forces the middle tap before it releases FRC, and the
+       settling run of bench loop starts from VTUNE = VDD/2. Row lock_time
+       from bench ``model``.
    * - DR10
      - The strobe-path flip-flops' internal power was counted as the IP's.
      - minor
@@ -120,31 +129,35 @@ Second review
      - Lock detection compares the running Gray count with twice the LCLK
        count since lock, without restarting per window, and drops LOCK when
        the difference reaches two counts.
-     - open: logic bench case with the oscillator 0.5% low.
+     - Logic bench case drift_low: with the oscillator made 0.5% low after
+       lock, LOCK falls 1.51 us later and the search restarts (model around
+       the tt fit). The planted fault logic_lock_window, which restarts the
+       comparison every window, is caught by row logic_bench.
    * - R2.2
      - A band chosen at one temperature extreme is frozen, and 0.3 V of
        control on either side covers only about 45 MHz of drift.
      - risks lock over temperature
      - A band chosen at either extreme must hold 6.2 and 6.4 GHz at the
        other with VTUNE inside 0.3 to 0.9 V.
-     - open: the osc bench case at every corner. A first check at tt
-       process with ``benches/vco_sweep.py`` met it both ways: band 47,
-       nearest 6.4 GHz at -40 C, still reaches 6.4 GHz near 0.68 V at 125 C,
-       and band 46, nearest at 125 C, reaches it near 0.56 V at -40 C.
+     - Bench ``osc`` row osc_band_drift at every corner, both ways between
+       -40 and 125 C: the least distance of the lock voltage from 0.3 or
+       0.9 V is 125.4 mV (schematic).
    * - R2.3
      - The register bus is clocked by LCLK, which is not an IP port, and
        LCLK's phase against REF is set at power-up.
      - risks register writes
      - LCLK is a port of the IP, and the bus's setup, hold and output delay
        are specified against it.
-     - open: the logic and its timing constraints.
+     - open: LCLK is a port of the logic (rtl/pll_logic.sv), and the bus's
+       setup, hold and output delays come with the flow's constraints.
    * - R2.4
      - With 32-cycle windows one count is 25 MHz, so the first search
        decisions can send the band three or more steps off.
      - risks lock over temperature
      - Every search window is at least 128 cycles.
-     - open: logic bench at both reference bins over the start-phase
-       classes.
+     - The first five search windows are 128 LCLK cycles and the last two
+       256 (rtl/calibration.sv). The logic bench locks at both reference bins
+       in every parameter set, and the search ends on the predicted band.
    * - R2.5
      - The I/Q rows could pass on a schematic while the drawn divider
        misses them.
@@ -153,3 +166,127 @@ Second review
        and extraction, and rows iq_spacing and duty are taken from its
        extracted netlist, which also goes into the loop.
      - open: the iqdiv layout; both rows stay pending until then.
+
+Review of the first loop
+------------------------
+
+The first transistor loop was read as netlists and waveforms, and the
+oscillator bench and the settling run of bench ``loop`` were run outside CI
+at the corners and at the slow and cold crossing. The revised plan was then
+read once more against the linear loop. The cases below changed the design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - div2 (one load resistor 25 ohm high) and iqdiv (one load resistor 2%
+       long) were unbalanced on purpose so that a noiseless run would leave
+       the balanced point, which put a systematic phase and duty error into
+       the quadrature path.
+     - risks iq rows
+     - Both latches symmetric. Every bench and loop deck that holds a div2
+       or an iqdiv starts the latches from an .ic on their outputs.
+     - ``iqdiv_quadrature`` at tt, ss and ff: 89.99, 89.98 and 90.00 degrees
+       (was 89.98, 90.09, 89.91), and ``div2_divide``: differential duty
+       50.01 to 50.03% (was 49.75 to 49.78%), schematic. Rows iq_spacing
+       and duty wait for the drawn divider.
+   * - L2
+     - With the bases a fixed 0.17 V below VDD the oscillator's tail sat at
+       0.080 to 0.086 V at ss, -40 C and 1.14 V, so it was in triode.
+     - risks swing and jitter at slow and cold
+     - The bases are biased from a half-circuit replica (a diode-connected
+       npn13G2 over a scaled copy of the tail), so VB follows VBE plus the
+       tail's drain voltage.
+     - Bench ``osc`` rows osc_tail_headroom (least tail VDS 0.1455 V at ss,
+       -40 C) and osc_base_collector (largest VBC 0.347 V at ff, -40 C) at
+       every corner and temperature, schematic.
+   * - L3
+     - The varactor's gain fell from 278 to 28 MHz/V between 0.5 and 0.9 V at
+       ss and -40 C, and spanned 65 to 251 MHz/V at tt, so drift after
+       calibration moved the bandwidth with the local gain.
+     - risks bandwidth after drift
+     - Four varactor slices whose gates sit at staggered taps above a
+       replica threshold.
+     - Bench ``osc`` row osc_gain_spread over the bands in use for 6.2 and
+       6.4 GHz: at most 2.16 (ss, -40 C), and at most 1.30 over the drift
+       span that the oscillator bench finds, schematic. Bench ``model``
+       prints the bandwidth at both ends of the drift.
+   * - L4
+     - At ff the lowest frequency was 6.138 to 6.142 GHz, within 12 MHz of the
+       6.15 GHz row.
+     - risks tuning_low
+     - The bank is 1.06 times wider and re-centred.
+     - Bench ``osc`` rows tuning_low and tuning_high, with the margin printed:
+       at least 8.6 steps below 6.15 GHz (ff, -40 C) and 7.7 steps above
+       6.45 GHz (ss, 125 C). The recorded sweep of every band
+       (doc/oscillator_bands.rst) gives the least overlap as 1251% of a step.
+   * - L5
+     - The transistor run cost about 50 CPU minutes a corner at 16 cycles,
+       which a 2-core CI machine with 120 minutes cannot carry.
+     - risks every landing
+     - Ten reference cycles after release, a shorter start-up, and the
+       whole of CI within 180 CPU minutes.
+     - Bench ``loop`` prints its own CPU time (25.7 to 28.8 CPU minutes a
+       corner, 14.4 to 17.4 of them in the transistor run), and .ci/run
+       prints the wall time and the CPU minutes of the whole run.
+   * - L6
+     - cp_charge had never finished, cp_pulse had not been rerun after the
+       pump change, and the up and down currents were matched at tt only.
+     - risks spur and static offset
+     - The pump benches rerun at three corners. They found the dummy buffer
+       off VCP by up to 16.5 mV at the range ends, which gave static offsets
+       up to 65 ps there, and the buffer and replica amplifier were rebuilt.
+     - ``cp_current``, ``cp_charge``, ``cp_dummy``, ``cp_pulse`` and
+       ``cp_force`` at tt, ss and ff, recorded in doc/pump.rst. The model and
+       the spur bench measure the currents against VCP at their own corner.
+   * - L7
+     - Sweeping every band in CI would have taken about 330 CPU minutes.
+     - risks every landing
+     - Bench ``osc`` measures the bank ends, the bands in use and the MSB
+       join (18 to 22 points a temperature). The sweep of every band is
+       ``make osc-sweep``, recorded in doc/oscillator_bands.rst.
+     - .ci/run CPU minutes.
+   * - L8
+     - A ten-cycle transistor run started off lock cannot show the ratio,
+       because a 15.6 ps move of the edge error over ten cycles is already a
+       ratio error of 0.01.
+     - blocks ratio rows
+     - The transistor run starts with VTUNE, VCP and the C2 node at the
+       fitted lock voltage and a small applied phase step. The model's
+       prediction of the move is printed beside the run.
+     - Bench ``loop`` rows ratio_typical, ratio_corners and correction at
+       every corner: ratio 31.9985, 31.9961 and 31.9965 at tt, ss and ff,
+       with the first edge 5.7, 6.4 and 1.2 ps from each deck's own lock
+       point and the edge error moving by -0.90, 3.48 and 4.68 ps over the
+       ten cycles (schematic, whole deck). The model's move is printed
+       beside each run.
+   * - L9
+     - The first filter set reached 10.01 MHz at RC x0.80 with a +15% trim
+       error, and the trim itself errs by about 8%. A forced step moves C2
+       only through R2, with a time constant near 0.37 us.
+     - blocks bandwidth
+     - The trim constant centres the trimmed loop near 7.6 MHz. The logic
+       waits 185 LCLK cycles (five time constants) after every change of
+       the forced tap before it counts or releases.
+     - Bench ``model`` rows bandwidth and peaking at both reference bins:
+       7.34 to 7.93 MHz and at most 1.31 dB over the three corners with
+       K = 3300 (model fitted from the schematic blocks), and the order
+       checks of the logic bench. The pump delivers only 0.56 to 0.64 of its
+       DC current in the loop's pulses (doc/failures/cp-pulse-efficiency.md),
+       so the trim codes reach 54 to 62 of 63 in the logic bench; the trim
+       constant absorbs the loss, and a pump that delivers its DC current
+       in pulses stays a design item.
+   * - L10
+     - A logic bench with no corner gets only the typical corner, so it
+       could not close its loops around each corner's fit.
+     - blocks lock_time and logic_bench as planned
+     - Bench ``model`` runs the logic around each corner's own fit for the
+       lock time. The logic bench runs around the parameter sets in
+       tests/cases, fitted at tt, ss and ff, and two that span them.
+     - Rows lock_time and logic_bench.

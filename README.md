@@ -5,7 +5,7 @@ topquadclock is a 6.4 GHz integer-N charge-pump PLL on IHP SG13G2. It gives
 6.4 Gb/s DRAM PHY. An npn13G2 LC oscillator with a 7-bit capacitor bank runs
 at twice the output, and a CML divide-by-2 makes the quadrature pair. The
 ratio is fixed at 32, so a 200 MHz reference gives 6.4 GHz and a 193.75 MHz
-reference gives 6.2 GHz. The loop bandwidth is about 8 MHz, from a 1.2 V
+reference gives 6.2 GHz. The loop bandwidth is trimmed to about 7.6 MHz, from a 1.2 V
 supply (plus or minus 5%) over -40 to 125 C.
 
 ```
@@ -20,44 +20,68 @@ REF -> refbuf -+-> pfd -> cp -> lpf -> VTUNE -> vco <-> coil (pi model)
                |                  |              fcount (gated ripple counter, 800 MHz)
                +-> LCLK (REF/2)   +-> FDIVL            +-> Q[13:0]
 bias (constant gm, VBE/R for the oscillator tail) -> cp, CML tails, vco
+pll_logic (LCLK, FDIVL, Q) -> BAND[6:0] to vco, ICP[5:0], FRC, FSEL to cp,
+                              LOCK, ERR, register bus
 ```
 
 ## Results
 
-Every figure below is a simulation at tt_1v20_25c, from the run named beside
-it, and the last column says whether it comes from the schematic or a model.
-No layout has been drawn or extracted yet.
+The table gives every row of the specification with the worst figure over
+the corners it is judged at (tt_1v20_25c, ss_1v14_125c and ff_1v26_m40c
+unless the row names one), the run that made it and what it comes from. No
+layout has been drawn or extracted yet. The figures come from the bench runs
+made for the calibration and corner work (K = 3300), each at its corner, and
+`signoff run signoff/topquadclock.toml` runs every one of them again.
 
-| Figure | Value | Limit | Run | From |
-|---|---|---|---|---|
-| edge error deviation, last 20 cycles (loop.phase_error_ps) | 0.40 ps | at most 10 ps | bench loop, settling run (190 ps start, 800 ns) | schematic pfd, cp, lpf, bias, refbuf; behavioural oscillator and dividers |
-| static offset (loop.offset_ps) | 12.2 ps | at most 25 ps | bench loop, settling run | as above |
-| oscillator to reference ratio (loop.ratio) | 31.998 | 31.99 to 32.01 | bench loop, transistor run (last 10 of 16 cycles) | schematic, whole deck |
-| correction sign (loop.correction_sign) | 1 | 1 | bench loop, transistor run | schematic, whole deck |
-| power in lock with the strobe-path load (loop.power_mw) | 12.99 mW | at most 30 mW (stretch 18 mW) | bench loop, transistor run | schematic, whole deck |
-| whole transistor deck cost | 26.1 CPU s a simulated ns | | `python3 -m loop.run_loop --time-ns 20` | schematic |
-| oscillator range, all bands, VTUNE 0.3 to 0.9 V | 5.842 to 6.816 GHz | covers 6.15 to 6.45 GHz | benches/vco_sweep.py | schematic, oscillator with 40 fF a side of divider load |
-| oscillator gain at band 49, by segment from 0.3 to 0.9 V (6.4 GHz at 0.6077 V) | 109, 251, 180, 65 MHz/V | 150 to 250 MHz/V at mid-rail | bench loop, oscillator fit | schematic, oscillator with its real loads |
-| I/Q spacing, no mismatch | 89.98 degrees (89.88 to 90.06 over cycles) | 88.5 to 91.5 degrees, extracted, 30 samples | benches/iqdiv_quadrature.sp | schematic |
-| duty of the four CMOS outputs, no mismatch | 50.35 to 50.38% | 48 to 52% | benches/iqdiv_quadrature.sp | schematic |
-| PFD reset overlap | 417 ps | | benches/pfd_timing.sp | schematic |
-| pump up to down match, code 39 at 0.6 V | 0.12% | | benches/cp_current.sp | schematic |
-| VTUNE held while forced, pump toggling | within 0.07 mV | within 5 mV | benches/cp_force.sp | schematic |
-| closed-loop bandwidth and peaking over RC x0.80 to x1.24, trim +/-15%, 0.5 ns delay | 7.2 to 10.0 MHz, at most 1.24 dB | 6 to 10 MHz, at most 2 dB | `make linear` | linear model at 390 uA and 200 MHz/V |
+| Row | Figure | Worst (per corner tt / ss / ff) | Limit | Run | From |
+|---|---|---|---|---|---|
+| tuning_low | osc.f_low_ghz | 6.0959 GHz (ff, -40 C) | at most 6.15 GHz | bench osc, bank end at 0.3 V, -40/25/125 C | schematic |
+| tuning_high | osc.f_high_ghz | 6.5110 GHz (ss, 125 C) | at least 6.45 GHz | bench osc, bank end at 0.9 V | schematic |
+| band_overlap | osc.overlap_pct | 1609% of a step at the MSB join | at least 30% | bench osc (every pair: least 1251%, `make osc-sweep`, doc/oscillator_bands.rst) | schematic |
+| bandwidth | model.bw_mhz | 7.83 / 7.70 / 7.93 MHz at 200 MHz, 7.42 / 7.34 / 7.42 MHz at 193.75 MHz | 6 to 10 MHz | bench model, after the logic's trim | model fitted from schematic blocks |
+| peaking | model.peaking_db | 1.31 dB (ff, 193.75 MHz) | at most 2 dB | bench model | model fitted from schematic blocks |
+| jitter | model.jitter_ps | 0.91 ps (ss, 3.2 GHz) | at most 2 ps | bench model; an estimate from .noise and the impulse sensitivity function, reference taken as -150 dBc/Hz | model with schematic noise sources |
+| lock_time | model.lock_us | 36.24 us (193.75 MHz) | at most 40 us | bench model, logic in Icarus around the corner's fit, from reset | model and RTL |
+| ref_spur | spur.spur_dbc | -50.24 dBc (ss) | at most -40 dBc (stretch -45) | bench spur, pump in lock at band 4, code 53 | schematic pfd, cp, lpf, bias, refbuf; oscillator gain from the schematic |
+| lock_typical, lock_corners | loop.phase_error_ps | 1.355 / 0.041 / 0.787 ps | at most 10 ps | bench loop, settling run (600 ns from a 190 ps error) | schematic pfd, cp, lpf, bias, refbuf; behavioural oscillator and dividers fitted at the corner |
+| static_offset | loop.offset_ps | 8.90 / 8.89 / 16.55 ps | at most 25 ps | bench loop, settling run | as above |
+| ratio_typical, ratio_corners | loop.ratio | 31.9985 / 31.9961 / 31.9965 | 31.99 to 32.01 | bench loop, transistor run (10 cycles started in lock) | schematic, whole deck |
+| correction | loop.correction_sign | 1 / 1 / 1 | 1 | bench loop, transistor run | schematic, whole deck |
+| model_agreement | loop.model_error_pct | 10.25 / 12.53 / 9.18% | at most 20% | bench loop, model against the settling run cycle by cycle | model against schematic |
+| power | loop.power_mw | 12.67 mW (tt; 10.71 at ss, 14.91 at ff) | at most 30 mW (stretch 18 mW) | bench loop, transistor run | schematic, whole deck |
+| logic_bench | logic.required_failures | 0 of 17 cases | 0 | logic bench, cocotb in Icarus around five parameter sets | RTL and model |
+| logic_reset | logic.reset_unknown_outputs | 0 | 0 | logic bench, reset test in Icarus | RTL |
+| iq_spacing, duty | iq.phase_deg, iq.duty_pct | not built | | the drawn divider comes next; in signoff/pending | |
+| logic_setup, logic_hold, logic_route | flow.* | not built | | the logic's flow comes after it; in signoff/pending | |
+
+The project's own rows, in signoff/topquadclock.toml, guard the oscillator
+(bench osc, schematic, every corner at -40, 25 and 125 C): least tail VDS
+0.1455 V (at least 0.12 V), largest base-collector forward voltage 0.347 V
+(at most 0.4 V), largest over smallest segment gain 2.16 (at most 2.5), and a
+band chosen at one temperature extreme still locks 125.4 mV inside 0.3 to
+0.9 V at the other (at least 0 mV).
 
 The whole loop runs in its two-run form, because the whole transistor deck
-costs 26.1 CPU seconds a simulated nanosecond at typical (a 20 ns run of
-the deck with the pump held off, `python3 -m loop.run_loop --time-ns 20`), so
-a settling run of several hundred nanoseconds would take hours. The settling
-run keeps the pfd, cp, lpf, bias and refbuf as transistors around a
-behavioural oscillator and divider chain whose frequency against VTUNE is
-fitted at the corner from the oscillator with its real loads. The transistor
-run is the whole transistor deck, started in lock with a 20 ps phase error,
-for sixteen reference cycles after FRC is released. Rows not met
-yet, and every part of the specification not built yet, are listed in
-signoff/pending with their reasons.
+costs about 26 CPU seconds a simulated nanosecond. The settling run keeps
+the pfd, cp, lpf, bias and refbuf as transistors around a behavioural
+oscillator and divider chain fitted at the corner from the oscillator with
+its real loads. The transistor run is the whole transistor deck, started in
+lock with VTUNE, VCP and the C2 node at the fitted lock voltage and a small
+phase error, for ten reference cycles. The loop model (model/) is fitted at
+each corner from block benches that its bench runs itself, and closes the
+loop edge by edge around the calibration logic.
+
+Three planted faults are run by `signoff run`, each a patch applied to a
+copy: C2 drawn at a quarter of its area (row peaking, bench model), C1's
+lower plate drawn on VTUNE in place of ground (row ref_spur, bench spur,
+-38.26 dBc at ss_1v14_125c), and a lock detector that restarts its
+comparison every window (row logic_bench).
 
 ![lock transient](doc/lock_transient.png)
+
+![tuning curves](doc/tuning_curves.png)
+
+![phase noise by source](doc/phase_noise.png)
 
 ## Use
 
@@ -80,10 +104,21 @@ figures against the specification's locked limits. Only its last line
 `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing item
 is on the pending list.
 
-Other targets: `make behavioural` (the loop on behavioural blocks around the
-kit filter), `make linear` (the filter's closed-loop bandwidth and peaking over
-its spreads), and `make bench DECK=benches/cp_force.sp CORNER=tt_1v20_25c`
-for one block bench at one corner.
+Other targets, each at `CORNER` (default tt_1v20_25c) where it has one:
+
+| Target | What it runs |
+|---|---|
+| `make model` | bench model: the loop model fitted at the corner, lock from reset with the logic, bandwidth, peaking and jitter |
+| `make osc` | bench osc at the corner's three temperatures |
+| `make osc-sweep` | every band at 0.3 and 0.9 V at every corner and temperature, into doc/oscillator_bands.rst |
+| `make osc-plot` | doc/tuning_curves.png from `make osc` at typical |
+| `make noise-plot` | doc/phase_noise.png |
+| `make spur` | bench spur at ss_1v14_125c |
+| `make logic` | the logic bench and its reset test |
+| `make model-fit` | the parameter sets in tests/cases that the logic bench closes its loop around |
+| `make plots` | doc/loop_response.png and, after `make loop`, doc/lock_transient.png |
+| `make behavioural`, `make linear` | the loop on behavioural blocks, and the filter's closed-loop spread |
+| `make bench DECK=benches/cp_force.sp CORNER=ss_1v14_125c` | one block bench at one corner |
 
 ## Layout of the repository
 
@@ -91,7 +126,12 @@ for one block bench at one corner.
 |---|---|
 | spice/ | one subcircuit a block, and pll_core, which joins them with the coil and the estimated wire loads |
 | benches/ | block testbenches (plain ngspice decks) and the strobe-path load |
-| loop/ | the whole-loop decks, their measurements, the linear loop and the bench runner |
+| rtl/ | the calibration logic in SystemVerilog (rtl/README.md has its ports and registers) |
+| verif/ | the logic bench (cocotb in Icarus around the loop model) and its reset test |
+| model/ | the loop model, its fit from block benches, its noise part and bench model |
+| loop/ | the whole-loop decks, their measurements, the linear loop and bench loop |
+| osc/ | bench osc, the sweep of every band and the tuning-curve plot |
+| spur/ | bench spur |
 | signoff/ | the sign-off configuration, its locked limits and the pending list |
-| tests/ | pytest tests of the measurements |
-| doc/ | the design review and the notes on design failures |
+| tests/ | pytest tests of the measurements, parameter sets (tests/cases) and planted faults (tests/faults) |
+| doc/ | the design review, the oscillator bands, the pump, and the notes on design failures |
