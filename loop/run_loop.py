@@ -5,7 +5,6 @@ Run by hand with `python3 -m loop.run_loop`; SIGNOFF_CORNER picks the corner.
 
 import argparse
 import json
-import math
 import os
 import resource
 import sys
@@ -18,7 +17,7 @@ from loop import decks, kit, linear, measure
 from loop.presets import PRESETS
 from model import compare
 from model import fit as model_fit
-from verif.measure import pump_code, trim_constant
+from verif.measure import count_difference, pump_code, trim_constant
 
 TARGET_HZ = decks.REFERENCE_HZ * decks.RATIO
 STEP = 5e-12
@@ -47,9 +46,6 @@ FILTER_NODES = ["v(xcore.vcp)", "v(xcore.xlpf.nz)", "v(xcore.vtune)"]
 FILTER_CAPACITANCES = [linear.FILTER["c1"] + 10e-15, linear.FILTER["c2"],
                        linear.FILTER["c3"] + linear.VARACTOR_LOAD + 20e-15]
 START_DRIFT = 20e-3
-TRIM_WINDOW = 768
-LCLK_HZ = decks.REFERENCE_HZ / 2
-TSPC_RATIO = 8
 
 SETTLING_NAMES = ["v(refck)", "v(fdiv)", "v(vtune)"]
 TRANSISTOR_NAMES = ["v(xcore.refck)", "v(xcore.fdiv)", "v(xcore.f800)", "v(xcore.tp)",
@@ -141,9 +137,9 @@ def lock_voltage(points, key):
 
 
 def trim_code(points, constant=None):
-    """ICP that the logic's trim rule gives from the fit at 3VDD/8 and 5VDD/8."""
-    counts = (points[-1]["circuit"] - points[0]["circuit"]) * TRIM_WINDOW / (TSPC_RATIO * LCLK_HZ)
-    return counts, pump_code(math.floor(counts + 0.5), constant)
+    """N5 - N3 and the ICP that the logic's trim rule gives from the fit at 3VDD/8 and 5VDD/8."""
+    counts = count_difference(points[0]["circuit"], points[-1]["circuit"], decks.REFERENCE_HZ)
+    return counts, pump_code(counts, constant)
 
 
 def measure_refbuf_delay(folder, header, netlist, vdd):
@@ -316,7 +312,7 @@ def survey(corner, bands):
     points = fit_oscillator(folder, header, netlist, band, vdd)
     counts, code = trim_code(points)
     print(f"band {band} fit: " + ", ".join(f"{p['vtune']:.4f} V {p['circuit'] / 1e9:.4f} GHz" for p in points)
-          + f"; 6.4 GHz at {lock_voltage(points, 'circuit'):.4f} V; N5 - N3 = {counts:.1f} counts, "
+          + f"; 6.4 GHz at {lock_voltage(points, 'circuit'):.4f} V; N5 - N3 = {counts} counts, "
           f"ICP code {code}")
     return 0
 
@@ -362,7 +358,7 @@ def main(argv=None):
           + ", ".join(f"{p['vtune']:.4f} V {p['circuit'] / 1e9:.4f} GHz" for p in points)
           + f"; lock voltage {lock_voltage(points, 'circuit'):.4f} V in the circuit, {lock:.4f} V in the "
           f"transistor run, whose steps make the tank {(1 - points[1]['simulated'] / points[1]['circuit']) * 100:.2f}% slow")
-    print(f"note: trim rule from the fit: N5 - N3 = {counts:.1f} counts, ICP code {code} with "
+    print(f"note: trim rule from the fit: N5 - N3 = {counts} counts, ICP code {code} with "
           f"K = {trim_constant()} (preset {preset['icp']})")
     print(f"note: REF to REFCK delay {buffer_delay * 1e12:.1f} ps, taken off the REF source's delay")
 

@@ -22,10 +22,9 @@ from loop import kit, measure
 from model import benches, params as parameter_sets
 from model.oscillator import Oscillator, fit_tank
 from osc import measure as oscillator_measure
-from verif.measure import pump_code, trim_constant
+from verif.measure import count_difference, pump_code, trim_constant
 
 WORKERS = 2
-WINDOW = 768
 RATIO = 32
 TRIM_K = trim_constant()
 BINS = (200e6, 193.75e6)
@@ -301,10 +300,9 @@ def rough_bands(points, inductance, vdd, vtune):
 
 def trim_code(frequency_low, frequency_high, reference_hz):
     """ICP that the logic's trim rule gives from the two forced frequencies."""
-    counts = (frequency_high - frequency_low) * WINDOW * 2 / reference_hz / 8
-    if counts <= 0:
+    if frequency_high <= frequency_low:
         raise FitError("the oscillator gain is not positive")
-    return pump_code(int(round(counts)), TRIM_K)
+    return pump_code(count_difference(frequency_low, frequency_high, reference_hz), TRIM_K)
 
 
 # pfd and pump pulses

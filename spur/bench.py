@@ -17,12 +17,10 @@ from loop import measure as loop_measure
 from loop.presets import PRESETS
 from loop.run_loop import cpu_seconds, fit_point, load, measure_refbuf_delay, simulate
 from spur import measure
-from verif.measure import pump_code as trim_rule, trim_constant
+from verif.measure import count_difference, pump_code as trim_rule, trim_constant
 
 TARGET_HZ = decks.REFERENCE_HZ * decks.RATIO
 TRIM_K = trim_constant()
-TRIM_CYCLES = 768
-TSPC_RATIO = 8
 
 # 2.5 ns points keep the bench near 3 CPU minutes. Against 8 ns points at
 # ss_1v14_125c they read the local gain within 1% and the lock voltage within 4 mV.
@@ -45,19 +43,13 @@ STEP = 20e-12
 NAMES = ["v(refck)", "v(fdiv)", "v(vtune)"]
 
 
-def fcount(frequency_hz, reference_hz=decks.REFERENCE_HZ, cycles=TRIM_CYCLES):
-    """Whole 800 MHz edges in cycles of LCLK (REF / 2)."""
-    return math.floor(frequency_hz / TSPC_RATIO * cycles * 2 / reference_hz)
-
-
-def pump_code(low_hz, high_hz, reference_hz=decks.REFERENCE_HZ, constant=TRIM_K):
-    """ICP from the oscillator at 3VDD/8 and 5VDD/8 by the logic's trim rule."""
-    low = fcount(low_hz, reference_hz)
-    high = fcount(high_hz, reference_hz)
-    if high <= low:
+def pump_code(low_hz, high_hz, reference_hz=decks.REFERENCE_HZ, constant=None):
+    """N5 - N3 and ICP from the oscillator at 3VDD/8 and 5VDD/8 by the logic's trim rule."""
+    if high_hz <= low_hz:
         raise loop_measure.MeasurementError(
-            f"the count does not rise from 3VDD/8 to 5VDD/8 ({low} to {high})")
-    return low, high, trim_rule(high - low, constant)
+            f"the oscillator does not rise from 3VDD/8 to 5VDD/8 ({low_hz / 1e9:.4f} to {high_hz / 1e9:.4f} GHz)")
+    difference = count_difference(low_hz, high_hz, reference_hz)
+    return difference, trim_rule(difference, TRIM_K if constant is None else constant)
 
 
 def lock_point(points):
@@ -88,19 +80,14 @@ def oscillator_points(folder, header, netlist, band, voltages):
 
 
 def lock_deck(header, netlist, band, code, points, vdd, lock_voltage, applied_error, stop):
-    fit = [(point["vtune"], point["circuit"]) for point in points]
-    text, release = decks.settling_loop(header, netlist, dict(band=band, icp=code), fit, vdd / 2,
-                                        FIRST_EDGE, applied_error, stop, STEP, NAMES)
-
     # C2 starts at the lock voltage, so that only the small phase error has to
-    # settle. With this .ic the first Newton pass at ss_1v14_125c ends in a NaN
-    # from the bias block's diode HBT, so the operating point is found by gmin
-    # stepping alone (noopiter).
-    anchor = ".options method=trap reltol=1e-3"
-    if text.count(anchor) != 1:
-        raise RuntimeError("the settling deck has no single options line")
-    text = text.replace(anchor, f".ic v(xlpf.nz)={lock_voltage:.5f}\n{anchor} noopiter")
-    return text, release
+    # settle. With that start the first Newton pass at ss_1v14_125c ends in a
+    # NaN from the bias block's diode HBT, so the operating point is found by
+    # gmin stepping alone (noopiter).
+    fit = [(point["vtune"], point["circuit"]) for point in points]
+    return decks.settling_loop(header, netlist, dict(band=band, icp=code), fit, vdd / 2,
+                               FIRST_EDGE, applied_error, stop, STEP, NAMES,
+                               filter_start=lock_voltage, noopiter=True)
 
 
 def window(time, wave, vdd, release):
@@ -138,12 +125,12 @@ def main(argv=None):
     # oscillator with its real loads
     voltages = [3 * vdd / 8, vdd / 2 - LOCK_SPAN, vdd / 2 + LOCK_SPAN, 5 * vdd / 8]
     points = oscillator_points(folder, header, netlist, band, voltages)
-    low, high, code = pump_code(points[0]["circuit"], points[-1]["circuit"])
+    difference, code = pump_code(points[0]["circuit"], points[-1]["circuit"])
     lock_voltage, gain = lock_point(points[1:3])
     print(f"note: oscillator at band {band} (schematic, real loads, step-corrected): "
           + ", ".join(f"{point['vtune']:.4f} V {point['circuit'] / 1e9:.4f} GHz" for point in points)
           + f"; {TARGET_HZ / 1e9:.2f} GHz at {lock_voltage:.4f} V, local gain {gain / 1e6:.1f} MHz/V")
-    print(f"note: trim counts N3 {low} and N5 {high} give pump code {code}")
+    print(f"note: trim rule: N5 - N3 = {difference} counts gives pump code {code}")
 
     buffer_delay = measure_refbuf_delay(folder, header, netlist, vdd)
 

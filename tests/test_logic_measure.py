@@ -3,7 +3,7 @@ import math
 import pytest
 
 from verif import measure
-from verif.measure import NoLock, band_steps, lock_time, trim_code
+from verif.measure import NoLock, band_steps, count_difference, gain_window, lock_time, trim_code
 
 
 def trace(rise, stop, step=10e-9, start=0.0):
@@ -168,3 +168,29 @@ def test_trim_constant_read_from_the_logic(tmp_path):
     source.write_text("module top #(parameter int W = 8) ();\nendmodule\n")
     with pytest.raises(ValueError):
         measure.trim_constant(source)
+
+
+def test_count_difference_known_answers():
+    # 60 MHz at the oscillator is 7.5 MHz at fcount, 57.6 counts in 768 cycles of 100 MHz
+    assert count_difference(6.37e9, 6.43e9, 200e6) == 58
+    assert count_difference(6.43e9, 6.37e9, 200e6) == -58
+    assert count_difference(6.37e9, 6.43e9, 193.75e6) == 59
+    assert count_difference(6.37e9, 6.43e9, 200e6, window=384) == 29
+    assert gain_window() == 768
+
+
+@pytest.mark.parametrize("low,high,reference", [
+    (float("nan"), 6.43e9, 200e6), (6.37e9, None, 200e6), (6.37e9, 6.43e9, 0.0), (6.37e9, "6.43e9", 200e6),
+])
+def test_count_difference_refuses_garbled_input(low, high, reference):
+    with pytest.raises(ValueError):
+        count_difference(low, high, reference)
+
+
+def test_gain_window_read_from_the_logic(tmp_path):
+    source = tmp_path / "calibration.sv"
+    source.write_text("module calibration #(\n    parameter int GAIN_WINDOW = 512,\n")
+    assert gain_window(source) == 512
+    source.write_text("module calibration;\n")
+    with pytest.raises(ValueError):
+        gain_window(source)

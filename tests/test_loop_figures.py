@@ -164,9 +164,7 @@ def test_lock_voltage_and_trim_code():
     chord = 0.6 + 0.15 * 20e6 / (bent[2]["simulated"] - bent[1]["simulated"])
     assert abs(expected - chord) > 4e-3
     # 60 MHz over 0.3 V is 57.6 counts, which the logic reads as 58; 2000 / 58 rounds to 34
-    counts, code = run_loop.trim_code(points, 2000)
-    assert counts == pytest.approx(57.6)
-    assert code == 34
+    assert run_loop.trim_code(points, 2000) == (58, 34)
     assert run_loop.trim_code(points, 2900)[1] == 50
     with pytest.raises(MeasurementError):
         run_loop.lock_voltage(points[::-1], "simulated")

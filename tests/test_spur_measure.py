@@ -127,12 +127,11 @@ def test_flat_vtune_fails():
 
 
 def test_trim_rule_known_answer():
-    # 200 MHz/V over VDD/4 at 1.2 V is 60 MHz, 57.6 counts, so ICP 35 with K 2000
-    low, high, code = bench.pump_code(6.37e9, 6.43e9, constant=2000)
-    assert (low, high) == (6115, 6172)
-    assert code == 35
-    assert bench.pump_code(6.37e9, 6.43e9, constant=2900)[2] == 51
-    assert bench.fcount(6.4e9) == 8 * 768
+    # 200 MHz/V over VDD/4 at 1.2 V is 60 MHz, 57.6 counts read as 58, so ICP 34 with K 2000
+    assert bench.pump_code(6.37e9, 6.43e9, constant=2000) == (58, 34)
+    assert bench.pump_code(6.37e9, 6.43e9, constant=2900)[1] == 50
+    # the low bin's slower LCLK gives more counts for the same gain
+    assert bench.pump_code(6.17e9, 6.23e9, reference_hz=193.75e6, constant=2000) == (59, 34)
 
 
 def test_bench_takes_the_logic_trim_constant():
@@ -140,8 +139,8 @@ def test_bench_takes_the_logic_trim_constant():
 
 
 def test_trim_rule_clamps_and_refuses_a_falling_count():
-    assert bench.pump_code(6.0e9, 6.5e9, constant=2000)[2] == 4
-    assert bench.pump_code(6.4e9, 6.4011e9)[2] == 63
+    assert bench.pump_code(6.0e9, 6.5e9, constant=2000)[1] == 4
+    assert bench.pump_code(6.4e9, 6.4011e9)[1] == 63
     with pytest.raises(MeasurementError):
         bench.pump_code(6.43e9, 6.37e9)
     with pytest.raises(MeasurementError):

@@ -1,4 +1,4 @@
-"""Lock time from a sampled LOCK trace, and the logic's trim rule."""
+"""Lock time from a sampled LOCK trace, and the logic's gain measurement and trim rule."""
 
 import math
 import re
@@ -53,6 +53,32 @@ def trim_constant(source=None):
     if len(found) != 1:
         raise ValueError(f"{source} does not give the trim constant K exactly once")
     return int(found[0])
+
+
+def gain_window(source=None):
+    """LCLK cycles of each count of the gain measurement, from the logic's calibration block."""
+    source = Path(source) if source else Path(__file__).resolve().parent.parent / "rtl" / "calibration.sv"
+    found = re.findall(r"parameter\s+int\s+GAIN_WINDOW\s*=\s*(\d+)", source.read_text())
+    if len(found) != 1:
+        raise ValueError(f"{source} does not give GAIN_WINDOW exactly once")
+    return int(found[0])
+
+
+def count_difference(low_hz, high_hz, reference_hz, window=None):
+    """N5 - N3 that the gain measurement reads from the oscillator at 3VDD/8 and 5VDD/8.
+
+    fcount counts the 800 MHz output (the oscillator over 8) for window cycles
+    of LCLK (REF / 2). Each count drops a fraction of an edge that depends on
+    the phase at the gate, so the difference is taken to its nearest whole count.
+    """
+    for value in (low_hz, high_hz, reference_hz):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ValueError(f"frequency {value!r} is not a number")
+    if reference_hz <= 0:
+        raise ValueError(f"reference {reference_hz} Hz is not positive")
+    window = gain_window() if window is None else window
+    counts = (high_hz - low_hz) / 8 * window * 2 / reference_hz
+    return math.floor(counts + 0.5)
 
 
 def pump_code(difference, constant=None):

@@ -42,7 +42,7 @@ made for the calibration and corner work (K = 3300), each at its corner, and
 | peaking | model.peaking_db | 1.31 dB (ff, 193.75 MHz) | at most 2 dB | bench model | model fitted from schematic blocks |
 | jitter | model.jitter_ps | 0.91 ps (ss, 3.2 GHz) | at most 2 ps | bench model; an estimate from .noise and the impulse sensitivity function, reference taken as -150 dBc/Hz | model with schematic noise sources |
 | lock_time | model.lock_us | 36.24 us (193.75 MHz) | at most 40 us | bench model, logic in Icarus around the corner's fit, from reset | model and RTL |
-| ref_spur | spur.spur_dbc | -50.24 dBc (ss) | at most -40 dBc (stretch -45) | bench spur, pump in lock at band 4, code 53 | schematic pfd, cp, lpf, bias, refbuf; oscillator gain from the schematic |
+| ref_spur | spur.spur_dbc | -50.18 dBc (ss) | at most -40 dBc (stretch -45) | bench spur, pump in lock at band 4, code 53 | schematic pfd, cp, lpf, bias, refbuf; oscillator gain from the schematic |
 | lock_typical, lock_corners | loop.phase_error_ps | 1.355 / 0.041 / 0.787 ps | at most 10 ps | bench loop, settling run (600 ns from a 190 ps error) | schematic pfd, cp, lpf, bias, refbuf; behavioural oscillator and dividers fitted at the corner |
 | static_offset | loop.offset_ps | 8.90 / 8.89 / 16.55 ps | at most 25 ps | bench loop, settling run | as above |
 | ratio_typical, ratio_corners | loop.ratio | 31.9985 / 31.9961 / 31.9965 | 31.99 to 32.01 | bench loop, transistor run (10 cycles started in lock) | schematic, whole deck |
@@ -74,7 +74,7 @@ loop edge by edge around the calibration logic.
 Three planted faults are run by `signoff run`, each a patch applied to a
 copy: C2 drawn at a quarter of its area (row peaking, bench model), C1's
 lower plate drawn on VTUNE in place of ground (row ref_spur, bench spur,
--38.26 dBc at ss_1v14_125c), and a lock detector that restarts its
+-38.36 dBc at ss_1v14_125c), and a lock detector that restarts its
 comparison every window (row logic_bench).
 
 ![lock transient](doc/lock_transient.png)
