@@ -1,11 +1,32 @@
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CORNER ?= tt_1v20_25c
 CONFIG = signoff/topquadclock.toml
 
-.PHONY: setup test loop model model-fit osc osc-sweep osc-plot noise-plot spur logic behavioural linear bench plots signoff clean
+.PHONY: setup test layout layout-plot iqdiv iq iq-low loop model model-fit osc osc-sweep osc-plot noise-plot spur logic behavioural linear bench plots signoff clean
 
 setup:
 	bash scripts/setup
+
+# iqdiv drawn from the kit's pcells, and its picture
+layout:
+	$(PYTHON_EXE) layout/iqdiv.py build/layout/iqdiv.gds
+
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/iqdiv.gds doc/iqdiv_layout.png
+
+# the drawn iqdiv alone at both temperature ends, and bench iq's 30 mismatch samples, at one corner
+iqdiv: layout
+	signoff sim signoff/iqdiv.toml iqdiv --corner $(CORNER)
+
+iq: layout
+	signoff sim $(CONFIG) iq --corner $(CORNER)
+
+# bench iq at the 6.2 GHz bin, typical corner, 30 samples
+iq-low: layout
+	mkdir -p build/cfg
+	sed 's/python3 -m iq.bench"/python3 -m iq.bench --bin low"/' $(CONFIG) > build/cfg/iq_low.toml
+	signoff sim build/cfg/iq_low.toml iq --corner tt_1v20_25c
 
 # whole transistor loop at one corner
 loop:
@@ -68,12 +89,19 @@ bench:
 plots:
 	$(PYTHON) -m loop.plots
 
-test:
+# both configurations run even when the first fails, so that every verdict is printed
+test: layout
 	$(PYTHON) -m pytest -q tests
-	signoff run $(CONFIG)
+	status=0; \
+	signoff run signoff/iqdiv.toml || status=1; \
+	signoff run $(CONFIG) || status=1; \
+	exit $$status
 
-signoff:
-	signoff run $(CONFIG)
+signoff: layout
+	status=0; \
+	signoff run signoff/iqdiv.toml || status=1; \
+	signoff run $(CONFIG) || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -10,29 +10,16 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from iq import measure  # noqa: E402
+from iq.measure import MeasurementError, crossings, spacing_degrees  # noqa: E402
+
 NAMES = ["TP", "TN", "IP", "IN", "QP", "QN", "CK0_P", "CK0_N", "CK90_P", "CK90_N",
          "supply", "source_p", "source_n"]
 
 
-class MeasurementError(ValueError):
-    pass
-
-
 def load(path):
-    table = np.loadtxt(path)
-    if table.ndim != 2 or table.shape[1] != 2 * len(NAMES):
-        raise MeasurementError(f"{path}: expected {2 * len(NAMES)} columns")
-    time = table[:, 0]
-    if np.any(np.diff(time) <= 0) or not np.all(np.isfinite(table)):
-        raise MeasurementError(f"{path}: garbled time or values")
-    return time, {name: table[:, 2 * k + 1] for k, name in enumerate(NAMES)}
-
-
-def crossings(time, value, threshold, rising):
-    above = value > threshold
-    index = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
-    v0, v1 = value[index], value[index + 1]
-    return time[index] + (threshold - v0) * (time[index + 1] - time[index]) / (v1 - v0)
+    return measure.load(path, NAMES)
 
 
 def window_edges(edges, start):
@@ -42,33 +29,13 @@ def window_edges(edges, start):
     return edges
 
 
-def spacing_degrees(reference, late, period):
-    """Delay of each late edge after the reference edge before it, in degrees."""
-    result = []
-    for edge in late:
-        earlier = reference[reference < edge]
-        if earlier.size == 0:
-            continue
-        delay = edge - earlier[-1]
-        result.append(360.0 * delay / period)
-    if not result:
-        raise MeasurementError("no edge pairs")
-    return np.array(result)
-
-
 def duty(time, value, threshold, start):
     rise = window_edges(crossings(time, value, threshold, True), start)
     fall = window_edges(crossings(time, value, threshold, False), start)
     periods = np.diff(rise)
     if np.any(np.abs(periods / np.median(periods) - 1) > 0.1):
         raise MeasurementError("a cycle is missing an edge")
-    shares = []
-    for k in range(rise.size - 1):
-        falls = fall[(fall > rise[k]) & (fall < rise[k + 1])]
-        if falls.size != 1:
-            raise MeasurementError("edges do not alternate")
-        shares.append((falls[0] - rise[k]) / (rise[k + 1] - rise[k]))
-    return np.array(shares)
+    return measure.duty(rise, fall)
 
 
 def sensitivity(folder, fin=6.4e9, window=3e-9):

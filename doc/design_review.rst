@@ -165,7 +165,14 @@ Second review
      - iqdiv gets its own layout and an analog configuration with DRC, LVS
        and extraction, and rows iq_spacing and duty are taken from its
        extracted netlist, which also goes into the loop.
-     - open: the iqdiv layout; both rows stay pending until then.
+     - layout/iqdiv.py draws the block (DRC and LVS clean through
+       signoff/iqdiv.toml), and its extracted netlist runs in every bench of
+       signoff/topquadclock.toml. Bench ``iqdiv`` holds row iqdiv_spacing on
+       the extracted block alone (89.77 to 90.42 degrees), and bench ``iq``
+       judges iq_spacing and duty on it with 30 mismatch samples a corner.
+       The drawn divider misses iq_spacing through mismatch, which the
+       schematic without mismatch never showed; both rows stand in
+       signoff/pending with their figures and attempts.
 
 Review of the first loop
 ------------------------

@@ -41,6 +41,13 @@ def corner_from_env():
     return settings
 
 
+def divider_view():
+    """How the drawn iqdiv enters a run, for the notes that benches print."""
+    if os.environ.get("SIGNOFF_NETLIST"):
+        return "iqdiv as signoff's netlist gives it, extracted from its layout"
+    return "iqdiv schematic"
+
+
 def header_text(corner):
     """Model lines of one corner, as signoff writes them."""
     lines = [

@@ -37,8 +37,8 @@ TRANSISTOR_CYCLES = 10
 # error. The whole deck locks about 10 ps lower still (the real div4 buffer
 # drives FDIV, and VCP sits higher for the 5 ps tank), so the first edge lands
 # a few ps late against the deck's own lock point. The first FDIV edge also
-# leaves the dividers about 3 ps later than the settled ones (147.2 against
-# 143.9 ps after a tank edge at tt_1v20_25c).
+# leaves the dividers later than the settled ones (63.6 against 60.4 ps after
+# a tank edge at ss_1v14_125c, 0.3 ps at tt_1v20_25c).
 STEP_ERROR = -6e-12
 QUIET_START = 1.2e-9
 QUIET_STOP = 0.3e-9
@@ -354,7 +354,8 @@ def main(argv=None):
         costs["fits and refbuf"] = cpu_seconds() - mark
     lock = lock_voltage(points, "simulated")
     counts, code = trim_code(points)
-    print(f"note: oscillator fit at band {preset['band']} (schematic, real loads, {STEP * 1e12:.0f} ps steps): "
+    print(f"note: oscillator fit at band {preset['band']} (schematic oscillator, {kit.divider_view()}, real loads, "
+          f"{STEP * 1e12:.0f} ps steps): "
           + ", ".join(f"{p['vtune']:.4f} V {p['circuit'] / 1e9:.4f} GHz" for p in points)
           + f"; lock voltage {lock_voltage(points, 'circuit'):.4f} V in the circuit, {lock:.4f} V in the "
           f"transistor run, whose steps make the tank {(1 - points[1]['simulated'] / points[1]['circuit']) * 100:.2f}% slow")
@@ -393,7 +394,7 @@ def main(argv=None):
         costs["transistor"] = cpu_seconds() - mark
         start = transistor["start"]
         np.savetxt(folder / "transistor_errors.txt", transistor["errors"])
-        print(f"note: transistor run (whole schematic deck started in lock, FRC low, VTUNE, VCP and "
+        print(f"note: transistor run (whole transistor deck, {kit.divider_view()}, started in lock, FRC low, VTUNE, VCP and "
               f"C2 at {lock:.4f} V, VTUNE and VCP {(lock - start['start_level']) * 1e3:.2f} mV lower for "
               f"the oscillator's start, {transistor['simulated_ns']:.1f} ns): first FDIV edge at "
               f"{start['divider_first'] * 1e9:.3f} ns, VCP {(transistor['residual']) * 1e3:.2f} mV "

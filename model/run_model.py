@@ -144,7 +144,7 @@ def main():
 
     params = check(fit.fit(folder / "fit", header, netlist, corner))
     costs = dict(fit=cpu_seconds() - start)
-    print(f"note: model fitted at {corner['name']} from schematic block benches, "
+    print(f"note: model fitted at {corner['name']} from block benches (schematic, {kit.divider_view()}), "
           f"{params['fit']['cpu_s']:.1f} CPU s of ngspice")
     mark = cpu_seconds()
     locks = {reference: run_lock(params, reference, folder / f"lock_{reference / 1e6:g}")

@@ -22,10 +22,10 @@ from verif.measure import count_difference, pump_code as trim_rule, trim_constan
 TARGET_HZ = decks.REFERENCE_HZ * decks.RATIO
 TRIM_K = trim_constant()
 
-# 2.5 ns points keep the bench near 3 CPU minutes. Against 8 ns points at
-# ss_1v14_125c they read the local gain within 1% and the lock voltage within 4 mV.
-OSCILLATOR_STOP = 2.5e-9
-OSCILLATOR_WINDOW = 1e-9
+# With the drawn iqdiv the tank is still settling at 2.5 ns, and a loop started
+# from a lock voltage read there moved 5.3 ps across the window at ss_1v14_125c.
+OSCILLATOR_STOP = 8e-9
+OSCILLATOR_WINDOW = 2e-9
 OSCILLATOR_STEP = 4e-12
 LOCK_SPAN = 0.04
 WORKERS = 2
@@ -34,10 +34,11 @@ WORKERS = 2
 # point, which then fails at ss_1v14_125c
 FIRST_EDGE = 6.25e-9
 APPLIED_ERROR = 10e-12
-# The filter zero (R2 C2, 240 ns) leaves a slow ring with a period near 130 ns
-# after release. 90 ns puts the window past its first swing, where the edge
-# error still moves 2.2 ps across the window at 50 ns.
-SETTLE_TIME = 90e-9
+# The pump holds VCP at VDD/2 until release, up to 40 mV from the lock voltage,
+# and the filter zero (R2 C2, 240 ns) then leaves a slow ring with a period
+# near 130 ns. At band 2 of ss_1v14_125c the edge error still moved 5.9 ps
+# across the window after 90 ns; 160 ns puts the window at the ring's crest.
+SETTLE_TIME = 160e-9
 CYCLES = 6
 STEP = 20e-12
 NAMES = ["v(refck)", "v(fdiv)", "v(vtune)"]
@@ -122,12 +123,13 @@ def main(argv=None):
     vdd = corner["vdd"]
     mark = cpu_seconds()
 
-    # oscillator with its real loads
-    voltages = [3 * vdd / 8, vdd / 2 - LOCK_SPAN, vdd / 2 + LOCK_SPAN, 5 * vdd / 8]
+    # oscillator with its real loads, bracketing the preset's 6.4 GHz voltage
+    centre = PRESETS[corner["name"]]["vtune"] if args.band is None else vdd / 2
+    voltages = [3 * vdd / 8, centre - LOCK_SPAN, centre + LOCK_SPAN, 5 * vdd / 8]
     points = oscillator_points(folder, header, netlist, band, voltages)
     difference, code = pump_code(points[0]["circuit"], points[-1]["circuit"])
     lock_voltage, gain = lock_point(points[1:3])
-    print(f"note: oscillator at band {band} (schematic, real loads, step-corrected): "
+    print(f"note: oscillator at band {band} (schematic oscillator, {kit.divider_view()}, real loads, step-corrected): "
           + ", ".join(f"{point['vtune']:.4f} V {point['circuit'] / 1e9:.4f} GHz" for point in points)
           + f"; {TARGET_HZ / 1e9:.2f} GHz at {lock_voltage:.4f} V, local gain {gain / 1e6:.1f} MHz/V")
     print(f"note: trim rule: N5 - N3 = {difference} counts gives pump code {code}")

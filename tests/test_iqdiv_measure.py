@@ -3,6 +3,7 @@ import importlib.util
 import numpy as np
 import pytest
 
+from iq.measure import MeasurementError
 from loop import kit
 
 spec = importlib.util.spec_from_file_location("iqdiv_measure", kit.ROOT / "benches" / "iqdiv_measure.py")
@@ -19,23 +20,6 @@ def clock(delay, high_share=0.5, cycles=12):
     return time, np.where(phase < high_share, 1.2, 0.0)
 
 
-def test_quadrature_spacing_known_answer():
-    time, ck0 = clock(20e-12)
-    _, ck90 = clock(20e-12 + PERIOD / 4)
-    rise0 = iqdiv_measure.crossings(time, ck0, 0.6, True)
-    rise90 = iqdiv_measure.crossings(time, ck90, 0.6, True)
-    spacing = iqdiv_measure.spacing_degrees(rise0, rise90, PERIOD)
-    assert spacing.mean() == pytest.approx(90.0, abs=0.5)
-
-
-def test_swapped_phases_read_270_degrees():
-    time, ck0 = clock(20e-12 + PERIOD / 4)
-    _, ck90 = clock(20e-12)
-    rise0 = iqdiv_measure.crossings(time, ck0, 0.6, True)
-    rise90 = iqdiv_measure.crossings(time, ck90, 0.6, True)
-    assert iqdiv_measure.spacing_degrees(rise0, rise90, PERIOD)[1:].mean() == pytest.approx(270.0, abs=0.5)
-
-
 def test_duty_known_answer_both_ways():
     time, wide = clock(10e-12, high_share=0.55)
     _, narrow = clock(10e-12, high_share=0.45)
@@ -48,23 +32,26 @@ def test_duty_refuses_a_missing_edge():
     fall = iqdiv_measure.crossings(time, wave, 0.6, False)
     gap = (time > fall[4] - 5e-12) & (time < fall[4] + PERIOD / 2 + 5e-12)
     wave[gap] = 1.2
-    with pytest.raises(iqdiv_measure.MeasurementError):
+    with pytest.raises(MeasurementError):
         iqdiv_measure.duty(time, wave, 0.6, 0)
 
 
 def test_load_refuses_garbled_files(tmp_path):
     path = tmp_path / "iqdiv_quadrature.data"
     path.write_text("0 1 0 1\n1 1 1 1\n")
-    with pytest.raises(iqdiv_measure.MeasurementError):
+    with pytest.raises(MeasurementError):
         iqdiv_measure.load(path)
     columns = 2 * len(iqdiv_measure.NAMES)
     rows = np.ones((3, columns))
     rows[:, 0] = [0.0, 2e-12, 1e-12]
     np.savetxt(path, rows)
-    with pytest.raises(iqdiv_measure.MeasurementError):
+    with pytest.raises(MeasurementError):
         iqdiv_measure.load(path)
 
 
-def test_spacing_without_pairs_fails():
-    with pytest.raises(iqdiv_measure.MeasurementError):
-        iqdiv_measure.spacing_degrees(np.array([5e-9]), np.array([1e-9]), PERIOD)
+def test_script_fails_on_a_stopped_divider(tmp_path, capsys):
+    time = np.arange(0, 4e-9, 1e-12)
+    columns = [np.full_like(time, 1.2) for _ in iqdiv_measure.NAMES]
+    table = np.column_stack([column for values in columns for column in (time, values)])
+    np.savetxt(tmp_path / "iqdiv_quadrature.data", table)
+    assert iqdiv_measure.main([str(tmp_path)]) == 1

@@ -6,7 +6,9 @@ topquadclock is a 6.4 GHz integer-N charge-pump PLL on IHP SG13G2. It gives
 at twice the output, and a CML divide-by-2 makes the quadrature pair. The
 ratio is fixed at 32, so a 200 MHz reference gives 6.4 GHz and a 193.75 MHz
 reference gives 6.2 GHz. The loop bandwidth is trimmed to about 7.6 MHz, from a 1.2 V
-supply (plus or minus 5%) over -40 to 125 C.
+supply (plus or minus 5%) over -40 to 125 C. The quadrature divider with its
+four CML-to-CMOS buffers (iqdiv) is drawn, and its extracted netlist takes the
+place of its schematic in every bench.
 
 ```
 REF -> refbuf -+-> pfd -> cp -> lpf -> VTUNE -> vco <-> coil (pi model)
@@ -28,41 +30,61 @@ pll_logic (LCLK, FDIVL, Q) -> BAND[6:0] to vco, ICP[5:0], FRC, FSEL to cp,
 
 The table gives every row of the specification with the worst figure over
 the corners it is judged at (tt_1v20_25c, ss_1v14_125c and ff_1v26_m40c
-unless the row names one), the run that made it and what it comes from. No
-layout has been drawn or extracted yet. The figures come from the bench runs
-made for the calibration and corner work (K = 3300), each at its corner, and
-`signoff run signoff/topquadclock.toml` runs every one of them again.
+unless the row names one), the run that made it and what it comes from. The
+figures come from `signoff sim` of each bench at each corner on the
+configurations as committed, with iqdiv extracted from build/layout/iqdiv.gds
+(capacitance only), and `signoff run` runs every one of them again.
 
 | Row | Figure | Worst (per corner tt / ss / ff) | Limit | Run | From |
 |---|---|---|---|---|---|
-| tuning_low | osc.f_low_ghz | 6.0959 GHz (ff, -40 C) | at most 6.15 GHz | bench osc, bank end at 0.3 V, -40/25/125 C | schematic |
-| tuning_high | osc.f_high_ghz | 6.5110 GHz (ss, 125 C) | at least 6.45 GHz | bench osc, bank end at 0.9 V | schematic |
-| band_overlap | osc.overlap_pct | 1609% of a step at the MSB join | at least 30% | bench osc (every pair: least 1251%, `make osc-sweep`, doc/oscillator_bands.rst) | schematic |
-| bandwidth | model.bw_mhz | 7.83 / 7.70 / 7.93 MHz at 200 MHz, 7.42 / 7.34 / 7.42 MHz at 193.75 MHz | 6 to 10 MHz | bench model, after the logic's trim | model fitted from schematic blocks |
-| peaking | model.peaking_db | 1.31 dB (ff, 193.75 MHz) | at most 2 dB | bench model | model fitted from schematic blocks |
-| jitter | model.jitter_ps | 0.91 ps (ss, 3.2 GHz) | at most 2 ps | bench model; an estimate from .noise and the impulse sensitivity function, reference taken as -150 dBc/Hz | model with schematic noise sources |
-| lock_time | model.lock_us | 36.24 us (193.75 MHz) | at most 40 us | bench model, logic in Icarus around the corner's fit, from reset | model and RTL |
-| ref_spur | spur.spur_dbc | -50.18 dBc (ss) | at most -40 dBc (stretch -45) | bench spur, pump in lock at band 4, code 53 | schematic pfd, cp, lpf, bias, refbuf; oscillator gain from the schematic |
-| lock_typical, lock_corners | loop.phase_error_ps | 1.355 / 0.041 / 0.787 ps | at most 10 ps | bench loop, settling run (600 ns from a 190 ps error) | schematic pfd, cp, lpf, bias, refbuf; behavioural oscillator and dividers fitted at the corner |
-| static_offset | loop.offset_ps | 8.90 / 8.89 / 16.55 ps | at most 25 ps | bench loop, settling run | as above |
-| ratio_typical, ratio_corners | loop.ratio | 31.9985 / 31.9961 / 31.9965 | 31.99 to 32.01 | bench loop, transistor run (10 cycles started in lock) | schematic, whole deck |
-| correction | loop.correction_sign | 1 / 1 / 1 | 1 | bench loop, transistor run | schematic, whole deck |
-| model_agreement | loop.model_error_pct | 10.25 / 12.53 / 9.18% | at most 20% | bench loop, model against the settling run cycle by cycle | model against schematic |
-| power | loop.power_mw | 12.67 mW (tt; 10.71 at ss, 14.91 at ff) | at most 30 mW (stretch 18 mW) | bench loop, transistor run | schematic, whole deck |
+| tuning_low | osc.f_low_ghz | 6.0857 GHz (ff, -40 C) | at most 6.15 GHz | bench osc, bank end at 0.3 V, -40/25/125 C | schematic oscillator, extracted iqdiv |
+| tuning_high | osc.f_high_ghz | 6.4969 GHz (ss, 125 C) | at least 6.45 GHz | bench osc, bank end at 0.9 V | as above |
+| band_overlap | osc.overlap_pct | 1613% of a step at the MSB join (ff, 125 C) | at least 30% | bench osc (every pair, schematic iqdiv: least 1251%, `make osc-sweep`, doc/oscillator_bands.rst) | as above |
+| bandwidth | model.bw_mhz | 7.81 / 7.38 / 7.59 MHz at 200 MHz, 7.42 / 7.24 / 7.40 MHz at 193.75 MHz | 6 to 10 MHz | bench model, after the logic's trim | model fitted from schematic blocks and the extracted iqdiv |
+| peaking | model.peaking_db | 1.32 dB (ff, 193.75 MHz) | at most 2 dB | bench model | as above |
+| jitter | model.jitter_ps | 0.89 ps (ss, 3.2 GHz) | at most 2 ps | bench model; an estimate from .noise and the impulse sensitivity function, reference taken as -150 dBc/Hz | model with schematic noise sources |
+| lock_time | model.lock_us | 36.24 us (ss, 193.75 MHz) | at most 40 us | bench model, logic in Icarus around the corner's fit, from reset | model and RTL |
+| ref_spur | spur.spur_dbc | -50.34 dBc (ss) | at most -40 dBc (stretch -45) | bench spur, pump in lock at band 2, code 53 | schematic pfd, cp, lpf, bias, refbuf; oscillator gain with the extracted iqdiv |
+| lock_typical, lock_corners | loop.phase_error_ps | 0.775 / 0.706 / 0.402 ps | at most 10 ps | bench loop, settling run (600 ns from a 190 ps error) | schematic pfd, cp, lpf, bias, refbuf; behavioural oscillator and dividers fitted at the corner |
+| static_offset | loop.offset_ps | 10.84 / 12.94 / 17.05 ps | at most 25 ps | bench loop, settling run | as above |
+| ratio_typical, ratio_corners | loop.ratio | 31.9983 / 31.9928 / 31.9961 | 31.99 to 32.01 | bench loop, transistor run (10 cycles started in lock) | whole transistor deck, iqdiv extracted |
+| correction | loop.correction_sign | 1 / 1 / 1 | 1 | bench loop, transistor run | as above |
+| model_agreement | loop.model_error_pct | 8.44 / 13.39 / 7.84% | at most 20% | bench loop, model against the settling run cycle by cycle | model against the settling run |
+| power | loop.power_mw | 12.45 mW (tt; 9.86 at ss, 14.87 at ff) | at most 30 mW (stretch 18 mW) | bench loop, transistor run | whole transistor deck, iqdiv extracted |
+| iq_spacing | iq.phase_deg | missed: 84.88 to 95.36 deg at tt, 85.06 to 95.03 at ff; at ss 14 of 30 samples do not divide cleanly | 88.5 to 91.5 deg, every sample | bench iq, 30 mismatch samples a corner, oscillator at the band nearest 6.4 GHz | extracted iqdiv, schematic oscillator and loads |
+| duty | iq.duty_pct | 48.92 to 50.63% at tt, 49.85 to 50.84% at ff; missed at ss (26.3 to 72.5% in the 16 samples that divide) | 48 to 52%, every sample | bench iq, the same runs | as above |
+| iqdiv_spacing | iqdiv.phase_deg | 90.42 deg (tt, -40 C); 90.42 / 89.77, 90.25 / 90.08, 90.39 / 89.81 at -40 / 125 C | 88.5 to 91.5 deg | bench iqdiv in signoff/iqdiv.toml, the block alone at 6.4 GHz, no mismatch | extracted iqdiv |
 | logic_bench | logic.required_failures | 0 of 17 cases | 0 | logic bench, cocotb in Icarus around five parameter sets | RTL and model |
 | logic_reset | logic.reset_unknown_outputs | 0 | 0 | logic bench, reset test in Icarus | RTL |
-| iq_spacing, duty | iq.phase_deg, iq.duty_pct | not built | | the drawn divider comes next; in signoff/pending | |
-| logic_setup, logic_hold, logic_route | flow.* | not built | | the logic's flow comes after it; in signoff/pending | |
+| logic_setup, logic_hold, logic_route | flow.* | not built | | the logic's flow comes next; in signoff/pending | |
+
+Rows iq_spacing and duty are open in signoff/pending with their attempts.
+The drawn block without mismatch holds its spacing within 0.42 degrees of 90,
+but the mismatch of the buffers' inverter chains spreads the spacing by about
+3 degrees (one sigma), and at the slow corner the drawn wiring halves the
+divider's swing, so that some samples stop dividing cleanly. Bench iq at the
+low bin (`make iq-low`, typical corner, 30 samples, extracted, band 70, the
+oscillator at 6.20 GHz in sample 1) gave 84.78 to 95.37 degrees (sigma 3.36)
+and a duty cycle of 48.96 to 50.55%, much as at 6.4 GHz.
 
 The project's own rows, in signoff/topquadclock.toml, guard the oscillator
-(bench osc, schematic, every corner at -40, 25 and 125 C): least tail VDS
-0.1455 V (at least 0.12 V), largest base-collector forward voltage 0.347 V
-(at most 0.4 V), largest over smallest segment gain 2.16 (at most 2.5), and a
-band chosen at one temperature extreme still locks 125.4 mV inside 0.3 to
-0.9 V at the other (at least 0 mV).
+(bench osc, schematic oscillator with the extracted iqdiv, every corner at
+-40, 25 and 125 C): least tail VDS 0.1459 V (at least 0.12 V), largest
+base-collector forward voltage 0.348 V (at most 0.4 V), largest over smallest
+segment gain 2.15 (at most 2.5), and a band chosen at one temperature extreme
+still locks 130.2 mV inside 0.3 to 0.9 V at the other (at least 0 mV).
+
+The drawn iqdiv (layout/iqdiv.py, `make layout`) is 75.4 by 82.05 um
+(6187 um2), with 335 fF of extracted wiring. Its latches, output amplifiers
+and buffers are mirror images about the cell's centre line, the differential
+pairs are drawn ABBA, and grounded walls separate the four buffer columns.
+signoff/iqdiv.toml checks it with the kit's KLayout DRC deck and with
+netgen LVS, and runs bench iqdiv on its extracted netlist.
+
+![iqdiv layout](doc/iqdiv_layout.png)
 
 The whole loop runs in its two-run form, because the whole transistor deck
-costs about 26 CPU seconds a simulated nanosecond. The settling run keeps
+costs about 14 CPU seconds a simulated nanosecond. The settling run keeps
 the pfd, cp, lpf, bias and refbuf as transistors around a behavioural
 oscillator and divider chain fitted at the corner from the oscillator with
 its real loads. The transistor run is the whole transistor deck, started in
@@ -71,11 +93,13 @@ phase error, for ten reference cycles. The loop model (model/) is fitted at
 each corner from block benches that its bench runs itself, and closes the
 loop edge by edge around the calibration logic.
 
-Three planted faults are run by `signoff run`, each a patch applied to a
+Four planted faults are run by `signoff run`, each a patch applied to a
 copy: C2 drawn at a quarter of its area (row peaking, bench model), C1's
 lower plate drawn on VTUNE in place of ground (row ref_spur, bench spur,
--38.36 dBc at ss_1v14_125c), and a lock detector that restarts its
-comparison every window (row logic_bench).
+-38.29 dBc at ss_1v14_125c), a
+lock detector that restarts its comparison every window (row logic_bench),
+and a via left out of the layout script under the slave latch's IP input
+(LVS of signoff/iqdiv.toml).
 
 ![lock transient](doc/lock_transient.png)
 
@@ -94,8 +118,8 @@ The main job, the whole loop at the typical corner, is
 
     make loop
 
-and the tests, which run pytest and then `signoff run signoff/topquadclock.toml`
-whole, are
+and the tests, which draw the layout, run pytest and then `signoff run` whole
+on signoff/iqdiv.toml and signoff/topquadclock.toml, are
 
     make test
 
@@ -108,6 +132,9 @@ Other targets, each at `CORNER` (default tt_1v20_25c) where it has one:
 
 | Target | What it runs |
 |---|---|
+| `make layout`, `make layout-plot` | build/layout/iqdiv.gds from layout/iqdiv.py, and doc/iqdiv_layout.png from it |
+| `make iqdiv` | bench iqdiv of signoff/iqdiv.toml at the corner's two temperature ends |
+| `make iq`, `make iq-low` | bench iq's 30 mismatch samples at the corner, and at the 6.2 GHz bin at typical |
 | `make model` | bench model: the loop model fitted at the corner, lock from reset with the logic, bandwidth, peaking and jitter |
 | `make osc` | bench osc at the corner's three temperatures |
 | `make osc-sweep` | every band at 0.3 and 0.9 V at every corner and temperature, into doc/oscillator_bands.rst |
@@ -132,6 +159,8 @@ Other targets, each at `CORNER` (default tt_1v20_25c) where it has one:
 | loop/ | the whole-loop decks, their measurements, the linear loop and bench loop |
 | osc/ | bench osc, the sweep of every band and the tuning-curve plot |
 | spur/ | bench spur |
+| layout/ | the klayout.db script that draws iqdiv, and its plot |
+| iq/ | benches iqdiv and iq and the spacing and duty measurement |
 | signoff/ | the sign-off configuration, its locked limits and the pending list |
 | tests/ | pytest tests of the measurements, parameter sets (tests/cases) and planted faults (tests/faults) |
 | doc/ | the design review, the oscillator bands, the pump, and the notes on design failures |
