@@ -31,9 +31,11 @@ pll_logic (LCLK, FDIVL, Q) -> BAND[6:0] to vco, ICP[5:0], FRC, FSEL to cp,
 The table gives every row of the specification with the worst figure over
 the corners it is judged at (tt_1v20_25c, ss_1v14_125c and ff_1v26_m40c
 unless the row names one), the run that made it and what it comes from. The
-figures come from `signoff sim` of each bench at each corner on the
-configurations as committed, with iqdiv extracted from build/layout/iqdiv.gds
-(capacitance only), and `signoff run` runs every one of them again.
+figures come from `make test` (`signoff run` of signoff/iqdiv.toml and
+signoff/topquadclock.toml) on a clean clone, with iqdiv extracted from
+build/layout/iqdiv.gds (capacitance only) in every bench. That run took
+3012 s and 217.7 CPU minutes on eight cores, over the 180 CPU minutes that CI
+may use, and the overrun stands in signoff/pending.
 
 | Row | Figure | Worst (per corner tt / ss / ff) | Limit | Run | From |
 |---|---|---|---|---|---|
@@ -45,13 +47,13 @@ configurations as committed, with iqdiv extracted from build/layout/iqdiv.gds
 | jitter | model.jitter_ps | 0.89 ps (ss, 3.2 GHz) | at most 2 ps | bench model; an estimate from .noise and the impulse sensitivity function, reference taken as -150 dBc/Hz | model with schematic noise sources |
 | lock_time | model.lock_us | 36.24 us (ss, 193.75 MHz) | at most 40 us | bench model, logic in Icarus around the corner's fit, from reset | model and RTL |
 | ref_spur | spur.spur_dbc | -50.34 dBc (ss) | at most -40 dBc (stretch -45) | bench spur, pump in lock at band 2, code 53 | schematic pfd, cp, lpf, bias, refbuf; oscillator gain with the extracted iqdiv |
-| lock_typical, lock_corners | loop.phase_error_ps | 0.775 / 0.706 / 0.402 ps | at most 10 ps | bench loop, settling run (600 ns from a 190 ps error) | schematic pfd, cp, lpf, bias, refbuf; behavioural oscillator and dividers fitted at the corner |
-| static_offset | loop.offset_ps | 10.84 / 12.94 / 17.05 ps | at most 25 ps | bench loop, settling run | as above |
-| ratio_typical, ratio_corners | loop.ratio | 31.9983 / 31.9928 / 31.9961 | 31.99 to 32.01 | bench loop, transistor run (10 cycles started in lock) | whole transistor deck, iqdiv extracted |
+| lock_typical, lock_corners | loop.phase_error_ps | 0.753 / 0.709 / 0.402 ps | at most 10 ps | bench loop, settling run (600 ns from a 190 ps error) | schematic pfd, cp, lpf, bias, refbuf; behavioural oscillator and dividers fitted at the corner |
+| static_offset | loop.offset_ps | 10.85 / 12.95 / 17.05 ps | at most 25 ps | bench loop, settling run | as above |
+| ratio_typical, ratio_corners | loop.ratio | 31.9983 / 31.9927 / 31.9961 | 31.99 to 32.01 | bench loop, transistor run (10 cycles started in lock) | whole transistor deck, iqdiv extracted |
 | correction | loop.correction_sign | 1 / 1 / 1 | 1 | bench loop, transistor run | as above |
-| model_agreement | loop.model_error_pct | 8.44 / 13.39 / 7.84% | at most 20% | bench loop, model against the settling run cycle by cycle | model against the settling run |
-| power | loop.power_mw | 12.45 mW (tt; 9.86 at ss, 14.87 at ff) | at most 30 mW (stretch 18 mW) | bench loop, transistor run | whole transistor deck, iqdiv extracted |
-| iq_spacing | iq.phase_deg | missed: 84.88 to 95.36 deg at tt, 85.06 to 95.03 at ff; at ss 14 of 30 samples do not divide cleanly | 88.5 to 91.5 deg, every sample | bench iq, 30 mismatch samples a corner, oscillator at the band nearest 6.4 GHz | extracted iqdiv, schematic oscillator and loads |
+| model_agreement | loop.model_error_pct | 8.43 / 13.38 / 7.85% | at most 20% | bench loop, model against the settling run cycle by cycle | model against the settling run |
+| power | loop.power_mw | 12.44 mW (tt; 9.85 at ss, 14.88 at ff) | at most 30 mW (stretch 18 mW) | bench loop, transistor run | whole transistor deck, iqdiv extracted |
+| iq_spacing | iq.phase_deg | missed: 84.88 to 95.36 deg at tt, 85.06 to 95.03 at ff (sigma 3.35 and 3.08); at ss 14 of 30 samples do not divide cleanly | 88.5 to 91.5 deg, every sample | bench iq, 30 mismatch samples a corner, oscillator at the band nearest 6.4 GHz | extracted iqdiv, schematic oscillator and loads |
 | duty | iq.duty_pct | 48.92 to 50.63% at tt, 49.85 to 50.84% at ff; missed at ss (26.3 to 72.5% in the 16 samples that divide) | 48 to 52%, every sample | bench iq, the same runs | as above |
 | iqdiv_spacing | iqdiv.phase_deg | 90.42 deg (tt, -40 C); 90.42 / 89.77, 90.25 / 90.08, 90.39 / 89.81 at -40 / 125 C | 88.5 to 91.5 deg | bench iqdiv in signoff/iqdiv.toml, the block alone at 6.4 GHz, no mismatch | extracted iqdiv |
 | logic_bench | logic.required_failures | 0 of 17 cases | 0 | logic bench, cocotb in Icarus around five parameter sets | RTL and model |
