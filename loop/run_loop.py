@@ -37,8 +37,8 @@ TRANSISTOR_CYCLES = 10
 # error. The whole deck locks about 10 ps lower still (the real div4 buffer
 # drives FDIV, and VCP sits higher for the 5 ps tank), so the first edge lands
 # a few ps late against the deck's own lock point. The first FDIV edge also
-# leaves the dividers later than the settled ones (63.6 against 60.4 ps after
-# a tank edge at ss_1v14_125c, 0.3 ps at tt_1v20_25c).
+# leaves the dividers later than the settled ones at ss_1v14_125c (63.6
+# against 60.4 ps after a tank edge), and within 0.3 ps of them at tt_1v20_25c.
 STEP_ERROR = -6e-12
 QUIET_START = 1.2e-9
 QUIET_STOP = 0.3e-9

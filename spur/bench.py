@@ -22,8 +22,8 @@ from verif.measure import count_difference, pump_code as trim_rule, trim_constan
 TARGET_HZ = decks.REFERENCE_HZ * decks.RATIO
 TRIM_K = trim_constant()
 
-# With the drawn iqdiv the tank is still settling at 2.5 ns, and a loop started
-# from a lock voltage read there moved 5.3 ps across the window at ss_1v14_125c.
+# With the drawn iqdiv the tank is still settling at 2.5 ns; at band 2 of
+# ss_1v14_125c the 6.4 GHz voltage read there is 3.8 mV off the 8 ns one.
 OSCILLATOR_STOP = 8e-9
 OSCILLATOR_WINDOW = 2e-9
 OSCILLATOR_STEP = 4e-12
