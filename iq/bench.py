@@ -35,9 +35,9 @@ STEP = 6e-12
 
 # The buffers' coupling capacitors reach their running bias with a time
 # constant near 1 ns, so the figures settle within 0.05 degree by 4.75 ns at
-# tt. The extracted divider at ss divides cleanly only after about 6 ns and
-# settles by about 10 ns (nominal oscillator deck, band 2).
-SETTLE = {"tt_1v20_25c": 4.75e-9, "ss_1v14_125c": 10e-9, "ff_1v26_m40c": 4.75e-9}
+# tt. At ss (band 2) the worst figures of 30 mismatch samples at 6 ns are
+# within 1.2 degrees and 0.5% of those at 10 ns.
+SETTLE = {"tt_1v20_25c": 4.75e-9, "ss_1v14_125c": 6e-9, "ff_1v26_m40c": 4.75e-9}
 CYCLES = 4
 TANK_START = 0.02
 FREQUENCY_TOLERANCE = 0.01
@@ -151,11 +151,20 @@ def main(argv=None):
     start, stop = window(target, args.cycles, settle)
 
     try:
-        guess = None
-        if "_mismatch" in Path(header).read_text():
+        text = deck.oscillator(header, netlist, cells, band, vtune, stop, STEP, start - 2 / target, TANK_START)
+        try:
+            result = simulate(folder, text, vdd, start, stop)
+        except RuntimeError as error:
+            # some mismatch draws leave gmin stepping without a path: start again
+            # from the operating point without mismatch
+            if "_mismatch" not in Path(header).read_text():
+                raise
             guess = first_guess(folder, header, netlist, cells, band, vtune)
-        text = deck.oscillator(header, netlist, cells, band, vtune, stop, STEP, start - 2 / target, TANK_START, guess)
-        result = simulate(folder, text, vdd, start, stop)
+            print(f"note: the first run stopped ({error}); run again from the operating point "
+                  "without mismatch".replace("=", " "))
+            text = deck.oscillator(header, netlist, cells, band, vtune, stop, STEP, start - 2 / target,
+                                   TANK_START, guess)
+            result = simulate(folder, text, vdd, start, stop)
         simulated = 2 / result["period"]
         frequency = trap_corrected(simulated, result["steps"])
         if abs(frequency / target - 1) > FREQUENCY_TOLERANCE:

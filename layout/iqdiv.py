@@ -400,7 +400,7 @@ xpbias = mos(top, "pmos", 4.0, 0.5, 1, -2.5, BIAS + 2.5, "pbias", "VDD", "top", 
 xpclk = mos(top, "pmos", 4.0, 0.5, 1, 0.5, BIAS + 2.5, "clk_bias", "VDD", "top", [("clk_bias", BIAS + 3.35)],
             extend=BIAS + 0.5)
 xnbias = mos(top, "nmos", 2.0, 0.5, 1, -2.5, BIAS + 8.2, "pbias", "VSS", "bottom", extend=BIAS + 11.4)
-xnreplica = mos(top, "nmos", 1.2, 0.13, 1, 0.5, BIAS + 8.2, "clk_bias", "VSS", "bottom", [("clk_bias", BIAS + 8.8)],
+xnreplica = mos(top, "nmos", 0.92, 0.13, 1, 0.5, BIAS + 8.2, "clk_bias", "VSS", "bottom", [("clk_bias", BIAS + 8.8)],
                 extend=BIAS + 11.4)
 rect(top, "Metal1", xpbias["gates"][0] - 0.18, xpbias["gate_y"] - 0.13, xpclk["gates"][0] + 0.18, xpbias["gate_y"] + 0.13)
 vline(top, "Metal1", -1.47, BIAS + 6.5, BIAS + 8.2, 0.16)

@@ -37,8 +37,11 @@ HOLD = 1.5e-9
 # inverted gate replicas with a tail of 10 to 20 ns, and 1.5 ns after a step
 # the tank reads about 20% of that step short (band 41 at tt_1v20_25c, 0.45 to
 # 0.6 V). A point started from its own operating point is within 0.6 MHz at
-# 8 ns, high by about the same at every VTUNE, so curve points run alone.
-POINT_HOLD = 8e-9
+# 8 ns, high by about the same at every VTUNE, so curve points run alone. At
+# 6 ns the 33 points of the three corners read within 0.42 MHz of their 8 ns
+# values, under a fifth of the tank fit's own error (about 0.03%, 2 MHz), for
+# a quarter less CPU time.
+POINT_HOLD = 6e-9
 MEASURE_WINDOW = 0.75e-9
 TRACE_WINDOW = 2e-9
 OSCILLATOR_STEP = 4e-12

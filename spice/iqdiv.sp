@@ -4,7 +4,7 @@
 xnbias pbias IBCML VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ 50 uA, half the bias diode
 xpbias pbias pbias VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ low vsg at 50 uA
 xpclk clk_bias pbias VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ copies 50 uA into the replica
-xnreplica clk_bias clk_bias VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u  $ 0.12 of a clock switch at 42 uA/um
+xnreplica clk_bias clk_bias VSS VSS sg13_lv_nmos w=0.92u l=0.13u ng=1 ad=0.3128p as=0.3128p pd=2.52u ps=2.52u  $ 0.092 of a clock switch at 54 uA/um, for swing at ss and 125 C
 
 * tank coupling
 xcp TP clk_p cap_cmim w=7.3u l=7.3u  $ 80 fF, the tank then sees 25 fF
@@ -16,7 +16,7 @@ xrn clk_bias clk_n VSS rppd w=0.5u l=19u  $ pair of xrp
 * under them leaves no headroom at 1.14 V for these switch vgs values.
 
 * master latch, I
-xmclk_track mtrack clk_p VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u  $ 0.42 mA at rest from the replica
+xmclk_track mtrack clk_p VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u  $ 0.54 mA at rest from the replica
 xmclk_hold mhold clk_n VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u  $ matches the track switch
 xmin_p IN QN mtrack VSS sg13_lv_nmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u  $ low vov, so the latch still divides at ss and 125 C
 xmin_n IP QP mtrack VSS sg13_lv_nmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u  $ pair of xmin_p
@@ -26,7 +26,7 @@ xrm_p VDD IP VSS rppd w=2u l=3.8u  $ 520 ohm, sets the latch gain
 xrm_n VDD IN VSS rppd w=2u l=3.8u  $ pair of xrm_p
 
 * slave latch, Q
-xsclk_track strack clk_n VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u  $ 0.42 mA at rest from the replica
+xsclk_track strack clk_n VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u  $ 0.54 mA at rest from the replica
 xsclk_hold shold clk_p VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u  $ matches the track switch
 xsin_p QN IP strack VSS sg13_lv_nmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u  $ low vov, so the latch still divides at ss and 125 C
 xsin_n QP IN strack VSS sg13_lv_nmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u  $ pair of xsin_p

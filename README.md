@@ -63,11 +63,12 @@ may use, and the overrun stands in signoff/pending.
 Rows iq_spacing and duty are open in signoff/pending with their attempts.
 The drawn block without mismatch holds its spacing within 0.42 degrees of 90,
 but the mismatch of the buffers' inverter chains spreads the spacing by about
-3 degrees (one sigma), and at the slow corner the drawn wiring halves the
-divider's swing, so that some samples stop dividing cleanly. Bench iq at the
-low bin (`make iq-low`, typical corner, 30 samples, extracted, band 70, the
-oscillator at 6.20 GHz in sample 1) gave 84.78 to 95.37 degrees (sigma 3.36)
-and a duty cycle of 48.96 to 50.55%, much as at 6.4 GHz.
+3 degrees (one sigma) at tt and ff and far more at ss. There 29 of 30 samples
+divide cleanly since the clock switches rest at 0.54 mA (a narrower clock
+replica), where 14 of 30 did not at 0.42 mA with the drawn wiring. Bench iq at
+the low bin (`make iq-low`, typical corner, 30 samples, extracted, band 70,
+the oscillator at 6.20 GHz in sample 1) gave 84.83 to 95.31 degrees (sigma
+3.27) and a duty cycle of 49.35 to 50.83%, much as at 6.4 GHz.
 
 The project's own rows, in signoff/topquadclock.toml, guard the oscillator
 (bench osc, schematic oscillator with the extracted iqdiv, every corner at
