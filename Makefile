@@ -3,7 +3,7 @@ PYTHON_EXE ?= python3
 CORNER ?= tt_1v20_25c
 CONFIG = signoff/topquadclock.toml
 
-.PHONY: setup test layout layout-plot iqdiv iq iq-low loop model model-fit osc osc-sweep osc-plot noise-plot spur logic behavioural linear bench plots signoff clean
+.PHONY: setup test layout layout-plot iqdiv iq iq-low loop model model-drift model-fit osc osc-sweep osc-plot noise-plot spur logic behavioural linear bench plots signoff clean
 
 setup:
 	bash scripts/setup
@@ -35,6 +35,10 @@ loop:
 # loop model at one corner, fitted from its block benches
 model:
 	SIGNOFF_CORNER=$(CORNER) $(PYTHON) -m model.run_model
+
+# bench model with the 200 MHz band also fitted at the other temperature ends
+model-drift:
+	SIGNOFF_CORNER=$(CORNER) $(PYTHON) -m model.run_model --drift
 
 # parameter sets of the logic bench, fitted at the three corners, and the two that span them
 model-fit:

@@ -222,8 +222,10 @@ read once more against the linear loop. The cases below changed the design.
        replica threshold.
      - Bench ``osc`` row osc_gain_spread over the bands in use for 6.2 and
        6.4 GHz: at most 2.16 (ss, -40 C), and at most 1.30 over the drift
-       span that the oscillator bench finds, schematic. Bench ``model``
-       prints the bandwidth at both ends of the drift.
+       span that the oscillator bench finds, schematic. ``make model-drift``
+       prints the bandwidth at both ends of the drift, outside CI; bench
+       ``model`` printed it in the clean-clone run of 97520ef (extracted
+       iqdiv): 6.81 to 9.20 MHz, peaking at most 1.39 dB (model).
    * - L4
      - At ff the lowest frequency was 6.138 to 6.142 GHz, within 12 MHz of the
        6.15 GHz row.

@@ -34,10 +34,11 @@ REFERENCES = {"high": 200e6, "low": 193.75e6}
 STEP = 6e-12
 
 # The buffers' coupling capacitors reach their running bias with a time
-# constant near 1 ns, so the figures settle within 0.05 degree by 4.75 ns at
-# tt. At ss (band 2) the worst figures of 30 mismatch samples at 6 ns are
-# within 1.2 degrees and 0.5% of those at 10 ns.
-SETTLE = {"tt_1v20_25c": 4.75e-9, "ss_1v14_125c": 6e-9, "ff_1v26_m40c": 4.75e-9}
+# constant near 1 ns. The worst figures of 30 mismatch samples, as distances
+# from 90 degrees and 50%, are within 0.12 degree and 0.05% at 4 ns of those at
+# 4.75 ns at tt and ff, and at ss (band 2) within 1.2 degrees and 0.5% at 6 ns
+# of those at 10 ns.
+SETTLE = {"tt_1v20_25c": 4e-9, "ss_1v14_125c": 6e-9, "ff_1v26_m40c": 4e-9}
 CYCLES = 4
 TANK_START = 0.02
 FREQUENCY_TOLERANCE = 0.01

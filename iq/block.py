@@ -14,11 +14,16 @@ import sys
 from pathlib import Path
 
 from iq import deck
-from iq.bench import STEP, cpu_seconds, settle_time, simulate, window
+from iq.bench import STEP, cpu_seconds, simulate, window
 from iq.measure import MeasurementError
 from loop import kit
 
 FREQUENCY = 6.4e9
+# Settle before the window. At ss_1v14_125c and -40 C the drawn block alone read
+# 91.84 degrees after 6 ns, and 90.39, 89.59, 90.52 and 89.49 after 10, 14, 18
+# and 24 ns: a slow wobble of about 0.5 degree remains there (clock switches at
+# 0.54 mA; doc/failures/iqdiv-block-slow-cold-settle.md).
+SETTLE = {"tt_1v20_25c": 4.75e-9, "ss_1v14_125c": 10e-9, "ff_1v26_m40c": 4.75e-9}
 
 
 def main(argv=None):
@@ -47,7 +52,7 @@ def main(argv=None):
         # the deck brings bias, div2 and tspc itself
         netlist.write_text(kit.netlist_text(["iqdiv"]))
     cells = kit.bench_cells(folder, netlist, deck.BENCH_CELLS)
-    settle = args.settle * 1e-9 if args.settle is not None else settle_time(name)
+    settle = args.settle * 1e-9 if args.settle is not None else SETTLE.get(name, max(SETTLE.values()))
     start, stop = window(FREQUENCY, args.cycles, settle)
     text = deck.block(header, netlist, cells, FREQUENCY, stop, STEP, start - 2 / FREQUENCY)
 

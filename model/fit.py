@@ -474,8 +474,12 @@ def pump_section(pump, pulse, code):
                 offset_charge=pulse["offset"], offset_code=code)
 
 
-def fit(folder, header, netlist, corner, log=print):
-    """Every block fit of the model at one corner; returns a parameter set."""
+def fit(folder, header, netlist, corner, log=print, drift=True):
+    """Every block fit of the model at one corner; returns a parameter set.
+
+    With drift, the 200 MHz band is also measured at the other temperature
+    ends, for the bandwidth after a temperature drift.
+    """
     runner = Runner(folder, header, netlist, log=lambda text: log(f"note: {text}"))
     vdd = float(corner["vdd"])
     temp = float(corner["temp"])
@@ -521,18 +525,18 @@ def fit(folder, header, netlist, corner, log=print):
     # pfd and pump pulses at the trim's code, and the 200 MHz band at the other temperature ends;
     # a band that the logic's search reaches without a curve here is measured after its lock run,
     # because a prediction of the search to the band is not reliable
-    drift_temps = [other for other in (-40.0, 125.0) if other != temp]
+    drift_temps = [other for other in (-40.0, 125.0) if other != temp] if drift else []
     jobs = [pulse_job(code)]
     for other in drift_temps:
         jobs += point_jobs(f"oscillator_drift{int(other)}", main_band, DRIFT_POINTS, vdd, other)
     results = runner.many(jobs)
     pulse = pulse_fit(read_pulse(results[0][0], vdd, PULSE_RELEASE), pump, code)
-    drift = {}
+    drifted = {}
     for index, other in enumerate(drift_temps):
         runs = results[1 + index * len(DRIFT_POINTS):1 + (index + 1) * len(DRIFT_POINTS)]
         frequencies = [read_oscillator(folder, made, vdd)[0][0] for folder, _, made in runs]
-        drift[str(int(other))] = dict(band=main_band, vtune=[f * vdd for f in DRIFT_POINTS],
-                                      frequency=frequencies)
+        drifted[str(int(other))] = dict(band=main_band, vtune=[f * vdd for f in DRIFT_POINTS],
+                                        frequency=frequencies)
     tank, chosen = tank_with(curves)
     residual = tank.pop("residual_pct")
     oscillator = dict(tank, bands=curves)
@@ -555,7 +559,7 @@ def fit(folder, header, netlist, corner, log=print):
         delays=dict(reference=pulse["reference"], feedback=count + divider["feedback"],
                     logic=count + divider["logic"], count=count),
         oscillator=oscillator,
-        drift=drift,
+        drift=drifted,
         fit=dict(cpu_s=round(sum(runner.cpu.values()), 1), band=main_band, trim_code=code,
                  runs={name: round(cpu, 1) for name, cpu in runner.cpu.items()}),
     )

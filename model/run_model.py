@@ -2,9 +2,12 @@
 
 Run as signoff's command bench `model` (through $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST), or by hand with `python3 -m model.run_model` at the
-corner of $SIGNOFF_CORNER (typical when unset).
+corner of $SIGNOFF_CORNER (typical when unset). With --drift (`make
+model-drift`, outside CI) it also measures the 200 MHz band at the other
+temperature ends and prints each bin's bandwidth and peaking after that drift.
 """
 
+import argparse
 import copy
 import os
 import resource
@@ -129,7 +132,11 @@ def one_bin(params, reference_hz, header, netlist, folder, corner, lock):
     print(f"jitter_ps = {result['jitter_s'] * 1e12:.4f}")
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--drift", action="store_true",
+                        help="also fit the 200 MHz band at the other temperature ends")
+    args = parser.parse_args(argv)
     sys.stdout.reconfigure(line_buffering=True)
     # cocotb passes this process's path to the simulator
     if str(ROOT) not in sys.path:
@@ -142,8 +149,11 @@ def main():
     header, netlist = kit.prepare(folder, corner)
     start = cpu_seconds()
 
-    params = check(fit.fit(folder / "fit", header, netlist, corner))
+    params = check(fit.fit(folder / "fit", header, netlist, corner, drift=args.drift))
     costs = dict(fit=cpu_seconds() - start)
+    if not args.drift:
+        print("note: the bandwidth after a temperature drift is not run in this bench; "
+              "make model-drift runs it")
     print(f"note: model fitted at {corner['name']} from block benches (schematic, {kit.divider_view()}), "
           f"{params['fit']['cpu_s']:.1f} CPU s of ngspice")
     mark = cpu_seconds()

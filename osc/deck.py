@@ -6,7 +6,13 @@ from pathlib import Path
 # 5 ps is only about 30 steps a cycle, which is fine because the bench takes
 # the trapezoidal lag out of every frequency (measure.trap_corrected)
 STEP = 5e-12
-STOP = 4e-9
+# With the tank started 20 mV off balance a side (the coil then carries about
+# 20 mA at t = 0) the 1 to 3 ns window read every figure of bench osc, at the
+# three corners and their three temperatures, within 1.4 MHz, 1.2 mV of tail
+# and VBC, 0.02 of gain spread, 4.3 mV of drift margin and 2% of overlap of
+# the 2 to 4 ns window from a 10 mV start, for about 8% less CPU time in all
+# (four points of band 127 at 0.3 V still ran again at twice the length).
+STOP = 3e-9
 WINDOW = 2e-9
 CODE_BITS = 7
 
@@ -81,8 +87,8 @@ def point(header, netlist, cells, code, vtune, stop=STOP, step=STEP, print_step=
         "cw_ibvco ibvco 0 20f",
         "cw_ibbuf ibbuf 0 20f",
         "",
-        "* start off the balanced point",
-        ".ic v(tp)={vdd+0.01} v(tn)={vdd-0.01}",
+        "* start off the balanced point, near the running swing",
+        ".ic v(tp)={vdd+0.02} v(tn)={vdd-0.02}",
         ".ic v(ip)={vdd-0.2} v(in)={vdd-0.4} v(qp)={vdd-0.2} v(qn)={vdd-0.4}",
         "* straight to gmin stepping, since the plain newton start never converges on this deck",
         ".options method=trap reltol=1e-3 noopiter",

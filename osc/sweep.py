@@ -113,7 +113,8 @@ def section(summary):
              f"Made by ``{summary['command']}`` in {summary['cpu_s'] / 60:.0f} CPU minutes.", ""]
     lines += table(rows)
     if summary["retries"]:
-        lines += ["", f"{len(summary['retries'])} points did not settle in 4 ns and were rerun for 8 ns."]
+        lines += ["", f"{len(summary['retries'])} points did not settle in {deck.STOP * 1e9:g} ns and were rerun "
+                  f"for {2 * deck.STOP * 1e9:g} ns."]
     if summary["first_step"]:
         lines += ["", "The simulator stopped at the first time point of "
                   + ", ".join(summary["first_step"]) + ". Each was rerun once with a "
@@ -165,7 +166,8 @@ def document():
         "one corner and temperature a run. All figures are schematic. The oscillator, coil, bias and "
         "loop filter are transistor level, VTUNE is forced through the filter, and the tank is loaded "
         f"by {LOAD}. Each frequency is taken from the rising zero crossings of the tank voltage over the "
-        "last 2 ns of a 4 ns run with 5 ps steps. Trapezoidal integration makes a simulated tank run "
+        f"last {deck.WINDOW * 1e9:g} ns of a {deck.STOP * 1e9:g} ns run with {deck.STEP * 1e12:g} ps steps. "
+        "Trapezoidal integration makes a simulated tank run "
         "slow by about (2 pi f h)^2 / 12 at a step h, 0.34% at 6.4 GHz and 5 ps, and this lag is "
         "removed from every frequency with the steps of its own window.",
         "",

@@ -60,8 +60,8 @@ def test_a_stop_at_the_first_point_is_rerun_once_with_another_print_step(tmp_pat
     points, header, runs = fake_points(tmp_path, monkeypatch, [FIRST])
     assert points.simulate(header, -40.0, 127, 0.3)["frequency"] == 6.4e9
     assert len(runs) == 2
-    assert tran_line(runs[0]) == "tran 5.00p 4.0000n 0 5.00p"
-    assert tran_line(runs[1]) == "tran 2.00p 4.0000n 0 5.00p"
+    assert tran_line(runs[0]) == "tran 5.00p 3.0000n 0 5.00p"
+    assert tran_line(runs[1]) == "tran 2.00p 3.0000n 0 5.00p"
     assert points.first_step == ["band 127 at 0.300 V and -40 C"]
 
 
@@ -85,7 +85,7 @@ def test_a_longer_run_keeps_the_new_print_step_and_gets_no_second_rerun(tmp_path
     with pytest.raises(RuntimeError, match="Timestep"):
         points.simulate(header, 25.0, 42, 0.6)
     assert len(runs) == 3
-    assert tran_line(runs[2]) == "tran 2.00p 8.0000n 0 5.00p"
+    assert tran_line(runs[2]) == "tran 2.00p 6.0000n 0 5.00p"
 
 
 def test_an_unsettled_point_is_never_skipped(tmp_path, monkeypatch):

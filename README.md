@@ -139,6 +139,7 @@ Other targets, each at `CORNER` (default tt_1v20_25c) where it has one:
 | `make iqdiv` | bench iqdiv of signoff/iqdiv.toml at the corner's two temperature ends |
 | `make iq`, `make iq-low` | bench iq's 30 mismatch samples at the corner, and at the 6.2 GHz bin at typical |
 | `make model` | bench model: the loop model fitted at the corner, lock from reset with the logic, bandwidth, peaking and jitter |
+| `make model-drift` | bench model with the 200 MHz band also fitted at the other temperature ends, and each bin's bandwidth and peaking after that drift |
 | `make osc` | bench osc at the corner's three temperatures |
 | `make osc-sweep` | every band at 0.3 and 0.9 V at every corner and temperature, into doc/oscillator_bands.rst |
 | `make osc-plot` | doc/tuning_curves.png from `make osc` at typical |
