@@ -260,8 +260,10 @@ read once more against the linear loop. The cases below changed the design.
      - Bench ``osc`` measures the bank ends, the bands in use and the MSB
        join (18 to 22 points a temperature). The sweep of every band is
        ``make osc-sweep``, recorded in doc/oscillator_bands.rst.
-     - .ci/run CPU minutes. Open: with bench iq and the extracted iqdiv in
-       every bench, CI took 217.7 CPU minutes (signoff/pending).
+     - .ci/run CPU minutes. With bench iq and the extracted iqdiv in every
+       bench, CI first took 190.5 CPU minutes (217.7 on a shared machine);
+       after the changes in doc/failures/ci-cpu-iq-bench.md the clean-clone
+       run of b6fdaa5 took 174.4.
    * - L8
      - A ten-cycle transistor run started off lock cannot show the ratio,
        because a 15.6 ps move of the edge error over ten cycles is already a

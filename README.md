@@ -33,49 +33,50 @@ the corners it is judged at (tt_1v20_25c, ss_1v14_125c and ff_1v26_m40c
 unless the row names one), the run that made it and what it comes from. The
 figures come from `make test` (`signoff run` of signoff/iqdiv.toml and
 signoff/topquadclock.toml) on a clean clone, with iqdiv extracted from
-build/layout/iqdiv.gds (capacitance only) in every bench. That run took
-3012 s and 217.7 CPU minutes on eight cores, over the 180 CPU minutes that CI
-may use, and the overrun stands in signoff/pending.
+build/layout/iqdiv.gds (capacitance only) in every bench, at commit b6fdaa5.
+That run took 2488 s and 174.4 CPU minutes on eight cores, within the 180 CPU
+minutes that CI may use.
 
 | Row | Figure | Worst (per corner tt / ss / ff) | Limit | Run | From |
 |---|---|---|---|---|---|
-| tuning_low | osc.f_low_ghz | 6.0857 GHz (ff, -40 C) | at most 6.15 GHz | bench osc, bank end at 0.3 V, -40/25/125 C | schematic oscillator, extracted iqdiv |
-| tuning_high | osc.f_high_ghz | 6.4969 GHz (ss, 125 C) | at least 6.45 GHz | bench osc, bank end at 0.9 V | as above |
-| band_overlap | osc.overlap_pct | 1613% of a step at the MSB join (ff, 125 C) | at least 30% | bench osc (every pair, schematic iqdiv: least 1251%, `make osc-sweep`, doc/oscillator_bands.rst) | as above |
-| bandwidth | model.bw_mhz | 7.81 / 7.38 / 7.59 MHz at 200 MHz, 7.42 / 7.24 / 7.40 MHz at 193.75 MHz | 6 to 10 MHz | bench model, after the logic's trim | model fitted from schematic blocks and the extracted iqdiv |
-| peaking | model.peaking_db | 1.32 dB (ff, 193.75 MHz) | at most 2 dB | bench model | as above |
-| jitter | model.jitter_ps | 0.89 ps (ss, 3.2 GHz) | at most 2 ps | bench model; an estimate from .noise and the impulse sensitivity function, reference taken as -150 dBc/Hz | model with schematic noise sources |
-| lock_time | model.lock_us | 36.24 us (ss, 193.75 MHz) | at most 40 us | bench model, logic in Icarus around the corner's fit, from reset | model and RTL |
+| tuning_low | osc.f_low_ghz | 6.0860 GHz (ff, -40 C) | at most 6.15 GHz | bench osc, bank end at 0.3 V, -40/25/125 C | schematic oscillator, extracted iqdiv |
+| tuning_high | osc.f_high_ghz | 6.4966 GHz (ss, 125 C) | at least 6.45 GHz | bench osc, bank end at 0.9 V | as above |
+| band_overlap | osc.overlap_pct | 1620% of a step at the MSB join (ff, 125 C) | at least 30% | bench osc (every pair, schematic iqdiv: least 1251%, `make osc-sweep`, doc/oscillator_bands.rst) | as above |
+| bandwidth | model.bw_mhz | 7.95 / 7.55 / 8.14 MHz at 200 MHz, 7.41 / 7.27 / 8.03 MHz at 193.75 MHz | 6 to 10 MHz | bench model, after the logic's trim | model fitted from schematic blocks and the extracted iqdiv |
+| peaking | model.peaking_db | 1.26 dB (ff, 193.75 MHz) | at most 2 dB | bench model | as above |
+| jitter | model.jitter_ps | 0.90 ps (ss, 3.2 GHz) | at most 2 ps | bench model; an estimate from .noise and the impulse sensitivity function, reference taken as -150 dBc/Hz | model with schematic noise sources |
+| lock_time | model.lock_us | 36.24 us (ff, 193.75 MHz) | at most 40 us | bench model, logic in Icarus around the corner's fit, from reset | model and RTL |
 | ref_spur | spur.spur_dbc | -50.34 dBc (ss) | at most -40 dBc (stretch -45) | bench spur, pump in lock at band 2, code 53 | schematic pfd, cp, lpf, bias, refbuf; oscillator gain with the extracted iqdiv |
-| lock_typical, lock_corners | loop.phase_error_ps | 0.753 / 0.709 / 0.402 ps | at most 10 ps | bench loop, settling run (600 ns from a 190 ps error) | schematic pfd, cp, lpf, bias, refbuf; behavioural oscillator and dividers fitted at the corner |
-| static_offset | loop.offset_ps | 10.85 / 12.95 / 17.05 ps | at most 25 ps | bench loop, settling run | as above |
-| ratio_typical, ratio_corners | loop.ratio | 31.9983 / 31.9927 / 31.9961 | 31.99 to 32.01 | bench loop, transistor run (10 cycles started in lock) | whole transistor deck, iqdiv extracted |
+| lock_typical, lock_corners | loop.phase_error_ps | 0.849 / 1.163 / 0.398 ps | at most 10 ps | bench loop, settling run (600 ns from a 190 ps error) | schematic pfd, cp, lpf, bias, refbuf; behavioural oscillator and dividers fitted at the corner |
+| static_offset | loop.offset_ps | 10.80 / 12.30 / 17.04 ps | at most 25 ps | bench loop, settling run | as above |
+| ratio_typical, ratio_corners | loop.ratio | 31.9993 / 31.9948 / 31.9962 | 31.99 to 32.01 | bench loop, transistor run (10 cycles started in lock) | whole transistor deck, iqdiv extracted |
 | correction | loop.correction_sign | 1 / 1 / 1 | 1 | bench loop, transistor run | as above |
-| model_agreement | loop.model_error_pct | 8.43 / 13.38 / 7.85% | at most 20% | bench loop, model against the settling run cycle by cycle | model against the settling run |
-| power | loop.power_mw | 12.44 mW (tt; 9.85 at ss, 14.88 at ff) | at most 30 mW (stretch 18 mW) | bench loop, transistor run | whole transistor deck, iqdiv extracted |
-| iq_spacing | iq.phase_deg | missed: 84.88 to 95.36 deg at tt, 85.06 to 95.03 at ff (sigma 3.35 and 3.08); at ss 14 of 30 samples do not divide cleanly | 88.5 to 91.5 deg, every sample | bench iq, 30 mismatch samples a corner, oscillator at the band nearest 6.4 GHz | extracted iqdiv, schematic oscillator and loads |
-| duty | iq.duty_pct | 48.92 to 50.63% at tt, 49.85 to 50.84% at ff; missed at ss (26.3 to 72.5% in the 16 samples that divide) | 48 to 52%, every sample | bench iq, the same runs | as above |
-| iqdiv_spacing | iqdiv.phase_deg | 90.42 deg (tt, -40 C); 90.42 / 89.77, 90.25 / 90.08, 90.39 / 89.81 at -40 / 125 C | 88.5 to 91.5 deg | bench iqdiv in signoff/iqdiv.toml, the block alone at 6.4 GHz, no mismatch | extracted iqdiv |
+| model_agreement | loop.model_error_pct | 8.47 / 13.28 / 7.89% | at most 20% | bench loop, model against the settling run cycle by cycle | model against the settling run |
+| power | loop.power_mw | 13.05 mW (tt; 10.46 at ss, 15.47 at ff) | at most 30 mW (stretch 18 mW) | bench loop, transistor run | whole transistor deck, iqdiv extracted |
+| iq_spacing | iq.phase_deg | missed: 84.89 to 95.28 deg at tt, 85.92 to 95.02 at ff (sigma 3.32 and 3.06), 71.28 to 115.71 at ss (29 samples; sample 25 skips a cycle) | 88.5 to 91.5 deg, every sample | bench iq, 30 mismatch samples a corner, oscillator at the band nearest 6.4 GHz | extracted iqdiv, schematic oscillator and loads |
+| duty | iq.duty_pct | 49.34 to 50.86% at tt, 50.47 to 51.09% at ff; missed at ss (37.11 to 56.30% in the 29 samples that divide) | 48 to 52%, every sample | bench iq, the same runs | as above |
+| iqdiv_spacing | iqdiv.phase_deg | 90.53 deg (tt, -40 C); 90.53 / 90.25, 90.39 / 90.20, 90.35 / 90.21 at -40 / 125 C (at ss the block still wobbles by about 0.5 degree, doc/failures/iqdiv-block-slow-cold-settle.md) | 88.5 to 91.5 deg | bench iqdiv in signoff/iqdiv.toml, the block alone at 6.4 GHz, no mismatch | extracted iqdiv |
 | logic_bench | logic.required_failures | 0 of 17 cases | 0 | logic bench, cocotb in Icarus around five parameter sets | RTL and model |
 | logic_reset | logic.reset_unknown_outputs | 0 | 0 | logic bench, reset test in Icarus | RTL |
 | logic_setup, logic_hold, logic_route | flow.* | not built | | the logic's flow comes next; in signoff/pending | |
 
 Rows iq_spacing and duty are open in signoff/pending with their attempts.
-The drawn block without mismatch holds its spacing within 0.42 degrees of 90,
+The drawn block without mismatch holds its spacing within 0.53 degrees of 90,
 but the mismatch of the buffers' inverter chains spreads the spacing by about
 3 degrees (one sigma) at tt and ff and far more at ss. There 29 of 30 samples
 divide cleanly since the clock switches rest at 0.54 mA (a narrower clock
 replica), where 14 of 30 did not at 0.42 mA with the drawn wiring. Bench iq at
 the low bin (`make iq-low`, typical corner, 30 samples, extracted, band 70,
-the oscillator at 6.20 GHz in sample 1) gave 84.83 to 95.31 degrees (sigma
-3.27) and a duty cycle of 49.35 to 50.83%, much as at 6.4 GHz.
+the oscillator at 6.20 GHz in sample 1, window then at 4.75 ns, clock
+switches at 0.54 mA) gave 84.83 to 95.31 degrees (sigma 3.27) and a duty cycle
+of 49.35 to 50.83%, much as at 6.4 GHz.
 
 The project's own rows, in signoff/topquadclock.toml, guard the oscillator
 (bench osc, schematic oscillator with the extracted iqdiv, every corner at
--40, 25 and 125 C): least tail VDS 0.1459 V (at least 0.12 V), largest
-base-collector forward voltage 0.348 V (at most 0.4 V), largest over smallest
-segment gain 2.15 (at most 2.5), and a band chosen at one temperature extreme
-still locks 130.2 mV inside 0.3 to 0.9 V at the other (at least 0 mV).
+-40, 25 and 125 C): least tail VDS 0.1456 V (at least 0.12 V), largest
+base-collector forward voltage 0.350 V (at most 0.4 V), largest over smallest
+segment gain 2.16 (at most 2.5), and a band chosen at one temperature extreme
+still locks 133.4 mV inside 0.3 to 0.9 V at the other (at least 0 mV).
 
 The drawn iqdiv (layout/iqdiv.py, `make layout`) is 75.4 by 82.05 um
 (6187 um2), with 335 fF of extracted wiring. Its latches, output amplifiers

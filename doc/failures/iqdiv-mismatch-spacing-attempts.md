@@ -19,4 +19,4 @@ Attempt 2 (P and N alignment) added cross-coupled inverters (2 um and 4 um at 0.
 
 At ss_1v14_125c without mismatch, the divider swing with the added wiring is 0.184 V on the drawn sizes. It rises to 0.269 V when the clock replica is fed 65 uA instead of 50 uA (clock switches 1.3 times the current, loads unchanged). Spacing stays at 89.96 to 90.03 degrees and duty at 50.16 to 50.19%, while iqdiv power at that corner rises from 5.06 to 5.60 mW. The same current with 400 ohm loads did not reach an operating point. Neither attempt meets the rows. Resizing the inverter chains trades edge rate against matching and does not close the required factor of about five in sigma, so the buffer structure must change (for example differential CML stages nearer to the outputs, or a trim) before a variant is drawn.
 
-The 65 uA case is now drawn, as a narrower replica (xnreplica 0.92 um in place of 1.2 um) that gives the clock switches the same 0.54 mA. On the extracted block with the oscillator (bench iq, 30 samples) it gives 84.96 to 95.24 degrees at tt (sigma 3.30) and 85.07 to 95.05 at ff (sigma 3.14), duty 49.34 to 50.86% and 50.47 to 51.09%, and at ss 29 of 30 samples divide, with 71.3 to 115.7 degrees and 37.1 to 56.3%. Without mismatch bench iqdiv gives 90.20 to 90.53 degrees. It mends division at ss, not the spread.
+The 65 uA case is now drawn, as a narrower replica (xnreplica 0.92 um in place of 1.2 um) that gives the clock switches the same 0.54 mA. On the extracted block with the oscillator (bench iq, 30 samples, `signoff sim` with the window at 4.75 ns at tt and ff) it gives 84.96 to 95.24 degrees at tt (sigma 3.30) and 85.07 to 95.05 at ff (sigma 3.14), duty 49.34 to 50.86% and 50.47 to 51.09%, and at ss 29 of 30 samples divide, with 71.3 to 115.7 degrees and 37.1 to 56.3%. Without mismatch bench iqdiv gives 90.20 to 90.53 degrees. The clean-clone run of b6fdaa5 (window at 4 ns at tt and ff) gave 84.89 to 95.28 degrees at tt and 85.92 to 95.02 at ff, and the same figures at ss. It mends division at ss, not the spread.
