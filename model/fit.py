@@ -522,7 +522,7 @@ def fit(folder, header, netlist, corner, log=print, drift=True):
     code = trim_code(chosen.frequency(main_band, 3 * vdd / 8), chosen.frequency(main_band, 5 * vdd / 8),
                      BINS[0])
 
-    # pfd and pump pulses at the trim's code, and the 200 MHz band at the other temperature ends;
+    # pfd and pump pulses at the trim's code, and with drift the 200 MHz band at the other temperature ends;
     # a band that the logic's search reaches without a curve here is measured after its lock run,
     # because a prediction of the search to the band is not reliable
     drift_temps = [other for other in (-40.0, 125.0) if other != temp] if drift else []
