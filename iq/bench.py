@@ -52,8 +52,8 @@ def cpu_seconds():
     return used
 
 
-def settle_time(corner):
-    return SETTLE.get(corner, max(SETTLE.values()))
+def settle_time(corner, table=SETTLE):
+    return table.get(corner, max(table.values()))
 
 
 def window(frequency, cycles, settle):

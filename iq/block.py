@@ -14,7 +14,7 @@ import sys
 from pathlib import Path
 
 from iq import deck
-from iq.bench import STEP, cpu_seconds, simulate, window
+from iq.bench import STEP, cpu_seconds, settle_time, simulate, window
 from iq.measure import MeasurementError
 from loop import kit
 
@@ -52,7 +52,7 @@ def main(argv=None):
         # the deck brings bias, div2 and tspc itself
         netlist.write_text(kit.netlist_text(["iqdiv"]))
     cells = kit.bench_cells(folder, netlist, deck.BENCH_CELLS)
-    settle = args.settle * 1e-9 if args.settle is not None else SETTLE.get(name, max(SETTLE.values()))
+    settle = args.settle * 1e-9 if args.settle is not None else settle_time(name, SETTLE)
     start, stop = window(FREQUENCY, args.cycles, settle)
     text = deck.block(header, netlist, cells, FREQUENCY, stop, STEP, start - 2 / FREQUENCY)
 
