@@ -263,7 +263,8 @@ read once more against the linear loop. The cases below changed the design.
      - .ci/run CPU minutes. With bench iq and the extracted iqdiv in every
        bench, CI first took 190.5 CPU minutes (217.7 on a shared machine);
        after the changes in doc/failures/ci-cpu-iq-bench.md the clean-clone
-       run of b6fdaa5 took 174.4.
+       run of b6fdaa5 took 174.4 and one of 4ed1f59, with the same benches,
+       189.4. Open (signoff/pending).
    * - L8
      - A ten-cycle transistor run started off lock cannot show the ratio,
        because a 15.6 ps move of the edge error over ten cycles is already a

@@ -34,8 +34,10 @@ unless the row names one), the run that made it and what it comes from. The
 figures come from `make test` (`signoff run` of signoff/iqdiv.toml and
 signoff/topquadclock.toml) on a clean clone, with iqdiv extracted from
 build/layout/iqdiv.gds (capacitance only) in every bench, at commit b6fdaa5.
-That run took 2488 s and 174.4 CPU minutes on eight cores, within the 180 CPU
-minutes that CI may use.
+That run took 2488 s and 174.4 CPU minutes on eight cores. A second
+clean-clone run of 4ed1f59, with the same benches and the same figures, took
+2686 s and 189.4 CPU minutes, so the 180 CPU minutes that CI may use are not
+held reliably, and that stands in signoff/pending.
 
 | Row | Figure | Worst (per corner tt / ss / ff) | Limit | Run | From |
 |---|---|---|---|---|---|

@@ -7,3 +7,5 @@ First fix: the clock replica xnreplica is drawn at 0.92 um in place of 1.2 um, s
 That left almost no margin, and a machine shared with other work had measured 14% more. Second fix, each change checked against the run before at one corner or more: bench iq opens its window at 4 ns in place of 4.75 ns at tt and ff (the worst figures of 30 samples move by at most 0.12 degree and 0.05%); bench osc starts the tank 20 mV off balance a side and reads the 1 to 3 ns window of a 3 ns run (every figure at the three corners within 1.4 MHz, 1.2 mV, 0.02 of gain spread, 4.3 mV of drift margin and 2% of overlap of the 4 ns run, about 8% less CPU time); and bench model no longer fits the 200 MHz band at the other temperature ends, which only printed notes of the bandwidth after a drift; `make model-drift` runs that outside CI.
 
 The clean-clone run of b6fdaa5 with both fixes took 174.4 CPU minutes (2488 s wall on eight cores): bench loop 64.8, iq 35.3, model 20.4 and its planted fault about as much again, osc 16.3, spur 4.5 and its fault about as much, logic 2.1 and its fault about as much. The same bench measured 10 to 20% apart between runs, with what else shared the machine, so the margin to 180 is small, and bench iq's 90 transistor-oscillator samples and bench loop's transistor runs remain the largest parts.
+
+A second clean-clone run, of 4ed1f59 (the same benches; only bench iqdiv's settle lookup was rewritten, and every figure came out the same), took 189.4 CPU minutes (2686 s wall), with nothing else on the machine: loop 66.0, iq 39.0, model 24.1, osc 20.8, spur 5.3. The budget is therefore not held reliably, and it stays open in signoff/pending.
