@@ -3,7 +3,7 @@ PYTHON_EXE ?= python3
 CORNER ?= tt_1v20_25c
 CONFIG = signoff/topquadclock.toml
 
-.PHONY: setup test layout layout-plot iqdiv iq iq-low loop model model-drift model-fit osc osc-sweep osc-plot noise-plot spur logic behavioural linear bench plots signoff clean
+.PHONY: setup test layout layout-plot iqdiv iq iq-low loop model model-drift model-fit osc osc-sweep osc-plot noise-plot spur logic flow behavioural linear bench crossings plots signoff clean
 
 setup:
 	bash scripts/setup
@@ -77,6 +77,10 @@ spur:
 # calibration logic around the model, and its reset test
 logic:
 	$(PYTHON) -m verif.bench
+
+# logic placed and routed
+flow:
+	$(PYTHON) -m flow.run
 
 # loop parameters on behavioural blocks
 behavioural:

@@ -90,4 +90,24 @@ The waits are counted in LCLK cycles. SETTLE_CYCLES gives five time constants of
 
 ## Timing exceptions
 
-The flow must treat these paths as asynchronous: the Gray count, the stall request and the acknowledge between the LCLK and FDIVL domains, and the LCLK toggle into the FDIVL domain, each of which lands on a two-flip-flop synchroniser. Q is static while it is read and may be taken as a false path into its capture register. LOCK is the AND of an LCLK flip-flop and the FDIVL-domain stall flag, and is an asynchronous output. RST_N is asserted asynchronously and released through a two-flip-flop synchroniser in each domain.
+The flow's constraints time LCLK at 10 ns (200 MHz reference) and FDIVL at 5 ns, with the FDIVL registers on its falling edge. No path between the two domains is cut. Each crossing ends on the first flip-flop of a two-flip-flop synchroniser and is held to one FDIVL period of data path (set_max_delay -ignore_clock_latency, 5 ns) with its hold check removed, so that the Gray count bits land within one count of each other and every handshake keeps its latency.
+
+| Crossing | Launched by | Captured by |
+|---|---|---|
+| Gray count | FDIVL counter | LCLK synchroniser |
+| stall request | FDIVL watchdog | LCLK synchroniser |
+| acknowledge | LCLK handshake | FDIVL synchroniser |
+| LCLK toggle | LCLK flip-flop | FDIVL watchdog synchroniser |
+| reset release | RST_N | reset synchroniser of each domain |
+
+RST_N is asserted asynchronously, and its paths into the four synchroniser flip-flops are held to 5 ns. Q is static for three LCLK cycles before it is read, so its paths into the count register are held to one LCLK period without a hold check. LOCK is the AND of an LCLK flip-flop and the FDIVL-domain stall flag and has no clock of its own, so its paths are held to 5 ns from either flip-flop.
+
+The outputs to the analog blocks (BAND, ICP, FRC, FSEL, the enables, GATE, CLR and ERR) must settle within half the LCLK period after the rising edge, which leaves the other half to the blocks.
+
+The register bus is timed against LCLK at the logic's port, at the slow and fast corners with the 5% derate. A user launches the bus from LCLK and captures REG_RDATA on LCLK.
+
+| Parameter | Signals | Min | Max | Unit |
+|---|---|---|---|---|
+| setup time to the LCLK rising edge | REG_ADDR, REG_WDATA, REG_WE | 3.5 | | ns |
+| hold time from the LCLK rising edge | REG_ADDR, REG_WDATA, REG_WE | 0 | | ns |
+| clock to output from the LCLK rising edge | REG_RDATA | 0.2 | 2.5 | ns |
