@@ -93,6 +93,10 @@ linear:
 bench:
 	$(PYTHON) -m loop.bench $(DECK) --corner $(CORNER)
 
+# block benches at the crossings
+crossings: layout
+	$(PYTHON) -m crossings.run --workers 4
+
 # doc/loop_response.png and, after make loop, doc/lock_transient.png
 plots:
 	$(PYTHON) -m loop.plots

@@ -349,7 +349,9 @@ corner.
 
 With EN low the pump draws the ladder current alone (39.7 uA at
 tt_1v20_25c) and puts at most 1.1 nA into VCP between 0.25 and 0.95 V
-(11 nA at ss_1v14_125c).
+(11 nA at ss_1v14_125c). These figures predate the device that holds vbp at
+VDD while EN is low; with it, benches/cp_current.sp gives at most 0.72 nA at
+tt_1v20_25c over codes 25 to 63, and bench pump gives 2.6 pA at ss and -40 C.
 
 Charge per cycle against phase offset
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -628,17 +630,23 @@ three has settled.
      - vbn
      - dummy
    * - tt_1v20_25c
-     - 516
-     - 355
-     - 584
+     - 976
+     - 814
+     - 1044
    * - ss_1v14_125c
-     - 524
-     - 207
-     - 614
+     - 1069
+     - 886
+     - 1158
    * - ff_1v26_m40c
-     - 522
-     - 397
-     - 574
+     - 812
+     - 686
+     - 864
+
+vbp is held at VDD while EN is low, because at ss and -40 C it otherwise
+floated on leakage (doc/failures/crossing-cp-ss_1v14_m40c.md), so the
+replica loop starts from the rail. Before that device the pump was ready
+after 584, 614 and 574 ns. It is parked for the first 30 us of calibration
+in either case.
 
 While the replica loop settles, the up and down currents parked in the dummy
 differ by hundreds of microamperes, so the dummy swings by several hundred

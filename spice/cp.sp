@@ -80,6 +80,7 @@ xmrmirp rlowp rmirror VSS VSS sg13_lv_nmos w=0.4u l=2u ng=1 as=0.136p ad=0.136p 
 xmrmirm rlowm rmirror VSS VSS sg13_lv_nmos w=0.4u l=2u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u  $ dummy amplifier density
 xmrcasp rmirror ncascode rlowp VSS sg13_lv_nmos w=3.2u l=2u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u  $ dummy amplifier density, shares its bias
 xmrcasm vbp ncascode rlowm VSS sg13_lv_nmos w=3.2u l=2u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u  $ dummy amplifier density, shares its bias
+xmvbpoff vbp EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ holds the up sources off, vbp floats when disabled
 xrrzero vbp rzero VSS rppd w=0.5u l=38.5u  $ 20 kohm, zero near the replica node's pole
 xccomp rzero rep cap_cmim w=25.8u l=25.8u  $ 1 pf miller, splits vbp and the replica node
 
