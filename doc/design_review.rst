@@ -66,7 +66,10 @@ First review
      - Bench ``osc`` rows osc_tail_headroom and osc_base_collector at
        every corner and -40, 25 and 125 C (least tail VDS 0.1455 V, largest
        VBC 0.347 V, schematic). The bias bench ``bias_dc`` gives IBVCO of
-       102.5, 101.4 and 102.3 uA at -40, 25 and 125 C (tt, 1.2 V).
+       25.9, 27.6 and 31.3 uA at -40, 25 and 125 C (tt, 1.2 V, schematic,
+       ``make bench DECK=benches/bias_dc.sp`` with the vco tail at 75 times
+       IBVCO), where IBCML, a constant-gm output alone, reads 78.8, 101.1
+       and 143.0 uA.
    * - DR6
      - Reset overlap of kit flip-flops and unequal FDIV and REFCK edges
        give a static offset above the lock row.
@@ -148,8 +151,13 @@ Second review
      - risks register writes
      - LCLK is a port of the IP, and the bus's setup, hold and output delay
        are specified against it.
-     - open: LCLK is a port of the logic (rtl/pll_logic.sv), and the bus's
-       setup, hold and output delays come with the flow's constraints.
+     - Bench ``flow`` times the routed logic against flow/constraint.sdc,
+       which states the bus against LCLK: 3.5 ns setup and 0 ns hold for
+       REG_ADDR, REG_WDATA and REG_WE, and REG_RDATA valid 0.2 to 2.5 ns
+       after the rising edge. Rows logic_setup and logic_hold hold them at
+       the kit's slow and fast Liberty corners with a 5% derate (0.5172 and
+       0.1013 ns of worst slack, routed logic). The datasheet states the
+       same figures.
    * - R2.4
      - With 32-cycle windows one count is 25 MHz, so the first search
        decisions can send the band three or more steps off.
@@ -240,7 +248,8 @@ read once more against the linear loop. The cases below changed the design.
        which a 2-core CI machine with 120 minutes cannot carry.
      - risks every landing
      - Ten reference cycles after release, a shorter start-up, and the
-       whole of CI within 180 CPU minutes.
+       whole of CI within 150 CPU minutes on the developers' machine (180
+       until a second host measured a third more).
      - Bench ``loop`` prints its own CPU time (25.7 to 28.8 CPU minutes a
        corner, 14.4 to 17.4 of them in the transistor run), and .ci/run
        prints the wall time and the CPU minutes of the whole run.
@@ -264,7 +273,8 @@ read once more against the linear loop. The cases below changed the design.
        bench, CI first took 190.5 CPU minutes (217.7 on a shared machine);
        after the changes in doc/failures/ci-cpu-iq-bench.md the clean-clone
        run of b6fdaa5 took 174.4 and one of 4ed1f59, with the same benches,
-       189.4. Open (signoff/pending).
+       189.4, both over the 150 now required. Open (ci-cpu-budget in
+       signoff/pending).
    * - L8
      - A ten-cycle transistor run started off lock cannot show the ratio,
        because a 15.6 ps move of the edge error over ten cycles is already a
@@ -303,3 +313,133 @@ read once more against the linear loop. The cases below changed the design.
        lock time. The logic bench runs around the parameter sets in
        tests/cases, fitted at tt, ss and ff, and two that span them.
      - Rows lock_time and logic_bench.
+
+Review of the corners and the drawn divider
+-------------------------------------------
+
+The second review read the changed netlists, the sign-off configurations and
+the pending list, reran CI on a clean clone, and ran cases outside CI: the
+logic around the model with the reference changed, stopped or glitched during
+the search, and the settling run at ss, 1.14 V and -40 C on the band chosen at
+125 C. A reading of the revised plan added N1 to N5. None of these cases has a
+covering run in the design yet. Each stands open with the pending item named
+beside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - M1
+     - I/Q spacing spreads 3.1 to 3.3 degrees (one sigma) over 30 mismatch
+       samples at tt and ff on the extracted divider. The buffers' three
+       inverter stages, whose first stages have one or two fingers, carry
+       most of it.
+     - blocks iq_spacing
+     - A mismatch budget for the quadrature path (0.30 degree divider,
+       0.10 CML stages, 0.28 CMOS conversion, 0.43 root sum, 0.15
+       systematic), and a structure chosen against it from a breakdown
+       bench.
+     - open: review-quadrature and row iq_spacing in signoff/pending.
+   * - M2
+     - At ss_1v14_125c one sample of 30 skips a cycle and the others spread
+       71 to 116 degrees and 37 to 56% duty, because the drawn wiring halved
+       the latch swing.
+     - blocks iq_spacing and duty at ss
+     - Latch swing at least twice the worst latch offset at ss and 125 C on
+       the extracted netlist.
+     - open: review-quadrature and rows iq_spacing and duty in
+       signoff/pending.
+   * - M3
+     - A change from 200 to 193.75 MHz during the band search ends on band
+       47 against 69 and locks only 76 us later.
+     - blocks lock_time
+     - A verifying count at the chosen band, and a new search when it misses
+       by more than two band steps.
+     - open: review-calibration in signoff/pending.
+   * - M4
+     - A 60 ns reference gap in a search window leaves LOCK high on band 48,
+       6.2 steps from the right band.
+     - risks lock at the temperature ends
+     - The verifying count, and a gap detector in the FDIV domain that marks
+       a window for repetition.
+     - open: review-calibration in signoff/pending.
+   * - M5
+     - After one slip in lock the running error stays at +1, so the next +1
+       costs a full recalibration.
+     - risks false loss of lock
+     - Single slips counted in a status register, the error taken again from
+       the slip.
+     - open: review-calibration in signoff/pending.
+   * - M6
+     - LOCK is an AND of flip-flops of two clock domains and can glitch, and
+       the Gray bus had no maximum delay.
+     - risks the flow and LOCK
+     - LOCK set in the FDIVL domain and cleared asynchronously. The flow's
+       SDC bounds the Gray bus with a maximum data-path delay.
+     - open: review-calibration in signoff/pending for LOCK. The Gray bus
+       bound is in the flow's SDC (bench ``flow``).
+   * - M7
+     - At ss, 1.14 V and -40 C on the band chosen at 125 C the offset is
+       -25.3 ps against 25 ps, with DN 29 to 47 ps wider than UP.
+     - risks static_offset after drift
+     - Up and down within 1.5% over VCP 0.3 to 0.9 V at every corner, a
+       shorter reset overlap, and a row on the offset at VCP 0.35 and 0.85 V.
+     - open: review-pump-range in signoff/pending.
+   * - M8
+     - CI took 174.4 and 189.4 CPU minutes on two clean clones and 242.8 on
+       another host.
+     - risks every landing
+     - Bench iq driven from the tank's fitted equivalent, and the whole of CI
+       within 150 CPU minutes on the developers' machine.
+     - open: ci-cpu-budget in signoff/pending.
+   * - M9
+     - loop/ holds both the shared foundation and the loop bench, so imports
+       run back up from other benches.
+     - style
+     - The foundation moves to its own package below the benches.
+     - open: review-foundation in signoff/pending.
+   * - M10
+     - At ss_1v14_125c the CMOS outputs swing only about 0.11 to 1.02 V, a
+       slew-limited near-sine that the crossing-based rows do not catch.
+     - blocks iq_spacing and duty at ss
+     - Every output within 10% of each rail with 20 to 80% edges of at most
+       50 ps, as rows of bench iq.
+     - open: review-quadrature in signoff/pending.
+   * - N1
+     - Repeating a window whose FDIVL edges differ from twice its LCLK count
+       never ends, since the oscillator is off target during the search.
+     - blocks lock
+     - Repeat a window only on a gap seen in the FDIV domain, and accept two
+       band steps in the verifying count.
+     - open: review-calibration in signoff/pending.
+   * - N2
+     - The lock time leaves out the three 1.85 us settling waits, so a
+       verifying count and one repeated window pass 40 us.
+     - blocks lock_time
+     - Force the C2 node with VTUNE while FRC is asserted.
+     - open: review-calibration in signoff/pending.
+   * - N3
+     - A spacing sigma of 0.55 degree passes 30 samples with probability
+       0.83 a corner, and larger clock switches load the tank.
+     - blocks iq_spacing, risks tuning_high
+     - Sigma at most 0.43 in root sum, systematic at most 0.15, added load
+       taken out of the fixed tank capacitance, iqdiv at most 15 mW.
+     - open: review-quadrature in signoff/pending.
+   * - N4
+     - Comparing the fitted tank with the transistor oscillator on a
+       mismatch sample compares two different divider samples.
+     - risks a false bench failure
+     - Compare the two drives with mismatch off, and record 30 samples on
+       the transistor oscillator once outside CI.
+     - open: review-quadrature in signoff/pending.
+   * - N5
+     - LOCK held in the FDIVL domain alone sticks high when the oscillator
+       is disabled in lock.
+     - risks a false LOCK
+     - LOCK cleared asynchronously by the LCLK domain's loss.
+     - open: review-calibration in signoff/pending.

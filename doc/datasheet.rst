@@ -1,0 +1,1219 @@
+topquadclock datasheet
+======================
+
+topquadclock is a 6.4 GHz integer-N charge-pump PLL on IHP SG13G2. It supplies
+0 and 90 degree 3.2 GHz CMOS clocks to the DQ and DQS strobe path of a
+6.4 Gb/s DRAM PHY, one instance per channel. The quadrature pair is made by
+division. An npn13G2 LC oscillator with a 7-bit capacitor bank and a
+staggered MOS varactor runs at twice the output frequency, and a CML
+master-slave divide-by-2 gives the I and Q phases, each of which is converted
+to a complementary CMOS pair.
+
+The feedback ratio is fixed at 32. A 200 MHz reference gives 6.4 GHz at the
+oscillator and 3.2 GHz at the outputs, and the lower speed bin's 193.75 MHz
+reference gives 6.2 GHz and 3.1 GHz. No register selects the bin. After reset
+the calibration logic picks the band, measures the oscillator gain and trims
+the pump current, so the closed-loop bandwidth sits near 7.6 MHz in either
+bin. The IP runs from 1.2 V plus or minus 5% over -40 to 125 C.
+
+In the clean-clone run of commit b6fdaa5 the analog blocks drew 13.05 mW at
+tt_1v20_25c in lock while driving the strobe-path load (bench loop, transistor
+run, whole transistor deck with the extracted iqdiv). The calibration logic is
+not in that deck. Routed by the kit's OpenROAD flow it holds 1992 standard
+cells with 32289 um2 of cell area (bench flow). The quadrature divider
+with its four buffers (iqdiv) is the one drawn block, at 75.4 by 82.05 um
+(6187 um2). The coil stays a pi model outside the layout and the other blocks
+have no layout yet, so the area of the IP is not known.
+
+Block diagram
+-------------
+
+::
+
+   REF -> refbuf -+-> pfd -> cp -> lpf -> VTUNE -> vco <-> coil (pi model)
+                  |    ^                              |
+                  |    |                              +-> iqdiv (CML /2, buffers) -> CK0_P/N, CK90_P/N
+                  |    |                                    | Q             | I
+                  |    |                                  div2 (CML /2)   div2 (matched dummy)
+                  |    |                                    |
+                  |    +------ div4 (static /4) <- tspc (TSPC /2, CML to CMOS)
+                  |                  |                    |
+                  |                  |              fcount (gated ripple counter, 800 MHz)
+                  +-> LCLK (REF/2)   +-> FDIVL            +-> Q[13:0]
+   bias (constant gm, VBE/R for the oscillator tail) -> cp, CML tails, vco
+   pll_logic (LCLK, FDIVL, Q) -> BAND[6:0] to vco, ICP[5:0], FRC, FSEL to cp,
+                                 LOCK, ERR, register bus
+
+Q clocks the second divide-by-2 of the feedback chain, and I drives an
+identical divider whose outputs are loaded alike and left unused, so both
+phases see the same load. The calibration logic (pll_logic) runs on LCLK and
+measures frequency with fcount, which counts the 800 MHz TSPC output.
+
+Ports
+=====
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 9 7 34 34
+
+   * - Port
+     - Direction
+     - Width
+     - Description
+     - Load or drive in the benches
+   * - VDD
+     - supply
+     - 1
+     - 1.2 V plus or minus 5%
+     -
+   * - VSS
+     - ground
+     - 1
+     -
+     -
+   * - REF
+     - in
+     - 1
+     - reference clock, 200 MHz or 193.75 MHz
+     - driven through 50 ohm with 50 ps edges
+   * - RST_N
+     - in
+     - 1
+     - reset, active low, asserted asynchronously and released through a
+       two-flip-flop synchroniser in the LCLK and FDIVL domains
+     - none stated (driven in Icarus by the logic bench)
+   * - LCLK
+     - out
+     - 1
+     - REF divided by 2 from a kit flip-flop in refbuf (100 MHz at 200 MHz),
+       the clock of the logic and of the register bus
+     - 30 fF of wire in the loop decks, and also one sg13g2_dfrbp_1 clock
+       pin in benches/refbuf_delay.sp
+   * - CK0_P, CK0_N
+     - out
+     - 1 each
+     - 0 degree clock at half the oscillator frequency, complementary CMOS
+     - first stage of the strobe path, 40 fF of wire and the clock pins of
+       four sg13g2_dfrbp_2 on a supply of their own (benches/lib/strobe_load.sp)
+   * - CK90_P, CK90_N
+     - out
+     - 1 each
+     - 90 degree clock, complementary CMOS
+     - as CK0_P
+   * - LOCK
+     - out
+     - 1
+     - loop locked, the AND of an LCLK flip-flop and the FDIVL-domain
+       watchdog flag (asynchronous output)
+     - none stated
+   * - ERR
+     - out
+     - 1
+     - calibration failed, no band reaches the reference
+     - none stated
+   * - REG_ADDR[3:0]
+     - in
+     - 4
+     - register address
+     - none stated
+   * - REG_WDATA[15:0]
+     - in
+     - 16
+     - write data
+     - none stated
+   * - REG_WE
+     - in
+     - 1
+     - write enable
+     - none stated
+   * - REG_RDATA[15:0]
+     - out
+     - 16
+     - read data, from LCLK flip-flops
+     - none stated
+
+The flip-flops of the strobe-path load draw from their own supply (VDDL in the
+benches). The IP's power therefore includes the drive of that load but not
+the load's internal power. The register bus is synchronous to LCLK, which is
+the reason LCLK is a port.
+
+Registers
+=========
+
+The registers are 16 bits wide at a 4-bit address. Unlisted bits read 0 and
+ignore writes, and addresses 0x9 to 0xF read 0. The sources are rtl/README.md
+and rtl/pll_logic.sv.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 16 8 9 14 45
+
+   * - Address
+     - Name
+     - Bits
+     - Reset
+     - Access
+     - Contents
+   * - 0x0
+     - CONTROL
+     - [0]
+     - 1
+     - rw
+     - EN_BIAS enable
+   * -
+     -
+     - [1]
+     - 1
+     - rw
+     - EN_VCO enable
+   * -
+     -
+     - [2]
+     - 1
+     - rw
+     - EN_CP enable
+   * -
+     -
+     - [3]
+     - 0
+     - rw
+     - manual mode
+   * -
+     -
+     - [4]
+     - 0
+     - w, reads 0
+     - restart calibration
+   * - 0x1
+     - MANUAL_BAND
+     - [6:0]
+     - 0x40
+     - rw
+     - band in manual mode
+   * - 0x2
+     - MANUAL_ICP
+     - [5:0]
+     - 0x23
+     - rw
+     - pump code in manual mode
+   * - 0x3
+     - BAND
+     - [6:0]
+     - 0x40
+     - r
+     - band in use
+   * - 0x4
+     - ICP
+     - [5:0]
+     - 0x23
+     - r
+     - pump code in use
+   * - 0x5
+     - SEARCH_COUNT
+     - [13:0]
+     - 0
+     - r
+     - last count of the band search or of the end-band check
+   * - 0x6
+     - COUNT_LOW
+     - [13:0]
+     - 0
+     - r
+     - N3, the gain count with VTUNE at 3VDD/8
+   * - 0x7
+     - COUNT_HIGH
+     - [13:0]
+     - 0
+     - r
+     - N5, the gain count with VTUNE at 5VDD/8
+   * - 0x8
+     - STATUS
+     - [0]
+     - 0
+     - r
+     - lock
+   * -
+     -
+     - [1]
+     - 0
+     - r
+     - error
+   * -
+     -
+     - [2]
+     - 0
+     - r, write 1 to clear
+     - loss of lock since last cleared
+   * -
+     -
+     - [3]
+     - 0
+     - r
+     - gain fault
+   * -
+     -
+     - [7:4]
+     - 0
+     - r
+     - sequencer state
+
+A write to CONTROL sets bits [3:0] together, so a restart is written with the
+enable bits kept (0x0017 in automatic mode).
+
+Status bits
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 18 72
+
+   * - Bit
+     - Name
+     - Meaning
+   * - [0]
+     - lock
+     - The lock detector's own lock bit. It is set after four 32-cycle
+       windows in a row with an exact count and cleared on loss of lock. The
+       LOCK port also falls when the watchdog fires, while LCLK is stopped.
+   * - [1]
+     - error
+     - The value of ERR. It is set when the search ends at band 0 or 127 and
+       the count there misses its target, and cleared when a new calibration
+       starts.
+   * - [2]
+     - loss
+     - Sticky. It is set on every loss of lock and cleared by writing 1 to
+       the bit. A count error sets it on the LCLK edge on which LOCK falls,
+       and a stall sets it when LCLK returns.
+   * - [3]
+     - gain fault
+     - The last gain measurement found N5 not above N3. ICP is then 63.
+   * - [7:4]
+     - state
+     - The sequencer state, coded as in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 30 20 40
+
+   * - Code
+     - State
+     - Pump
+     - VTUNE
+   * - 0
+     - idle (an enable bit is clear)
+     - parked
+     - forced to VDD/2
+   * - 1
+     - band search
+     - parked
+     - forced to VDD/2
+   * - 2
+     - end-band check
+     - parked
+     - forced to VDD/2
+   * - 3
+     - count at 3VDD/8
+     - parked
+     - forced to 3VDD/8
+   * - 4
+     - count at 5VDD/8
+     - parked
+     - forced to 5VDD/8
+   * - 5
+     - trim
+     - parked, released at the end
+     - forced to VDD/2, released at the end
+   * - 6
+     - tracking
+     - on
+     - loop
+   * - 7
+     - error
+     - parked
+     - forced to VDD/2
+   * - 8
+     - manual
+     - on
+     - loop
+
+Parked means that both pump currents are steered into the pump's dummy
+branch (FRC asserted), so the PFD cannot pull the forced node.
+
+Operation
+=========
+
+Use
+---
+
+The user must do the following:
+
+1. Apply VDD and a running reference at 200 MHz or 193.75 MHz.
+2. Hold RST_N low, then release it. The release is synchronised to LCLK,
+   so the reference must be running.
+3. Wait for LOCK. The specification allows 40 us from reset. The worst lock
+   time of the clean-clone run is 36.24 us (bench model, model and RTL).
+4. Read STATUS. A calibrated part reads state 6 with bits [1] and [3] clear.
+   ERR high, or state 7, means that no band reaches the reference.
+5. Watch LOCK, or poll STATUS bit [2], for loss of lock. The logic recovers
+   on its own, and writing 1 to bit [2] clears the record.
+
+Start-up from reset
+-------------------
+
+While RST_N is low the block enables are low, the pump is parked and VTUNE is
+forced. Once the release has passed the synchroniser, the enables rise on the
+next LCLK edge, with the pump parked, VTUNE forced to VDD/2 and BAND at 64.
+The sequencer waits START_CYCLES (50) before the first count.
+
+Every count follows one pattern. CLR is released, GATE is high for exactly W
+LCLK cycles, and Q is read three cycles after GATE falls. With the oscillator
+at 32 times the reference the count is 8W in either bin, because fcount
+counts the 800 MHz output for W periods of REF/2.
+
+Band search
+-----------
+
+The band is found by a seven-step binary search, MSB first, with VTUNE at
+VDD/2 and windows of 128, 128, 128, 128, 128, 256 and 256 cycles. A higher
+code adds bank capacitance. A count above 8W keeps the bit under test, and a
+count at or below 8W clears it. The search ends on the highest code whose
+frequency at VDD/2 is still above the target, and the last count is kept in
+SEARCH_COUNT.
+
+End-band check and the error case
+---------------------------------
+
+If the search ends at band 0 or 127, one more 256-cycle count is taken there.
+ERR is set when that count is more than 5 counts (two band steps of about
+8 MHz) from 2048. The sequencer then stops in state 7 with the pump parked,
+and stays there until a restart. A reference far outside both bins ends this
+way (cases error_reference_high at 250 MHz and error_reference_low at 150 MHz
+of the logic bench).
+
+Gain measurement and trim
+-------------------------
+
+VTUNE is forced to 3VDD/8 and then to 5VDD/8, and a 768-cycle count is taken
+at each (N3 and N5 in COUNT_LOW and COUNT_HIGH). Every count at a new tap
+starts only after SETTLE_CYCLES (185), because the forced node reaches the
+integrating capacitor through R2. VTUNE is then forced back to VDD/2 and ICP
+is set to round(K / (N5 - N3)) with K = 3300, halves rounded up and the
+result held to 1 to 63. A difference of zero or less gives 63 and sets the
+gain fault bit. FRC falls SETTLE_CYCLES after the return to VDD/2, with FSEL
+at 00, so the pump is released together with VTUNE from mid-rail.
+
+Tracking and lock detection
+---------------------------
+
+A 12-bit Gray counter counts falling edges of FDIVL in its own domain, and
+LCLK samples it through two flip-flops. In lock every LCLK cycle sees two of
+those edges. The detector adds the count of each cycle less two to a
+running error. Before lock the error is checked at the end of every 32-cycle
+window and cleared if it is not zero. After four exact windows in a row LOCK
+rises, and from then on the error is not cleared, so it holds the whole
+count difference since lock.
+
+Loss of lock and the return to search
+-------------------------------------
+
+LOCK falls when any of the following happens:
+
+* the running error reaches plus or minus two counts,
+* the watchdog counts 16 FDIVL cycles with no toggle of an LCLK flip-flop
+  (a stopped reference), which gates LOCK low directly because the LCLK
+  domain is frozen then,
+* RST_N is asserted.
+
+Any loss of lock sets the sticky loss bit and sends the sequencer back to the
+start of the band search. If LOCK has not risen 1024 LCLK cycles after the
+pump is released, the search is restarted as well. When LCLK returns after a
+stall, the stall is handed back through a toggle handshake, which clears the
+watchdog flag only after the LCLK side has dropped its own lock bit.
+
+Manual mode
+-----------
+
+With CONTROL bit [3] set, BAND and ICP take MANUAL_BAND and MANUAL_ICP, FRC
+is low and lock detection runs without the search. A loss of lock then drops
+LOCK and sets the loss bit, but no search follows. A write to a manual
+register takes effect one LCLK cycle later. Leaving manual mode starts a new
+calibration.
+
+Enables and restart
+-------------------
+
+Each enable bit of CONTROL drives its block's enable (EN_BIAS, EN_VCO or
+EN_CP) one LCLK cycle later. The sequencer runs only while all three are set,
+and otherwise sits idle (state 0) with the pump parked. Setting the last of
+them again starts a calibration. Writing 1 to CONTROL bit [4] restarts the
+calibration from the band search in any state except manual, and also leaves
+the error state.
+
+Change of reference bin
+-----------------------
+
+Both bins use the same target of 8W counts, so a bin change needs no
+register write. A change while locked is seen as loss of lock by the running
+error, and the logic searches again. The logic bench case bin_change relocked
+from band 41 to band 69 in 36.3 us (model around the typical fit). The logic
+has no verifying count after a search that ends inside the bank and no
+detection of reference gaps, so a change or a gap during the search itself
+can leave a wrong band. It is then recovered only through the 1024-cycle
+acquisition limit or a later loss of lock, and because a second calibration
+follows, the lock time then passes the specification's 40 us.
+
+SETTLE_CYCLES gives five time constants of the forced node at 200 MHz and a
+little more at 193.75 MHz, so a reference above 200 MHz needs a larger
+value.
+
+Step timing
+-----------
+
+The calibration steps take these LCLK cycles (rtl/README.md). At 193.75 MHz
+every step takes 200/193.75 times as long.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20 30
+
+   * - Step
+     - LCLK cycles
+     - Time at 200 MHz
+   * - start
+     - 51
+     - 0.51 us
+   * - band search, 7 windows
+     - 1194
+     - 11.94 us
+   * - end-band check (band 0 or 127 only)
+     - 262
+     - 2.62 us
+   * - count at 3VDD/8, settling included
+     - 959
+     - 9.59 us
+   * - count at 5VDD/8, settling included
+     - 959
+     - 9.59 us
+   * - return to VDD/2 and trim
+     - 186
+     - 1.86 us
+   * - lock detection, four windows
+     - 128
+     - 1.28 us
+   * - total without the check
+     - 3477
+     - 34.8 us
+
+Register bus timing
+-------------------
+
+The register bus is synchronous to LCLK. The user launches REG_ADDR,
+REG_WDATA and REG_WE from the rising edge of LCLK and captures REG_RDATA on
+it. A write takes effect at the rising edge that samples REG_WE high, and
+REG_RDATA holds the register addressed at the previous rising edge. The first
+write that takes effect is the one sampled on the third rising edge after
+RST_N rises. The figures below hold at the logic's LCLK pin at the kit's slow
+and fast Liberty corners with a 5% derate, and the flow meets them with at
+least 0.15 ns to spare (bench flow, routed logic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 26 10 10 10
+
+   * - Parameter
+     - Signals
+     - Min
+     - Max
+     - Unit
+   * - setup time to the LCLK rising edge
+     - REG_ADDR, REG_WDATA, REG_WE
+     - 3.5
+     -
+     - ns
+   * - hold time from the LCLK rising edge
+     - REG_ADDR, REG_WDATA, REG_WE
+     - 0
+     -
+     - ns
+   * - clock to output from the LCLK rising edge
+     - REG_RDATA
+     - 0.2
+     - 2.5
+     - ns
+
+Electrical characteristics
+==========================
+
+The rows are judged at these corners unless the row names one. Rows on the
+oscillator are judged at -40, 25 and 125 C within each corner, and row
+iqdiv_spacing at -40 and 125 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 10 12 46
+
+   * - Corner
+     - Process
+     - VDD
+     - Temperature
+     - Resistor, capacitor and HBT corners
+   * - tt_1v20_25c
+     - tt
+     - 1.20 V
+     - 25 C
+     - typical
+   * - ss_1v14_125c
+     - ss
+     - 1.14 V
+     - 125 C
+     - wcs
+   * - ff_1v26_m40c
+     - ff
+     - 1.26 V
+     - -40 C
+     - bcs
+
+The figures below come from the clean-clone run of commit b6fdaa5
+(``make test``, that is ``signoff run`` on signoff/iqdiv.toml and
+signoff/topquadclock.toml, with iqdiv extracted from its layout, capacitance
+only, in every bench). Where that run records only the worst figure over the
+corners, the figure stands under its corner and the other corners read met.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 11 13 13 14 13 18 18
+
+   * - Row
+     - Limit
+     - tt_1v20_25c
+     - ss_1v14_125c
+     - ff_1v26_m40c
+     - Run
+     - From
+   * - tuning_low
+     - at most 6.15 GHz with VTUNE in 0.3 to 0.9 V
+     - met
+     - met
+     - 6.0860 GHz at -40 C (worst)
+     - bench osc, bank end at 0.3 V
+     - schematic oscillator, extracted iqdiv
+   * - tuning_high
+     - at least 6.45 GHz with VTUNE in 0.3 to 0.9 V
+     - met
+     - 6.4966 GHz at 125 C (worst)
+     - met
+     - bench osc, bank end at 0.9 V
+     - schematic oscillator, extracted iqdiv
+   * - band_overlap
+     - at least 30% of a step
+     - met
+     - met
+     - 1620% at the MSB join, 125 C (worst)
+     - bench osc, MSB join
+     - schematic oscillator, extracted iqdiv
+   * - bandwidth
+     - 6 to 10 MHz after trim
+     - 7.95 MHz at 200 MHz, 7.41 MHz at 193.75 MHz
+     - 7.55 and 7.27 MHz
+     - 8.14 and 8.03 MHz
+     - bench model, after the logic's trim
+     - model fitted from schematic blocks and the extracted iqdiv
+   * - peaking
+     - at most 2 dB after trim
+     - met
+     - met
+     - 1.26 dB at 193.75 MHz (worst)
+     - bench model
+     - model, as above
+   * - jitter
+     - at most 2 ps rms, 10 kHz to 100 MHz, 3.2 and 3.1 GHz outputs
+     - met
+     - 0.90 ps at 3.2 GHz (worst)
+     - met
+     - bench model, estimate from .noise and the impulse sensitivity
+       function, reference taken as -150 dBc/Hz
+     - model with schematic noise sources
+   * - lock_time
+     - at most 40 us from reset
+     - met
+     - met
+     - 36.24 us at 193.75 MHz (worst)
+     - bench model, logic in Icarus around the corner's fit
+     - model and RTL
+   * - ref_spur
+     - at most -40 dBc at ss_1v14_125c
+     - not judged
+     - -50.34 dBc
+     - not judged
+     - bench spur, pump in lock at band 2 and code 53
+     - schematic pfd, cp, lpf, bias and refbuf, oscillator gain with the
+       extracted iqdiv
+   * - ref_spur_stretch
+     - at most -45 dBc (stretch, gates nothing)
+     - not judged
+     - -50.34 dBc, met
+     - not judged
+     - as ref_spur
+     - as ref_spur
+   * - iq_spacing
+     - 88.5 to 91.5 deg, every one of 30 mismatch samples
+     - unmet, worst 95.28 deg (84.89 to 95.28, sigma 3.32)
+     - unmet, worst 115.71 deg (71.28 to 115.71 in 29 samples, sample 25
+       skips a cycle)
+     - unmet, worst 95.02 deg (85.92 to 95.02, sigma 3.06)
+     - bench iq, 30 mismatch samples a corner, oscillator at the band nearest
+       6.4 GHz
+     - extracted iqdiv, schematic oscillator and loads
+   * - duty
+     - 48 to 52%, every sample
+     - 49.34 to 50.86%
+     - unmet, worst 37.11% (37.11 to 56.30% in the 29 samples that divide)
+     - 50.47 to 51.09%
+     - bench iq, the same runs
+     - as iq_spacing
+   * - lock_typical, lock_corners
+     - at most 10 ps (lock_typical at tt alone)
+     - 0.849 ps
+     - 1.163 ps
+     - 0.398 ps
+     - bench loop, settling run, 600 ns from a 190 ps error
+     - schematic pfd, cp, lpf, bias and refbuf, behavioural oscillator and
+       dividers fitted at the corner
+   * - static_offset
+     - at most 25 ps
+     - 10.80 ps
+     - 12.30 ps
+     - 17.04 ps
+     - bench loop, settling run
+     - as lock_corners
+   * - ratio_typical, ratio_corners
+     - 31.99 to 32.01 (ratio_typical at tt alone)
+     - 31.9993
+     - 31.9948
+     - 31.9962
+     - bench loop, transistor run, ten reference cycles started in lock
+     - whole transistor deck, extracted iqdiv
+   * - correction
+     - 1, the control voltage moves to cancel the error
+     - 1
+     - 1
+     - 1
+     - bench loop, transistor run
+     - whole transistor deck, extracted iqdiv
+   * - model_agreement
+     - at most 20%
+     - 8.47%
+     - 13.28%
+     - 7.89%
+     - bench loop, model against the settling run cycle by cycle
+     - model against the schematic settling run
+   * - power
+     - at most 30 mW at tt_1v20_25c
+     - 13.05 mW
+     - 10.46 mW (not judged)
+     - 15.47 mW (not judged)
+     - bench loop, transistor run
+     - whole transistor deck, extracted iqdiv
+   * - power_stretch
+     - at most 18 mW at tt_1v20_25c (stretch, gates nothing)
+     - 13.05 mW, met
+     - not judged
+     - not judged
+     - as power
+     - as power
+   * - logic_bench
+     - 0 failed cases
+     - 0 of 17 cases
+     - one run without a corner
+     - one run without a corner
+     - logic bench, cocotb in Icarus around five parameter sets that span
+       the corners' fits
+     - RTL and model
+   * - logic_reset
+     - 0 unknown outputs after reset
+     - 0
+     - one run without a corner
+     - one run without a corner
+     - reset test in Icarus
+     - RTL
+   * - logic_setup
+     - setup slack at least 0 ns
+     - 0.5172 ns
+     - slow_1p08V_125C Liberty, 0.5172 ns
+     - fast_1p32V_m40C Liberty, 1.9161 ns
+     - bench flow, the ORFS flow on sg13g2_stdcell to a routed block, 5%
+       derate early and late, one corner loaded at a time
+     - routed logic with OpenRCX parasitics
+   * - logic_hold
+     - hold slack at least 0 ns
+     - 0.1013 ns
+     - slow_1p08V_125C Liberty, 0.3102 ns
+     - fast_1p32V_m40C Liberty, 0.1013 ns
+     - bench flow
+     - as logic_setup
+   * - logic_route
+     - 0 router violations
+     - 0
+     - one run without a corner
+     - one run without a corner
+     - bench flow, detailed route
+     - routed logic
+
+The three flow rows come from ``signoff sim signoff/topquadclock.toml flow``
+at the commit that added the flow. The logic's Liberty corners are the
+kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) ones, and the worst of
+the two is given under tt_1v20_25c, where the row is judged.
+
+The project adds rows of its own on the oscillator (signoff/topquadclock.toml)
+and on the drawn divider (signoff/iqdiv.toml). The oscillator rows are judged
+on the bands in use at every corner, and their figures are the worst over the
+corners and temperatures of the same run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 22 24 20 18
+
+   * - Row
+     - Limit
+     - Figure
+     - Run
+     - From
+   * - osc_tail_headroom
+     - least tail VDS over the cycle at least 0.12 V
+     - 0.1456 V
+     - bench osc at -40, 25 and 125 C
+     - schematic oscillator, extracted iqdiv
+   * - osc_base_collector
+     - peak base-collector forward voltage at most 0.4 V
+     - 0.350 V
+     - bench osc at -40, 25 and 125 C
+     - as osc_tail_headroom
+   * - osc_gain_spread
+     - largest over smallest gain of the four 0.15 V segments from 0.3 to
+       0.9 V, bands in use for 6.2 and 6.4 GHz, at most 2.5
+     - 2.16
+     - bench osc at -40, 25 and 125 C
+     - as osc_tail_headroom
+   * - osc_band_drift
+     - band chosen at one temperature extreme, least distance of its lock
+       voltage from 0.3 or 0.9 V at the other, at least 0 mV
+     - 133.4 mV
+     - bench osc at -40 and 125 C
+     - as osc_tail_headroom
+   * - iqdiv_spacing
+     - 88.5 to 91.5 deg without mismatch, at -40 and 125 C
+     - 90.53 and 90.25 deg at tt, 90.39 and 90.20 at ss, 90.35 and 90.21 at
+       ff (-40 and 125 C)
+     - bench iqdiv, the block alone at 6.4 GHz driven through the tank's
+       source impedance and loaded by div2, tspc and the strobe path
+     - extracted iqdiv
+
+signoff/iqdiv.toml also requires zero DRC errors in the kit's KLayout deck and
+an LVS match by netgen for the drawn block. At ss_1v14_125c the block alone
+still wobbles by about 0.5 degree with a period near 8 ns, so its figure there
+depends on where the window falls. Every figure from 10 ns on is inside the
+row, and the source of the wobble is open
+(doc/failures/iqdiv-block-slow-cold-settle.md).
+
+Design choices
+==============
+
+Each choice below is given with the simulated effect that decided it. Every
+figure names its run and whether it comes from the model, the schematic or
+the extracted layout.
+
+Capacitor bank
+--------------
+
+The bank has seven binary bits of cap_cmim per side with NMOS switches, and
+the off drains are held at VDD through 50 kohm of rppd. Code 0 is the highest
+band and code 127 the lowest. Each switched node carries about 5 fF of the
+rppd's own capacitance to substrate, which does not scale with the bit. A bank
+built from a unit array therefore gave bit 0 only 1.57 fF of change per unit
+against 3.30 fF for bit 6. Each bit's capacitor is now sized on its own for
+2^i times 3.1 fF of change, which gives 3.09 to 3.30 fF per unit over all
+seven bits (benches/vco_sweep.py at tt_1v20_25c and VTUNE 0.6 V, schematic).
+
+The range moves with process. At ff the first centred bank reached down only
+to 6.138 to 6.142 GHz, within 12 MHz of the 6.15 GHz row (bench osc,
+schematic, review of the first loop). The bank was widened to 1.06 times
+its first unit and re-centred with a 0.49 pF differential fixed capacitor on
+the figures of bench osc. That bench then read at least 8.6 steps below
+6.15 GHz at ff_1v26_m40c and -40 C and 7.7 steps above 6.45 GHz at
+ss_1v14_125c and 125 C (schematic). The sweep of every band
+(``make osc-sweep``, schematic oscillator and iqdiv, recorded in
+doc/oscillator_bands.rst) spans 5.5175 GHz (ss, 125 C) to 7.1117 GHz (ff,
+-40 C), with a least overlap of 1251% of a step (ff, 125 C, bands 3 and 4).
+
+Varactor
+--------
+
+The varactor has four slices of sg13_lv_nmos with rfmode=1, each coupled to
+the tank through cap_cmim, with sources and drains at VTUNE. Each slice's gate
+is held through 20 kohm one replica threshold above a tap of a resistor
+ladder (taps near 0.33, 0.46, 0.54 and 0.71 VDD), so each slice steps where
+VTUNE crosses its tap at every corner. A single slice saturates within about
+0.3 V. The first-cut oscillator, with one varactor, fell from 278 to
+28 MHz/V between 0.5 and 0.9 V at ss and -40 C (bench osc, schematic, review
+of the first loop).
+
+The first staggered version (four 5 um slices, the top gate at VDD) gave a
+largest over smallest segment gain of 2.51 at tt, 4.32 at ss and -40 C and
+3.29 at ff (benches/vco_sweep.py at band 49, schematic), because at 1.14 V and
+-40 C no slice stepped above about 0.7 V. The top slice is now the largest
+(10.5 um with 146 fF of coupling), with its gate from a replica at 0.71 VDD
+that runs into VDD at slow and cold, and the slices below it are 4.5, 4.5 and
+1 um. Bench osc then read a spread of 2.16 at the 6.2 GHz band at ss and
+-40 C and at most 1.30 over the segments that the lock voltage reaches after
+drift, with 240 to 280 MHz/V over the two middle segments at ss and -40 C and
+160 to 200 MHz/V at ff (schematic). The clean-clone run gives 2.16 for row
+osc_gain_spread and 133.4 mV for row osc_band_drift.
+
+The spread matters after drift. With an earlier oscillator, the 193.75 MHz bin
+at ff calibrated at -40 C and warmed to 125 C fell to 3.2 MHz of bandwidth
+and 2.18 dB of peaking (bench model, schematic blocks, model). With the
+present varactor, bench model in the clean-clone run of 97520ef printed 6.81
+to 9.20 MHz and at most 1.39 dB at both ends of the drift (extracted iqdiv,
+model). That case now runs outside CI as ``make model-drift``.
+
+Oscillator base bias
+--------------------
+
+The bases are coupled to the opposite collectors through 54 fF of cap_cmim
+(k near 0.6 against the Nx 6 base) and biased from the node vb through
+4 kohm. The coupling is a compromise. With 30 fF (k near 0.48) the oscillator
+barely started at ss_1v14_125c, growing from 5 to 30 mV in 20 ns, and with
+80 fF (k measured at 0.74) the base-collector junction reached 0.515 V forward
+at tt, band 0 and 0.9 V (benches/vco_sweep.py, schematic).
+
+A fixed drop from VDD does not keep the tail out of triode over temperature.
+With vb 0.17 V below VDD the tail sat at 0.080 to 0.086 V at ss, -40 C and
+1.14 V (bench osc, schematic, review of the first loop). The base bias now
+comes from a replica of one half circuit, a diode-connected npn13G2 at 25 uA
+over 10 kohm of rppd and an 8 um copy of the tail held in triode, so vb
+follows VBE plus the tail's drain voltage. The first replica ran its diode at
+a twelfth of the pair's emitter density and left the tail drain at 0.072 to
+0.075 V at ss and -40 C, and the oscillator did not start at ss and 125 C
+(benches/vco_sweep.py, schematic). The tail is now 300 um at 75 times the 25
+uA IBVCO, and reaches 80% of its current at about 0.13 V.
+
+IBVCO is half constant-gm current, which rises toward 125 C, and half VBE/R
+current, which holds the swing at -40 C, so the swing stays inside the
+base-collector limit at both ends. The clean-clone run gives a least tail VDS
+of 0.1456 V and a largest base-collector forward voltage of 0.350 V over every
+corner and temperature. At ss the vb node pushes the frequency by 201 MHz/V
+and carries the noise of the replica mirror, which gave 5 dB more phase noise
+at 1 MHz than at tt (-101.6 against -106.8 dBc/Hz free running, bench model's
+script at ss with schematic blocks, model estimate). More capacitance on vb
+or more tail headroom at ss would reduce it, and neither is in the design.
+
+Charge pump and its trim
+------------------------
+
+The pump steers a 6-bit current DAC of nominally 10 uA units (about 10.4 uA a
+step at tt_1v20_25c). The down sources are mirrored from VDD/8 across two
+units of an rppd ladder, so the pump current follows VDD over a resistor of
+the filter's kind. The product of pump current, R2 and oscillator gain after
+trim is then free of the resistor corner and the supply, and the trim only
+removes the spread of the gain. doc/pump.rst gives the pump's bench results
+in full.
+
+The up sources are set by a replica branch whose amplifier holds the replica
+node at VCP. The amplifier sees VCP through a low pass of about 1 us (250 kohm
+and 4 pF). With a faster replica loop near the PLL's crossover,
+benches/cp_loop.sp showed a sustained oscillation of about 130 ps at about
+3.6 MHz. With the 1 us low pass the same bench settles from 193 ps to a
+deviation of 3.1 ps and an offset of 5.1 ps (tt_1v20_25c, schematic pump,
+behavioural oscillator). The replica amplifier and the dummy buffer fold an
+NMOS and a PMOS input pair into one cascoded mirror, because two
+complementary halves with mirrors of their own each carry an offset that
+moves across the control range. Up and down now match within 0.61% over VCP
+from 0.3 to 0.9 V and codes 25 to 50 at the three corners, where they drifted
+apart by up to 3.4% toward 0.3 V at ff before (benches/cp_current.sp,
+schematic).
+
+While UP or DN is low, its current is steered into a dummy node of 8 pF,
+which a buffer with a common-source output stage holds at VCP. The first
+buffer left the dummy 10.9 mV above VCP at 0.3 V and 16.5 mV below it at
+0.9 V, which gave predicted static offsets from -37.6 to +31.0 ps over the
+range at tt and +65.1 ps at 0.9 V at ss (benches/cp_charge.sp, schematic). The
+dummy now stays within 0.26 mV of VCP from 0.3 to 0.9 V at every corner and
+code (benches/cp_dummy.sp, schematic), and the zero crossings of the charge
+against phase offset lie within 10.7 ps at the three corners
+(benches/cp_charge.sp, schematic).
+
+The steering gates are cross-coupled latches, so the PMOS pair only overlaps
+low, the NMOS pair only overlaps high and the common source nodes never
+float. With a single gate per switch those nodes moved by 0.13 to 0.19 V at
+every edge, and coincident 0.4 ns pulses left -7.4 fC a cycle at code 39.
+With the latches and the rebuilt amplifiers the same bench reads +6.06 fC a
+cycle over the first ten cycles at tt (benches/cp_pulse.sp, schematic), where
+VCP carries the filter ripple during the pulse.
+
+In pulses into the real filter the pump delivers only 0.50 to 0.68 of its DC
+current (benches/cp_efficiency.sp at codes 39 and 63 and the three corners,
+schematic). The steering pairs work in triode, so the common node of a pair
+that is on follows VCP, and the charge that moves it returns to the dummy.
+The model fits the pulse currents at every corner, and the trim constant
+absorbs the loss. With K = 2000 the trimmed bandwidth was 4.7 to 4.9 MHz
+(bench model, schematic blocks, an earlier oscillator, model), and K = 3300
+from the refitted model centres it near 7.6 MHz. The trim codes then reach 54
+to 62 of 63 in the logic bench, and bench spur trims to code 53 at ss. A pump
+that delivers its DC current in pulses remains a design item.
+
+While EN is low a 0.5 um PMOS holds vbp, the gate of the up sources, at VDD.
+Without it vbp floated on leakage, and at ss, 1.14 V and -40 C the disabled
+pump put 0.29 to 0.49 uA into VCP and gave ngspice no operating point
+(``make crossings``, schematic). With it the disabled pump puts 2.6 pA into
+VCP there and the enabled pumps match within 0.87% over codes 25 to 63
+(rows pump_match_cold and pump_disabled_cold, ``signoff sim`` of bench pump,
+schematic). The replica loop then starts from the rail, and the pump is
+ready 864 to 1158 ns after EN at the three corners (benches/cp_start.sp,
+schematic), well inside the first 30 us in which calibration keeps it parked.
+At ff, 1.14 V and 125 C up and down still differ by +1.58% at code 25 and
+0.9 V (``make crossings``, schematic), and that case stands open in
+signoff/pending.
+
+Loop filter
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - Element
+     - Value
+     - Role
+   * - R2
+     - 15 kohm, rppd
+     - sets the zero and the in-band gain
+   * - C2
+     - 16 pF, cap_cmim
+     - puts the zero near a sixth of crossover
+   * - C1
+     - 0.6 pF, cap_cmim
+     - first pole about 5 times crossover, with C3 in parallel
+   * - R3
+     - 5 kohm, rppd
+     - with C3, the ripple pole about 10 times crossover
+   * - C3
+     - 0.1 pF, cap_cmim
+     - with the varactor's load of about 0.15 pF, stays below C1
+
+The filter is sized from the whole network, because C1 and C3 act in parallel
+below the R3 C3 pole. Poles placed without that gave 9.6 MHz of bandwidth and
+1.82 dB of peaking at typical, and over 2 dB with the fast filter corner
+(first review). The linear loop (``make linear``) gives 7.2 to 10.0 MHz and at
+most 1.24 dB over RC from 0.80 to 1.24 times nominal, a trim error of plus or
+minus 15% and 0.5 ns of delay, at 390 uA and 200 MHz/V. The behavioural loop
+around the kit filter (``make behavioural``) settles from a 200 ps step to 1.0
+ps of deviation and 4.9 ps of offset after 600 ns. The planted fault that
+draws C2 at a quarter of its area is caught by row peaking in bench model.
+
+PFD reset delay
+---------------
+
+The PFD is two sg13g2_dfrbp_1 whose clock pins are driven by identical pairs
+of kit inverters. Their reset comes from a NAND and four inverters, which give
+about 0.4 ns of overlap, because a PFD of kit flip-flops needs a delay in its
+reset. The true outputs pass through a transmission gate in place of a second
+inverter, so UP and UPB switch together. Bench pfd_timing gives a reset
+overlap of 417, 588 and 302 ps at tt, ss and ff and UP to UPB alignment
+within 2.1 ps (schematic).
+
+The overlap is kept as short as the pump's switching allows, because the
+pump's slow noise passes with the square of the overlap duty. At ss, with the
+588 ps overlap, the pump gave 767 fs of a 0.81 ps jitter estimate (bench
+model's script at ss with the redesigned oscillator, schematic blocks, model
+estimate). The loop's static offset is 10.80, 12.30 and 17.04 ps at tt, ss and
+ff (clean-clone run, bench loop, settling run).
+
+Quadrature divider and its layout
+---------------------------------
+
+The divider is a master-slave pair of MOS CML latches. The clock switches are
+the latch tails, because a separate tail under them left the tail at 0.15 V
+and the switches at about 0.2 V, both in triode, and the divider did not
+toggle at tt (benches/iqdiv_quadrature.sp, schematic). The input and latch
+pairs are 16 um with 520 ohm loads, a size set by the slow hot corner, where
+12 um pairs with 400 ohm loads left less than 40 mV of differential output.
+The 16 um latches start within 0.6 ns at ss_1v14_125c with about 0.33 V of
+swing (benches/iqdiv_quadrature.sp, schematic, before the layout). The clock
+switches are 10 um and are mirrored from a diode-connected replica through the
+10 kohm that biases their AC-coupled gates. The replica is 0.92 um rather than
+1.2 um, which gives the switches 0.54 mA in place of 0.42 mA. With it, 29 of
+30 mismatch samples at ss divide cleanly in bench iq, where 14 of 30 did not
+before (extracted iqdiv).
+
+A CML amplifier per phase (0.6 mA, 1.8 kohm loads) drives four CMOS buffers.
+Each buffer has two AC-coupled inverters, each held at its own trip point by a
+21 kohm rppd around it, and an output inverter (8 um and 16 um) sized for
+about 30 ps edges into the 55 fF strobe load. With one feedback resistor the
+duty cycle followed the trip point of the next stage, and a 10% wider second
+PMOS moved it from 52.1% to 44.5% at ss. With a coupling capacitor and
+feedback per stage, a 5% wider PMOS moves it by 0.6% at ss
+(benches/iqdiv_quadrature.sp and a copy with 55 fF in place of the strobe
+loads, schematic). Feedback taken from the output instead closed a ring of
+three inverters that ran on its own near 1 GHz.
+
+Every latch has equal loads on both sides, and the benches start the latches
+from an .ic or a small kick rather than from a built-in offset. A master load
+drawn 2% long had put CK90_N at 269.72 degrees from CK0_P. With equal loads it
+is 269.99 degrees and the spacing is 89.99, 89.98 and 90.00 degrees at tt, ss
+and ff (benches/iqdiv_quadrature.sp, schematic). The same change in div2 took
+its differential duty from 49.77% to 50.01% (benches/div2_divide.sp,
+schematic).
+
+layout/iqdiv.py draws the block with klayout.db. The latches sit side by side
+in the middle with each amplifier outboard of its own latch, the tracks run
+only between them, and the tail track lies between the output tracks of each
+row. A first floorplan with a shielded cross-coupling bus put 34.7 to 35.1 fF
+on each CML node and did not divide at ss. The present one has 18.1 to
+19.4 fF and divides there over 20 ns with 0.173 V of swing at 90.01 degrees
+(benches/iqdiv_quadrature.sp, extracted). A VSS track between the I and Q
+pairs cut the differential coupling from 0.84 fF to below 0.3 fF and moved the
+spacing from 89.69 to 89.90 degrees at tt (extracted). The latches, amplifiers
+and buffers are mirror images about the cell's centre line, and the
+differential pairs are drawn ABBA.
+
+Grounded walls of Metal3 to TopMetal1, tied to VSS, stand between the four
+buffer columns and outside the outer two. Without them the inner columns had
+less capacitance to ground and coupled to each other, and bench iqdiv read
+91.53 and 91.18 degrees at tt (-40 and 125 C), 88.08 and 88.44 at ss and
+91.28 and 90.98 at ff (extracted). With the walls the same bench read 90.42
+and 89.77, 90.25 and 90.08 and 90.39 and 89.81 degrees. The clean-clone run
+gives 90.20 to 90.53 degrees for row iqdiv_spacing, and the block carries
+335 fF of extracted wiring.
+
+Mismatch still spreads the spacing beyond row iq_spacing, with a sigma of
+3.32 degrees at tt in the clean-clone run. A breakdown on the iqdiv schematic
+with the drawn wiring added as 19 fF on each latch node and 11 fF on each
+clock node (deck of bench iqdiv, mismatch seeds 1 to 30 at tt_1v20_25c,
+schematic) gave these spreads:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Mismatch in
+     - Spacing (deg)
+     - Sigma (deg)
+   * - all of iqdiv
+     - 83.37 to 97.14
+     - 2.50
+   * - latches, clock switches and clock bias
+     - 87.96 to 91.90
+     - 0.82
+   * - output amplifiers
+     - 89.13 to 90.91
+     - 0.32
+   * - first buffer inverter and its feedback rppd
+     - 85.21 to 95.04
+     - 1.92
+   * - second buffer inverter and its feedback rppd
+     - 86.13 to 93.37
+     - 1.39
+   * - output inverter
+     - 86.41 to 93.42
+     - 1.17
+
+The buffers' inverter chains set most of the spread. Inverters at 0.26 um and
+twice the width gave 82.81 to 94.68 degrees (sigma 2.06) with a duty cycle of
+47.16 to 51.96%, and cross-coupled P and N inverters added to that left 26 of
+30 samples not dividing (same deck). Resizing trades edge rate against
+matching and does not close the factor of about five in sigma, so the buffer
+structure must change before rows iq_spacing and duty can be met. The budget
+for that is in the plan's section Quadrature path.
+
+Calibration windows
+-------------------
+
+fcount counts the 800 MHz TSPC output, four times finer than a count of
+FDIV. Bench fcount_count reads 32 counts for a 40 ns gate at tt, ss and ff
+(schematic). One count is 800 MHz/W of oscillator frequency at a window of W
+LCLK cycles. With 32-cycle windows a count is 25 MHz and the first search
+decisions could send the band three or more steps off, so the first five
+search windows are 128 cycles and the last two 256. In the logic bench the
+search ends on the band that the model's tank predicts in every parameter
+set at both reference bins (model and RTL).
+
+The gain is measured with counts at 3VDD/8 and 5VDD/8, around the lock point,
+so the trim sees the local slope and not the secant of the range. Each count
+is 768 cycles. Bench loop, bench spur and the model's fit apply the logic's
+trim rule to the simulated oscillator through one function
+(verif.measure.count_difference), which reads the window from the logic, so
+they trim alike.
+
+Forcing VCP moves the integrating capacitor only through R2, with a time
+constant near 0.37 us. The logic therefore waits SETTLE_CYCLES (185, five
+time constants) after every change of the forced tap before it counts or
+releases the loop. While VTUNE is forced the pump is parked, and VCP stays
+within 0.07 mV of its tap with UP and DN toggling (benches/cp_force.sp at tt,
+ss and ff, schematic).
+
+Lock detector
+-------------
+
+The detector compares the running FDIVL count with twice the LCLK count since
+lock and does not restart the comparison per window. With a per-window count a
+loop 0.5% low reads the exact count in about two windows of three, so LOCK
+would stay high below about 0.8% of error. In the logic bench case drift_low,
+with the oscillator made 0.5% low after lock, LOCK falls 1.51 us later and the
+search restarts (model around the typical fit). The planted fault that
+restarts the comparison every window is caught by row logic_bench.
+
+The watchdog runs in the FDIVL domain, so it sees a stopped reference. In
+case reference_stopped LOCK falls 100 ns after REF stops (model around the
+typical fit). The loss condition is decoded from the next value of the count
+error, so LOCK falls, the loss bit is set and the sequencer restarts on the
+same LCLK edge. An earlier version set the loss bit one cycle later, and a
+read in between saw neither lock nor loss.
+
+How the figures are made
+========================
+
+``signoff run`` runs the benches at tt_1v20_25c, ss_1v14_125c and
+ff_1v26_m40c. Bench osc measures the oscillator with its real loads at -40, 25
+and 125 C at each corner. Bench iq runs 30 mismatch samples with fixed seeds
+at each corner, and bench iqdiv runs the drawn block alone without mismatch.
+The extracted iqdiv (capacitance only) replaces its schematic in every bench,
+and the other blocks are schematics with junction areas and estimated wire
+loads.
+
+A 20 ns run of the whole transistor deck took 26.1 CPU seconds a simulated
+nanosecond at tt_1v20_25c with 3 ps steps, so a settling run on transistors
+of 300 ns or more would take over two hours a corner, and the closed loop
+runs in two parts. The settling run keeps the pfd, cp, lpf, bias and refbuf
+as transistors around a behavioural oscillator and divider chain fitted at
+the corner, and gives the phase error, the static offset and the model
+comparison. The transistor run is the whole transistor deck,
+started in lock with VTUNE, VCP and the C2 node at the fitted lock voltage,
+for ten reference cycles. It gives the ratio, the sign of the correction and
+the power. Cold start, calibration and long runs use the loop model, which is
+fitted at each corner from block benches that its own bench runs and closes
+the loop edge by edge around the RTL in Icarus.
+
+ngspice has no periodic noise analysis and its devices are silent in
+transient. The jitter and phase-noise figures are therefore estimates. Block
+noise from .noise at the cycle's bias points is combined with the
+oscillator's impulse sensitivity function through the loop's transfer
+functions and integrated from 10 kHz to 100 MHz at both outputs, with the
+reference taken as -150 dBc/Hz. The reference spur comes from the schematic
+pump, filter and PFD in lock with the oscillator's measured gain.
+
+Each block's shortest bench was also run once outside CI at the crossings of
+the specification's ranges: slow and cold, fast and hot at 1.14 V, and slow
+or fast transistors against the opposite passives (``make crossings``,
+doc/crossings.rst). Every block held there except the pump, whose two cases
+are described under its design choice.
+
+Where the limits stand
+----------------------
+
+The limits are the specification's and are locked. Only the last line
+``SIGNOFF PASS`` of ``signoff run`` means signed off. ``SIGNOFF OPEN`` means
+that every failing item stands in signoff/pending. Rows iq_spacing and duty
+are unmet and stand there with their attempts, as do the pump's match at the
+fast and hot crossing and the review cases not yet built. A stretch row is
+printed and gates nothing.

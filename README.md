@@ -60,7 +60,9 @@ held reliably, and that stands in signoff/pending.
 | iqdiv_spacing | iqdiv.phase_deg | 90.53 deg (tt, -40 C); 90.53 / 90.25, 90.39 / 90.20, 90.35 / 90.21 at -40 / 125 C (at ss the block still wobbles by about 0.5 degree, doc/failures/iqdiv-block-slow-cold-settle.md) | 88.5 to 91.5 deg | bench iqdiv in signoff/iqdiv.toml, the block alone at 6.4 GHz, no mismatch | extracted iqdiv |
 | logic_bench | logic.required_failures | 0 of 17 cases | 0 | logic bench, cocotb in Icarus around five parameter sets | RTL and model |
 | logic_reset | logic.reset_unknown_outputs | 0 | 0 | logic bench, reset test in Icarus | RTL |
-| logic_setup, logic_hold, logic_route | flow.* | not built | | the logic's flow comes next; in signoff/pending | |
+| logic_setup | flow.setup_slack_ns | 0.5172 ns (slow Liberty; 1.9161 ns fast) | at least 0 ns | bench flow, ORFS on sg13g2_stdcell, 5% derate early and late, one Liberty corner at a time | routed logic, OpenRCX parasitics |
+| logic_hold | flow.hold_slack_ns | 0.1013 ns (fast Liberty; 0.3102 ns slow) | at least 0 ns | bench flow | as above |
+| logic_route | flow.route_violations | 0 | 0 | bench flow, detailed route | routed logic |
 
 Rows iq_spacing and duty are open in signoff/pending with their attempts.
 The drawn block without mismatch holds its spacing within 0.53 degrees of 90,
@@ -73,12 +75,29 @@ the oscillator at 6.20 GHz in sample 1, window then at 4.75 ns, clock
 switches at 0.54 mA) gave 84.83 to 95.31 degrees (sigma 3.27) and a duty cycle
 of 49.35 to 50.83%, much as at 6.4 GHz.
 
+The logic's figures come from `signoff sim signoff/topquadclock.toml flow`
+at the commit that added the flow, not from the clean-clone run above. The
+routed logic holds 1992 cells with 32289 um2 of cell area, and its register
+bus is timed against LCLK (3.5 ns setup, 0 ns hold, REG_RDATA valid 0.2 to
+2.5 ns after the edge), as the [datasheet](doc/datasheet.rst) states.
+
 The project's own rows, in signoff/topquadclock.toml, guard the oscillator
 (bench osc, schematic oscillator with the extracted iqdiv, every corner at
 -40, 25 and 125 C): least tail VDS 0.1456 V (at least 0.12 V), largest
 base-collector forward voltage 0.350 V (at most 0.4 V), largest over smallest
 segment gain 2.16 (at most 2.5), and a band chosen at one temperature extreme
 still locks 133.4 mV inside 0.3 to 0.9 V at the other (at least 0 mV).
+Two more keep the slow and cold crossing of the pump (bench pump at ss and
+1.14 V moved to -40 C, schematic, `signoff sim`): up and down currents within
+0.87% over VCP 0.3 to 0.9 V and codes 25 to 63 (at most 1.5%), and 2.6 pA
+from the disabled pump into VCP (at most 1.1 nA).
+
+Each block's shortest bench was run once outside CI at the crossings of the
+specification's ranges (`make crossings`, doc/crossings.rst). Every block
+held except the pump: at ss and -40 C the disabled pump left its up-source
+gate floating (now held at VDD, and kept as the rows above), and at ff,
+1.14 V and 125 C its up and down currents differ by 1.58% at code 25 and
+0.9 V, which stands open in signoff/pending.
 
 The drawn iqdiv (layout/iqdiv.py, `make layout`) is 75.4 by 82.05 um
 (6187 um2), with 335 fF of extracted wiring. Its latches, output amplifiers
@@ -113,9 +132,15 @@ and a via left out of the layout script under the slave latch's IP input
 
 ![phase noise by source](doc/phase_noise.png)
 
+The [datasheet](doc/datasheet.rst) gives the ports, the register map, the
+sequences, the register bus timing and each design choice with its simulated
+effect.
+
 ## Use
 
-A fresh Debian machine with the IHP SG13G2 kit under `$PDK_ROOT` is set up by
+A fresh Debian machine with the IHP SG13G2 kit under `$PDK_ROOT`, ngspice,
+KLayout's Python module, Yosys, OpenROAD and OpenROAD-flow-scripts at
+`$FLOW_HOME` is set up by
 
     apt-get install -y make python3-pip
     make setup
@@ -149,6 +174,8 @@ Other targets, each at `CORNER` (default tt_1v20_25c) where it has one:
 | `make noise-plot` | doc/phase_noise.png |
 | `make spur` | bench spur at ss_1v14_125c |
 | `make logic` | the logic bench and its reset test |
+| `make flow` | the logic through the kit's OpenROAD flow to a routed block, timed at the slow and fast Liberty corners |
+| `make crossings` | each block's shortest bench at the four crossings of the corners, outside CI, recorded in doc/crossings.rst |
 | `make model-fit` | the parameter sets in tests/cases that the logic bench closes its loop around |
 | `make plots` | doc/loop_response.png and, after `make loop`, doc/lock_transient.png |
 | `make behavioural`, `make linear` | the loop on behavioural blocks, and the filter's closed-loop spread |
@@ -162,6 +189,8 @@ Other targets, each at `CORNER` (default tt_1v20_25c) where it has one:
 | benches/ | block testbenches (plain ngspice decks) and the strobe-path load |
 | rtl/ | the calibration logic in SystemVerilog (rtl/README.md has its ports and registers) |
 | verif/ | the logic bench (cocotb in Icarus around the loop model) and its reset test |
+| flow/ | the logic's ORFS configuration, constraints and timing script, and bench flow |
+| crossings/ | the block benches at the corner crossings and their criteria |
 | model/ | the loop model, its fit from block benches, its noise part and bench model |
 | loop/ | the whole-loop decks, their measurements, the linear loop and bench loop |
 | osc/ | bench osc, the sweep of every band and the tuning-curve plot |
@@ -170,4 +199,4 @@ Other targets, each at `CORNER` (default tt_1v20_25c) where it has one:
 | iq/ | benches iqdiv and iq and the spacing and duty measurement |
 | signoff/ | the sign-off configuration, its locked limits and the pending list |
 | tests/ | pytest tests of the measurements, parameter sets (tests/cases) and planted faults (tests/faults) |
-| doc/ | the design review, the oscillator bands, the pump, and the notes on design failures |
+| doc/ | the datasheet, the design review, the corner crossings, the oscillator bands, the pump, and the notes on design failures |
