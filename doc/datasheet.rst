@@ -459,9 +459,12 @@ error, and the logic searches again. The logic bench case bin_change relocked
 from band 41 to band 69 in 36.3 us (model around the typical fit). The logic
 has no verifying count after a search that ends inside the bank and no
 detection of reference gaps, so a change or a gap during the search itself
-can leave a wrong band. It is then recovered only through the 1024-cycle
-acquisition limit or a later loss of lock, and because a second calibration
-follows, the lock time then passes the specification's 40 us.
+can leave a wrong band. The design review found both: a change from 200 to
+193.75 MHz during the search ended on band 47 against band 69 and locked
+only 76 us after the change, through the 1024-cycle acquisition limit, and a
+60 ns reference gap in a search window left LOCK high on band 48, 6.2 band
+steps from the right one, with nothing to end it (model and RTL). Both stand
+open in signoff/pending.
 
 SETTLE_CYCLES gives five time constants of the forced node at 200 MHz and a
 little more at 193.75 MHz, so a reference above 200 MHz needs a larger

@@ -216,6 +216,12 @@ def transistor_loop(header, netlist, preset, vdd, lock_voltage, first_error, buf
         "* clock is high at the operating point keeps its master's state whatever Q starts at",
         *[f".ic v(xcore.xpfd.{flop}.net4)=0 v(xcore.xpfd.{flop}.net6)={{vdd}} "
           f"v(xcore.xpfd.{flop}.net5)=0 v(xcore.xpfd.{flop}.net2)={{vdd}}" for flop in ("xupff", "xdnff")],
+        "* feedback counter held at state 11 in both latches of each flop, because its",
+        "* operating point otherwise follows the filter's start, and at ss_1v14_125c the",
+        "* second pass began one count later than the first, which put its first FDIV",
+        "* edge 1.23 ns early against the reference placed from the first pass",
+        *[f".ic v(xcore.xdiv4.{flop}.net4)={{vdd}} v(xcore.xdiv4.{flop}.net6)=0 "
+          f"v(xcore.xdiv4.{flop}.net5)={{vdd}} v(xcore.xdiv4.{flop}.net2)=0" for flop in ("xfirst", "xsecond")],
         "* start from a small tank imbalance",
         ".ic v(xcore.tp)={vdd+0.01} v(xcore.tn)={vdd-0.01}",
         "* kick the divider latches off their balanced point with 5 fC each; an .ic on",
