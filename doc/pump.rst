@@ -37,11 +37,17 @@ common source nodes never float.
 While FRC is asserted, VCP is connected to the ladder through a transmission
 gate of about 1 kohm, at 3/8 VDD for FSEL 01, 5/8 VDD for FSEL 10 and VDD/2
 otherwise. The pump is released together with FRC. The trim sets the code
-from the oscillator gain, and the trimmed code lies between about 25 and 50.
+from the oscillator gain. With the trim constant of the present model
+(K = 3300) the logic bench trims to codes 54 to 62 and bench spur to code 53
+at ss, so the pump works near the top of its range; the tables below give
+codes 25 to 50 and 63, and rows pump_match_cold and pump_disabled_cold cover
+codes 25 to 63 at ss, 1.14 V and -40 C.
 
 The design target is an up to down match within 1.5% at the operating point
 (VCP at VDD/2 after the trim), which keeps the static offset under 10 ps with
-the pfd reset overlap of 0.41 ns (0.64 ns slow). Because temperature drift
+the pfd reset overlap that the budget was worked with, 0.41 ns (0.64 ns
+slow); bench pfd_timing now gives 417, 588 and 302 ps at tt, ss and ff
+(schematic). Because temperature drift
 after calibration moves the lock point toward the ends of the control range,
 the static offset must also hold from 0.3 to 0.9 V.
 
