@@ -16,7 +16,7 @@ the calibration logic picks the band, measures the oscillator gain and trims
 the pump current, so the closed-loop bandwidth sits near 7.6 MHz in either
 bin. The IP runs from 1.2 V plus or minus 5% over -40 to 125 C.
 
-In the clean-clone run of commit b6fdaa5 the analog blocks drew 13.05 mW at
+In the clean-clone run of commit 50b5d94 the analog blocks drew 13.05 mW at
 tt_1v20_25c in lock while driving the strobe-path load (bench loop, transistor
 run, whole transistor deck with the extracted iqdiv). The calibration logic is
 not in that deck. Routed by the kit's OpenROAD flow it holds 1992 standard
@@ -577,7 +577,7 @@ iqdiv_spacing at -40 and 125 C.
      - -40 C
      - bcs
 
-The figures below come from the clean-clone run of commit b6fdaa5
+The figures below come from the clean-clone run of commit 50b5d94
 (``make test``, that is ``signoff run`` on signoff/iqdiv.toml and
 signoff/topquadclock.toml, with iqdiv extracted from its layout, capacitance
 only, in every bench). Where that run records only the worst figure over the
@@ -677,23 +677,23 @@ corners, the figure stands under its corner and the other corners read met.
      - as iq_spacing
    * - lock_typical, lock_corners
      - at most 10 ps (lock_typical at tt alone)
-     - 0.849 ps
-     - 1.163 ps
-     - 0.398 ps
+     - 0.853 ps
+     - 0.564 ps
+     - 0.393 ps
      - bench loop, settling run, 600 ns from a 190 ps error
      - schematic pfd, cp, lpf, bias and refbuf, behavioural oscillator and
        dividers fitted at the corner
    * - static_offset
      - at most 25 ps
      - 10.80 ps
-     - 12.30 ps
+     - 12.38 ps
      - 17.04 ps
      - bench loop, settling run
      - as lock_corners
    * - ratio_typical, ratio_corners
      - 31.99 to 32.01 (ratio_typical at tt alone)
      - 31.9993
-     - 31.9948
+     - 31.9947
      - 31.9962
      - bench loop, transistor run, ten reference cycles started in lock
      - whole transistor deck, extracted iqdiv
@@ -763,9 +763,8 @@ corners, the figure stands under its corner and the other corners read met.
      - bench flow, detailed route
      - routed logic
 
-The three flow rows come from ``signoff sim signoff/topquadclock.toml flow``
-at the commit that added the flow. The logic's Liberty corners are the
-kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) ones, and the worst of
+The three flow rows come from the same clean-clone run (bench flow). The
+logic's Liberty corners are the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) ones, and the worst of
 the two is given under tt_1v20_25c, where the row is judged.
 
 The project adds rows of its own on the oscillator (signoff/topquadclock.toml)
@@ -1029,8 +1028,8 @@ The overlap is kept as short as the pump's switching allows, because the
 pump's slow noise passes with the square of the overlap duty. At ss, with the
 588 ps overlap, the pump gave 767 fs of a 0.81 ps jitter estimate (bench
 model's script at ss with the redesigned oscillator, schematic blocks, model
-estimate). The loop's static offset is 10.80, 12.30 and 17.04 ps at tt, ss and
-ff (clean-clone run, bench loop, settling run).
+estimate). The loop's static offset is 10.80, 12.38 and 17.04 ps at tt, ss and
+ff (clean-clone run of 50b5d94, bench loop, settling run).
 
 Quadrature divider and its layout
 ---------------------------------

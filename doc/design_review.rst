@@ -32,8 +32,8 @@ First review
        spreads at 390 uA and 200 MHz/V. The behavioural bench settles from a
        200 ps step to 1.0 ps of deviation and 4.9 ps of offset after 600 ns.
        Bench ``model`` rows bandwidth and peaking, after the logic's trim at
-       every corner and both bins: 7.34 to 7.93 MHz and at most 1.31 dB
-       (model fitted from the schematic blocks).
+       every corner and both bins: 7.27 to 8.14 MHz and at most 1.26 dB
+       (model fitted from the schematic blocks, clean-clone run of 50b5d94).
    * - DR2
      - FDIV counts resolve 12.5 MHz, too coarse for the band search.
      - blocks lock time
@@ -41,8 +41,9 @@ First review
      - Bench ``fcount_count`` reads 32 counts for a 40 ns gate at tt, ss
        and ff (schematic). The band search of the logic bench ends on the
        band that the model's tank predicts in every parameter set at both
-       reference bins, and bench ``model`` row lock_time gives 34.8 and
-       36.2 us at tt_1v20_25c (model, logic in Icarus).
+       reference bins, and bench ``model`` row lock_time gives 35.1 and
+       35.9 us at tt_1v20_25c and at most 36.24 us at ff (model, logic in
+       Icarus, clean-clone run of 50b5d94).
    * - DR3
      - The pump stays on while VTUNE is forced and pulls the forced node.
      - blocks bandwidth
@@ -64,8 +65,8 @@ First review
      - risks tuning at 125 C
      - Tail reference sums a constant-gm and a VBE/R current (bias block).
      - Bench ``osc`` rows osc_tail_headroom and osc_base_collector at
-       every corner and -40, 25 and 125 C (least tail VDS 0.1455 V, largest
-       VBC 0.347 V, schematic). The bias bench ``bias_dc`` gives IBVCO of
+       every corner and -40, 25 and 125 C (least tail VDS 0.1456 V, largest
+       VBC 0.350 V, schematic, clean-clone run of 50b5d94). The bias bench ``bias_dc`` gives IBVCO of
        25.9, 27.6 and 31.3 uA at -40, 25 and 125 C (tt, 1.2 V, schematic,
        ``make bench DECK=benches/bias_dc.sp`` with the vco tail at 75 times
        IBVCO), where IBCML, a constant-gm output alone, reads 78.8, 101.1
@@ -80,16 +81,16 @@ First review
        ss and ff, UP to UPB alignment within 2.1 ps), cp bench
        ``cp_current`` (up and down within 0.12% at code 39 and 0.6 V, 1.49%
        worst over 0.3 to 0.9 V at tt), and rows lock_typical and
-       static_offset from bench loop, whose settling runs read 8.90, 8.89
-       and 16.55 ps of offset at tt, ss and ff (schematic pump around the
-       fitted oscillator).
+       static_offset from bench loop, whose settling runs read 10.80, 12.38
+       and 17.04 ps of offset at tt, ss and ff (schematic pump around the
+       fitted oscillator, clean-clone run of 50b5d94).
    * - DR7
      - The gain trim measured the secant, not the local slope.
      - risks bandwidth
      - Gain measured at VDD/2 +/- VDD/8.
      - The logic counts at 3VDD/8 and 5VDD/8 after the forced node has
        settled, and bench ``model`` prints the trimmed bandwidth at the
-       lock point (7.83 and 7.42 MHz at tt_1v20_25c, model). Bench loop
+       lock point (7.95 and 7.41 MHz at tt_1v20_25c, model, clean-clone run of 50b5d94). Bench loop
        fits the local slope at 0.45, 0.6 and 0.75 V.
    * - DR8
      - The whole transistor deck is too slow for one settling run.
@@ -144,7 +145,7 @@ Second review
        other with VTUNE inside 0.3 to 0.9 V.
      - Bench ``osc`` row osc_band_drift at every corner, both ways between
        -40 and 125 C: the least distance of the lock voltage from 0.3 or
-       0.9 V is 125.4 mV (schematic).
+       0.9 V is 133.4 mV (schematic, clean-clone run of 50b5d94).
    * - R2.3
      - The register bus is clocked by LCLK, which is not an IP port, and
        LCLK's phase against REF is set at power-up.
@@ -176,7 +177,8 @@ Second review
      - layout/iqdiv.py draws the block (DRC and LVS clean through
        signoff/iqdiv.toml), and its extracted netlist runs in every bench of
        signoff/topquadclock.toml. Bench ``iqdiv`` holds row iqdiv_spacing on
-       the extracted block alone (89.77 to 90.42 degrees), and bench ``iq``
+       the extracted block alone (90.20 to 90.53 degrees at -40 and 125 C,
+       clean-clone run of 50b5d94), and bench ``iq``
        judges iq_spacing and duty on it with 30 mismatch samples a corner.
        The drawn divider misses iq_spacing through mismatch, which the
        schematic without mismatch never showed; both rows stand in
@@ -218,9 +220,9 @@ read once more against the linear loop. The cases below changed the design.
      - The bases are biased from a half-circuit replica (a diode-connected
        npn13G2 over a scaled copy of the tail), so VB follows VBE plus the
        tail's drain voltage.
-     - Bench ``osc`` rows osc_tail_headroom (least tail VDS 0.1455 V at ss,
-       -40 C) and osc_base_collector (largest VBC 0.347 V at ff, -40 C) at
-       every corner and temperature, schematic.
+     - Bench ``osc`` rows osc_tail_headroom (least tail VDS 0.1456 V at ss,
+       -40 C) and osc_base_collector (largest VBC 0.350 V at ff, -40 C) at
+       every corner and temperature, schematic, clean-clone run of 50b5d94.
    * - L3
      - The varactor's gain fell from 278 to 28 MHz/V between 0.5 and 0.9 V at
        ss and -40 C, and spanned 65 to 251 MHz/V at tt, so drift after
@@ -240,8 +242,8 @@ read once more against the linear loop. The cases below changed the design.
      - risks tuning_low
      - The bank is 1.06 times wider and re-centred.
      - Bench ``osc`` rows tuning_low and tuning_high, with the margin printed:
-       at least 8.6 steps below 6.15 GHz (ff, -40 C) and 7.7 steps above
-       6.45 GHz (ss, 125 C). The recorded sweep of every band
+       at least 10.2 steps below 6.15 GHz (ff, -40 C) and 5.9 steps above
+       6.45 GHz (ss, 125 C), clean-clone run of 50b5d94. The recorded sweep of every band
        (doc/oscillator_bands.rst) gives the least overlap as 1251% of a step.
    * - L5
      - The transistor run cost about 50 CPU minutes a corner at 16 cycles,
@@ -250,8 +252,8 @@ read once more against the linear loop. The cases below changed the design.
      - Ten reference cycles after release, a shorter start-up, and the
        whole of CI within 150 CPU minutes on the developers' machine (180
        until a second host measured a third more).
-     - Bench ``loop`` prints its own CPU time (25.7 to 28.8 CPU minutes a
-       corner, 14.4 to 17.4 of them in the transistor run), and .ci/run
+     - Bench ``loop`` prints its own CPU time (21.4 to 24.0 CPU minutes a
+       corner, 11.6 to 14.1 of them in the transistor run, clean-clone run of 50b5d94), and .ci/run
        prints the wall time and the CPU minutes of the whole run.
    * - L6
      - cp_charge had never finished, cp_pulse had not been rerun after the
@@ -273,8 +275,9 @@ read once more against the linear loop. The cases below changed the design.
        bench, CI first took 190.5 CPU minutes (217.7 on a shared machine);
        after the changes in doc/failures/ci-cpu-iq-bench.md the clean-clone
        run of b6fdaa5 took 174.4 and one of 4ed1f59, with the same benches,
-       189.4, both over the 150 now required. Open (ci-cpu-budget in
-       signoff/pending).
+       189.4, both over the 150 now required. With benches flow and pump
+       added, the clean-clone run of 50b5d94 took 187.5 CPU minutes and 2499 s.
+       Open (ci-cpu-budget in signoff/pending).
    * - L8
      - A ten-cycle transistor run started off lock cannot show the ratio,
        because a 15.6 ps move of the edge error over ten cycles is already a
@@ -284,11 +287,12 @@ read once more against the linear loop. The cases below changed the design.
        fitted lock voltage and a small applied phase step. The model's
        prediction of the move is printed beside the run.
      - Bench ``loop`` rows ratio_typical, ratio_corners and correction at
-       every corner: ratio 31.9985, 31.9961 and 31.9965 at tt, ss and ff,
-       with the first edge 5.7, 6.4 and 1.2 ps from each deck's own lock
-       point and the edge error moving by -0.90, 3.48 and 4.68 ps over the
-       ten cycles (schematic, whole deck). The model's move is printed
-       beside each run.
+       every corner: ratio 31.9993, 31.9947 and 31.9962 at tt, ss and ff,
+       with the first edge +1.0, +2.1 and -0.2 ps from each deck's own lock
+       point and the edge error moving by 2.87, 8.36 and 6.55 ps over the
+       ten cycles (schematic, whole deck, clean-clone run of 50b5d94). The model's
+       move is printed beside each run (-4.51, -0.98 and -1.37 ps in that
+       run, against the transistors' own).
    * - L9
      - The first filter set reached 10.01 MHz at RC x0.80 with a +15% trim
        error, and the trim itself errs by about 8%. A forced step moves C2
@@ -298,8 +302,8 @@ read once more against the linear loop. The cases below changed the design.
        waits 185 LCLK cycles (five time constants) after every change of
        the forced tap before it counts or releases.
      - Bench ``model`` rows bandwidth and peaking at both reference bins:
-       7.34 to 7.93 MHz and at most 1.31 dB over the three corners with
-       K = 3300 (model fitted from the schematic blocks), and the order
+       7.27 to 8.14 MHz and at most 1.26 dB over the three corners with
+       K = 3300 (model fitted from the schematic blocks, clean-clone run of 50b5d94), and the order
        checks of the logic bench. The pump delivers only 0.56 to 0.64 of its
        DC current in the loop's pulses (doc/failures/cp-pulse-efficiency.md),
        so the trim codes reach 54 to 62 of 63 in the logic bench; the trim
@@ -396,7 +400,8 @@ beside it.
      - risks every landing
      - Bench iq driven from the tank's fitted equivalent, and the whole of CI
        within 150 CPU minutes on the developers' machine.
-     - open: ci-cpu-budget in signoff/pending.
+     - open: ci-cpu-budget in signoff/pending. The clean-clone run of
+       50b5d94, with benches flow and pump added, took 187.5 CPU minutes.
    * - M9
      - loop/ holds both the shared foundation and the loop bench, so imports
        run back up from other benches.

@@ -33,11 +33,13 @@ the corners it is judged at (tt_1v20_25c, ss_1v14_125c and ff_1v26_m40c
 unless the row names one), the run that made it and what it comes from. The
 figures come from `make test` (`signoff run` of signoff/iqdiv.toml and
 signoff/topquadclock.toml) on a clean clone, with iqdiv extracted from
-build/layout/iqdiv.gds (capacitance only) in every bench, at commit b6fdaa5.
-That run took 2488 s and 174.4 CPU minutes on eight cores. A second
-clean-clone run of 4ed1f59, with the same benches and the same figures, took
-2686 s and 189.4 CPU minutes, so the 180 CPU minutes that CI may use are not
-held reliably, and that stands in signoff/pending.
+build/layout/iqdiv.gds (capacitance only) in every bench, at commit 50b5d94.
+That run (`.ci/run`) took 2499 s and 187.5 CPU minutes on eight cores.
+Earlier clean-clone runs took 174.4 CPU minutes (b6fdaa5) and 189.4
+(4ed1f59) before benches flow and pump were added, and 275.1 (9344b12, with
+the benches of today, on the host of an earlier session, which ran the same
+benches about 1.45 times slower), so the 150 CPU minutes that CI may use are
+not held, and that stands in signoff/pending.
 
 | Row | Figure | Worst (per corner tt / ss / ff) | Limit | Run | From |
 |---|---|---|---|---|---|
@@ -49,9 +51,9 @@ held reliably, and that stands in signoff/pending.
 | jitter | model.jitter_ps | 0.90 ps (ss, 3.2 GHz) | at most 2 ps | bench model; an estimate from .noise and the impulse sensitivity function, reference taken as -150 dBc/Hz | model with schematic noise sources |
 | lock_time | model.lock_us | 36.24 us (ff, 193.75 MHz) | at most 40 us | bench model, logic in Icarus around the corner's fit, from reset | model and RTL |
 | ref_spur | spur.spur_dbc | -50.34 dBc (ss) | at most -40 dBc (stretch -45) | bench spur, pump in lock at band 2, code 53 | schematic pfd, cp, lpf, bias, refbuf; oscillator gain with the extracted iqdiv |
-| lock_typical, lock_corners | loop.phase_error_ps | 0.849 / 1.163 / 0.398 ps | at most 10 ps | bench loop, settling run (600 ns from a 190 ps error) | schematic pfd, cp, lpf, bias, refbuf; behavioural oscillator and dividers fitted at the corner |
-| static_offset | loop.offset_ps | 10.80 / 12.30 / 17.04 ps | at most 25 ps | bench loop, settling run | as above |
-| ratio_typical, ratio_corners | loop.ratio | 31.9993 / 31.9948 / 31.9962 | 31.99 to 32.01 | bench loop, transistor run (10 cycles started in lock) | whole transistor deck, iqdiv extracted |
+| lock_typical, lock_corners | loop.phase_error_ps | 0.853 / 0.564 / 0.393 ps | at most 10 ps | bench loop, settling run (600 ns from a 190 ps error) | schematic pfd, cp, lpf, bias, refbuf; behavioural oscillator and dividers fitted at the corner |
+| static_offset | loop.offset_ps | 10.80 / 12.38 / 17.04 ps | at most 25 ps | bench loop, settling run | as above |
+| ratio_typical, ratio_corners | loop.ratio | 31.9993 / 31.9947 / 31.9962 | 31.99 to 32.01 | bench loop, transistor run (10 cycles started in lock) | whole transistor deck, iqdiv extracted |
 | correction | loop.correction_sign | 1 / 1 / 1 | 1 | bench loop, transistor run | as above |
 | model_agreement | loop.model_error_pct | 8.47 / 13.28 / 7.89% | at most 20% | bench loop, model against the settling run cycle by cycle | model against the settling run |
 | power | loop.power_mw | 13.05 mW (tt; 10.46 at ss, 15.47 at ff) | at most 30 mW (stretch 18 mW) | bench loop, transistor run | whole transistor deck, iqdiv extracted |
@@ -75,8 +77,7 @@ the oscillator at 6.20 GHz in sample 1, window then at 4.75 ns, clock
 switches at 0.54 mA) gave 84.83 to 95.31 degrees (sigma 3.27) and a duty cycle
 of 49.35 to 50.83%, much as at 6.4 GHz.
 
-The logic's figures come from `signoff sim signoff/topquadclock.toml flow`
-at the commit that added the flow, not from the clean-clone run above. The
+The logic's figures come from the same clean-clone run (bench flow). The
 routed logic holds 1992 cells with 32289 um2 of cell area, and its register
 bus is timed against LCLK (3.5 ns setup, 0 ns hold, REG_RDATA valid 0.2 to
 2.5 ns after the edge), as the [datasheet](doc/datasheet.rst) states.

@@ -9,3 +9,5 @@ That left almost no margin, and a machine shared with other work had measured 14
 The clean-clone run of b6fdaa5 with both fixes took 174.4 CPU minutes (2488 s wall on eight cores): bench loop 64.8, iq 35.3, model 20.4 and its planted fault about as much again, osc 16.3, spur 4.5 and its fault about as much, logic 2.1 and its fault about as much. The same bench measured 10 to 20% apart between runs, with what else shared the machine, so the margin to 180 is small, and bench iq's 90 transistor-oscillator samples and bench loop's transistor runs remain the largest parts.
 
 A second clean-clone run, of 4ed1f59 (the same benches; only bench iqdiv's settle lookup was rewritten, and every figure came out the same), took 189.4 CPU minutes (2686 s wall), with nothing else on the machine: loop 66.0, iq 39.0, model 24.1, osc 20.8, spur 5.3. The budget is therefore not held reliably, and it stays open in signoff/pending.
+
+With benches flow (the logic through OpenROAD, about 8 CPU minutes on one thread) and pump (the slow and cold crossing of the pump) added, the clean-clone run of 50b5d94 took 187.5 CPU minutes (2499 s wall on eight cores): bench loop 67.8 (21.4 to 24.0 a corner, as the bench printed it), iq about 40 in ngspice alone, model 24.0 and its planted fault about as much again. The budget stays open in signoff/pending.
