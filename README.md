@@ -111,8 +111,8 @@ netgen LVS, and runs bench iqdiv on its extracted netlist.
 
 The whole loop runs in its two-run form, because the whole transistor deck
 costs about 26 CPU seconds a simulated nanosecond (a 20 ns run at
-tt_1v20_25c with 3 ps steps, doc/failures/loop-deck-cost.md). The settling run keeps
-the pfd, cp, lpf, bias and refbuf as transistors around a behavioural
+tt_1v20_25c with 3 ps steps, doc/failures/loop-deck-cost.md). The settling
+run keeps the pfd, cp, lpf, bias and refbuf as transistors around a behavioural
 oscillator and divider chain fitted at the corner from the oscillator with
 its real loads. The transistor run is the whole transistor deck, started in
 lock with VTUNE, VCP and the C2 node at the fitted lock voltage and a small
