@@ -764,8 +764,9 @@ corners, the figure stands under its corner and the other corners read met.
      - routed logic
 
 The three flow rows come from the same clean-clone run (bench flow). The
-logic's Liberty corners are the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) ones, and the worst of
-the two is given under tt_1v20_25c, where the row is judged.
+logic's Liberty corners are the kit's slow (1.08 V, 125 C) and fast (1.32 V,
+-40 C) ones, and the worst of the two is given under tt_1v20_25c, where the
+row is judged.
 
 The project adds rows of its own on the oscillator (signoff/topquadclock.toml)
 and on the drawn divider (signoff/iqdiv.toml). The oscillator rows are judged
