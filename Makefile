@@ -87,11 +87,11 @@ behavioural:
 	$(PYTHON) -m loop.behavioural
 
 linear:
-	$(PYTHON) -m loop.linear
+	$(PYTHON) -m model.linear
 
 # one bench deck: make bench DECK=benches/cp_force.sp CORNER=ss_1v14_125c
 bench:
-	$(PYTHON) -m loop.bench $(DECK) --corner $(CORNER)
+	$(PYTHON) -m base.bench $(DECK) --corner $(CORNER)
 
 # block benches at the crossings
 crossings: layout
@@ -103,7 +103,7 @@ plots:
 
 # both configurations run even when the first fails, so that every verdict is printed
 test: layout
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q tests loop
 	status=0; \
 	signoff run signoff/iqdiv.toml || status=1; \
 	signoff run $(CONFIG) || status=1; \

@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from loop import bench, kit, measure
+from base import bench, kit, measure
 
 
 def main():

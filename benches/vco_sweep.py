@@ -13,7 +13,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from loop import kit  # noqa: E402
+from base import kit  # noqa: E402
 
 DECK = kit.ROOT / "benches" / "vco_tran.sp"
 FIGURES = ("freq", "amp", "vbc", "vemin", "veavg", "vb", "idd", "tstart")

@@ -16,7 +16,7 @@ from pathlib import Path
 
 from crossings import criteria
 from crossings.criteria import CrossingError, Verdict
-from loop import kit
+from base import kit
 from model import benches
 from model.fit import FitError, columns, fit_filter
 

@@ -82,7 +82,7 @@ Results
 -------
 
 Every figure below is a schematic simulation of the pump, from
-``python3 -m loop.bench benches/NAME.sp --corner CORNER`` at the corner named in
+``python3 -m base.bench benches/NAME.sp --corner CORNER`` at the corner named in
 the table. The IBCP bias is an ideal 20 uA into a diode, and UP and DN come
 through kit inverters or the real pfd. Mismatch is (up - down) over the mean
 of the two.

@@ -18,9 +18,9 @@ import numpy as np
 
 from iq import deck, measure
 from iq.measure import MeasurementError
-from loop import kit
-from loop.measure import trap_corrected
-from loop.presets import PRESETS
+from base import kit
+from base.measure import trap_corrected
+from base.presets import PRESETS
 
 # band and VTUNE of 6.2 GHz, from the oscillator bench's band choice at 25 C with
 # the iqdiv schematic; the extracted divider puts it at 6.17 to 6.20 GHz

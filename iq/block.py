@@ -16,7 +16,7 @@ from pathlib import Path
 from iq import deck
 from iq.bench import STEP, cpu_seconds, settle_time, simulate, window
 from iq.measure import MeasurementError
-from loop import kit
+from base import kit
 
 FREQUENCY = 6.4e9
 # Settle before the window. At ss_1v14_125c and -40 C the drawn block alone read

@@ -3,7 +3,7 @@
 from pathlib import Path
 
 from iq.measure import PHASES
-from loop import kit
+from base import kit
 
 CODE_BITS = 7
 TANK_SOURCE_OHMS = 180

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from loop.measure import MeasurementError
+from base.measure import MeasurementError
 from osc.measure import load_waves as load  # noqa: F401
 
 # output phases in the order of their rising edges, each 90 degrees after the one before

@@ -14,7 +14,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from loop import kit, linear
+from base import kit
+from model import linear
 
 RUN = kit.ROOT / "build" / "corners" / "loop_tt_1v20_25c"
 DOC = kit.ROOT / "doc"

@@ -6,16 +6,18 @@ Run by hand with `python3 -m loop.run_loop`; SIGNOFF_CORNER picks the corner.
 import argparse
 import json
 import os
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from loop import decks, kit, linear, measure
-from loop.presets import PRESETS
-from model import compare
+from base import decks, kit, measure
+from base.decks import measure_refbuf_delay
+from base.kit import cpu_seconds, simulate
+from base.measure import fit_point, load
+from base.presets import PRESETS
+from model import compare, linear
 from model import fit as model_fit
 from verif.measure import count_difference, pump_code, trim_constant
 
@@ -50,45 +52,6 @@ START_DRIFT = 20e-3
 SETTLING_NAMES = ["v(refck)", "v(fdiv)", "v(vtune)"]
 TRANSISTOR_NAMES = ["v(xcore.refck)", "v(xcore.fdiv)", "v(xcore.f800)", "v(xcore.tp)",
                     "v(xcore.tn)", "v(xcore.vtune)", "v(xcore.vcp)", "v(xcore.xlpf.nz)", "i(vdd)"]
-
-
-def cpu_seconds():
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return used.ru_utime + used.ru_stime
-
-
-def load(path, names):
-    if not path.exists():
-        raise measure.MeasurementError(f"{path} was not written")
-    data = np.loadtxt(path, ndmin=2)
-    if data.shape[1] != 2 * len(names):
-        raise measure.MeasurementError(f"{path} has {data.shape[1]} columns, expected {2 * len(names)}")
-    # ngspice writes a source's breakpoint more than once; the last copy is kept
-    steps = np.diff(data[:, 0])
-    if np.any(steps < 0):
-        raise measure.MeasurementError(f"{path}: time runs backwards")
-    data = data[np.append(steps > 0, True)]
-    return data[:, 0], {name: data[:, 2 * index + 1] for index, name in enumerate(names)}
-
-
-def simulate(folder, text):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(kit.spiceinit_text())
-    deck = folder / "deck.sp"
-    deck.write_text(text)
-    log = kit.run(deck, folder)
-    return folder / "waves.txt", log
-
-
-def fit_point(time, wave, stop, window):
-    """VTUNE and frequency, simulated and step-corrected, over the last window."""
-    start = stop - window
-    edges = measure.edges(time, wave["v(tp)"] - wave["v(tn)"], 0.0, name="oscillator")
-    inside = edges[(edges >= start) & (edges <= stop)]
-    simulated = measure.frequency(edges, start, stop)
-    vtune = float(np.mean(measure.cycle_means(time, wave["v(vtune)"], inside, start, stop)))
-    steps = np.diff(time[(time >= inside[0]) & (time <= inside[-1])])
-    return dict(vtune=vtune, simulated=simulated, circuit=measure.trap_corrected(simulated, steps))
 
 
 def fit_oscillator(folder, header, netlist, band, vdd, shares=FIT_SHARES, workers=FIT_WORKERS):
@@ -140,20 +103,6 @@ def trim_code(points, constant=None):
     """N5 - N3 and the ICP that the logic's trim rule gives from the fit at 3VDD/8 and 5VDD/8."""
     counts = count_difference(points[0]["circuit"], points[-1]["circuit"], decks.REFERENCE_HZ)
     return counts, pump_code(counts, constant)
-
-
-def measure_refbuf_delay(folder, header, netlist, vdd):
-    waves, _ = simulate(folder / "refbuf_delay", decks.refbuf_delay(header, netlist))
-    time, wave = load(waves, ["v(ref)", "v(refck)"])
-    inputs = measure.edges(time, wave["v(ref)"], vdd / 2, name="REF")
-    outputs = measure.edges(time, wave["v(refck)"], vdd / 2, name="REFCK")
-    if inputs.size < 2 or outputs.size < inputs.size:
-        raise measure.MeasurementError("refbuf did not pass the reference edges")
-    delays = outputs[:inputs.size] - inputs
-    if np.any(delays <= 0) or np.any(delays > 1e-9):
-        raise measure.MeasurementError(f"refbuf delays {delays} are out of range")
-    # the source's delay counts from the start of its 50 ps ramp
-    return float(delays.mean()) + decks.EDGE / 2
 
 
 def settling_figures(time, wave, vdd, release):

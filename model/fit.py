@@ -18,7 +18,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
-from loop import kit, measure
+from base import kit, measure
 from model import benches, params as parameter_sets
 from model.oscillator import Oscillator, fit_tank
 from osc import measure as oscillator_measure

@@ -28,7 +28,7 @@ from pathlib import Path
 
 import numpy as np
 
-from loop import kit
+from base import kit
 from model import filter as loop_filter
 from model import isf
 
@@ -539,7 +539,7 @@ def measure_sources(header, netlist, folder, corner, band, vtune, icp):
     """Noise sources of the loop at one corner, band and lock VTUNE, for jitter().
 
     ngspice runs through the given header and netlist in folder. corner is a
-    name from loop.kit.CORNERS or a dict with vdd and temp. icp is the pump
+    name from base.kit.CORNERS or a dict with vdd and temp. icp is the pump
     code. Every value is plain JSON.
     """
     if isinstance(corner, str):
@@ -779,7 +779,7 @@ def jitter(sources, loop, output_hz):
 
 def standalone_loop(current, kv, reference_hz, delay):
     """Loop values for runs outside the model, with the filter's starting set."""
-    from loop import linear
+    from model import linear
 
     return dict(icp=current, kv=kv, ratio=32, reference_hz=reference_hz, delay=delay,
                 filter=dict(linear.FILTER, load=linear.VARACTOR_LOAD))

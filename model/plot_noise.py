@@ -18,7 +18,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
-from loop import kit
+from base import kit
 from model import noise
 
 BAND = 41

@@ -16,7 +16,7 @@ from pathlib import Path
 
 from scipy.optimize import brentq
 
-from loop import kit
+from base import kit
 from model import fit, noise, response
 from model.measure import MeasurementError, lock_figure
 from model.oscillator import Oscillator

@@ -17,7 +17,7 @@ from pathlib import Path
 
 import numpy as np
 
-from loop import kit
+from base import kit
 from osc import deck, measure
 from osc.measure import HIGH, LOW, MeasurementError
 from osc.tank import Tank

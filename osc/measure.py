@@ -8,7 +8,7 @@ import math
 
 import numpy as np
 
-from loop.measure import MeasurementError, edges, trap_corrected  # noqa: F401
+from base.measure import MeasurementError, edges, trap_corrected  # noqa: F401
 
 LOW = 0.3
 HIGH = 0.9

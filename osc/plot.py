@@ -14,7 +14,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from loop import kit  # noqa: E402
+from base import kit  # noqa: E402
 from osc.bench import GAIN_POINTS, TARGETS, TUNING_HIGH_HZ, TUNING_LOW_HZ  # noqa: E402
 from osc.measure import MeasurementError  # noqa: E402
 

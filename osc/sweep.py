@@ -13,7 +13,7 @@ import sys
 
 import numpy as np
 
-from loop import kit
+from base import kit
 from osc import deck, measure
 from osc.bench import JOIN, LOAD, TUNING_HIGH_HZ, TUNING_LOW_HZ, Points, cpu_seconds
 from osc.measure import HIGH, LOW, MeasurementError

@@ -11,7 +11,7 @@ import math
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 
-from loop.measure import MeasurementError
+from base.measure import MeasurementError
 
 CODES = range(128)
 

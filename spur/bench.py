@@ -12,10 +12,12 @@ from pathlib import Path
 
 import numpy as np
 
-from loop import decks, kit
-from loop import measure as loop_measure
-from loop.presets import PRESETS
-from loop.run_loop import cpu_seconds, fit_point, load, measure_refbuf_delay, simulate
+from base import decks, kit
+from base import measure as loop_measure
+from base.decks import measure_refbuf_delay
+from base.kit import cpu_seconds, simulate
+from base.measure import fit_point, load
+from base.presets import PRESETS
 from spur import measure
 from verif.measure import count_difference, pump_code as trim_rule, trim_constant
 

@@ -2,7 +2,7 @@ import math
 
 import numpy as np
 
-from loop.measure import MeasurementError
+from base.measure import MeasurementError
 
 WHOLE_CYCLE_TOLERANCE = 1e-6
 POINTS_PER_CYCLE = 16

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from iq.measure import MeasurementError
-from loop import kit
+from base import kit
 
 spec = importlib.util.spec_from_file_location("iqdiv_measure", kit.ROOT / "benches" / "iqdiv_measure.py")
 iqdiv_measure = importlib.util.module_from_spec(spec)

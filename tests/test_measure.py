@@ -3,8 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from loop import measure
-from loop.measure import MeasurementError
+from base import measure
+from base.measure import MeasurementError
 
 
 def square(period, delay, stop, step=1e-12, rise=30e-12, high=1.2):
@@ -233,3 +233,36 @@ def test_charge_line_slope_and_zero():
 def test_charge_line_refuses_no_slope_or_garbled_input(errors, charges):
     with pytest.raises(MeasurementError):
         measure.charge_line(errors, charges)
+
+
+def test_fit_point_known_answer():
+    time = np.arange(0, 8e-9, 4e-12)
+    phase = 2 * np.pi * 6.39e9 * time
+    wave = {"v(tp)": 1.2 + 0.3 * np.sin(phase), "v(tn)": 1.2 - 0.3 * np.sin(phase),
+            "v(vtune)": 0.61 + 0.02 * np.sin(2 * phase)}
+    point = measure.fit_point(time, wave, 8e-9, 3e-9)
+    assert point["simulated"] == pytest.approx(6.39e9, rel=1e-6)
+    assert point["circuit"] == pytest.approx(6.39e9 * 1.00216, rel=2e-4)
+    assert point["vtune"] == pytest.approx(0.61, abs=1e-5)
+
+
+def test_load_refuses_garbled_and_missing_files(tmp_path):
+    path = tmp_path / "waves.txt"
+    with pytest.raises(MeasurementError):
+        measure.load(path, ["v(a)"])
+    path.write_text("0 1 0 2\n1e-9 1 1e-9 2\n")
+    with pytest.raises(MeasurementError):
+        measure.load(path, ["v(a)", "v(b)", "v(c)"])
+    path.write_text("0 1 0 x\n")
+    with pytest.raises(ValueError):
+        measure.load(path, ["v(a)", "v(b)"])
+    path.write_text("0 1 0 2\n1e-9 1.5 1e-9 2.5\n")
+    time, wave = measure.load(path, ["v(a)", "v(b)"])
+    assert wave["v(b)"][1] == 2.5
+    path.write_text("0 1 0 2\n1e-9 1.5 1e-9 2.5\n1e-9 1.7 1e-9 2.7\n2e-9 1.9 2e-9 2.9\n")
+    time, wave = measure.load(path, ["v(a)", "v(b)"])
+    assert list(time) == [0, 1e-9, 2e-9]
+    assert wave["v(a)"][1] == 1.7
+    path.write_text("0 1 0 2\n2e-9 1.5 2e-9 2.5\n1e-9 1.7 1e-9 2.7\n")
+    with pytest.raises(MeasurementError):
+        measure.load(path, ["v(a)", "v(b)"])

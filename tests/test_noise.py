@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from loop import kit
+from base import kit
 from model import noise
 from model.noise import NoiseError
 

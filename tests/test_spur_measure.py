@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from loop.measure import MeasurementError
+from base.measure import MeasurementError
 from spur import bench, measure
 from verif.measure import trim_constant
 

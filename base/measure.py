@@ -208,3 +208,28 @@ def mean_power(time, current, voltage, start, stop):
     grid = np.concatenate(([start], time[inside], [stop]))
     sampled = np.interp(grid, time, current)
     return float(-voltage * np.trapezoid(sampled, grid) / (stop - start))
+
+
+def load(path, names):
+    if not path.exists():
+        raise MeasurementError(f"{path} was not written")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 * len(names):
+        raise MeasurementError(f"{path} has {data.shape[1]} columns, expected {2 * len(names)}")
+    # ngspice writes a source's breakpoint more than once; the last copy is kept
+    steps = np.diff(data[:, 0])
+    if np.any(steps < 0):
+        raise MeasurementError(f"{path}: time runs backwards")
+    data = data[np.append(steps > 0, True)]
+    return data[:, 0], {name: data[:, 2 * index + 1] for index, name in enumerate(names)}
+
+
+def fit_point(time, wave, stop, window):
+    """VTUNE and frequency, simulated and step-corrected, over the last window."""
+    start = stop - window
+    crossings = edges(time, wave["v(tp)"] - wave["v(tn)"], 0.0, name="oscillator")
+    inside = crossings[(crossings >= start) & (crossings <= stop)]
+    simulated = frequency(crossings, start, stop)
+    vtune = float(np.mean(cycle_means(time, wave["v(vtune)"], inside, start, stop)))
+    steps = np.diff(time[(time >= inside[0]) & (time <= inside[-1])])
+    return dict(vtune=vtune, simulated=simulated, circuit=trap_corrected(simulated, steps))

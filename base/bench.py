@@ -1,6 +1,6 @@
 """Run one ngspice bench deck at one corner, outside signoff.
 
-    python3 -m loop.bench benches/cp_force.sp [--corner tt_1v20_25c] [--tag NAME]
+    python3 -m base.bench benches/cp_force.sp [--corner tt_1v20_25c] [--tag NAME]
 
 The deck includes header.spice and cells.spice, which are written into its
 own run folder under build/run/ with the kit's .spiceinit.
@@ -11,7 +11,7 @@ import shutil
 import sys
 from pathlib import Path
 
-from loop import kit
+from base import kit
 
 
 def main(argv=None):

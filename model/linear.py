@@ -2,10 +2,8 @@
 
 import numpy as np
 
+from base.decks import FILTER, VARACTOR_LOAD  # noqa: F401
 from model.filter import transimpedance
-
-FILTER = dict(r2=15e3, c2=16e-12, c1=0.6e-12, r3=5e3, c3=0.1e-12)
-VARACTOR_LOAD = 0.15e-12
 RATIO = 32
 
 

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from loop import run_loop
-from loop.measure import MeasurementError
+from base.measure import MeasurementError
 
 PERIOD = 5e-9
 STEP = 2e-12
@@ -138,15 +138,6 @@ def test_check_start_refuses_a_pump_that_moved_the_filter():
         run_loop.check_start(dict(record, divider_first=0.1e-9), 0.6938)
 
 
-def test_fit_point_known_answer():
-    time = np.arange(0, 8e-9, 4e-12)
-    phase = 2 * np.pi * 6.39e9 * time
-    wave = {"v(tp)": 1.2 + 0.3 * np.sin(phase), "v(tn)": 1.2 - 0.3 * np.sin(phase),
-            "v(vtune)": 0.61 + 0.02 * np.sin(2 * phase)}
-    point = run_loop.fit_point(time, wave, 8e-9, 3e-9)
-    assert point["simulated"] == pytest.approx(6.39e9, rel=1e-6)
-    assert point["circuit"] == pytest.approx(6.39e9 * 1.00216, rel=2e-4)
-    assert point["vtune"] == pytest.approx(0.61, abs=1e-5)
 
 
 def test_lock_voltage_and_trim_code():
@@ -170,25 +161,3 @@ def test_lock_voltage_and_trim_code():
         run_loop.lock_voltage(points[::-1], "simulated")
     with pytest.raises(MeasurementError):
         run_loop.lock_voltage([dict(p, simulated=p["simulated"] - 0.1e9) for p in points], "simulated")
-
-
-def test_load_refuses_garbled_and_missing_files(tmp_path):
-    path = tmp_path / "waves.txt"
-    with pytest.raises(MeasurementError):
-        run_loop.load(path, ["v(a)"])
-    path.write_text("0 1 0 2\n1e-9 1 1e-9 2\n")
-    with pytest.raises(MeasurementError):
-        run_loop.load(path, ["v(a)", "v(b)", "v(c)"])
-    path.write_text("0 1 0 x\n")
-    with pytest.raises(ValueError):
-        run_loop.load(path, ["v(a)", "v(b)"])
-    path.write_text("0 1 0 2\n1e-9 1.5 1e-9 2.5\n")
-    time, wave = run_loop.load(path, ["v(a)", "v(b)"])
-    assert wave["v(b)"][1] == 2.5
-    path.write_text("0 1 0 2\n1e-9 1.5 1e-9 2.5\n1e-9 1.7 1e-9 2.7\n2e-9 1.9 2e-9 2.9\n")
-    time, wave = run_loop.load(path, ["v(a)", "v(b)"])
-    assert list(time) == [0, 1e-9, 2e-9]
-    assert wave["v(a)"][1] == 1.7
-    path.write_text("0 1 0 2\n2e-9 1.5 2e-9 2.5\n1e-9 1.7 1e-9 2.7\n")
-    with pytest.raises(MeasurementError):
-        run_loop.load(path, ["v(a)", "v(b)"])

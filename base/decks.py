@@ -1,8 +1,8 @@
-"""Deck text for the whole-loop runs."""
+"""Deck text for the whole-loop runs of benches loop and spur, and the reference buffer's delay."""
 
 import numpy as np
 
-from loop import kit, linear
+from base import kit, measure
 
 REFERENCE_HZ = 200e6
 PERIOD = 1 / REFERENCE_HZ
@@ -10,6 +10,10 @@ RATIO = 32
 EDGE = 50e-12
 
 FINISH_AFTER = 0.4e-9
+
+# spice/lpf.sp as drawn, and the varactor's load on VTUNE
+FILTER = dict(r2=15e3, c2=16e-12, c1=0.6e-12, r3=5e3, c3=0.1e-12)
+VARACTOR_LOAD = 0.15e-12
 
 # wrdata's default six digits give two steps under 0.1 ps apart the same time
 CONTROL = [".control", "set numdgt=12"]
@@ -182,8 +186,8 @@ def transistor_loop(header, netlist, preset, vdd, lock_voltage, first_error, buf
     that charge gave them in the first pass.
     """
     half = vdd / 2
-    vcp_load = linear.FILTER["c1"] + 10e-15
-    vtune_load = linear.FILTER["c3"] + linear.VARACTOR_LOAD + 20e-15
+    vcp_load = FILTER["c1"] + 10e-15
+    vtune_load = FILTER["c3"] + VARACTOR_LOAD + 20e-15
     lines = [
         "whole loop on transistors started in lock",
         *includes(header, netlist),
@@ -332,3 +336,17 @@ def settling_loop(header, netlist, preset, fit, vtune, first_fdiv_edge, applied_
         ".end",
     ]
     return "\n".join(lines) + "\n", release
+
+
+def measure_refbuf_delay(folder, header, netlist, vdd):
+    waves, _ = kit.simulate(folder / "refbuf_delay", refbuf_delay(header, netlist))
+    time, wave = measure.load(waves, ["v(ref)", "v(refck)"])
+    inputs = measure.edges(time, wave["v(ref)"], vdd / 2, name="REF")
+    outputs = measure.edges(time, wave["v(refck)"], vdd / 2, name="REFCK")
+    if inputs.size < 2 or outputs.size < inputs.size:
+        raise measure.MeasurementError("refbuf did not pass the reference edges")
+    delays = outputs[:inputs.size] - inputs
+    if np.any(delays <= 0) or np.any(delays > 1e-9):
+        raise measure.MeasurementError(f"refbuf delays {delays} are out of range")
+    # the source's delay counts from the start of its 50 ps ramp
+    return float(delays.mean()) + EDGE / 2

@@ -1,6 +1,7 @@
 """Kit set-up for the project's own ngspice runs."""
 
 import os
+import resource
 import shutil
 import subprocess
 from pathlib import Path
@@ -151,3 +152,17 @@ def run(deck, folder, timeout=None):
         if marker in text:
             raise RuntimeError(f"ngspice reported '{marker.strip()}' on {deck}; see {log}")
     return text
+
+
+def cpu_seconds():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
+
+
+def simulate(folder, text):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit_text())
+    deck = folder / "deck.sp"
+    deck.write_text(text)
+    log = run(deck, folder)
+    return folder / "waves.txt", log

@@ -193,8 +193,9 @@ Other targets, each at `CORNER` (default tt_1v20_25c) where it has one:
 | verif/ | the logic bench (cocotb in Icarus around the loop model) and its reset test |
 | flow/ | the logic's ORFS configuration, constraints and timing script, and bench flow |
 | crossings/ | the block benches at the corner crossings and their criteria |
-| model/ | the loop model, its fit from block benches, its noise part and bench model |
-| loop/ | the whole-loop decks, their measurements, the linear loop and bench loop |
+| base/ | the shared foundation: the kit header and ngspice runner, the waveform measurements, the whole-loop deck text and the bands each bench starts from |
+| model/ | the loop model, its fit from block benches, its noise part, the linear loop and bench model |
+| loop/ | bench loop, its figures and their tests, the behavioural loop and the loop plots |
 | osc/ | bench osc, the sweep of every band and the tuning-curve plot |
 | spur/ | bench spur |
 | layout/ | the klayout.db script that draws iqdiv, and its plot |
