@@ -407,7 +407,13 @@ beside it.
        run back up from other benches.
      - style
      - The foundation moves to its own package below the benches.
-     - open: review-foundation in signoff/pending.
+     - base/ holds the kit header and ngspice runner, the waveform
+       measurements, the whole-loop deck text and the bands each bench
+       starts from, and imports only from itself. No module outside loop/
+       imports from loop/ (a search of the tree's imports at 3176ac4).
+       Bench spur, which uses most of the moved code, gave -50.339 dBc at
+       ss_1v14_125c at 3176ac4, the figure of the clean-clone run of
+       50b5d94.
    * - M10
      - At ss_1v14_125c the CMOS outputs swing only about 0.11 to 1.02 V, a
        slew-limited near-sine that the crossing-based rows do not catch.
