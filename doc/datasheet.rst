@@ -141,7 +141,7 @@ Registers
 =========
 
 The registers are 16 bits wide at a 4-bit address. Unlisted bits read 0 and
-ignore writes, and addresses 0x9 to 0xF read 0. The sources are rtl/README.md
+ignore writes, and addresses 0xA to 0xF read 0. The sources are rtl/README.md
 and rtl/pll_logic.sv.
 
 .. list-table::
@@ -213,7 +213,7 @@ and rtl/pll_logic.sv.
      - [13:0]
      - 0
      - r
-     - last count of the band search or of the end-band check
+     - last count of the band search or of the verifying count
    * - 0x6
      - COUNT_LOW
      - [13:0]
@@ -256,9 +256,18 @@ and rtl/pll_logic.sv.
      - 0
      - r
      - sequencer state
+   * - 0x9
+     - SLIP_COUNT
+     - [7:0]
+     - 0
+     - r, any write clears
+     - slips seen in lock, held at 255
 
 A write to CONTROL sets bits [3:0] together, so a restart is written with the
-enable bits kept (0x0017 in automatic mode).
+enable bits kept (0x0017 in automatic mode). SLIP_COUNT counts every count
+error of one seen in lock (a slip, such as one missing reference edge). It is
+kept through recalibrations and cleared only by reset or a write, and a write
+in the cycle of a slip clears it.
 
 Status bits
 -----------
@@ -274,12 +283,14 @@ Status bits
      - lock
      - The lock detector's own lock bit. It is set after four 32-cycle
        windows in a row with an exact count and cleared on loss of lock. The
-       LOCK port also falls when the watchdog fires, while LCLK is stopped.
+       LOCK port follows it two or three FDIVL cycles later when it rises and
+       at once when it falls, and also falls when the watchdog fires while
+       LCLK is stopped.
    * - [1]
      - error
-     - The value of ERR. It is set when the search ends at band 0 or 127 and
-       the count there misses its target, and cleared when a new calibration
-       starts.
+     - The value of ERR. It is set when the calibration misses its target a
+       second time, or when the verifying count at band 0 or 127 misses, and
+       cleared when a new calibration starts.
    * - [2]
      - loss
      - Sticky. It is set on every loss of lock and cleared by writing 1 to
@@ -309,7 +320,7 @@ Status bits
      - parked
      - forced to VDD/2
    * - 2
-     - end-band check
+     - verifying count
      - parked
      - forced to VDD/2
    * - 3
@@ -351,8 +362,10 @@ The user must do the following:
 1. Apply VDD and a running reference at 200 MHz or 193.75 MHz.
 2. Hold RST_N low, then release it. The release is synchronised to LCLK,
    so the reference must be running.
-3. Wait for LOCK. The specification allows 40 us from reset. The worst lock
-   time of the clean-clone run is 36.24 us (bench model, model and RTL).
+3. Wait for LOCK. The specification allows 40 us from reset. The lock cases
+   of the logic bench took 32.84 to 34.23 us over the parameter sets in
+   tests/cases at both bins (RTL around the loop model, not yet from a
+   clean-clone run).
 4. Read STATUS. A calibrated part reads state 6 with bits [1] and [3] clear.
    ERR high, or state 7, means that no band reaches the reference.
 5. Watch LOCK, or poll STATUS bit [2], for loss of lock. The logic recovers
@@ -381,27 +394,55 @@ count at or below 8W clears it. The search ends on the highest code whose
 frequency at VDD/2 is still above the target, and the last count is kept in
 SEARCH_COUNT.
 
-End-band check and the error case
----------------------------------
+Each search count must also lie within the reach of the steps still to come.
+With bit b under test, a correct search keeps the target within 2^b band
+steps, and a band step is taken as at most W/80 counts (10 MHz at 200 MHz).
+A count more than 2^b W/80 plus 2 counts from 8W is a miss. The limits are
+53, 27, 14 and 8 counts for bits 5 to 2 (W = 128) and 8 and 5 counts for
+bits 1 and 0 (W = 256), and the MSB count is not checked. While every bit so
+far has been cleared, a count above the target towards band 0 is not a
+miss, and while every bit has been kept, a count below it towards band 127
+is not either, so that a reference outside the bank still ends the search at
+that end.
 
-If the search ends at band 0 or 127, one more 256-cycle count is taken there.
-ERR is set when that count is more than 5 counts (two band steps of about
-8 MHz) from 2048. The sequencer then stops in state 7 with the pump parked,
-and stays there until a restart. A reference far outside both bins ends this
-way (cases error_reference_high at 250 MHz and error_reference_low at 150 MHz
-of the logic bench).
+Verifying count and the error case
+----------------------------------
+
+After the search one more 256-cycle count is taken at the chosen band. It is
+a miss when it is more than 5 counts (two band steps of about 8 MHz) from
+2048. The first miss of a calibration, in the search or in the verifying
+count, starts the search again at once from band 64. A second miss sets ERR,
+and so does a miss of the verifying count at band 0 or 127. The sequencer
+then stops in state 7 with the pump parked, and stays there until a
+restart. A reference far outside both bins ends this way (cases
+error_reference_high at 250 MHz and error_reference_low at 150 MHz of the
+logic bench).
+
+Reference gaps during a count
+-----------------------------
+
+A gap in the reference stretches the count window it falls in. A gap
+detector in the FDIVL domain reports every interval of more than three FDIVL
+cycles between toggles of an LCLK flip-flop, and a window in which it reports
+one is counted again at the same band and tap. One missing reference edge
+stays below that threshold, and a gap of 16 FDIVL cycles or more is handled
+by the watchdog, which restarts the search. The detector assumes that FDIVL
+runs below 1.5 times the reference during calibration, which the bank keeps
+in both bins.
 
 Gain measurement and trim
 -------------------------
 
 VTUNE is forced to 3VDD/8 and then to 5VDD/8, and a 768-cycle count is taken
-at each (N3 and N5 in COUNT_LOW and COUNT_HIGH). Every count at a new tap
-starts only after SETTLE_CYCLES (185), because the forced node reaches the
-integrating capacitor through R2. VTUNE is then forced back to VDD/2 and ICP
-is set to round(K / (N5 - N3)) with K = 3300, halves rounded up and the
-result held to 1 to 63. A difference of zero or less gives 63 and sets the
-gain fault bit. FRC falls SETTLE_CYCLES after the return to VDD/2, with FSEL
-at 00, so the pump is released together with VTUNE from mid-rail.
+at each (N3 and N5 in COUNT_LOW and COUNT_HIGH). Each count starts
+GAIN_SETTLE_CYCLES (16) after its tap is selected, because the pump forces
+VCP through a low-impedance tap source and VTUNE follows within a tenth of
+the lag of C2. VTUNE is then forced back to VDD/2 and ICP is set to
+round(K / (N5 - N3)) with K = 3300, halves rounded up and the result held to
+1 to 63. A difference of zero or less gives 63 and sets the gain fault bit.
+FRC falls RELEASE_SETTLE_CYCLES (64, about 2.5 time constants of C2 through
+R2) after the return to VDD/2, with FSEL at 00, so the pump is released
+together with VTUNE close to mid-rail.
 
 Tracking and lock detection
 ---------------------------
@@ -410,26 +451,63 @@ A 12-bit Gray counter counts falling edges of FDIVL in its own domain, and
 LCLK samples it through two flip-flops. In lock every LCLK cycle sees two of
 those edges. The detector adds the count of each cycle less two to a
 running error. Before lock the error is checked at the end of every 32-cycle
-window and cleared if it is not zero. After four exact windows in a row LOCK
-rises, and from then on the error is not cleared, so it holds the whole
-count difference since lock.
+window and cleared if it is not zero. After four exact windows in a row the
+lock bit rises.
+
+In lock an error of one count is a slip. One missing reference edge delays
+LCLK by a reference period while the loop keeps its phase, which is such a
+slip. A slip is counted in SLIP_COUNT, the running error is taken again from
+zero, and a slip window of 32 windows of 32 LCLK cycles opens.
+
+The LOCK port is a flip-flop on the falling edge of FDIVL. It is set from the
+lock bit through a two-flip-flop synchroniser and cleared asynchronously by
+RST_N and by the lock bit falling, so it cannot glitch high and still falls
+when FDIVL stops.
 
 Loss of lock and the return to search
 -------------------------------------
 
 LOCK falls when any of the following happens:
 
-* the running error reaches plus or minus two counts,
+* the running error reaches two counts in one LCLK cycle,
+* a second slip comes while the slip window is open, as with a lasting
+  frequency error (a loop 0.5% off frequency slips every 100 LCLK cycles),
+* the oscillator is disabled or stops, which stops the Gray count,
 * the watchdog counts 16 FDIVL cycles with no toggle of an LCLK flip-flop
-  (a stopped reference), which gates LOCK low directly because the LCLK
-  domain is frozen then,
+  (a stopped reference), which clears LOCK in the FDIVL domain because the
+  LCLK domain is frozen then,
 * RST_N is asserted.
 
-Any loss of lock sets the sticky loss bit and sends the sequencer back to the
-start of the band search. If LOCK has not risen 1024 LCLK cycles after the
-pump is released, the search is restarted as well. When LCLK returns after a
-stall, the stall is handed back through a toggle handshake, which clears the
-watchdog flag only after the LCLK side has dropped its own lock bit.
+A frequency error below about 0.05% slips less often than once a slip
+window, and is only counted. Any loss of lock sets the sticky loss bit and
+sends the sequencer back to the start of the band search. If LOCK has not
+risen 1024 LCLK cycles after the pump is released, the search is restarted
+as well. When LCLK returns after a stall, the stall is handed back through a
+toggle handshake, which clears the watchdog flag only after the LCLK side has
+dropped its own lock bit.
+
+The logic bench holds these cases (RTL around the loop model at
+tt_1v20_25c):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Case
+     - Result
+   * - drift_low
+     - oscillator held 0.5% low in lock, LOCK fell 1.51 us later
+   * - single_slip
+     - one missing reference edge in lock, LOCK held for the next 12 us and
+       SLIP_COUNT read 1
+   * - double_slip
+     - two missing reference edges 435 ns apart, LOCK fell 30 ns after the
+       second and the search restarted
+   * - oscillator_off
+     - LOCK fell 25 ns after EN_VCO was cleared, and 35 ns after the
+       oscillator stopped with its enable set
+   * - reference_stopped
+     - LOCK fell 100 ns after the reference stopped
 
 Manual mode
 -----------
@@ -455,20 +533,47 @@ Change of reference bin
 
 Both bins use the same target of 8W counts, so a bin change needs no
 register write. A change while locked is seen as loss of lock by the running
-error, and the logic searches again. The logic bench case bin_change relocked
-from band 41 to band 69 in 36.3 us (model around the typical fit). The logic
-has no verifying count after a search that ends inside the bank and no
-detection of reference gaps, so a change or a gap during the search itself
-can leave a wrong band. The design review found both: a change from 200 to
-193.75 MHz during the search ended on band 47 against band 69 and locked
-only 76 us after the change, through the 1024-cycle acquisition limit, and a
-60 ns reference gap in a search window left LOCK high on band 48, 6.2 band
-steps from the right one, with nothing to end it (model and RTL). Both stand
-open in signoff/pending.
+error, and the logic searches again. A change during the search leaves the
+bits decided before it wrong for the new bin, and the search counts' reach
+limits or the verifying count find that within three windows and start the
+search again. A gap in the reference during a count repeats that window. The
+logic bench gave these relock times, from the change or for a gap from the
+release of RST_N (RTL around the loop model at tt_1v20_25c):
 
-SETTLE_CYCLES gives five time constants of the forced node at 200 MHz and a
-little more at 193.75 MHz, so a reference above 200 MHz needs a larger
-value.
+.. list-table::
+   :header-rows: 1
+   :widths: 30 46 24
+
+   * - Case
+     - Event
+     - Lock
+   * - bin_change
+     - 200 to 193.75 MHz in lock
+     - 34.27 us after the change
+   * - bin_change_search_msb
+     - 200 to 193.75 MHz at 90% of the MSB window
+     - 37.68 us after the change
+   * - bin_change_search_middle
+     - 200 to 193.75 MHz in the middle of the fourth window
+     - 34.38 us after the change
+   * - bin_change_search_last
+     - 193.75 to 200 MHz at 60% of the last window
+     - 33.37 us after the change
+   * - reference_gap_search_msb
+     - 60 ns gap in the MSB window at 200 MHz
+     - 34.55 us after reset
+   * - reference_gap_search_middle
+     - 35 ns gap in the fourth window at 193.75 MHz
+     - 35.64 us after reset
+   * - reference_gap_search_last
+     - 25 ns gap in the last window at 200 MHz
+     - 35.48 us after reset
+
+Every case ended on the right band. A change after the verifying count, while
+the gain is measured, is not found by any count. The trimmed loop then
+cannot pull in, and the logic searches again only after the 1024-cycle
+acquisition limit: a change from 200 to 193.75 MHz during the count at
+3VDD/8 locked 56.3 us after the change in a single run outside the bench.
 
 Step timing
 -----------
@@ -489,24 +594,27 @@ every step takes 200/193.75 times as long.
    * - band search, 7 windows
      - 1194
      - 11.94 us
-   * - end-band check (band 0 or 127 only)
+   * - verifying count
      - 262
      - 2.62 us
    * - count at 3VDD/8, settling included
-     - 959
-     - 9.59 us
+     - 790
+     - 7.90 us
    * - count at 5VDD/8, settling included
-     - 959
-     - 9.59 us
+     - 790
+     - 7.90 us
    * - return to VDD/2 and trim
-     - 186
-     - 1.86 us
+     - 65
+     - 0.65 us
    * - lock detection, four windows
      - 128
      - 1.28 us
-   * - total without the check
-     - 3477
-     - 34.8 us
+   * - total
+     - 3280
+     - 32.8 us
+   * - one repeated window
+     - 134, 262 or 774
+     - 1.34, 2.62 or 7.74 us
 
 Register bus timing
 -------------------

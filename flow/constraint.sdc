@@ -38,33 +38,43 @@ set_output_delay -clock LCLK -max [expr {0.5 * $lclk_period}] $analog_outputs
 set_output_delay -clock LCLK -min 0.0 $analog_outputs
 
 # crossings
-proc synchroniser_inputs {patterns count} {
+proc crossing_pins {patterns count} {
   set pins [get_pins $patterns]
   if {[llength $pins] != $count} {
-    error "expected $count synchroniser inputs for $patterns, found [llength $pins]"
+    error "expected $count crossing pins for $patterns, found [llength $pins]"
   }
   return $pins
 }
-set into_lclk [synchroniser_inputs {detector.gray_meta*/D detector.request_meta*/D} 13]
-set into_fdivl [synchroniser_inputs {detector.toggle_meta*/D detector.ack_meta*/D} 2]
-set reset_pins [synchroniser_inputs {reset_sync.*/RESET_B detector.fdivl_rst_*/RESET_B} 4]
+set gray_bus [crossing_pins {detector.gray_meta*/D} 12]
+set into_lclk [crossing_pins {detector.request_meta*/D detector.gap_meta*/D} 2]
+set into_fdivl [crossing_pins {detector.toggle_meta*/D detector.ack_meta*/D detector.locked_meta*/D} 3]
+set reset_pins [crossing_pins {reset_sync.*/RESET_B detector.fdivl_rst_*/RESET_B} 4]
+set lock_clear [crossing_pins {detector.lock_out*/RESET_B} 1]
 
 # each crossing is held to one FDIVL period rather than cut, so that the Gray
 # bits land within one count of each other and every handshake keeps its latency
 set crossing_bound $fdivl_period
+set_max_delay -ignore_clock_latency -from [get_clocks FDIVL] -to $gray_bus $crossing_bound
 set_max_delay -ignore_clock_latency -from [get_clocks FDIVL] -to $into_lclk $crossing_bound
 set_max_delay -ignore_clock_latency -from [get_clocks LCLK] -to $into_fdivl $crossing_bound
+set_false_path -hold -to $gray_bus
 set_false_path -hold -to $into_lclk
 set_false_path -hold -to $into_fdivl
 
 # RST_N is asserted asynchronously and released through the synchronisers
 set_max_delay -from [get_ports RST_N] -to $reset_pins $crossing_bound
+set_max_delay -from [get_ports RST_N] -to $lock_clear $crossing_bound
 set_false_path -hold -from [get_ports RST_N]
+
+# the LCLK side's loss of lock clears LOCK in the FDIVL domain, and the clear is
+# released while that flip-flop's input is still low, so removal is not checked
+set_max_delay -ignore_clock_latency -from [get_clocks LCLK] -to $lock_clear $crossing_bound
+set_false_path -hold -to $lock_clear
 
 # Q is static for three LCLK cycles before the count register takes it
 set_max_delay -from [get_ports {Q[*]}] $lclk_period
 set_false_path -hold -from [get_ports {Q[*]}]
 
-# LOCK joins an LCLK flip-flop and the FDIVL stall flag, so it has no clock of its own
+# LOCK comes from an FDIVL flip-flop, and the flow has no clock for the user's side of it
 set_max_delay -ignore_clock_latency -to [get_ports LOCK] $crossing_bound
 set_false_path -hold -to [get_ports LOCK]

@@ -156,6 +156,7 @@ class Loop:
 
         self.reference = [(0.0, float(reference_phase), None)]
         self.reference_done = math.floor(reference_phase)
+        self.dropped = []
         self.set_reference(reference_hz)
 
         self.up = False
@@ -191,6 +192,21 @@ class Loop:
         if self.reference[-1][0] == self.time:
             self.reference.pop()
         self.reference.append((self.time, phase, None if hz is None else float(hz)))
+
+    def drop_reference(self, start, stop):
+        """REF edges in [start, stop) are missing, while the reference phase runs on.
+
+        One missing edge is an interval around that edge alone, and a gap of
+        the reference is an interval as long as the gap.
+        """
+        if not (math.isfinite(start) and math.isfinite(stop) and start < stop):
+            raise ValueError(f"[{start!r}, {stop!r}) is not an interval of time")
+        if start < self.time:
+            raise ValueError(f"cannot drop edges before the model's time {self.time}")
+        self.dropped.append((float(start), float(stop)))
+
+    def _missing(self, time):
+        return any(start <= time < stop for start, stop in self.dropped)
 
     def scale_frequency(self, factor, stuck=False):
         """Oscillator frequency times factor from now on.
@@ -270,7 +286,7 @@ class Loop:
                 time = begin + (first - phase) / hz
                 if time >= high:
                     break
-                if time >= low:
+                if time >= low and not self._missing(time):
                     edges.append(time)
                 first += 1
         return edges
@@ -333,9 +349,11 @@ class Loop:
             self.phase = float(phase)
             if crossed:
                 self._divider_edge()
-            if self._next_reference_edge() <= self.time:
+            edge = self._next_reference_edge()
+            if edge <= self.time:
                 self.reference_done += 1
-                self._schedule(self.time + self.delays["reference"] + self.pfd["up_delay"], "up")
+                if not self._missing(edge):
+                    self._schedule(self.time + self.delays["reference"] + self.pfd["up_delay"], "up")
             while self.events and self.events[0][0] <= self.time:
                 _, _, kind = heapq.heappop(self.events)
                 self._handle(kind)

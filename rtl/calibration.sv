@@ -1,10 +1,13 @@
 module calibration #(
     parameter int K = 3300,
     parameter int START_CYCLES = 50,
-    parameter int SETTLE_CYCLES = 185,
+    parameter int GAIN_SETTLE_CYCLES = 16,
+    parameter int RELEASE_SETTLE_CYCLES = 64,
     parameter int GAIN_WINDOW = 768,
     parameter int READ_DELAY = 3,
     parameter int ERR_COUNTS = 5,
+    parameter int STEP_DIVISOR = 80,
+    parameter int REACH_SPARE = 2,
     parameter int ACQUIRE_CYCLES = 1024
 ) (
     input  logic        clk,
@@ -17,6 +20,7 @@ module calibration #(
     input  logic        locked,
     input  logic        lost,
     input  logic        stall_event,
+    input  logic        gap,
     input  logic [13:0] q,
     output logic [6:0]  band,
     output logic [5:0]  icp,
@@ -36,7 +40,7 @@ module calibration #(
     typedef enum logic [3:0] {
         IDLE      = 4'd0,
         SEARCH    = 4'd1,
-        CHECK     = 4'd2,
+        VERIFY    = 4'd2,
         GAIN_LOW  = 4'd3,
         GAIN_HIGH = 4'd4,
         TRIM      = 4'd5,
@@ -62,6 +66,8 @@ module calibration #(
     logic [11:0] timer;
     logic [2:0]  step;
     logic [13:0] count;
+    logic        broken;
+    logic        missed;
 
     logic [5:0]  trim_code;
     logic [16:0] trim_remainder;
@@ -86,17 +92,47 @@ module calibration #(
     // search decision
     logic [2:0] search_bit;
     logic [6:0] band_kept;
+    logic       above;
     assign search_bit = 3'd6 - step;
+    assign above = {3'b000, count} > target;
 
     always_comb begin
         band_kept = band;
-        if ({3'b000, count} <= target)
+        if (!above)
             band_kept[search_bit] = 1'b0;
     end
 
-    // distance of the check count from its target
-    logic [16:0] check_error;
-    assign check_error = ({3'b000, count} > target) ? {3'b000, count} - target : target - {3'b000, count};
+    // distance of the count from its target
+    logic [16:0] count_error;
+    assign count_error = above ? {3'b000, count} - target : target - {3'b000, count};
+
+    // A search count may miss its target by no more than the remaining steps can still
+    // cover, 2^bit band steps of at most W / STEP_DIVISOR counts each (10 MHz at 200 MHz),
+    // so a count taken after a change of reference bin shows the earlier bits wrong
+    // within a few windows rather than at the verifying count.
+    logic [16:0] reach;
+    always_comb begin
+        case (step)
+            3'd1:    reach = 17'(32 * 128 / STEP_DIVISOR + REACH_SPARE);
+            3'd2:    reach = 17'(16 * 128 / STEP_DIVISOR + REACH_SPARE);
+            3'd3:    reach = 17'(8 * 128 / STEP_DIVISOR + REACH_SPARE);
+            3'd4:    reach = 17'(4 * 128 / STEP_DIVISOR + REACH_SPARE);
+            3'd5:    reach = 17'(2 * 256 / STEP_DIVISOR + REACH_SPARE);
+            3'd6:    reach = 17'(256 / STEP_DIVISOR + REACH_SPARE);
+            default: reach = '1;
+        endcase
+    end
+
+    // a search that has only cleared or only kept bits may be heading past the end of the bank
+    logic [6:0] upper_mask;
+    logic       lowest_so_far, highest_so_far, search_miss;
+    assign upper_mask = 7'h7F << (search_bit + 3'd1);
+    assign lowest_so_far = (band & upper_mask) == 7'd0;
+    assign highest_so_far = (band & upper_mask) == upper_mask;
+    assign search_miss = count_error > reach && (above ? !highest_so_far : !lowest_so_far);
+
+    logic end_band;
+    assign end_band = band == 7'd0 || band == 7'd127;
 
     // pump code, round(K / gain_counts) as floor((2K + gain_counts) / (2 gain_counts))
     logic [16:0] trim_divisor;
@@ -115,6 +151,8 @@ module calibration #(
             timer <= '0;
             step <= '0;
             count <= '0;
+            broken <= 1'b0;
+            missed <= 1'b0;
             band <= 7'd64;
             icp <= 6'd35;
             frc <= 1'b1;
@@ -149,6 +187,7 @@ module calibration #(
             phase <= SETTLE;
             timer <= 12'(START_CYCLES);
             step <= '0;
+            missed <= 1'b0;
             band <= 7'd64;
             frc <= 1'b1;
             fsel <= FORCE_HALF;
@@ -158,9 +197,14 @@ module calibration #(
             trim_busy <= 1'b0;
         end else begin
             case (state)
-                SEARCH, CHECK, GAIN_LOW, GAIN_HIGH: begin
+                SEARCH, VERIFY, GAIN_LOW, GAIN_HIGH: begin
+                    // a reference gap seen while the window runs spoils its count
+                    if (gap && phase != SETTLE)
+                        broken <= 1'b1;
+
                     case (phase)
                         SETTLE: begin
+                            broken <= 1'b0;
                             if (timer == '0) begin
                                 clr <= 1'b0;
                                 phase <= CLEAR;
@@ -198,55 +242,60 @@ module calibration #(
                         default: begin
                             phase <= SETTLE;
                             timer <= '0;
-                            case (state)
-                                SEARCH: begin
-                                    search_count <= count;
-                                    if (step == 3'd6) begin
-                                        band <= band_kept;
-                                        if (band_kept == 7'd0 || band_kept == 7'd127) begin
-                                            state <= CHECK;
-                                        end else begin
-                                            state <= GAIN_LOW;
-                                            fsel <= FORCE_LOW;
-                                            timer <= 12'(SETTLE_CYCLES);
-                                        end
-                                    end else begin
-                                        band <= band_kept | (7'd1 << (search_bit - 3'd1));
-                                        step <= step + 3'd1;
-                                    end
-                                end
+                            if (state == SEARCH || state == VERIFY)
+                                search_count <= count;
 
-                                CHECK: begin
-                                    search_count <= count;
-                                    if (check_error > 17'(ERR_COUNTS)) begin
-                                        state <= FAIL;
-                                        err <= 1'b1;
-                                    end else begin
+                            if (broken || gap) begin
+                                // count the same window again, the forced node is already settled
+                            end else if ((state == SEARCH && search_miss)
+                                         || (state == VERIFY && count_error > 17'(ERR_COUNTS))) begin
+                                if (missed || (state == VERIFY && end_band)) begin
+                                    state <= FAIL;
+                                    err <= 1'b1;
+                                end else begin
+                                    missed <= 1'b1;
+                                    state <= SEARCH;
+                                    step <= '0;
+                                    band <= 7'd64;
+                                end
+                            end else begin
+                                case (state)
+                                    SEARCH: begin
+                                        if (step == 3'd6) begin
+                                            band <= band_kept;
+                                            state <= VERIFY;
+                                        end else begin
+                                            band <= band_kept | (7'd1 << (search_bit - 3'd1));
+                                            step <= step + 3'd1;
+                                        end
+                                    end
+
+                                    VERIFY: begin
                                         state <= GAIN_LOW;
                                         fsel <= FORCE_LOW;
-                                        timer <= 12'(SETTLE_CYCLES);
+                                        timer <= 12'(GAIN_SETTLE_CYCLES);
                                     end
-                                end
 
-                                GAIN_LOW: begin
-                                    count_low <= count;
-                                    state <= GAIN_HIGH;
-                                    fsel <= FORCE_HIGH;
-                                    timer <= 12'(SETTLE_CYCLES);
-                                end
+                                    GAIN_LOW: begin
+                                        count_low <= count;
+                                        state <= GAIN_HIGH;
+                                        fsel <= FORCE_HIGH;
+                                        timer <= 12'(GAIN_SETTLE_CYCLES);
+                                    end
 
-                                default: begin
-                                    count_high <= count;
-                                    gain_fault <= (count <= count_low);
-                                    gain_counts <= (count > count_low) ? count - count_low : '0;
-                                    trim_code <= '0;
-                                    trim_remainder <= 17'(2 * K) + ((count > count_low) ? {3'b000, count - count_low} : '0);
-                                    trim_busy <= 1'b1;
-                                    state <= TRIM;
-                                    fsel <= FORCE_HALF;
-                                    timer <= 12'(SETTLE_CYCLES);
-                                end
-                            endcase
+                                    default: begin
+                                        count_high <= count;
+                                        gain_fault <= (count <= count_low);
+                                        gain_counts <= (count > count_low) ? count - count_low : '0;
+                                        trim_code <= '0;
+                                        trim_remainder <= 17'(2 * K) + ((count > count_low) ? {3'b000, count - count_low} : '0);
+                                        trim_busy <= 1'b1;
+                                        state <= TRIM;
+                                        fsel <= FORCE_HALF;
+                                        timer <= 12'(RELEASE_SETTLE_CYCLES);
+                                    end
+                                endcase
+                            end
                         end
                     endcase
                 end

@@ -1,7 +1,10 @@
 module pll_logic #(
     parameter int K = 3300,
     parameter int START_CYCLES = 50,
-    parameter int SETTLE_CYCLES = 185
+    // the pump holds the forced tap stiffly, so a count needs only VCP and VTUNE settled
+    parameter int GAIN_SETTLE_CYCLES = 16,
+    // about 2.5 time constants of C2 through R2, so the loop is released close to mid-rail
+    parameter int RELEASE_SETTLE_CYCLES = 64
 ) (
     input  logic        LCLK,
     input  logic        FDIVL,
@@ -33,6 +36,7 @@ module pll_logic #(
     localparam logic [3:0] ADDR_COUNT_LOW    = 4'h6;
     localparam logic [3:0] ADDR_COUNT_HIGH   = 4'h7;
     localparam logic [3:0] ADDR_STATUS       = 4'h8;
+    localparam logic [3:0] ADDR_SLIP_COUNT   = 4'h9;
 
     logic rst_n;
 
@@ -48,15 +52,17 @@ module pll_logic #(
     logic [6:0] manual_band;
     logic [5:0] manual_icp;
     logic       restart, loss;
+    logic [7:0] slip_count;
 
-    logic        locked, lost, stall_event, stalled, track;
+    logic        locked, lost, slip, stall_event, gap, track;
     logic        gain_fault;
     logic [3:0]  state_code;
     logic [13:0] search_count, count_low, count_high;
 
-    logic write_control, write_status;
+    logic write_control, write_status, write_slip_count;
     assign write_control = REG_WE && REG_ADDR == ADDR_CONTROL;
     assign write_status = REG_WE && REG_ADDR == ADDR_STATUS;
+    assign write_slip_count = REG_WE && REG_ADDR == ADDR_SLIP_COUNT;
 
     always_ff @(posedge LCLK or negedge rst_n) begin
         if (!rst_n) begin
@@ -68,6 +74,7 @@ module pll_logic #(
             manual_icp <= 6'd35;
             restart <= 1'b0;
             loss <= 1'b0;
+            slip_count <= '0;
         end else begin
             restart <= write_control && REG_WDATA[4];
             if (write_control)
@@ -82,6 +89,12 @@ module pll_logic #(
                 loss <= 1'b1;
             else if (write_status && REG_WDATA[2])
                 loss <= 1'b0;
+
+            // slips in lock, saturating, cleared by any write
+            if (write_slip_count)
+                slip_count <= '0;
+            else if (slip && slip_count != 8'hFF)
+                slip_count <= slip_count + 8'd1;
         end
     end
 
@@ -100,6 +113,7 @@ module pll_logic #(
                 ADDR_COUNT_LOW:    REG_RDATA <= {2'd0, count_low};
                 ADDR_COUNT_HIGH:   REG_RDATA <= {2'd0, count_high};
                 ADDR_STATUS:       REG_RDATA <= {8'd0, state_code, gain_fault, loss, ERR, locked};
+                ADDR_SLIP_COUNT:   REG_RDATA <= {8'd0, slip_count};
                 default:           REG_RDATA <= '0;
             endcase
         end
@@ -120,7 +134,8 @@ module pll_logic #(
     calibration #(
         .K(K),
         .START_CYCLES(START_CYCLES),
-        .SETTLE_CYCLES(SETTLE_CYCLES)
+        .GAIN_SETTLE_CYCLES(GAIN_SETTLE_CYCLES),
+        .RELEASE_SETTLE_CYCLES(RELEASE_SETTLE_CYCLES)
     ) sequencer (
         .clk(LCLK),
         .rst_n(rst_n),
@@ -132,6 +147,7 @@ module pll_logic #(
         .locked(locked),
         .lost(lost),
         .stall_event(stall_event),
+        .gap(gap),
         .q(Q),
         .band(BAND),
         .icp(ICP),
@@ -156,11 +172,10 @@ module pll_logic #(
         .track(track),
         .locked(locked),
         .lost(lost),
+        .slip(slip),
         .stall_event(stall_event),
-        .stalled(stalled)
+        .gap(gap),
+        .lock_out(LOCK)
     );
-
-    // the watchdog must act while lclk is stopped, so its flag gates LOCK directly
-    assign LOCK = locked && !stalled;
 
 endmodule

@@ -29,3 +29,20 @@ def test_error_cases_lie_outside_the_bins():
     errors = {case["band"]: case["reference_hz"] for case in cases if case["kind"] == "error"}
     assert errors[0] > 200e6 * 1.1
     assert errors[127] < 193.75e6 * 0.9
+
+
+def test_search_events_fall_in_several_windows():
+    cases, _ = plan([Path("tests/cases/model_tt_1v20_25c.json")])
+    for kind in ("bin_change_search", "reference_gap_search"):
+        windows = [case["window"] for case in cases if case["kind"] == kind]
+        assert len(set(windows)) == len(windows) >= 3
+        assert {0, 6} <= set(windows)
+
+
+def test_reference_gaps_lie_between_the_gap_detector_and_the_watchdog():
+    cases, _ = plan([Path("tests/cases/model_tt_1v20_25c.json")])
+    gaps = [case for case in cases if case["kind"] == "reference_gap_search"]
+    assert gaps
+    for case in gaps:
+        period = 1 / case["reference_hz"]
+        assert 4 * period < case["gap"] < 15 * period

@@ -140,6 +140,36 @@ def test_reference_bin_and_stop():
     assert loop.reference_edges(20e-9, 100e-9) == []
 
 
+def test_dropped_reference_edges_keep_the_phase():
+    loop = Loop(synthetic(), 200e6)
+    loop.drop_reference(7e-9, 8e-9)
+    loop.drop_reference(20e-9, 31e-9)
+    edges = loop.reference_edges(0, 40e-9)
+    assert edges == pytest.approx([2.5e-9, 12.5e-9, 17.5e-9, 32.5e-9, 37.5e-9])
+
+
+def test_dropped_edge_sets_no_up_pulse():
+    params = synthetic()
+    loop = Loop(params, 200e6, vtune=0.5)
+    loop.set_controls(icp=35, en_bias=True, en_cp=True)
+    loop.drop_reference(2e-9, 3e-9)
+    loop.advance(7e-9)
+    assert loop.vcp == pytest.approx(0.5, abs=1e-12)
+    # the next edge at 7.5 ns sets UP 0.4 ns later
+    loop.advance(9e-9)
+    values = params["filter"]
+    capacitance = np.array([values["c1"], values["c2"], values["c3"] + values["load"]])
+    assert capacitance @ (loop.state - 0.5) == pytest.approx(350e-6 * (9e-9 - 7.9e-9), rel=1e-6)
+
+
+@pytest.mark.parametrize("start, stop", [(5e-9, 5e-9), (6e-9, 5e-9), (math.nan, 1e-9), (0.5e-9, 2e-9)])
+def test_bad_dropped_intervals_raise(start, stop):
+    loop = Loop(synthetic(), 200e6)
+    loop.advance(1e-9)
+    with pytest.raises(ValueError):
+        loop.drop_reference(start, stop)
+
+
 def test_stuck_oscillator_ignores_vtune_until_the_band_changes():
     loop = Loop(synthetic(), 200e6, vtune=0.6)
     loop.set_controls(band=49, en_bias=True, en_vco=True, frc=True, fsel=2)

@@ -14,7 +14,9 @@ BINS = {"200": 200e6, "193p75": 193.75e6}
 
 
 SINGLE = ("end_band", "error_reference_high", "error_reference_low", "drift_low",
-          "reference_stopped", "bin_change")
+          "reference_stopped", "bin_change", "bin_change_search_msb", "bin_change_search_middle",
+          "bin_change_search_last", "reference_gap_search_msb", "reference_gap_search_middle",
+          "reference_gap_search_last", "single_slip", "double_slip", "oscillator_off")
 
 
 def plan(sets):
@@ -41,6 +43,26 @@ def plan(sets):
              stopped=2e-6, within=0.3e-6),
         dict(name="bin_change", kind="bin_change", params=typical, reference_hz=200e6,
              new_reference_hz=193.75e6),
+
+        # late in the MSB window the count still clears the bit, which is wrong for the new bin
+        dict(name="bin_change_search_msb", kind="bin_change_search", params=typical,
+             reference_hz=200e6, new_reference_hz=193.75e6, window=0, fraction=0.9),
+        dict(name="bin_change_search_middle", kind="bin_change_search", params=typical,
+             reference_hz=200e6, new_reference_hz=193.75e6, window=3, fraction=0.5),
+        dict(name="bin_change_search_last", kind="bin_change_search", params=typical,
+             reference_hz=193.75e6, new_reference_hz=200e6, window=6, fraction=0.6),
+        dict(name="reference_gap_search_msb", kind="reference_gap_search", params=typical,
+             reference_hz=200e6, window=0, fraction=0.5, gap=60e-9),
+        dict(name="reference_gap_search_middle", kind="reference_gap_search", params=typical,
+             reference_hz=193.75e6, window=3, fraction=0.3, gap=35e-9),
+        dict(name="reference_gap_search_last", kind="reference_gap_search", params=typical,
+             reference_hz=200e6, window=6, fraction=0.95, gap=25e-9),
+        dict(name="single_slip", kind="single_slip", params=typical, reference_hz=200e6,
+             delay=1e-6, watch=12e-6),
+        dict(name="double_slip", kind="double_slip", params=typical, reference_hz=200e6,
+             delay=1e-6, spacing=0.43e-6, within=0.5e-6),
+        dict(name="oscillator_off", kind="oscillator_off", params=typical, reference_hz=193.75e6,
+             within=0.1e-6, watch=1e-6),
     ]
     return cases, []
 

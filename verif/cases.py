@@ -15,8 +15,11 @@ LOCK_LIMIT = 40e-6
 HOLD = 3e-6
 MARGIN = 20e-9
 RELEASE = 100e-9
+CONTROL = 0x0
 STATUS = 0x8
+SLIP_COUNT = 0x9
 LOSS = 0x4
+ENABLES = 0x7
 TUNING_RANGE = (0.3, 0.9)
 BAND_TOLERANCE = 2
 
@@ -49,8 +52,8 @@ def summary(harness):
                 counts=[(item["window"], item["fsel"], item["band"], item["count"]) for item in harness.counts])
 
 
-async def lock_case(dut, case):
-    harness, lock_us = await acquire(dut, case, case["reference_hz"])
+def judge(dut, harness, reference_hz, lock_us, timed=True):
+    """Result of a calibration that should end in lock on the right band with the right trim."""
     result = dict(lock_us=lock_us, locked=lock_us is not None, **summary(harness))
     problems = list(harness.violations[:3])
     try:
@@ -61,25 +64,33 @@ async def lock_case(dut, case):
         problems.append(f"ICP {result['icp']}, the trim rule gives {wanted_icp}")
     loop = harness.loop
     result["band_steps"] = band_steps(loop.oscillator.frequency, result["band"], loop.vdd / 2,
-                                      32 * case["reference_hz"])
+                                      32 * reference_hz)
     if abs(result["band_steps"]) > BAND_TOLERANCE:
         problems.append(f"band {result['band']} is {result['band_steps']:.1f} steps from the target")
     if lock_us is None:
         problems.append("LOCK did not rise and hold")
-    elif case.get("timed", True) and lock_us > LOCK_LIMIT * 1e6:
+    elif timed and lock_us > LOCK_LIMIT * 1e6:
         problems.append(f"lock took {lock_us:.2f} us")
     if result["err"]:
         problems.append("ERR set")
     result["passed"] = not problems
-    result["detail"] = "; ".join(problems) or f"locked in {lock_us:.2f} us at band {result['band']}, ICP {result['icp']}"
+    result["problems"] = problems
+    return result
+
+
+async def lock_case(dut, case):
+    harness, lock_us = await acquire(dut, case, case["reference_hz"])
+    result = judge(dut, harness, case["reference_hz"], lock_us, timed=case.get("timed", True))
+    result["detail"] = "; ".join(result["problems"]) or (f"locked in {lock_us:.2f} us at band "
+                                                         f"{result['band']}, ICP {result['icp']}")
     return result
 
 
 async def end_band_case(dut, case):
     """Lock at band 127 with the target half a step below it, where ERR must stay low.
 
-    The reference lies below the low bin and the end-band check adds a count, so
-    the lock time is not held to the limit here.
+    The reference lies below the low bin, so its cycles are longer and the lock
+    time is not held to the limit here.
     """
     loop = new_loop(case, 200e6)
     middle = loop.vdd / 2
@@ -225,8 +236,217 @@ async def bin_change_case(dut, case):
     return result
 
 
+def search_window(window):
+    """LCLK cycles of a window of the band search, MSB first."""
+    return 128 if window < 5 else 256
+
+
+async def into_search(harness, window, fraction):
+    """Run from the release into the given window of the first band search.
+
+    Returns False when the search never reached that window.
+    """
+    def started(h):
+        return sum(1 for _, value in h.traces["GATE"] if value) > window
+
+    if not await harness.run_until(RELEASE + LOCK_LIMIT, stop=started):
+        return False
+    await harness.run_cycles(round(fraction * search_window(window)))
+    return True
+
+
+def searches(harness, after=0.0):
+    """Band searches started after a time, seen as windows at band 64 with VTUNE at mid-rail."""
+    return sum(1 for item in harness.counts
+               if item["start"] >= after and item["band"] == 64 and item["fsel"] == 0
+               and item["window"] == 128)
+
+
+def repeated(harness):
+    """Windows counted twice in a row at one band and tap."""
+    pairs = zip(harness.counts, harness.counts[1:])
+    return [second for first, second in pairs
+            if (first["band"], first["fsel"], first["window"]) ==
+            (second["band"], second["fsel"], second["window"])]
+
+
+async def relock(harness, since, stop_time):
+    """Run until LOCK rises and holds after since; its time from since in us, or None."""
+    await harness.run_until(stop_time, stop=lambda h: h.outputs.get("LOCK") == 1)
+    if harness.outputs.get("LOCK") == 1:
+        await harness.run_until(harness.loop.time + HOLD + MARGIN)
+    try:
+        return lock_time([item for item in harness.lock_samples if item[0] >= since],
+                         since, hold=HOLD) * 1e6
+    except (NoLock, ValueError):
+        return None
+
+
+async def bin_change_search_case(dut, case):
+    """The reference changes bin inside one window of the first band search."""
+    first, second = case["reference_hz"], case["new_reference_hz"]
+    loop = new_loop(case, first)
+    harness = Harness(dut, loop, seed=case.get("seed", 1))
+    await harness.start()
+    harness.release_reset(RELEASE)
+    if not await into_search(harness, case["window"], case["fraction"]):
+        return dict(passed=False, detail=f"the search never reached window {case['window']}")
+    change = loop.time
+    loop.set_reference(second)
+    await harness.run_until(change + 1.5 * LOCK_LIMIT, stop=lambda h: h.outputs.get("LOCK") == 1)
+    if harness.outputs.get("LOCK") == 1:
+        await harness.run_until(loop.time + HOLD + MARGIN)
+    try:
+        relock_us = lock_time(harness.lock_samples, change, hold=HOLD) * 1e6
+    except (NoLock, ValueError):
+        relock_us = None
+    result = judge(dut, harness, second, relock_us)
+    result["searches"] = searches(harness)
+    result["detail"] = "; ".join(result["problems"]) or (
+        f"changed {(change - RELEASE) * 1e6:.2f} us after the release, in window {case['window']}; "
+        f"{result['searches']} searches, locked {relock_us:.2f} us after the change at band "
+        f"{result['band']}, ICP {result['icp']}")
+    return result
+
+
+async def reference_gap_search_case(dut, case):
+    """A gap in the reference, shorter than the watchdog, inside one window of the search."""
+    reference_hz = case["reference_hz"]
+    loop = new_loop(case, reference_hz)
+    harness = Harness(dut, loop, seed=case.get("seed", 1))
+    await harness.start()
+    harness.release_reset(RELEASE)
+    if not await into_search(harness, case["window"], case["fraction"]):
+        return dict(passed=False, detail=f"the search never reached window {case['window']}")
+    start = loop.time + 1e-9
+    loop.drop_reference(start, start + case["gap"])
+    await harness.run_until(RELEASE + 1.5 * LOCK_LIMIT, stop=lambda h: h.outputs.get("LOCK") == 1)
+    if harness.outputs.get("LOCK") == 1:
+        await harness.run_until(loop.time + HOLD + MARGIN)
+    try:
+        lock_us = lock_time(harness.lock_samples, RELEASE, hold=HOLD) * 1e6
+    except (NoLock, ValueError):
+        lock_us = None
+    result = judge(dut, harness, reference_hz, lock_us)
+    again = [item for item in repeated(harness) if item["start"] > start]
+    result["repeated"] = len(again)
+    if not again:
+        result["problems"].append("no window was counted again after the gap")
+    elif again[0]["start"] - start > 3e-6:
+        result["problems"].append(f"the window after the gap was repeated only "
+                                  f"{(again[0]['start'] - start) * 1e6:.2f} us later")
+    result["passed"] = not result["problems"]
+    result["detail"] = "; ".join(result["problems"]) or (
+        f"{case['gap'] * 1e9:.0f} ns gap {(start - RELEASE) * 1e6:.2f} us after the release, in "
+        f"window {case['window']}; window at band {again[0]['band']} counted again; locked in "
+        f"{lock_us:.2f} us at band {result['band']}, ICP {result['icp']}")
+    return result
+
+
+def drop_edge(loop, after):
+    """Leave out the first REF edge after a time; return its time."""
+    edge = next(time for time in loop.reference_edges(after, after + 1e-6) if time > after + 1e-12)
+    loop.drop_reference(edge - 0.1e-9, edge + 0.1e-9)
+    return edge
+
+
+async def single_slip_case(dut, case):
+    harness, lock_us = await acquire(dut, case, case["reference_hz"])
+    if lock_us is None:
+        return dict(passed=False, detail="no lock before the slip")
+    loop = harness.loop
+    edge = drop_edge(loop, loop.time + case["delay"])
+    await harness.run_until(edge + case["watch"])
+    fall = harness.first_fall("LOCK", edge - 1e-6)
+    problems = list(harness.violations[:3])
+    if fall is not None:
+        problems.append(f"LOCK fell {(fall - edge) * 1e6:.2f} us after the missing edge")
+    slips = await harness.read_register(SLIP_COUNT)
+    if slips != 1:
+        problems.append(f"slip count {slips}, not 1")
+    if await harness.read_register(STATUS) & LOSS:
+        problems.append("loss-of-lock bit set")
+    result = summary(harness)
+    result.update(slips=slips, passed=not problems)
+    result["detail"] = "; ".join(problems) or (f"LOCK held {case['watch'] * 1e6:.1f} us past the "
+                                               f"missing edge, slip count {slips}")
+    return result
+
+
+async def double_slip_case(dut, case):
+    harness, lock_us = await acquire(dut, case, case["reference_hz"])
+    if lock_us is None:
+        return dict(passed=False, detail="no lock before the slips")
+    loop = harness.loop
+    first = drop_edge(loop, loop.time + case["delay"])
+    second = drop_edge(loop, first + case["spacing"])
+    await harness.run_until(second + case["within"], stop=lambda h: h.outputs.get("LOCK") == 0)
+    fall = harness.first_fall("LOCK", first - 1e-6)
+    problems = list(harness.violations[:3])
+    if fall is None:
+        problems.append(f"LOCK stayed high {case['within'] * 1e6:.1f} us past the second slip")
+    else:
+        if fall < second:
+            problems.append(f"LOCK fell {(second - fall) * 1e9:.0f} ns before the second slip")
+        if not await restarted(harness, fall):
+            problems.append("the search did not restart")
+        if not await harness.read_register(STATUS) & LOSS:
+            problems.append("loss-of-lock bit not set")
+    result = summary(harness)
+    result["fall_ns"] = None if fall is None else (fall - second) * 1e9
+    result["passed"] = not problems
+    result["detail"] = "; ".join(problems) or (f"edges {(second - first) * 1e9:.0f} ns apart left out; "
+                                               f"LOCK fell {result['fall_ns']:.0f} ns after the second, "
+                                               f"search restarted")
+    return result
+
+
+async def oscillator_off_case(dut, case):
+    """The oscillator disabled in lock, by its enable bit and then stopped with the enables set."""
+    harness, lock_us = await acquire(dut, case, case["reference_hz"])
+    if lock_us is None:
+        return dict(passed=False, detail="no lock before the oscillator was disabled")
+    loop = harness.loop
+    problems = list(harness.violations[:3])
+    falls = []
+
+    off = loop.time
+    await harness.write_register(CONTROL, ENABLES & ~0x2)
+    await harness.run_until(off + case["within"] + case["watch"])
+    fall = harness.first_fall("LOCK", off)
+    if fall is None or fall - off > case["within"]:
+        problems.append("LOCK did not fall when EN_VCO was cleared")
+    falls.append(None if fall is None else fall - off)
+    await harness.write_register(CONTROL, ENABLES)
+
+    back = loop.time
+    again_us = await relock(harness, back, back + 1.5 * LOCK_LIMIT)
+    if again_us is None:
+        problems.append("no lock after the oscillator was enabled again")
+    else:
+        stop = loop.time
+        harness.hold(en_vco=False)
+        await harness.run_until(stop + case["within"] + case["watch"])
+        fall = harness.first_fall("LOCK", stop)
+        if fall is None or fall - stop > case["within"]:
+            problems.append("LOCK did not fall when the oscillator stopped with its enable set")
+        elif any(level for time, level in harness.lock_samples if time > fall):
+            problems.append("LOCK rose again with the oscillator stopped")
+        falls.append(None if fall is None else fall - stop)
+    result = summary(harness)
+    result["fall_ns"] = [None if time is None else time * 1e9 for time in falls]
+    result["passed"] = not problems
+    result["detail"] = "; ".join(problems) or (
+        f"LOCK fell {result['fall_ns'][0]:.0f} ns after EN_VCO was cleared and "
+        f"{result['fall_ns'][1]:.0f} ns after the oscillator stopped with its enable set")
+    return result
+
+
 CASES = dict(lock=lock_case, end_band=end_band_case, error=error_case, drift=drift_case,
              stopped=stopped_case, bin_change=bin_change_case,
+             bin_change_search=bin_change_search_case,
+             reference_gap_search=reference_gap_search_case, single_slip=single_slip_case,
+             double_slip=double_slip_case, oscillator_off=oscillator_off_case,
              registers=lambda dut, case: register_case(dut))
 
 

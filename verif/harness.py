@@ -8,7 +8,8 @@ from cocotb.utils import get_sim_time
 REFERENCE_LOOKAHEAD = 20e-9
 IDLE_STEP = 10e-9
 Q_DELAY = 2e-9
-SETTLE_TIME = 1.85e-6
+GAIN_SETTLE_TIME = 0.16e-6
+RELEASE_SETTLE_TIME = 0.64e-6
 
 CONTROL_PORTS = dict(band="BAND", icp="ICP", frc="FRC", fsel="FSEL", en_bias="EN_BIAS",
                      en_vco="EN_VCO", en_cp="EN_CP")
@@ -43,6 +44,7 @@ class Harness:
         self.last_frc_change = 0.0
         self.samples = 0
         self.read_only = False
+        self.held = {}
 
     # signals
 
@@ -69,6 +71,10 @@ class Harness:
 
     def release_reset(self, time):
         self.schedule(time, "RST_N", 1)
+
+    def hold(self, **controls):
+        """Controls the model keeps whatever the logic drives, such as a dead oscillator."""
+        self.held.update(controls)
 
     async def _wait_until(self, target):
         """Move simulator time to target ps, at least one step if a read ended the last one."""
@@ -165,6 +171,7 @@ class Harness:
         controls["frc"] = bool(controls["frc"])
         for name in ("en_bias", "en_vco", "en_cp"):
             controls[name] = bool(controls[name])
+        controls.update(self.held)
         self.loop.set_controls(**controls)
 
         self._check(time, previous, now)
@@ -206,11 +213,11 @@ class Harness:
             self.violations.append(f"GATE with CLR high at {time * 1e6:.3f} us")
         if now["GATE"] and not previous["GATE"] and now["FSEL"] != 0:
             settled = time - max(self.last_fsel_change, self.last_frc_change)
-            if settled < SETTLE_TIME:
+            if settled < GAIN_SETTLE_TIME:
                 self.violations.append(f"gain count started {settled * 1e6:.2f} us after the "
                                        f"forced tap changed, at {time * 1e6:.3f} us")
         if previous["FRC"] and not now["FRC"]:
-            if now["FSEL"] != 0 or time - self.last_fsel_change < SETTLE_TIME:
+            if now["FSEL"] != 0 or time - self.last_fsel_change < RELEASE_SETTLE_TIME:
                 self.violations.append(f"pump released before VTUNE settled at mid-rail, "
                                        f"at {time * 1e6:.3f} us")
             if not now["EN_CP"]:
@@ -230,6 +237,14 @@ class Harness:
         self.schedule(time + 1e-9, "REG_ADDR", address)
         await self.run_cycles(3)
         return self.outputs["REG_RDATA"]
+
+    async def write_register(self, address, data):
+        time = self.loop.time
+        for port, value in (("REG_ADDR", address), ("REG_WDATA", data), ("REG_WE", 1)):
+            self.schedule(time + 1e-9, port, value)
+        await self.run_cycles(1)
+        self.schedule(self.loop.time + 1e-9, "REG_WE", 0)
+        await self.run_cycles(1)
 
     # results
 

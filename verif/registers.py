@@ -6,10 +6,11 @@ from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 
 from verif.measure import pump_code
 
-CONTROL, MANUAL_BAND, MANUAL_ICP, BAND, ICP, SEARCH_COUNT, COUNT_LOW, COUNT_HIGH, STATUS = range(9)
+(CONTROL, MANUAL_BAND, MANUAL_ICP, BAND, ICP, SEARCH_COUNT, COUNT_LOW, COUNT_HIGH, STATUS,
+ SLIP_COUNT) = range(10)
 
 RESET_VALUES = {CONTROL: 0x0007, MANUAL_BAND: 0x0040, MANUAL_ICP: 0x0023, BAND: 0x0040,
-                ICP: 0x0023, SEARCH_COUNT: 0, COUNT_LOW: 0, COUNT_HIGH: 0}
+                ICP: 0x0023, SEARCH_COUNT: 0, COUNT_LOW: 0, COUNT_HIGH: 0, SLIP_COUNT: 0}
 WRITABLE = {CONTROL: 0x000F, MANUAL_BAND: 0x007F, MANUAL_ICP: 0x003F}
 READ_ONLY = (BAND, ICP, SEARCH_COUNT, COUNT_LOW, COUNT_HIGH)
 GAIN_COUNTS = 58
@@ -40,7 +41,9 @@ async def divided_clock(dut, running):
     await RisingEdge(dut.LCLK)
     await Timer(1250, unit="ps")
     while True:
-        if running["on"]:
+        if running["skip"]:
+            running["skip"] -= 1
+        elif running["on"]:
             dut.FDIVL.value = 1
         await Timer(2500, unit="ps")
         dut.FDIVL.value = 0
@@ -90,7 +93,7 @@ async def register_case(dut):
     dut.FDIVL.value = 0
     clock = Clock(dut.LCLK, 10, unit="ns")
     clock.start()
-    running = {"on": True}
+    running = {"on": True, "skip": 0}
     counts = []
     tasks = [cocotb.start_soon(divided_clock(dut, running)), cocotb.start_soon(ideal_fcount(dut, counts))]
     bus = Bus(dut)
@@ -108,7 +111,7 @@ async def register_case(dut):
         wanted = 0 if address == CONTROL else value
         expect(f"reset value of register {address}", await bus.read(address), wanted)
     expect("status after reset", await bus.read(STATUS) & 0x000F, 0)
-    for address in range(9, 16):
+    for address in range(10, 16):
         expect(f"unused address {address}", await bus.read(address), 0)
 
     # read and write, two patterns
@@ -139,6 +142,15 @@ async def register_case(dut):
     if not await wait_for(dut, "LOCK", 1, 400):
         failures.append("LOCK did not rise in manual mode with exact FDIVL")
     expect("status lock bit", await bus.read(STATUS) & 0x1, 0x1)
+
+    # one missing FDIVL edge is a slip, counted with LOCK held, and a write clears the count
+    running["skip"] = 1
+    if await wait_for(dut, "LOCK", 0, 60):
+        failures.append("LOCK fell on a single slip")
+    expect("slip count after one slip", await bus.read(SLIP_COUNT), 1)
+    expect("loss bit after one slip", await bus.read(STATUS) & 0x4, 0)
+    await bus.write(SLIP_COUNT, 0x5A5A)
+    expect("slip count after a write", await bus.read(SLIP_COUNT), 0)
 
     # loss of lock is sticky until a one is written back
     running["on"] = False

@@ -1,6 +1,6 @@
 # Calibration logic
 
-The logic block (top module `pll_logic`) starts the PLL from reset, picks the oscillator band, trims the pump current to the band's measured gain and watches the lock. It runs on LCLK, the reference divided by 2, except for a Gray counter and a watchdog that run on the falling edges of FDIVL. The sources are `pll_logic.sv` (registers and reset), `calibration.sv` (sequencer, band search, gain measurement and trim), `lock_detect.sv` (lock detection and watchdog) and `sync_bit.sv`.
+The logic block (top module `pll_logic`) starts the PLL from reset, picks the oscillator band, trims the pump current to the band's measured gain and watches the lock. It runs on LCLK, the reference divided by 2, except for a Gray counter, a gap detector, a watchdog and the LOCK flip-flop, which run on the falling edges of FDIVL. The sources are `pll_logic.sv` (registers and reset), `calibration.sv` (sequencer, band search, gain measurement and trim), `lock_detect.sv` (lock detection, gap detector and watchdog) and `sync_bit.sv`.
 
 ## Ports
 
@@ -17,8 +17,8 @@ The logic block (top module `pll_logic`) starts the PLL from reset, picks the os
 | GATE | out | 1 | fcount gate, high for exactly W LCLK cycles |
 | CLR | out | 1 | fcount clear, high except around a count |
 | Q | in | 14 | fcount result, read three LCLK cycles after GATE falls |
-| LOCK | out | 1 | loop locked |
-| ERR | out | 1 | calibration failed, no band reaches the reference |
+| LOCK | out | 1 | loop locked, set by an FDIVL flip-flop and cleared asynchronously |
+| ERR | out | 1 | calibration failed, no band reaches the reference or the search missed twice |
 | REG_ADDR | in | 4 | register address |
 | REG_WDATA | in | 16 | write data |
 | REG_WE | in | 1 | write enable |
@@ -30,28 +30,51 @@ Every output except LOCK comes straight from an LCLK flip-flop. The register bus
 
 After reset the enables are raised, the pump is parked with FRC high, VTUNE is forced to VDD/2 and BAND starts at 64. Every count follows the same pattern: CLR is released, GATE is high for W cycles, and Q is read three cycles after GATE falls. With the loop at 32 times the reference the count is 8W.
 
-The band is found by a seven-step binary search, MSB first, with windows of 128, 128, 128, 128, 128, 256 and 256 cycles. A higher code adds bank capacitance, so a count above 8W keeps the bit under test and a count at or below 8W clears it. The search ends on the highest code whose frequency at VDD/2 is still above the target. If it ends at band 0 or 127, one more 256-cycle count is taken there, and ERR is set when that count is more than 5 counts (two band steps of about 8 MHz) from 2048. The sequencer then stops with the pump parked until a restart.
+The band is found by a seven-step binary search, MSB first, with windows of 128, 128, 128, 128, 128, 256 and 256 cycles. A higher code adds bank capacitance, so a count above 8W keeps the bit under test and a count at or below 8W clears it. The search ends on the highest code whose frequency at VDD/2 is still above the target.
 
-The gain is measured with VTUNE forced to 3VDD/8 and then 5VDD/8, a 768-cycle count at each (N3 and N5). VTUNE is then forced back to VDD/2 and ICP is set to round(K / (N5 - N3)), with halves rounded up and the result held to 1..63. A difference of zero or less gives 63 and sets the gain fault bit. Each count at a new tap starts only after 185 cycles (five time constants of the forced node, about 0.37 us each), and FRC falls the same time after the return to VDD/2. FSEL is always 00 when FRC falls, so the pump is released together with VTUNE.
+Each search count is also held to the distance that the remaining steps can still cover. When bit b is under test, a correct search keeps the target within 2^b band steps of the band being counted, and a band step is taken as at most W/80 counts (10 MHz at 200 MHz, against 8.9 MHz at most in the parameter sets in tests/cases). A count that misses 8W by more than 2^b W/80 plus 2 counts is a miss. The check is left out in the direction of an end of the bank while every bit so far has been cleared (towards band 0) or kept (towards band 127), because a reference outside the bank must still end the search at that end. A change of reference bin in the middle of the search leaves the earlier bits wrong, and in the logic bench this check found them within three windows, where the verifying count alone finds them only after the last window.
+
+| Bit under test | W | Largest distance from 8W, counts |
+|---|---|---|
+| 6 | 128 | not checked |
+| 5 | 128 | 53 |
+| 4 | 128 | 27 |
+| 3 | 128 | 14 |
+| 2 | 128 | 8 |
+| 1 | 256 | 8 |
+| 0 | 256 | 5 |
+
+After the search one more 256-cycle count is taken at the chosen band. It is a miss when it is more than 5 counts (two band steps of about 8 MHz) from 2048. The first miss of a calibration, in the search or in the verifying count, starts the search again at once from band 64, without the start wait because VTUNE is still forced to VDD/2. A second miss sets ERR. A miss of the verifying count at band 0 or 127 sets ERR at once, since a second search would end at the same band. The sequencer then stops in the error state with the pump parked until a restart.
+
+A reference gap during a count stretches its window, so such windows are counted again. A gap detector in the FDIVL domain counts FDIVL cycles since the last toggle of an LCLK flip-flop and reports more than three of them to the LCLK domain through a toggle and a two-flip-flop synchroniser. A gap reported between CLEAR and the decision marks the window as broken, and the window is repeated at the same band and tap with no further wait. A single missing reference edge stays below the threshold, and a gap of 16 FDIVL cycles or more is left to the watchdog, which restarts the search. The detector relies on FDIVL running below 1.5 times the reference during calibration, which holds over the bank for both bins in the parameter sets (at most 1.14 times).
+
+The gain is measured with VTUNE forced to 3VDD/8 and then 5VDD/8, a 768-cycle count at each (N3 and N5). VTUNE is then forced back to VDD/2 and ICP is set to round(K / (N5 - N3)), with halves rounded up and the result held to 1..63. A difference of zero or less gives 63 and sets the gain fault bit. Each count at a new tap starts GAIN_SETTLE_CYCLES (16) after the tap changes, and FRC falls RELEASE_SETTLE_CYCLES (64) after the return to VDD/2. FSEL is always 00 when FRC falls, so the pump is released together with VTUNE.
 
 | Step | LCLK cycles | Time at 200 MHz |
 |---|---|---|
 | start | 51 | 0.51 us |
 | band search, 7 windows | 1194 | 11.94 us |
-| end-band check (band 0 or 127 only) | 262 | 2.62 us |
-| count at 3VDD/8, settling included | 959 | 9.59 us |
-| count at 5VDD/8, settling included | 959 | 9.59 us |
-| return to VDD/2 and trim | 186 | 1.86 us |
+| verifying count | 262 | 2.62 us |
+| count at 3VDD/8, settling included | 790 | 7.90 us |
+| count at 5VDD/8, settling included | 790 | 7.90 us |
+| return to VDD/2 and trim | 65 | 0.65 us |
 | lock detection, four windows | 128 | 1.28 us |
-| total without the check | 3477 | 34.8 us |
+| total | 3280 | 32.8 us |
+| one repeated window | 134, 262 or 774 | 1.34, 2.62 or 7.74 us |
+
+At 193.75 MHz every step takes 200/193.75 times as long, so the total is 33.9 us.
 
 ## Lock detection
 
-A 12-bit Gray counter counts falling edges of FDIVL in its own domain, and LCLK samples it through two flip-flops. In lock the FDIVL falling edges sit half a reference period from every LCLK edge, and every LCLK cycle sees exactly two of them. The detector adds the count of each cycle less two to a running error. Before lock the error is checked at the end of every 32-cycle window and cleared if it is not zero. After four windows in a row with no error, LOCK rises and the error is no longer cleared, so it holds the whole count difference since lock. LOCK falls when the error reaches plus or minus two. A loop 0.5% off frequency is caught within about 2 us this way, where a per-window count would miss it.
+A 12-bit Gray counter counts falling edges of FDIVL in its own domain, and LCLK samples it through two flip-flops. In lock the FDIVL falling edges sit half a reference period from every LCLK edge, and every LCLK cycle sees exactly two of them. The detector adds the count of each cycle less two to a running error. Before lock the error is checked at the end of every 32-cycle window and cleared if it is not zero. After four windows in a row with no error the lock bit rises.
 
-The watchdog counts FDIVL cycles since the last toggle of an LCLK-domain flip-flop, sampled through two FDIVL flip-flops. After 16 cycles with no toggle it raises a stall flag that gates LOCK low directly, since the LCLK domain is frozen at that point. When LCLK returns, the stall is handed back through a toggle handshake, which clears the stall flag only after the LCLK side has dropped its own lock bit.
+In lock an error of one count is a slip, such as one missing reference edge, which delays LCLK by one reference period while the loop keeps its phase. The slip is counted in SLIP_COUNT, the running error is taken again from zero, and a slip window of SLIP_WINDOWS (32) windows of 32 cycles opens. The lock bit falls on an error of two counts in one cycle, on a second slip while the slip window is open, or on the watchdog. A loop 0.5% off frequency slips every 100 cycles, so it loses lock on its second slip, within about 2 us. A frequency error below about 0.05% slips less often than once a slip window and is only counted.
 
-Any loss of lock sets the sticky loss bit and sends the sequencer back to the start of the band search, which also recovers a change of reference bin. If LOCK has not risen 1024 cycles after the pump is released, the search is restarted as well.
+The LOCK port is a flip-flop on the falling edge of FDIVL. It is set from the lock bit through a two-flip-flop synchroniser, so it cannot glitch high, and cleared asynchronously by RST_N and by the lock bit falling. The clear is released while the synchroniser still holds zero. When the oscillator is disabled in lock, FDIVL stops, the Gray count stops, the LCLK side sees an error of two counts within three cycles and LOCK falls with the lock bit.
+
+The watchdog counts FDIVL cycles since the last toggle of an LCLK-domain flip-flop, sampled through two FDIVL flip-flops. After 16 cycles with no toggle it raises a stall flag, which clears the LOCK flip-flop on the next FDIVL edge, since the LCLK domain is frozen at that point. When LCLK returns, the stall is handed back through a toggle handshake, which clears the stall flag only after the LCLK side has dropped its lock bit.
+
+Any loss of lock sets the sticky loss bit and sends the sequencer back to the start of the band search, which also recovers a change of reference bin while locked. If LOCK has not risen 1024 cycles after the pump is released, the search is restarted as well.
 
 ## Registers
 
@@ -66,27 +89,31 @@ Any loss of lock sets the sticky loss bit and sends the sequencer back to the st
 | 0x2 | MANUAL_ICP | [5:0] | 0x23 | rw | pump code in manual mode |
 | 0x3 | BAND | [6:0] | 0x40 | r | band in use |
 | 0x4 | ICP | [5:0] | 0x23 | r | pump code in use |
-| 0x5 | SEARCH_COUNT | [13:0] | 0 | r | last count of the search or end-band check |
+| 0x5 | SEARCH_COUNT | [13:0] | 0 | r | last count of the search or of the verifying count |
 | 0x6 | COUNT_LOW | [13:0] | 0 | r | N3, count at 3VDD/8 |
 | 0x7 | COUNT_HIGH | [13:0] | 0 | r | N5, count at 5VDD/8 |
-| 0x8 | STATUS | [0] | 0 | r | lock |
+| 0x8 | STATUS | [0] | 0 | r | lock bit of the LCLK domain |
 | | | [1] | 0 | r | error |
 | | | [2] | 0 | r, write 1 to clear | loss of lock since last cleared |
 | | | [3] | 0 | r | gain fault, N5 not above N3 |
 | | | [7:4] | 0 | r | sequencer state |
-| 0x9 to 0xF | | | 0 | r | unused |
+| 0x9 | SLIP_COUNT | [7:0] | 0 | r, any write clears | slips seen in lock, held at 255 |
+| 0xA to 0xF | | | 0 | r | unused |
 
-Unlisted bits read 0 and ignore writes. The sequencer runs only while all three enable bits are set, and sits idle with the pump parked otherwise. In manual mode BAND and ICP take the manual codes, FRC is low, and lock detection runs without the search. Leaving manual mode, or writing the restart bit, starts a new calibration. The sequencer states are 0 idle, 1 search, 2 end-band check, 3 count at 3VDD/8, 4 count at 5VDD/8, 5 trim, 6 tracking, 7 error and 8 manual.
+Unlisted bits read 0 and ignore writes. The sequencer runs only while all three enable bits are set, and sits idle with the pump parked otherwise. In manual mode BAND and ICP take the manual codes, FRC is low, and lock detection runs without the search. Leaving manual mode, or writing the restart bit, starts a new calibration. The sequencer states are 0 idle, 1 search, 2 verifying count, 3 count at 3VDD/8, 4 count at 5VDD/8, 5 trim, 6 tracking, 7 error and 8 manual. SLIP_COUNT is kept through recalibrations and cleared only by reset or a write, and a write in the cycle of a slip clears it.
 
 ## Parameters
 
 | Parameter | Default | Use |
 |---|---|---|
 | K | 3300 | trim constant: ICP = round(K / (N5 - N3)), set from the model so that the trimmed loop sits near 7.6 MHz |
-| START_CYCLES | 50 | wait after reset before the first search count |
-| SETTLE_CYCLES | 185 | wait after every change of the forced tap |
+| START_CYCLES | 50 | wait after reset, or after a loss of lock, before the first search count |
+| GAIN_SETTLE_CYCLES | 16 | wait before each gain count after the forced tap changes |
+| RELEASE_SETTLE_CYCLES | 64 | wait at VDD/2 before FRC falls |
 
-The waits are counted in LCLK cycles. SETTLE_CYCLES gives five time constants of the forced node at 200 MHz and a little more at 193.75 MHz, so a reference above 200 MHz needs a larger value.
+The waits are counted in LCLK cycles. The pump forces VCP through a low-impedance tap source, so VCP, and through R3 VTUNE, sits within about a tenth of the lag of C2 from the first cycle and a gain count needs no wait for C2. Before the release the loop waits about 2.5 time constants of C2 through R2, so that it starts close to mid-rail.
+
+The calibration block also holds ERR_COUNTS (5, the verifying count's limit), STEP_DIVISOR (80) and REACH_SPARE (2), which set the search counts' limits, and ACQUIRE_CYCLES (1024). The lock detector holds WINDOW (32), EXACT_WINDOWS (4), SLIP_WINDOWS (32), GAP_CYCLES (3) and WATCHDOG_CYCLES (16).
 
 ## Timing exceptions
 
@@ -96,11 +123,14 @@ The flow's constraints time LCLK at 10 ns (200 MHz reference) and FDIVL at 5 ns,
 |---|---|---|
 | Gray count | FDIVL counter | LCLK synchroniser |
 | stall request | FDIVL watchdog | LCLK synchroniser |
+| gap toggle | FDIVL gap detector | LCLK synchroniser |
 | acknowledge | LCLK handshake | FDIVL synchroniser |
 | LCLK toggle | LCLK flip-flop | FDIVL watchdog synchroniser |
+| lock bit | LCLK lock detector | FDIVL synchroniser of the LOCK flip-flop |
+| loss of lock | LCLK lock bit and RST_N | asynchronous clear of the LOCK flip-flop |
 | reset release | RST_N | reset synchroniser of each domain |
 
-RST_N is asserted asynchronously, and its paths into the four synchroniser flip-flops are held to 5 ns. Q is static for three LCLK cycles before it is read, so its paths into the count register are held to one LCLK period without a hold check. LOCK is the AND of an LCLK flip-flop and the FDIVL-domain stall flag and has no clock of its own, so its paths are held to 5 ns from either flip-flop.
+RST_N is asserted asynchronously, and its paths into the four synchroniser flip-flops and into the clear of the LOCK flip-flop are held to 5 ns. The path from the lock bit into that clear is held to 5 ns as well, with no removal check, since the clear is released while the flip-flop's input is still low. Q is static for three LCLK cycles before it is read, so its paths into the count register are held to one LCLK period without a hold check. LOCK leaves an FDIVL flip-flop, and its path to the port is held to 5 ns.
 
 The outputs to the analog blocks (BAND, ICP, FRC, FSEL, the enables, GATE, CLR and ERR) must settle within half the LCLK period after the rising edge, which leaves the other half to the blocks.
 
@@ -111,3 +141,16 @@ The register bus is timed against LCLK at the logic's port, at the slow and fast
 | setup time to the LCLK rising edge | REG_ADDR, REG_WDATA, REG_WE | 3.5 | | ns |
 | hold time from the LCLK rising edge | REG_ADDR, REG_WDATA, REG_WE | 0 | | ns |
 | clock to output from the LCLK rising edge | REG_RDATA | 0.2 | 2.5 | ns |
+
+## Logic bench cases in the search
+
+The logic bench (`python3 -m verif.bench`) runs a change of reference bin and a reference gap at three points of the first band search each, and each point is its own required case. The bin change cases pass when LOCK rises and holds on the right band within 40 us of the change, and the gap cases when LOCK does so within 40 us of the release of RST_N with the window of the gap counted again.
+
+| Case | Window of the search | Event |
+|---|---|---|
+| bin_change_search_msb | MSB, at 90% | 200 to 193.75 MHz |
+| bin_change_search_middle | fourth, at 50% | 200 to 193.75 MHz |
+| bin_change_search_last | last, at 60% | 193.75 to 200 MHz |
+| reference_gap_search_msb | MSB, at 50% | 60 ns gap at 200 MHz |
+| reference_gap_search_middle | fourth, at 30% | 35 ns gap at 193.75 MHz |
+| reference_gap_search_last | last, at 95% | 25 ns gap at 200 MHz |
