@@ -155,7 +155,7 @@ otherwise.
      - reset overlap, worst alignment
    * - cp_current
      - FAIL, did not run; after the mend pass, -0.74% (25, 0.57 V)
-     - FAIL, +1.58% (25, 0.9 V)
+     - FAIL, +1.58% (25, 0.9 V); after the mend pass, +1.14% (25, 0.9 V)
      - pass, +1.28% (25, 0.9 V)
      - pass, -0.58% (25, 0.8 V)
      - worst mismatch (code, VCP)
@@ -241,10 +241,13 @@ At ff_1v14_125c the up current rises at 0.9 V, since the up sources keep
 only 0.17 to 0.19 V and the replica amplifier's NMOS input pair leaves
 saturation, which puts the replica node 9.8 mV above VCP
 (doc/failures/crossing-cp-ff_1v14_125c.md). A private copy with that pair at
-1 um by 2 um gave +1.16%, but the replica loop's phase margin and the pump's
-start-up were not measured with it, so the change is not in spice/cp.sp. The
-case stays failed and is listed in signoff/pending, with the pump's match
-over the control range. ss_1v14_125c_rc_bcs passes with +1.28% at code 25 and
+1 um by 2 um is now in spice/cp.sp, together with the pump's new steering
+and force ladder. With it ``python3 -m crossings.run --case ff_1v14_125c
+--block cp`` passed, cp_current with +1.14% at code 25 and 0.9 V and
+cp_force with +1.33 mV, and the replica loop keeps 66 degrees or more of
+phase margin at the corners and both crossings (schematic; the note gives
+the runs). The other cases were not run again with the new pump.
+ss_1v14_125c_rc_bcs passes with +1.28% at code 25 and
 0.9 V, by the same up-source headroom, and code 63 gives -2.99% there.
 
 Not run

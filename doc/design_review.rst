@@ -364,36 +364,65 @@ beside it.
      - blocks lock_time
      - A verifying count at the chosen band, and a new search when it misses
        by more than two band steps.
-     - open: review-calibration in signoff/pending.
+     - Logic bench cases bin_change_search_msb, _middle and _last (a change
+       in the MSB window, in the fourth window and in the last window):
+       LOCK on the right band 37.68, 34.38 and 33.37 us after the change
+       (RTL around the loop model at tt_1v20_25c, logic bench at 8a0c85b).
+       The verifying count alone relocked 47.17 us after the MSB case, so
+       each search count is also held to the reach of the remaining steps
+       (doc/failures/logic-bin-change-verify-only.md).
    * - M4
      - A 60 ns reference gap in a search window leaves LOCK high on band 48,
        6.2 steps from the right band.
      - risks lock at the temperature ends
      - The verifying count, and a gap detector in the FDIV domain that marks
        a window for repetition.
-     - open: review-calibration in signoff/pending.
+     - Logic bench cases reference_gap_search_msb (60 ns), _middle (35 ns at
+       193.75 MHz) and _last (25 ns): the window was repeated and LOCK rose
+       on the right band 34.55 to 35.64 us from reset (logic bench at
+       8a0c85b).
    * - M5
      - After one slip in lock the running error stays at +1, so the next +1
        costs a full recalibration.
      - risks false loss of lock
      - Single slips counted in a status register, the error taken again from
        the slip.
-     - open: review-calibration in signoff/pending.
+     - Logic bench cases single_slip (LOCK held for 12 us after one missing
+       reference edge, SLIP_COUNT read 1) and double_slip (two missing edges
+       435 ns apart, LOCK fell 30 ns after the second and the search
+       restarted). Case drift_low still sees a loop 0.5% slow within
+       1.51 us, and the planted fault logic_lock_window, which forgets a
+       slip at the end of a window, makes it fail (logic bench at 8a0c85b).
    * - M6
      - LOCK is an AND of flip-flops of two clock domains and can glitch, and
        the Gray bus had no maximum delay.
      - risks the flow and LOCK
      - LOCK set in the FDIVL domain and cleared asynchronously. The flow's
        SDC bounds the Gray bus with a maximum data-path delay.
-     - open: review-calibration in signoff/pending for LOCK. The Gray bus
-       bound is in the flow's SDC (bench ``flow``).
+     - LOCK is one FDIVL flip-flop, set through a synchroniser and cleared
+       asynchronously by RST_N and the LCLK domain's lock bit. The flow's
+       SDC bounds the Gray bus, the gap toggle, the lock bit into FDIVL and
+       the LOCK clear: make flow at 8a0c85b gave setup slack 0.4587 ns
+       (slow) and hold slack 0.0943 ns (fast) with no route violations. The
+       reset test leaves no output unknown, and case oscillator_off
+       passes.
    * - M7
      - At ss, 1.14 V and -40 C on the band chosen at 125 C the offset is
        -25.3 ps against 25 ps, with DN 29 to 47 ps wider than UP.
      - risks static_offset after drift
      - Up and down within 1.5% over VCP 0.3 to 0.9 V at every corner, a
        shorter reset overlap, and a row on the offset at VCP 0.35 and 0.85 V.
-     - open: review-pump-range in signoff/pending.
+     - The pump's switches are now driven from set-reset latches, so the
+       current changes sides at the mean of each pair's gate edges at any
+       VCP, and the PFD's reset delay is two stages. Bench pump gives 0.91,
+       1.42 and 1.07% over VCP 0.3 to 0.9 V at tt, ss and ff, bench
+       pfd_timing an overlap of 357, 503 and 259 ps (doc/pump.rst,
+       schematic). Row static_offset_drift (bench model, pulse bench at VCP
+       0.35 and 0.85 V) reads 4.96, 9.46 and 4.11 ps at tt, ss and ff, and
+       bench loop's static offset at ss is 10.15 ps (``signoff sim`` before
+       the clean-clone run). Row model_agreement at ss is missed with this
+       pump and stands in signoff/pending
+       (doc/failures/model-agreement-pump-fit.md).
    * - M8
      - CI took 174.4 and 189.4 CPU minutes on two clean clones and 242.8 on
        another host.
@@ -427,13 +456,22 @@ beside it.
      - blocks lock
      - Repeat a window only on a gap seen in the FDIV domain, and accept two
        band steps in the verifying count.
-     - open: review-calibration in signoff/pending.
+     - Every lock case, the bin-change cases and the reference-gap cases of
+       the logic bench end (logic bench at 8a0c85b). The verifying count
+       accepts 5 counts, and a second miss sets ERR.
    * - N2
      - The lock time leaves out the three 1.85 us settling waits, so a
        verifying count and one repeated window pass 40 us.
      - blocks lock_time
      - Force the C2 node with VTUNE while FRC is asserted.
-     - open: review-calibration in signoff/pending.
+     - Done another way. A force ladder of about 0.6 to 0.9 kohm, powered
+       only while FRC is high, holds VCP within a tenth of C2's lag, so the
+       counts start 16 LCLK cycles after a tap change and FRC falls 64
+       cycles after the return to VDD/2 (benches/cp_settle.sp: VTUNE within
+       8.9 mV after 16 cycles and 2.3 mV after 64 at the largest step,
+       doc/failures/cp-force-source.md). The logic bench's lock cases take
+       32.84 to 34.23 us from reset, and 35.64 us with one repeated window
+       (RTL around the loop model).
    * - N3
      - A spacing sigma of 0.55 degree passes 30 samples with probability
        0.83 a corner, and larger clock switches load the tank.
@@ -453,4 +491,6 @@ beside it.
        is disabled in lock.
      - risks a false LOCK
      - LOCK cleared asynchronously by the LCLK domain's loss.
-     - open: review-calibration in signoff/pending.
+     - Logic bench case oscillator_off: LOCK fell 25 ns after EN_VCO was
+       cleared and 35 ns after the oscillator stopped with its enable still
+       set (logic bench at 8a0c85b).

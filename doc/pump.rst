@@ -9,9 +9,17 @@ branch of two up and two down units, whose amplifier holds the replica node at
 VCP. The amplifier sees VCP through a low pass of about 1 us (250 kohm and
 4 pF), so it follows the settled control voltage and not the ripple of each
 pulse. While UP or DN is low, its current is steered into a dummy node of 8 pF,
-which a buffer holds at VCP. The steering gates are cross-coupled latches, so
-the PMOS pair only overlaps low and the NMOS pair only overlaps high, and the
-common source nodes never float.
+which a buffer holds at VCP.
+
+Each steering pair is driven by a set gate and a reset gate fed straight from
+the pfd, a cross-coupled latch (NAND for the up pair, NOR for the down pair)
+and one inverter for each switch gate. Both switches of a pair are therefore
+on together for about 60 ps at every edge, the common source nodes never
+float, and both gates of a pair have edges of about 40 ps. A pair hands its
+current over at the mean of its two gate crossings, which does not depend on
+the switch threshold at that VCP, and the set gates are sized so that the up
+and down pairs reach those means together. Every pfd output carries 6 um of
+gate, so UP, UPB, DN and DNB leave the pfd alike.
 
 .. list-table::
    :header-rows: 1
@@ -26,30 +34,39 @@ common source nodes never float.
    * - ICP[5:0]
      - current code, about 10.4 uA a step at tt_1v20_25c
    * - FRC, FSEL[1:0]
-     - force VCP to a ladder tap and park both currents in the dummy branch
+     - force VCP to a tap of the force ladder and park both currents in the
+       dummy branch
    * - EN
-     - enable; with EN low only the ratio ladder draws current (39.7 uA)
+     - enable; with EN and FRC low only the ratio ladder draws current
+       (39.7 uA)
    * - IBCP
      - 20 uA bias from the constant-gm block
    * - VDD, VSS
      - supply
 
-While FRC is asserted, VCP is connected to the ladder through a transmission
-gate of about 1 kohm, at 3/8 VDD for FSEL 01, 5/8 VDD for FSEL 10 and VDD/2
-otherwise. The pump is released together with FRC. The trim sets the code
-from the oscillator gain. With the trim constant of the present model
-(K = 3300) the logic bench trims to codes 54 to 62 and bench spur to code 53
-at ss, so the pump works near the top of its range; the tables below give
-codes 25 to 50 and 63, and rows pump_match_cold and pump_disabled_cold cover
-codes 25 to 63 at ss, 1.14 V and -40 C.
+While FRC is asserted, a second ladder of eight rppd units of about 300 ohm
+is powered through a PMOS head and an NMOS foot, and VCP is connected to its
+tap at 3/8 VDD for FSEL 01, 5/8 VDD for FSEL 10 and VDD/2 otherwise. With its
+switch, each tap is a source of 0.6 to 0.9 kohm at the three corners, so VCP
+stays within about a tenth of the lag of C2 behind R2 from the first cycle
+after a tap change. The ladder draws about 0.5 mA while FRC is high and
+nothing in lock, when a 20 kohm resistor to the reference ladder holds it at
+VDD/2, so every off switch has at least 0.3 V of reverse gate drive. The pump
+is released together with FRC. The trim sets the code from the oscillator
+gain. With the trim constant of the present model (K = 3300) the logic bench
+trims to codes 54 to 62 and bench spur to code 53 at ss, so the pump works
+near the top of its range; the tables below give codes 25 to 50 and 63, and
+rows pump_match_cold and pump_disabled_cold cover codes 25 to 63 at ss,
+1.14 V and -40 C.
 
-The design target is an up to down match within 1.5% at the operating point
-(VCP at VDD/2 after the trim), which keeps the static offset under 10 ps with
-the pfd reset overlap that the budget was worked with, 0.41 ns (0.64 ns
-slow); bench pfd_timing now gives 417, 588 and 302 ps at tt, ss and ff
-(schematic). Because temperature drift
-after calibration moves the lock point toward the ends of the control range,
-the static offset must also hold from 0.3 to 0.9 V.
+The up and down currents match within 1.5% over VCP from 0.3 to 0.9 V at
+every corner, and the pfd's reset overlap is as short as its flip-flops allow
+with margin (failure note "Pump offset at the ends of the control range").
+The static offset must hold over the whole control range, because
+temperature drift after calibration moves the lock point toward its ends.
+Bench model takes it from the pump pulse bench started at VCP 0.35 V and at
+0.85 V and prints the larger magnitude as model.offset_drift_ps (row
+static_offset_drift, at most 25 ps).
 
 Amplifiers
 ----------
@@ -58,34 +75,77 @@ The replica amplifier and the dummy buffer have the same first stage. An NMOS
 and a PMOS input pair are folded into one cascoded NMOS mirror, so the loop
 keeps its gain and its offset stays within about 1 mV while the weight moves
 from one pair to the other across 0.3 to 0.9 V at 1.14 V. Both share one
-cascode bias.
+cascode bias. The replica amplifier's NMOS pair is 1 um by 2 um, so that its
+drain stays clear of its source up to 0.9 V at ff, 1.14 V and 125 C (failure
+note "Pump up current runs high at 0.9 V when fast, hot and at 1.14 V").
 
 The replica amplifier drives the up-source gates (vbp) directly. Its 1 pF
 Miller capacitor to the replica node, in series with 20 kohm, keeps the
-replica loop between 1.2 and 6.2 MHz with 70 degrees or more of phase margin.
+replica loop between 0.86 and 5.3 MHz with 66 degrees or more of phase
+margin.
 
 The dummy buffer adds a common-source output stage of 40 uA, because the
 off-side steering devices load the dummy with the DAC's output conductance and
 leave an output stage little gain of its own. It is compensated by 0.8 pF
 from the dummy to the first-stage output through 30 kohm, which gives 62
 degrees or more of phase margin. The 8 pF on the dummy holds the node while
-one current is steered into it alone, which happens at every edge because the
-down pair switches 20 to 60 ps ahead of the up pair.
+one current is steered into it alone, which happens for the width of the
+phase error at every reference edge.
 
 The loop figures of this section come from AC runs of a copy of the pump
 with each loop broken at its amplifier's input (schematic, tt_1v20_25c,
 ss_1v14_125c and ff_1v26_m40c, VCP 0.3, 0.6 and 0.9 V, code 39). These are
 diagnostic runs and no bench keeps them. The closed-loop response of the
-dummy is in the results below.
+dummy is in the results below. The replica loop was measured again with the
+1 um by 2 um pair (also at the crossings ss_1v14_m40c and ff_1v14_125c):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Case
+     - 0.3 V
+     - 0.6 V
+     - 0.9 V
+   * - tt_1v20_25c
+     - 2.78 MHz, 76 deg
+     - 3.74 MHz, 72 deg
+     - 1.88 MHz, 80 deg
+   * - ss_1v14_125c
+     - 1.96 MHz, 76 deg
+     - 2.53 MHz, 72 deg
+     - 0.86 MHz, 83 deg
+   * - ff_1v26_m40c
+     - 3.95 MHz, 76 deg
+     - 5.28 MHz, 72 deg
+     - 3.82 MHz, 75 deg
+   * - ss_1v14_m40c
+     - 2.32 MHz, 81 deg
+     - 3.36 MHz, 77 deg
+     - 1.34 MHz, 84 deg
+   * - ff_1v14_125c
+     - 2.81 MHz, 71 deg
+     - 3.50 MHz, 66 deg
+     - 1.22 MHz, 80 deg
+
+With the 2 um by 1 um pair the same runs gave 2.56 to 6.21 MHz and 64 to
+82 degrees, and the loop gain at 0.9 V and ff_1v14_125c was 24 dB against
+28 dB now.
 
 Results
 -------
 
-Every figure below is a schematic simulation of the pump, from
-``python3 -m base.bench benches/NAME.sp --corner CORNER`` at the corner named in
-the table. The IBCP bias is an ideal 20 uA into a diode, and UP and DN come
-through kit inverters or the real pfd. Mismatch is (up - down) over the mean
-of the two.
+Every figure below is a schematic simulation of the pump, from the deck
+benches/NAME.sp run with the header and block netlists that ``python3 -m
+base.bench benches/NAME.sp --corner CORNER`` writes, at the corner named in
+the table, with the present spice/cp.sp and spice/pfd.sp unless the text says
+otherwise. The runs of benches/cp_current.sp, cp_charge.sp, cp_pulse.sp,
+cp_efficiency.sp, cp_force.sp, cp_dummy.sp and cp_start.sp came just before
+the middle force switch got its present 40 um NMOS and 34 um PMOS halves (24
+and 48 um before), which those decks see only as capacitance on VCP and as the
+kick at the release of FRC. The IBCP bias is an ideal 20 uA into a diode, and
+UP and DN come through kit inverters or the real pfd. Mismatch is (up - down)
+over the mean of the two.
 
 Dummy node
 ~~~~~~~~~~
@@ -93,7 +153,8 @@ Dummy node
 Largest difference between the dummy and VCP from 0.3 to 0.9 V in mV, with UP
 and DN idle so that both currents run through the dummy, from a DC sweep of
 VCP (benches/cp_dummy.sp, schematic). The same sweep at tt_1v20_25c with VDD
-at 1.14 V gives 0.10 mV or less at every code.
+at 1.14 V gives 0.10 mV or less at every code. The present pump gives the
+figures of both tables below within 0.01 mV and 0.1 MHz.
 
 .. list-table::
    :header-rows: 1
@@ -192,61 +253,61 @@ and ff_1v26_m40c). VDD/2 is 0.60, 0.57 and 0.63 V at the three corners.
      - down
      - mismatch
    * - 0.3
-     - 378.1
+     - 378.2
      - 377.0
+     - +0.30
+     - 303.4
+     - 302.6
      - +0.29
-     - 303.3
-     - 302.5
-     - +0.28
-     - 482.2
+     - 482.3
      - 480.5
-     - +0.36
+     - +0.38
    * - 0.4
      - 392.1
      - 391.1
-     - +0.25
-     - 313.0
-     - 312.3
-     - +0.21
+     - +0.26
+     - 313.1
+     - 312.4
+     - +0.22
      - 502.1
      - 500.5
-     - +0.32
+     - +0.33
    * - 0.5
      - 402.2
      - 401.5
      - +0.18
-     - 319.0
-     - 318.7
-     - +0.10
+     - 319.1
+     - 318.8
+     - +0.11
      - 517.9
      - 516.4
-     - +0.28
+     - +0.29
    * - 0.6
      - 407.4
      - 407.2
      - +0.05
-     - 321.6
      - 321.7
+     - 321.8
      - -0.02
-     - 528.3
+     - 528.4
      - 527.3
-     - +0.20
+     - +0.21
    * - 0.7
      - 409.4
      - 409.5
      - -0.03
-     - 322.7
-     - 322.9
-     - -0.07
+     - 322.8
+     - 323.0
+     - -0.06
      - 533.1
      - 532.6
      - +0.10
    * - 0.8
      - 410.3
-     - 410.4
-     - -0.05
-     - 323.3
+     - 410.5
+     - -0.04
      - 323.5
+     - 323.6
      - -0.06
      - 534.9
      - 534.7
@@ -255,8 +316,8 @@ and ff_1v26_m40c). VDD/2 is 0.60, 0.57 and 0.63 V at the three corners.
      - 411.0
      - 411.1
      - -0.03
+     - 324.3
      - 324.1
-     - 324.0
      - +0.04
      - 535.9
      - 535.7
@@ -265,8 +326,8 @@ and ff_1v26_m40c). VDD/2 is 0.60, 0.57 and 0.63 V at the three corners.
      - 407.4
      - 407.2
      - +0.05
-     - 321.1
-     - 321.1
+     - 321.2
+     - 321.2
      - +0.01
      - 530.3
      - 529.4
@@ -276,7 +337,7 @@ Mean current in uA and mismatch in percent at VDD/2 for codes across the trim
 range and at full scale, with the largest mismatch between 0.3 and 0.9 V
 (benches/cp_current.sp, schematic, same three corners). The match is within
 0.59% at VDD/2 and 0.61% over the whole range for codes 25 to 50 at every
-corner.
+corner, and within 1.42% for code 63.
 
 .. list-table::
    :header-rows: 2
@@ -304,10 +365,10 @@ corner.
      - worst, 0.3 to 0.9 V
    * - 25
      - 263
-     - -0.47
+     - -0.46
      - -0.55 at 0.7 V
      - 207
-     - -0.49
+     - -0.48
      - -0.52 at 0.7 V
      - 342
      - -0.39
@@ -315,23 +376,23 @@ corner.
    * - 35
      - 366
      - -0.09
-     - +0.21 at 0.3 V
+     - +0.22 at 0.3 V
      - 289
      - -0.13
-     - -0.19 at 0.7 V
+     - +0.20 at 0.9 V
      - 476
      - +0.01
-     - +0.27 at 0.3 V
+     - +0.29 at 0.3 V
    * - 39
      - 407
      - +0.05
-     - +0.29 at 0.3 V
+     - +0.30 at 0.3 V
      - 321
      - +0.01
-     - +0.28 at 0.3 V
+     - +0.29 at 0.3 V
      - 530
      - +0.17
-     - +0.36 at 0.3 V
+     - +0.38 at 0.3 V
    * - 50
      - 520
      - +0.44
@@ -339,13 +400,13 @@ corner.
      - 410
      - +0.38
      - +0.56 at 0.3 V
-     - 677
+     - 676
      - +0.59
      - +0.61 at 0.5 V
    * - 63
      - 652
      - +0.88
-     - +0.90 at 0.5 V
+     - +0.91 at 0.5 V
      - 514
      - +0.81
      - -1.42 at 0.9 V
@@ -353,11 +414,152 @@ corner.
      - +1.07
      - +1.07 at 0.6 V
 
-With EN low the pump draws the ladder current alone (39.7 uA at
-tt_1v20_25c) and puts at most 1.1 nA into VCP between 0.25 and 0.95 V
-(11 nA at ss_1v14_125c). These figures predate the device that holds vbp at
-VDD while EN is low; with it, benches/cp_current.sp gives at most 0.72 nA at
-tt_1v20_25c over codes 25 to 63, and bench pump gives 2.6 pA at ss and -40 C.
+With EN and FRC low the pump draws the ladder current alone (39.7 uA at
+tt_1v20_25c) and puts at most 0.73, 9.6 and 0.14 nA into VCP between 0.25 and
+0.95 V at tt, ss and ff over codes 25 to 63 (same runs). Bench pump
+(benches/cp_match.sp, ``signoff sim`` at each corner's own temperature with
+``--at``, schematic)
+gives a worst match of 0.91, 1.42 and 1.07% over codes 25 to 63 and 0.3 to
+0.9 V at tt, ss and ff, and rows pump_match_cold and pump_disabled_cold read
+0.87% and 8.3 pA at ss and -40 C.
+
+Reset overlap and steering timing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The pfd clears its flip-flops through a NAND and two inverters. The second
+inverter is an inv_2, because with an inv_1 there ngspice found no operating
+point for benches/pfd_timing.sp at ss and -40 C. Reset overlap with the inputs
+in phase, and how long reset stays low after the first Q has fallen, in ps
+(benches/pfd_timing.sp with two added measures, schematic). UP to DN skew is
+under 0.1 ps and every complementary alignment within 3.6 ps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Case
+     - overlap, two inverters
+     - reset after the first Q
+     - overlap, four inverters
+     - overlap, no inverter
+   * - tt_1v20_25c
+     - 357
+     - 80
+     - 417
+     - 329
+   * - ss_1v14_125c
+     - 503
+     - 112
+     - 588
+     - 464
+   * - ff_1v26_m40c
+     - 259
+     - 58
+     - 302
+     - 241
+   * - ss_1v14_m40c
+     - 492
+     - 108
+     - 573
+     - 452
+   * - ff_1v14_125c
+     - 328
+     - 74
+     - not run
+     - not run
+
+Without the inverters reset would stay low only 21 to 40 ps after the first
+Q falls, and the overlap would shorten by 18 to 40 ps more. The pump needs
+much less: in a gate-level copy of its steering driven by the pfd with the
+inputs in phase and the switches' channels at the voltages of VCP 0.6 V, the
+output-side switch is fully on while the dummy-side switch is fully off (gates
+within 10% of the rails) for the times below. The same runs give the
+difference of the mean crossings of the two pairs at turn-on and at turn-off,
+and their difference, which is the width that the up current is on for
+longer than the down current.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 20 20 19 19
+
+   * - Case
+     - fully on, up and down (ps)
+     - turn-on, up minus down (ps)
+     - turn-off, up minus down (ps)
+     - width, up minus down (ps)
+   * - tt_1v20_25c
+     - 243, 243
+     - -0.7
+     - -0.1
+     - +0.6
+   * - ss_1v14_125c
+     - 346, 346
+     - -4.3
+     - -2.4
+     - +1.9
+   * - ff_1v26_m40c
+     - 171, 175
+     - +2.6
+     - -0.3
+     - -2.8
+   * - ss_1v14_m40c
+     - 347, 341
+     - -5.0
+     - -1.4
+     - +3.6
+   * - ff_1v14_125c
+     - 213, 220
+     - +3.9
+     - -1.5
+     - -5.4
+
+Static offset over the control range
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The static offset at a given VCP is the edge error at which the net charge
+per cycle crosses zero, in the pump pulse bench of bench model's fit (the
+pump_pulse deck of model/benches.py: refbuf, pfd, pump and filter, FDIV from
+a kit buffer sliding through -35 to +25 ps in 10 ps steps, every filter node
+started at the VCP named and FRC low), from the least-squares line through
+its six cycles. A negative offset means FDIV ahead of REF. Figures in ps at
+the code that the trim gives at each corner (52, 54 and 55), run by hand
+outside bench model (schematic); the last column is ss_1v14_125c moved to
+-40 C, started at 0.37 V in place of 0.35 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Start
+     - tt_1v20_25c
+     - ss_1v14_125c
+     - ff_1v26_m40c
+     - ss_1v14_m40c
+   * - 0.35 V
+     - +0.9
+     - +0.7
+     - +4.1
+     - +0.8
+   * - VDD/2
+     - +4.0
+     - +4.4
+     - +4.4
+     - not run
+   * - 0.85 V
+     - -5.0
+     - -9.4
+     - -0.4
+     - -2.8
+
+VCP moves by 10 to 25 mV over the six cycles. Before the present steering and
+reset the same runs gave -30.9, -16.7 and -56.8 ps at tt, -39.4, -19.9 and
+-96.7 ps at ss, -29.5, -20.2 and -44.6 ps at ff, and -32.8 and -65.4 ps at
+ss_1v14_m40c (failure note "Pump offset at the ends of the control range",
+with the attempts in between). Bench model (``signoff sim`` at each corner,
+schematic blocks) gives model.offset_drift_ps of 4.96, 9.46 and 4.11 ps at
+tt, ss and ff at the trimmed codes 52, 53 and 55; the runs at tt and ff came
+before the last resizing of the middle force switch, which these runs, with
+FRC low, see only as capacitance on VCP.
 
 Charge per cycle against phase offset
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -384,80 +586,80 @@ and pfd would give a loop locked at that VCP.
      - zero crossing (ps)
    * - tt_1v20_25c
      - 0.3
-     - -54.0
-     - -5.4
-     - +2.2
-     - +10.0
-     - +58.8
-     - -5.6
-   * - tt_1v20_25c
-     - 0.6
-     - -60.7
+     - -54.5
      - -6.9
-     - +1.6
-     - +10.4
-     - +66.3
-     - -3.7
+     - +0.4
+     - +7.9
+     - +55.4
+     - -1.0
+   * - tt_1v20_25c
+     - 0.6
+     - -62.0
+     - -8.5
+     - -0.1
+     - +8.5
+     - +63.5
+     - +0.3
    * - tt_1v20_25c
      - 0.9
-     - -53.7
+     - -59.0
+     - -8.5
+     - -0.4
+     - +8.0
+     - +61.9
+     - +1.1
+   * - ss_1v14_125c
+     - 0.3
+     - -43.5
+     - -5.2
+     - +0.7
+     - +6.8
+     - +45.7
+     - -2.5
+   * - ss_1v14_125c
+     - 0.6
+     - -48.8
      - -6.4
-     - +1.3
-     - +9.4
-     - +61.4
-     - -3.2
-   * - ss_1v14_125c
-     - 0.3
-     - -42.3
-     - -3.2
-     - +2.9
-     - +9.1
-     - +48.8
-     - -9.4
-   * - ss_1v14_125c
-     - 0.6
-     - -46.8
-     - -4.3
-     - +2.3
-     - +9.2
-     - +53.4
-     - -7.0
+     - +0.2
+     - +6.9
+     - +51.0
+     - -0.5
    * - ss_1v14_125c
      - 0.9
-     - -39.4
-     - -2.7
-     - +3.2
-     - +9.4
-     - +49.6
-     - -10.7
+     - -45.8
+     - -5.9
+     - +0.5
+     - +6.9
+     - +49.5
+     - -1.4
    * - ff_1v26_m40c
      - 0.3
-     - -69.5
-     - -7.3
-     - +2.4
-     - +12.4
-     - +73.6
-     - -4.8
+     - -72.3
+     - -10.5
+     - -1.1
+     - +8.6
+     - +68.7
+     - +2.2
    * - ff_1v26_m40c
      - 0.6
-     - -79.2
-     - -9.3
-     - +1.7
-     - +13.2
-     - +84.9
-     - -3.0
+     - -82.1
+     - -12.5
+     - -1.6
+     - +9.5
+     - +79.8
+     - +2.8
    * - ff_1v26_m40c
      - 0.9
-     - -72.4
-     - -9.0
-     - +1.2
-     - +12.1
-     - +80.9
-     - -2.3
+     - -79.4
+     - -12.9
+     - -1.9
+     - +8.8
+     - +78.8
+     - +3.5
 
-The zero crossing stays within 11 ps from 0.3 to 0.9 V at every corner, and
-the charge slope over +/-155 ps is 363 to 410 uA at tt_1v20_25c against a DC
-current of 407 uA.
+The zero crossing stays within 3.5 ps from 0.3 to 0.9 V at every corner,
+against 11 ps with the earlier steering and reset, and the charge slope over
++/-155 ps is 355 to 405 uA at tt_1v20_25c against a DC current of 407 uA.
 
 Pulses in lock
 ~~~~~~~~~~~~~~
@@ -479,49 +681,50 @@ cycles.
      - ss_1v14_125c
      - ff_1v26_m40c
    * - net charge per cycle, cycles 11 to 30 after release (fC)
-     - +6.66
-     - -3.72
-     - +10.95
+     - +3.68
+     - +2.52
+     - +3.24
    * - net charge per cycle, first 10 cycles (fC)
-     - +6.06
-     - -3.23
-     - +10.06
+     - +3.80
+     - +3.04
+     - +3.23
    * - VCP drift per cycle (uV)
-     - +442
-     - -247
-     - +742
+     - +292
+     - +123
+     - +244
    * - VCP ripple, peak to peak (mV)
-     - 50.9
-     - 43.5
-     - 59.6
+     - 15.1
+     - 11.4
+     - 17.3
    * - VTUNE ripple, peak to peak (mV)
-     - 23.7
-     - 16.7
-     - 30.3
+     - 5.6
+     - 3.9
+     - 6.7
    * - dummy node ripple, peak to peak (mV)
-     - 5.1
-     - 3.6
-     - 6.3
+     - 1.4
+     - 1.0
+     - 1.6
    * - pump supply power (uW)
-     - 780
-     - 611
-     - 1021
+     - 950
+     - 762
+     - 1214
    * - pump current at VDD/2, code 39 (uA)
      - 407.3
-     - 321.1
-     - 529.9
+     - 321.7
+     - 527.8
    * - static offset, net charge over current (ps)
-     - -16.3
-     - +11.6
-     - -20.7
+     - -9.0
+     - -7.8
+     - -6.1
 
 These offsets are larger than the zero crossings of the charge bench, because
 the pulses here are ideal and coincident and VCP carries the filter ripple.
-During the pulse VCP falls by about 40 mV while the dummy stays at the mean
-of VCP, and when the pairs switch back, their overlap sends the current
-toward the lower of the two nodes. A copy of the pump with an ideal follower
-on the dummy gives +5.2 fC at tt_1v20_25c. The loop model takes its offset
-from a pulse bench of its own.
+With the earlier steering and four-inverter reset the same runs gave +6.66,
+-3.72 and +10.95 fC a cycle, VCP ripple of 50.9, 43.5 and 59.6 mV and 780, 611
+and 1021 uW. The ripple fell because the up and down pairs now switch
+together, and the power rose by 170 to 190 uW, which the switch gate drivers
+take at 200 MHz. The loop model takes its offset from a pulse bench of its
+own.
 
 Current in pulses
 ~~~~~~~~~~~~~~~~~
@@ -544,58 +747,140 @@ current over the DC current at VDD/2.
      - down ratio
    * - tt_1v20_25c
      - 39
-     - 268
-     - 267
-     - 0.66
-     - 0.66
+     - 251
+     - 254
+     - 0.62
+     - 0.62
    * - tt_1v20_25c
      - 63
-     - 376
-     - 374
+     - 361
+     - 370
+     - 0.55
      - 0.57
-     - 0.58
    * - ss_1v14_125c
      - 39
-     - 217
-     - 211
-     - 0.68
-     - 0.66
+     - 204
+     - 201
+     - 0.63
+     - 0.63
    * - ss_1v14_125c
      - 63
-     - 312
+     - 297
+     - 294
+     - 0.58
+     - 0.57
+   * - ff_1v26_m40c
+     - 39
      - 298
-     - 0.60
-     - 0.58
-   * - ff_1v26_m40c
-     - 39
-     - 313
-     - 341
-     - 0.59
-     - 0.64
+     - 326
+     - 0.57
+     - 0.62
    * - ff_1v26_m40c
      - 63
-     - 427
-     - 471
+     - 421
+     - 465
      - 0.50
-     - 0.56
+     - 0.55
 
-With VCP held on 1 nF the same pulses deliver the DC current. With the real
-filter VCP rises by tens of millivolts through C1 during the pulse. The
-steering pairs work in triode, so the common node of each pair that is on
-follows VCP, and the charge that moves it is returned to the dummy when the pair switches back, never reaching
-the filter. Each switched node adds about 160 fF at code 39 (a 10 mV step of
-VCP in a copy of benches/cp_current.sp, tt_1v20_25c), most of it the drains
-of the DAC sources behind the closed bit switches, so the ratio falls as the
-code rises. A copy of the pump with the bit-switch gates held at cascode
-levels by ideal sources (0.30 and 0.90 V, diagnostic only) raised the ratio at
-code 63 to 0.76 and 0.77 at tt_1v20_25c.
+With the earlier steering these runs gave 267 to 268 uA at code 39 and 374 to
+376 uA at code 63 at tt_1v20_25c, so the present pump delivers about 5% less
+in pulses, which lowers the trimmed bandwidth (failure note "Model against the
+settling run after the pump's steering and forcing changed"). With VCP held on
+1 nF the same pulses deliver the DC current. With the real filter VCP rises by
+tens of millivolts through C1 during the pulse. The steering pairs work in
+triode, so the common node of each pair that is on follows VCP, and the charge
+that moves it is returned to the dummy when the pair switches back, never
+reaching the filter. Each switched node adds about 160 fF at code 39 (a 10 mV
+step of VCP in a copy of benches/cp_current.sp, tt_1v20_25c), most of it the
+drains of the DAC sources behind the closed bit switches, so the ratio falls
+as the code rises. A copy of the pump with the bit-switch gates held at
+cascode levels by ideal sources (0.30 and 0.90 V, diagnostic only) raised the
+ratio at code 63 to 0.76 and 0.77 at tt_1v20_25c.
 
 Forced VCP
 ~~~~~~~~~~
 
+Tap voltage and source resistance of the forced VCP, from bench model's force
+fit (the force_dc deck of model/benches.py, the parked pump at code 52 with
+10 uA drawn and fed, run by hand, schematic). Voltages are given as their
+difference from 1/2, 3/8 and 5/8 of VDD; the last two rows are the crossings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 27 27 27
+
+   * - Case
+     - middle tap
+     - 3/8 tap
+     - 5/8 tap
+   * - tt_1v20_25c
+     - -0.2 mV, 0.72 kohm
+     - -0.7 mV, 0.75 kohm
+     - +0.2 mV, 0.70 kohm
+   * - ss_1v14_125c
+     - -0.1 mV, 0.85 kohm
+     - -0.2 mV, 0.89 kohm
+     - -0.2 mV, 0.82 kohm
+   * - ff_1v26_m40c
+     - +0.4 mV, 0.61 kohm
+     - -0.3 mV, 0.64 kohm
+     - +1.2 mV, 0.60 kohm
+   * - ss_1v14_m40c
+     - +0.4 mV, 1.24 kohm
+     - -0.9 mV, 0.95 kohm
+     - -0.4 mV, 0.89 kohm
+   * - ff_1v14_125c
+     - +1.2 mV, 0.63 kohm
+     - +1.2 mV, 0.69 kohm
+     - +1.3 mV, 0.62 kohm
+
+The taps of the reference ladder, through the earlier 1 kohm switches, gave
+9.5, 8.5 and 8.7 kohm at tt_1v20_25c, 11.1, 10.2 and 10.5 kohm at
+ss_1v14_125c and 8.0, 7.3 and 7.4 kohm at ff_1v26_m40c. At ss_1v14_m40c both
+halves of the middle switch have little gate drive, which leaves 1.24 kohm.
+The middle switch's NMOS half is the wider, so that its falling gate cancels
+the charge that the PMOS half's rising gate puts on VCP when FRC falls: VCP
+moves by -0.5, -0.6 and -0.4 mV at tt, ss and ff and -1.1 mV at ss_1v14_m40c
+at release, against +11.5 and +9.7 mV at tt and ss with a 24 um NMOS and
+48 um PMOS and +1.2 mV with the earlier 1 kohm switches (a copy of
+benches/cp_settle.sp with FRC falling at 20 ns, schematic).
+
+VTUNE's difference from the new tap, in mV, 16 and 64 cycles of the 100 MHz
+logic clock after each tap change of the logic's sequence, with the loop
+filter and 0.15 pF for the varactor on VTUNE, code 52
+(benches/cp_settle.sp, schematic). C2's own lag behind the tap after 16
+cycles is given beside it; VCP differs from VTUNE by under 0.05 mV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 27 27 27
+
+   * - Step
+     - tt_1v20_25c
+     - ss_1v14_125c
+     - ff_1v26_m40c
+   * - VDD/2 to 3/8
+     - +3.5, +0.1 (C2 +80)
+     - +4.5, +0.9 (C2 +86)
+     - +3.4, +0.2 (C2 +72)
+   * - 3/8 to 5/8
+     - -7.6, -1.2 (C2 -161)
+     - -8.9, -2.3 (C2 -172)
+     - -5.7, +0.3 (C2 -144)
+   * - 5/8 to VDD/2
+     - +3.7, +0.5 (C2 +80)
+     - +4.1, +0.8 (C2 +84)
+     - +3.9, +0.9 (C2 +73)
+
+The steps are 150, 300 and 150 mV at tt_1v20_25c. With the earlier source the
+same deck gave +39.9, -81.6 and +39.8 mV after 16 cycles and +13.1, -26.5 and
++13.4 mV after 64 at tt_1v20_25c, and up to -86.6 and -34.7 mV at
+ss_1v14_125c.
+
 Deviation of VCP from its tap in mV with FRC asserted and UP and DN toggling
 at 200 MHz with unequal widths, code 39, from 20 to 80 ns (benches/cp_force.sp,
-schematic).
+schematic). The deviation is the tap's own offset from its fraction of VDD;
+the ripple from the toggling inputs is under 0.01 mV.
 
 .. list-table::
    :header-rows: 1
@@ -606,17 +891,72 @@ schematic).
      - FSEL 01
      - FSEL 10
    * - tt_1v20_25c
-     - -0.05 to +0.04
-     - -0.05 to +0.04
-     - -0.05 to +0.04
+     - -0.24 to -0.23
+     - -0.73 to -0.72
+     - +0.25 to +0.26
    * - ss_1v14_125c
-     - -0.01 to +0.07
-     - -0.01 to +0.07
-     - -0.02 to +0.05
+     - -0.21 to -0.20
+     - -0.29 to -0.28
+     - -0.13 to -0.13
    * - ff_1v26_m40c
-     - -0.06 to +0.05
-     - -0.06 to +0.05
-     - -0.06 to +0.04
+     - +0.43 to +0.43
+     - -0.33 to -0.33
+     - +1.19 to +1.20
+
+Current into VCP in nA in lock, with EN high, FRC low and UP and DN idle, and
+with the pump disabled (EN low), at code 52 over VCP from 0.3 to 0.9 V, from
+a DC sweep (benches/cp_leak.sp, schematic). A negative current leaves VCP. The
+last two rows are the crossings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Case
+     - idle, 0.3 / 0.6 / 0.9 V
+     - disabled, 0.3 / 0.6 / 0.9 V
+     - idle, earlier force path
+     - disabled, earlier force path
+   * - tt_1v20_25c
+     - -0.07 / -0.03 / +0.02
+     - +0.17 / +0.40 / +0.69
+     - -0.03 / -0.01 / +0.01
+     - +0.21 / +0.42 / +0.68
+   * - ss_1v14_125c
+     - -9.6 / -6.3 / -2.9
+     - -7.6 / -3.4 / +1.0
+     - -3.6 / -2.3 / -1.1
+     - -1.6 / +0.5 / +2.9
+   * - ff_1v26_m40c
+     - -0.15 / -0.06 / +0.02
+     - -0.10 / +0.02 / +0.14
+     - -0.06 / -0.03 / +0.01
+     - -0.02 / +0.06 / +0.12
+   * - ss_1v14_m40c
+     - -0.010 / -0.004 / +0.003
+     - -0.007 / -0.002 / +0.004
+     - -0.006 / -0.003 / +0.001
+     - -0.003 / 0.000 / +0.002
+   * - ff_1v14_125c
+     - -11.7 / -7.5 / -2.9
+     - +44.3 / +75.7 / +110.8
+     - -4.3 / -2.8 / -2.2
+     - +51.8 / +80.4 / +111.5
+
+The earlier columns are the same deck with the force switches and ladder and
+the replica pair of the earlier pump and the present steering. The added
+current at ss_1v14_125c is the drain junction leakage of the larger PMOS
+switches on VCP (about 3 nA each from the middle and 5/8 switches at 0.3 V,
+from the device operating points). A loop locked at 400 uA that loses 9.6 nA
+this way settles with about 0.12 ps more static offset. With the idle ladder
+floating instead of held at VDD/2, the
+case ff_1v14_125c gave 167 nA (failure note "Forced VCP too soft to hold the
+C2 node's lag").
+
+The larger switches add about 65 fF to VCP: the idle pump presents 162, 159
+and 184 fF at 0.3, 0.6 and 0.9 V against 97, 93 and 117 fF before (an AC run
+at 10 MHz in a copy of benches/cp_leak.sp, tt_1v20_25c, schematic). The loop
+model leaves the pump's own capacitance out.
 
 Start-up
 ~~~~~~~~
@@ -636,23 +976,24 @@ three has settled.
      - vbn
      - dummy
    * - tt_1v20_25c
-     - 976
-     - 814
-     - 1044
-   * - ss_1v14_125c
+     - 999
+     - 824
      - 1069
-     - 886
-     - 1158
+   * - ss_1v14_125c
+     - 1105
+     - 899
+     - 1197
    * - ff_1v26_m40c
-     - 812
-     - 686
-     - 864
+     - 828
+     - 693
+     - 881
 
 vbp is held at VDD while EN is low, because at ss and -40 C it otherwise
-floated on leakage (doc/failures/crossing-cp-ss_1v14_m40c.md), so the
-replica loop starts from the rail. Before that device the pump was ready
-after 584, 614 and 574 ns. It is parked for the first 30 us of calibration
-in either case.
+floated on leakage (failure note "Disabled pump leaves its up-source gate
+floating when slow and cold"), so the replica loop starts from the rail.
+Before that device the pump was ready after 584, 614 and 574 ns, and with the
+replica amplifier's earlier 2 um by 1 um NMOS pair after 1044, 1158 and
+864 ns. It is parked for the first 30 us of calibration in any case.
 
 While the replica loop settles, the up and down currents parked in the dummy
 differ by hundreds of microamperes, so the dummy swings by several hundred

@@ -242,7 +242,7 @@ def divider_delay(header, netlist, folder):
 
 
 def pump_pulse(header, netlist, folder, code, fdiv_delay, error_step, release, stop, period=5e-9,
-               behavioural=False):
+               behavioural=False, vcp=None):
     """refbuf, pfd, pump and filter with FDIV sliding past REF by error_step a cycle.
 
     FDIV comes from a kit buffer of the kind that drives it in div4, its
@@ -250,6 +250,8 @@ def pump_pulse(header, netlist, folder, code, fdiv_delay, error_step, release, s
     tanh source through 100 ohm that bench loop's settling run uses. The pump
     is forced to the middle tap and parked until release, so the operating
     point starts every filter node and the replica's slow copy of VCP there.
+    With vcp, the filter nodes start at that voltage instead, FRC stays low
+    and the pfd flops start reset, as in bench loop's transistor run.
     """
     edge = 50e-12
     high = period / 2 - edge
@@ -282,9 +284,10 @@ def pump_pulse(header, netlist, folder, code, fdiv_delay, error_step, release, s
         "xtie_en en vdd 0 sg13g2_tiehi",
         "xtie_fsel1 fsel1 vdd 0 sg13g2_tielo",
         "xtie_fsel0 fsel0 vdd 0 sg13g2_tielo",
-        f"vfrcsource frcsource 0 pwl(0 {{vdd}} {release:.6e} {{vdd}} {release + 50e-12:.6e} 0)",
-        "rfrc frcsource frcin 1k",
-        "xfrc frc frcin vdd 0 sg13g2_buf_4",
+        *(["xtie_frc frc vdd 0 sg13g2_tielo"] if vcp is not None else [
+            f"vfrcsource frcsource 0 pwl(0 {{vdd}} {release:.6e} {{vdd}} {release + 50e-12:.6e} 0)",
+            "rfrc frcsource frcin 1k",
+            "xfrc frc frcin vdd 0 sg13g2_buf_4"]),
         "",
         "xrefbuf ref refck lclk vdd 0 refbuf",
         "xpfd refck fdiv up upb dn dnb vdd 0 pfd",
@@ -305,10 +308,20 @@ def pump_pulse(header, netlist, folder, code, fdiv_delay, error_step, release, s
         "cw_vtune vtune 0 20f",
         "cw_ibcp ibcp 0 20f",
         "",
+        *([] if vcp is None else [
+            "* filter nodes at the start voltage. The pump's 1 us copy of VCP follows at the",
+            "* operating point, and forcing it too leaves the replica amplifier no solution.",
+            f".ic v(vcpfilter)={vcp:.4f} v(xlpf.nz)={vcp:.4f} v(vtune)={vcp:.4f}",
+            "* pfd flops reset through both latches of the kit cell",
+            *[f".ic v(xpfd.{flop}.net4)=0 v(xpfd.{flop}.net6)={{vdd}} v(xpfd.{flop}.net5)=0 "
+              f"v(xpfd.{flop}.net2)={{vdd}}" for flop in ("xupff", "xdnff")],
+            ""]),
         "* straight to gmin stepping, as in the loop's settling deck: at ss_1v14_125c with",
         "* code 53 the plain newton start took the bias HBT's self-heating to NaN",
         ".options method=trap reltol=1e-3 noopiter",
         *control(True,
+                 "* times past 10 ns need more than the default digits to stay distinct",
+                 "set numdgt=12",
                  f"tran 2p {stop:.6e} 0 20p",
                  "wrdata pulse.txt v(ref) v(refck) v(fdiv) v(up) v(dn) i(vmeas) v(vcp)"),
     ]

@@ -50,10 +50,18 @@ PUMP_CODES = (36,)
 PUMP_SWEEP = (0.3, 0.9, 0.15)
 PULSE_PERIOD = 5e-9
 PULSE_RELEASE = 3.5e-9
-PULSE_CYCLES = 6
+# eight counted cycles from about -175 to +245 ps, so that the up share, the down share and the
+# comparison charge are each fixed by more than one cycle
+PULSE_CYCLES = 10
 PULSE_SKIP = 1
 PULSE_ERROR_STEP = 60e-12
-PULSE_START_ERROR = -205e-12
+PULSE_START_ERROR = -265e-12
+# static offset near the ends of the control range: the filter starts at each VCP and FDIV slides
+# by 10 ps a cycle through +/-25 ps, so VCP stays within about 20 mV of its start
+OFFSET_VCP = (0.35, 0.85)
+OFFSET_START_ERROR = -35e-12
+OFFSET_ERROR_STEP = 10e-12
+OFFSET_STOP = 37e-9
 LAST_WINDOW = 256
 FILTER_START = dict(r2=15e3, c2=16e-12, c1=0.6e-12, r3=5e3, c3=0.1e-12)
 
@@ -393,6 +401,27 @@ def pulse_job(code, behavioural=False):
     return "pulse", make
 
 
+def offset_job(code, vcp):
+    def make(header, netlist, folder):
+        return benches.pump_pulse(header, netlist, folder, code, OFFSET_START_ERROR, OFFSET_ERROR_STEP,
+                                  0.0, OFFSET_STOP, vcp=vcp)
+    return f"offset_{vcp * 1000:.0f}", make
+
+
+def read_offset(folder, vdd, vcp):
+    """Edge errors, charges and VCP of the cycles of one offset run, or the reason there are none.
+
+    A run whose waveform cannot be read leaves its offset unmeasured, so
+    bench model prints no offset figure rather than failing its other rows.
+    """
+    try:
+        rows = read_pulse(folder, vdd, 0.0)
+    except (FitError, ValueError) as error:
+        return dict(vcp=vcp, error=str(error))
+    return dict(vcp=vcp, errors=[row["error"] for row in rows], charges=[row["charge"] for row in rows],
+                levels=[row["vcp"] for row in rows])
+
+
 # the whole fit
 
 def block_jobs(vdd):
@@ -526,14 +555,16 @@ def fit(folder, header, netlist, corner, log=print, drift=True):
     # a band that the logic's search reaches without a curve here is measured after its lock run,
     # because a prediction of the search to the band is not reliable
     drift_temps = [other for other in (-40.0, 125.0) if other != temp] if drift else []
-    jobs = [pulse_job(code)]
+    jobs = [pulse_job(code), *(offset_job(code, level) for level in OFFSET_VCP)]
     for other in drift_temps:
         jobs += point_jobs(f"oscillator_drift{int(other)}", main_band, DRIFT_POINTS, vdd, other)
     results = runner.many(jobs)
     pulse = pulse_fit(read_pulse(results[0][0], vdd, PULSE_RELEASE), pump, code)
+    offsets = [read_offset(run_folder, vdd, level) for level, (run_folder, _, _) in zip(OFFSET_VCP, results[1:])]
+    first_drift = 1 + len(OFFSET_VCP)
     drifted = {}
     for index, other in enumerate(drift_temps):
-        runs = results[1 + index * len(DRIFT_POINTS):1 + (index + 1) * len(DRIFT_POINTS)]
+        runs = results[first_drift + index * len(DRIFT_POINTS):first_drift + (index + 1) * len(DRIFT_POINTS)]
         frequencies = [read_oscillator(folder, made, vdd)[0][0] for folder, _, made in runs]
         drifted[str(int(other))] = dict(band=main_band, vtune=[f * vdd for f in DRIFT_POINTS],
                                         frequency=frequencies)
@@ -556,6 +587,7 @@ def fit(folder, header, netlist, corner, log=print, drift=True):
         force=force,
         pump=pump_section(pump, pulse, code),
         pfd={key: pulse[key] for key in ("up_delay", "down_delay", "up_reset", "down_reset")},
+        offsets=offsets,
         delays=dict(reference=pulse["reference"], feedback=count + divider["feedback"],
                     logic=count + divider["logic"], count=count),
         oscillator=oscillator,

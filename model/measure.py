@@ -85,3 +85,37 @@ def largest_difference_pct(model, reference):
     if scale == 0:
         raise MeasurementError("the reference run has no error to compare against")
     return 100 * float(np.max(np.abs(model - reference))) / scale
+
+
+def pulse_offset(errors, charges):
+    """Edge error at which the pump's net charge per cycle crosses zero.
+
+    errors are the reference-to-feedback edge errors of the cycles (seconds,
+    positive for a late feedback edge) and charges the net charge into VCP of
+    the same cycles. The zero of their least-squares line is the static
+    offset of a loop locked at that VCP. The charge must rise with the error,
+    clearly above its scatter, and the zero may lie at most one swept span
+    beyond the swept errors.
+    """
+    errors = _array(errors, "edge errors", 4)
+    charges = _array(charges, "charges", 4)
+    if errors.size != charges.size:
+        raise MeasurementError(f"{errors.size} edge errors but {charges.size} charges")
+    span = float(np.ptp(errors))
+    if span == 0:
+        raise MeasurementError("the edge errors do not vary")
+    (slope, intercept), covariance = np.polyfit(errors, charges, 1, cov="unscaled")
+    residual = charges - (slope * errors + intercept)
+    spread = math.sqrt(max(float(covariance[0, 0]) * float(np.sum(residual ** 2)) / (errors.size - 2), 0.0))
+    if slope <= 3 * spread:
+        raise MeasurementError(f"the charge does not rise with the edge error (slope {slope:.3e} C/s)")
+    zero = -intercept / slope
+    if not errors.min() - span <= zero <= errors.max() + span:
+        raise MeasurementError(f"the zero crossing at {zero * 1e12:.1f} ps lies far outside the swept errors")
+    return float(zero)
+
+
+def offset_drift(offsets):
+    """Larger magnitude of the static offsets measured at the ends of the control range."""
+    offsets = _array(offsets, "static offsets", 2)
+    return float(np.max(np.abs(offsets)))

@@ -18,7 +18,7 @@ from scipy.optimize import brentq
 
 from base import kit
 from model import fit, noise, response
-from model.measure import MeasurementError, lock_figure
+from model.measure import MeasurementError, lock_figure, offset_drift, pulse_offset
 from model.oscillator import Oscillator
 from model.params import check
 
@@ -132,6 +132,28 @@ def one_bin(params, reference_hz, header, netlist, folder, corner, lock):
     print(f"jitter_ps = {result['jitter_s'] * 1e12:.4f}")
 
 
+def offset_figure(offsets):
+    """Print the static offset at each end of the control range and their larger magnitude."""
+    found = []
+    for entry in offsets:
+        if "error" in entry:
+            print(f"note: no static offset at VCP {entry['vcp']:.2f} V, {entry['error']}")
+            continue
+        try:
+            offset = pulse_offset(entry["errors"], entry["charges"])
+        except MeasurementError as error:
+            print(f"note: no static offset at VCP {entry['vcp']:.2f} V, {error}")
+            continue
+        levels = entry["levels"]
+        print(f"note: static offset {offset * 1e12:+.2f} ps from the pulse bench started at VCP "
+              f"{entry['vcp']:.2f} V (VCP {min(levels):.3f} to {max(levels):.3f} V over its cycles)")
+        found.append(offset)
+    if len(found) < len(offsets):
+        print("note: no offset_drift_ps, since an end of the control range has no offset")
+        return
+    print(f"offset_drift_ps = {offset_drift(found) * 1e12:.3f}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--drift", action="store_true",
@@ -156,6 +178,7 @@ def main(argv=None):
               "make model-drift runs it")
     print(f"note: model fitted at {corner['name']} from block benches (schematic, {kit.divider_view()}), "
           f"{params['fit']['cpu_s']:.1f} CPU s of ngspice")
+    offset_figure(params["offsets"])
     mark = cpu_seconds()
     locks = {reference: run_lock(params, reference, folder / f"lock_{reference / 1e6:g}")
              for reference in fit.BINS}

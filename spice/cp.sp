@@ -6,16 +6,56 @@ xnandpark park frcb EN VDD VSS sg13g2_nand2_1
 xinvpark run park VDD VSS sg13g2_inv_1
 
 * steering gates
-* the up inputs rise through an inverter stage, not a series pmos pull-up, so both up edges see equal delay
-xandupgate uponset UP run VDD VSS sg13g2_and2_1
-xorupgate upoffset UPB park VDD VSS sg13g2_or2_1
-xnanddngate dnonset DN run VDD VSS sg13g2_nand2_1
-xnordngate dnoffset DNB park VDD VSS sg13g2_nor2_1
-* cross-coupled so the up pair only overlaps low and the down pair only overlaps high
-xnorupon gupon uponset gupoff VDD VSS sg13g2_nor2_2
-xnorupoff gupoff upoffset gupon VDD VSS sg13g2_nor2_2
-xnanddnon gdnon dnonset gdnoff VDD VSS sg13g2_nand2_2
-xnanddnoff gdnoff dnoffset gdnon VDD VSS sg13g2_nand2_2
+* each pair's gates come from a cross-coupled latch through equal inverters. Both switches of a pair
+* are then on together for about 60 ps at every edge, and the current changes sides at the mean of the
+* two gate edges, whatever threshold the switch has at that vcp. Every input pin carries 6 um of gate,
+* so UP, UPB, DN and DNB leave the pfd alike.
+xmupsetp1 upsetb UP VDD VDD sg13_lv_pmos w=3.15u l=0.13u ng=1 as=1.071p ad=1.071p ps=6.98u pd=6.98u  $ pads UP to 6 um of gate
+xmupsetp2 upsetb run VDD VDD sg13_lv_pmos w=3.15u l=0.13u ng=1 as=1.071p ad=1.071p ps=6.98u pd=6.98u  $ pads UP to 6 um of gate
+xmupsetn1 upsetstack run VSS VSS sg13_lv_nmos w=2.85u l=0.13u ng=1 as=0.969p ad=0.969p ps=6.38u pd=6.38u  $ sets the up turn-on against the down pair
+xmupsetn2 upsetb UP upsetstack VSS sg13_lv_nmos w=2.85u l=0.13u ng=1 as=0.969p ad=0.969p ps=6.38u pd=6.38u  $ sets the up turn-on against the down pair
+xmupresetn1 upresetb UPB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ sets the up turn-off against the down pair
+xmupresetn2 upresetb park VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ sets the up turn-off against the down pair
+xmupresetp1 upresetstack park VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ pads UPB to 6 um of gate
+xmupresetp2 upresetb UPB upresetstack VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ pads UPB to 6 um of gate
+xmdnsetn1 dnset DNB VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ pads DNB to 6 um of gate
+xmdnsetn2 dnset park VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ pads DNB to 6 um of gate
+xmdnsetp1 dnsetstack park VDD VDD sg13_lv_pmos w=4.5u l=0.13u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u  $ sets the down turn-on
+xmdnsetp2 dnset DNB dnsetstack VDD sg13_lv_pmos w=4.5u l=0.13u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u  $ sets the down turn-on
+xmdnresetp1 dnreset DN VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u  $ sets the down turn-off
+xmdnresetp2 dnreset run VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u  $ sets the down turn-off
+xmdnresetn1 dnresetstack run VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u  $ pads DN to 6 um of gate
+xmdnresetn2 dnreset DN dnresetstack VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u  $ pads DN to 6 um of gate
+
+* up latch, cross-coupled nand
+xmuplatchonp1 uplatchon upsetb VDD VDD sg13_lv_pmos w=9u l=0.13u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u  $ drives the 24 um driver input
+xmuplatchonp2 uplatchon uplatchoff VDD VDD sg13_lv_pmos w=9u l=0.13u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u  $ drives the 24 um driver input
+xmuplatchonn1 uplatchonstack upsetb VSS VSS sg13_lv_nmos w=9u l=0.13u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u  $ series pair sets the 60 ps overlap
+xmuplatchonn2 uplatchon uplatchoff uplatchonstack VSS sg13_lv_nmos w=9u l=0.13u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u  $ series pair sets the 60 ps overlap
+xmuplatchoffp1 uplatchoff upresetb VDD VDD sg13_lv_pmos w=9u l=0.13u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u  $ drives the 24 um driver input
+xmuplatchoffp2 uplatchoff uplatchon VDD VDD sg13_lv_pmos w=9u l=0.13u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u  $ drives the 24 um driver input
+xmuplatchoffn1 uplatchoffstack upresetb VSS VSS sg13_lv_nmos w=9u l=0.13u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u  $ series pair sets the 60 ps overlap
+xmuplatchoffn2 uplatchoff uplatchon uplatchoffstack VSS sg13_lv_nmos w=9u l=0.13u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u  $ series pair sets the 60 ps overlap
+
+* down latch, cross-coupled nor
+xmdnlatchonn1 dnlatchon dnset VSS VSS sg13_lv_nmos w=4.5u l=0.13u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u  $ drives the 10.5 um driver input
+xmdnlatchonn2 dnlatchon dnlatchoff VSS VSS sg13_lv_nmos w=4.5u l=0.13u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u  $ drives the 10.5 um driver input
+xmdnlatchonp1 dnlatchonstack dnset VDD VDD sg13_lv_pmos w=13.5u l=0.13u ng=1 as=4.59p ad=4.59p ps=27.68u pd=27.68u  $ series pair sets the 60 ps overlap
+xmdnlatchonp2 dnlatchon dnlatchoff dnlatchonstack VDD sg13_lv_pmos w=13.5u l=0.13u ng=1 as=4.59p ad=4.59p ps=27.68u pd=27.68u  $ series pair sets the 60 ps overlap
+xmdnlatchoffn1 dnlatchoff dnreset VSS VSS sg13_lv_nmos w=4.5u l=0.13u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u  $ drives the 10.5 um driver input
+xmdnlatchoffn2 dnlatchoff dnlatchon VSS VSS sg13_lv_nmos w=4.5u l=0.13u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u  $ drives the 10.5 um driver input
+xmdnlatchoffp1 dnlatchoffstack dnreset VDD VDD sg13_lv_pmos w=13.5u l=0.13u ng=1 as=4.59p ad=4.59p ps=27.68u pd=27.68u  $ series pair sets the 60 ps overlap
+xmdnlatchoffp2 dnlatchoff dnlatchon dnlatchoffstack VDD sg13_lv_pmos w=13.5u l=0.13u ng=1 as=4.59p ad=4.59p ps=27.68u pd=27.68u  $ series pair sets the 60 ps overlap
+
+* switch gate drivers
+xmdrvuponn gupon uplatchon VSS VSS sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ about 40 ps edges on the 32 um switch
+xmdrvuponp gupon uplatchon VDD VDD sg13_lv_pmos w=16u l=0.13u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u  $ about 40 ps edges on the 32 um switch
+xmdrvupoffn gupoff uplatchoff VSS VSS sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ about 40 ps edges on the 32 um switch
+xmdrvupoffp gupoff uplatchoff VDD VDD sg13_lv_pmos w=16u l=0.13u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u  $ about 40 ps edges on the 32 um switch
+xmdrvdnonn gdnon dnlatchon VSS VSS sg13_lv_nmos w=3.5u l=0.13u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u  $ about 40 ps edges on the 13 um switch
+xmdrvdnonp gdnon dnlatchon VDD VDD sg13_lv_pmos w=7u l=0.13u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u  $ about 40 ps edges on the 13 um switch
+xmdrvdnoffn gdnoff dnlatchoff VSS VSS sg13_lv_nmos w=3.5u l=0.13u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u  $ about 40 ps edges on the 13 um switch
+xmdrvdnoffp gdnoff dnlatchoff VDD VDD sg13_lv_pmos w=7u l=0.13u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u  $ about 40 ps edges on the 13 um switch
 
 * local bias
 xmbpass nbias EN IBCP VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ gate-only load, no drop
@@ -67,8 +107,8 @@ xcvcpslow vcpslow VSS cap_cmim w=51.6u l=51.6u  $ 4 pf, 1 us with the resistor, 
 * weight shifts from one half to the other across the range, so both amplifiers below fold both pairs
 * into one cascoded mirror, which holds the offset within about 1 mV from 0.3 to 0.9 V at 1.14 V
 xmrntail rntail nbias VSS VSS sg13_lv_nmos w=0.4u l=0.5u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u  $ 2 uA, low gm for the miller split
-xmrnp rfoldp rep rntail VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 1 uA a side, long for offset
-xmrnm rfoldm vcpslow rntail VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 1 uA a side, long for offset
+xmrnp rfoldp rep rntail VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ narrow and long, so its drain stays clear of its source up to 0.9 V at ff, 1.14 V and 125 C
+xmrnm rfoldm vcpslow rntail VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ narrow and long, so its drain stays clear of its source up to 0.9 V at ff, 1.14 V and 125 C
 xmrptail rptail pbias VDD VDD sg13_lv_pmos w=0.8u l=0.5u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u  $ 2 uA, low gm for the miller split
 xmrpp rlowp rep rptail rptail sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 1 uA a side, long for offset
 xmrpm rlowm vcpslow rptail rptail sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 1 uA a side, long for offset
@@ -161,10 +201,27 @@ xnandmid forcemidb FRC selmid VDD VSS sg13g2_nand2_1
 xinvlow forcelow forcelowb VDD VSS sg13g2_inv_1
 xinvhigh forcehigh forcehighb VDD VSS sg13g2_inv_1
 xinvmid forcemid forcemidb VDD VSS sg13g2_inv_1
-xmforcenlow VCP forcelow tap3 VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ about 1 kohm with the p side
-xmforceplow VCP forcelowb tap3 VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ about 1 kohm with the n side
-xmforcenmid VCP forcemid tap4 VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ about 1 kohm with the p side
-xmforcepmid VCP forcemidb tap4 VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ about 1 kohm with the n side
-xmforcenhigh VCP forcehigh tap5 VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ about 1 kohm with the p side
-xmforcephigh VCP forcehighb tap5 VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ about 1 kohm with the n side
+* force switches, vcp on the inner diffusions
+xmforcenlow VCP forcelow force3 VSS sg13_lv_nmos w=12u l=0.13u ng=2 as=4.368p ad=2.28p ps=25.46u pd=12.76u  $ carries the 3/8 tap, about 0.15 kohm
+xmforceplow VCP forcelowb force3 VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ helps the nmos at ss and -40 C
+xmforcenmid VCP forcemid force4 VSS sg13_lv_nmos w=40u l=0.13u ng=4 as=10.92p ad=7.6p ps=62.18u pd=41.52u  $ wider than the pmos, so the two gate edges at release put no net charge on VCP
+xmforcepmid VCP forcemidb force4 VDD sg13_lv_pmos w=34u l=0.13u ng=4 as=9.282p ad=6.46p ps=53.18u pd=35.52u  $ with the nmos about 0.3 kohm at mid-rail, where both halves are weak
+xmforcenhigh VCP forcehigh force5 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ little gate drive at the 5/8 tap
+xmforcephigh VCP forcehighb force5 VDD sg13_lv_pmos w=48u l=0.13u ng=6 as=11.65p ad=9.12p ps=66.91u pd=50.28u  $ carries the 5/8 tap, about 0.25 kohm
+
+* force ladder, powered only while FRC is high
+* 0.6 to 0.9 kohm at each tap with its switch, so VCP holds its tap within a tenth of the lag of C2 behind R2
+xinvforceoff forceoff FRC VDD VSS sg13g2_inv_2
+xinvforceon forceon forceoff VDD VSS sg13g2_inv_2
+xmforcehead forcetop forceoff VDD VDD sg13_lv_pmos w=128u l=0.13u ng=16 as=26.21p ad=24.32p ps=150.6u pd=134.1u  $ about 20 ohm, off in lock
+xrforce7 forcetop force7 VSS rppd w=4u l=4.2u  $ 20 ohm short of the unit for the head, so the taps stay within 1 mV
+xrforce6 force7 force6 VSS rppd w=4u l=4.5u  $ about 300 ohm, 0.5 mA through 2.4 kohm while forcing
+xrforce5 force6 force5 VSS rppd w=4u l=4.5u  $ equal units keep the taps at eighths of vdd
+xrforce4 force5 force4 VSS rppd w=4u l=4.5u  $ equal units keep the taps at eighths of vdd
+xrforce3 force4 force3 VSS rppd w=4u l=4.5u  $ equal units keep the taps at eighths of vdd
+xrforce2 force3 force2 VSS rppd w=4u l=4.5u  $ equal units keep the taps at eighths of vdd
+xrforce1 force2 force1 VSS rppd w=4u l=4.5u  $ equal units keep the taps at eighths of vdd
+xrforce0 force1 forcebottom VSS rppd w=4u l=4.2u  $ 20 ohm short of the unit for the foot
+xmforcefoot forcebottom forceon VSS VSS sg13_lv_nmos w=40u l=0.13u ng=4 as=10.92p ad=7.6p ps=62.18u pd=41.52u  $ about 20 ohm like the head
+xrforcerest force4 tap4 VSS rppd w=0.5u l=38.5u  $ 20 kohm holds the idle ladder at vdd/2, so each off switch has 0.3 V or more of reverse gate drive
 .ends cp

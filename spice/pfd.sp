@@ -15,10 +15,8 @@ xdnff dnq dnqbar divclock high resetbar VDD VSS sg13g2_dfrbp_1  $ smallest kit f
 
 * reset through delay
 xboth bothbar upq dnq VDD VSS sg13g2_nand2_1  $ equal load on both q pins
-xdelay1 delay1 bothbar VDD VSS sg13g2_inv_1  $ four stages give about 0.4 ns of overlap
-xdelay2 delay2 delay1 VDD VSS sg13g2_inv_1  $ four stages give about 0.4 ns of overlap
-xdelay3 delay3 delay2 VDD VSS sg13g2_inv_1  $ four stages give about 0.4 ns of overlap
-xdelay4 resetbar delay3 VDD VSS sg13g2_inv_1  $ drives both reset pins
+xdelay1 delay1 bothbar VDD VSS sg13g2_inv_1  $ two stages hold reset 60 to 110 ps past the first q fall
+xdelay2 resetbar delay1 VDD VSS sg13g2_inv_2  $ drives both reset pins. An inv_1 here left ngspice no operating point at ss and -40 C.
 
 * up outputs
 * the true output goes through a pass gate in place of a second inverter, so up and upb

@@ -38,9 +38,11 @@ FIRST_EDGE = 6.25e-9
 APPLIED_ERROR = 10e-12
 # The pump holds VCP at VDD/2 until release, up to 40 mV from the lock voltage,
 # and the filter zero (R2 C2, 240 ns) then leaves a slow ring with a period
-# near 130 ns. At band 2 of ss_1v14_125c the edge error still moved 5.9 ps
-# across the window after 90 ns; 160 ns puts the window at the ring's crest.
-SETTLE_TIME = 160e-9
+# near 130 ns. Since the force ladder holds VCP within a millivolt of its tap,
+# the step at release is the whole distance, and at band 2 of ss_1v14_125c the
+# edge error still moved 4.2 ps across the window after 160 ns and 1.15 ps
+# after 260 ns.
+SETTLE_TIME = 260e-9
 CYCLES = 6
 STEP = 20e-12
 NAMES = ["v(refck)", "v(fdiv)", "v(vtune)"]

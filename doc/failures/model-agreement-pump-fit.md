@@ -1,0 +1,18 @@
+# Model against the settling run after the pump's steering and forcing changed
+
+With the present steering, reset and force ladder, bench loop at ss_1v14_125c (``signoff sim``, schematic pfd, cp, lpf, bias and refbuf around the behavioural oscillator fitted there, extracted iqdiv) gives a model error of 22.02% against the 20% of row model_agreement, where the clean-clone run of 50b5d94 gave 13.28%. Its other rows hold: static offset 10.15 ps, phase error 0.416 ps, ratio 31.9948, correction 1, power 10.62 mW.
+
+The settling run now reaches zero error at cycle 15 and overshoots to +38.4 ps, while the model started alike reaches zero only at cycle 24 and does not overshoot. The model takes its pump from the behavioural pulse run of bench loop's block fits, which has four cycles (about -114, -53, +7 and +67 ps) for three fitted values: the up and down currents in pulses as shares of the DC currents, and a comparison charge beside them. The charges of those four cycles hardly change between the designs below, but the fitted values do, so the fit is poorly conditioned.
+
+| Design, run | up and down share, comparison charge | model error |
+|---|---|---|
+| present steering and reset, earlier force switches and ladder (settling run only, ``python3 -m loop.run_loop --only settling`` with signoff's netlist and this cp) | 0.598, 0.522, -15.76 fC | 17.17% |
+| present pump with a 24 um NMOS and 48 um PMOS middle force switch (bench loop) | 0.548, 0.531, -1.57 fC | 22.02% |
+| present pump (settling run only, as above) | 0.560, 0.514, -8.26 fC | 23.12% |
+| present pump, the model's pulse run widened to eight cycles from -265 ps (model only, not kept) | 0.583, 0.467, -26.4 fC | 19.82% |
+
+With the second row's fit, the model gave 16.52% with both shares raised by 15% and 14.84% with 30%, and 21.65% with C1 raised by the pump's own 0.17 pF on VCP, which the model leaves out (model only, diagnostic). The force switches' kick at release was not the cause: with it removed (third row) the error rose.
+
+Not mended here. The present pump delivers about 5% less in pulses than before (benches/cp_efficiency.sp) and the pulse fit reads 8 to 13% less, which also lowers the model's trimmed bandwidth (6.28 to 7.30 MHz at the three corners against 7.27 to 8.14 MHz before, 6.28 MHz at ss). A pulse fit with more cycles on both sides of zero, or a comparison charge measured on its own at zero error, would condition the model's pump; the trim constant K that puts the bandwidth back at 7.6 MHz is 3432 to 3986 by bench model's notes, against 3300.
+
+The eight-cycle pulse run is now the model's (PULSE_CYCLES and PULSE_START_ERROR in model/fit.py), because it fixes each of the three fitted values by more than one cycle. With it the settling run of bench loop (``python3 -m loop.run_loop --only settling``) gave 20.75% at ss_1v14_125c with signoff's netlist (extracted iqdiv), and 17.31 and 13.99% at tt_1v20_25c and ff_1v26_m40c with the schematic iqdiv. Row model_agreement stays missed at ss and is listed in signoff/pending with these figures.
