@@ -103,8 +103,8 @@ Ports
    * - LOCK
      - out
      - 1
-     - loop locked, the AND of an LCLK flip-flop and the FDIVL-domain
-       watchdog flag (asynchronous output)
+     - loop locked, a flip-flop on the falling edge of FDIVL, set through a
+       synchroniser and cleared asynchronously (asynchronous output)
      - none stated
    * - ERR
      - out
@@ -1039,10 +1039,12 @@ deviation of 3.1 ps and an offset of 5.1 ps (tt_1v20_25c, schematic pump,
 behavioural oscillator). The replica amplifier and the dummy buffer fold an
 NMOS and a PMOS input pair into one cascoded mirror, because two
 complementary halves with mirrors of their own each carry an offset that
-moves across the control range. Up and down now match within 0.61% over VCP
-from 0.3 to 0.9 V and codes 25 to 50 at the three corners, where they drifted
-apart by up to 3.4% toward 0.3 V at ff before (benches/cp_current.sp,
-schematic).
+moves across the control range. The amplifier's NMOS input pair is 1 um by
+2 um, so that it stays in saturation at 0.9 V with a 1.14 V supply at 125 C.
+Up and down match within 0.91, 1.42 and 1.07% over VCP from 0.3 to 0.9 V and
+codes 25 to 63 at tt, ss and ff (bench pump, ``signoff sim``, schematic),
+where they drifted apart by up to 3.4% toward 0.3 V at ff with the first
+amplifiers.
 
 While UP or DN is low, its current is steered into a dummy node of 8 pF,
 which a buffer with a common-source output stage holds at VCP. The first
@@ -1054,15 +1056,20 @@ code (benches/cp_dummy.sp, schematic), and the zero crossings of the charge
 against phase offset lie within 10.7 ps at the three corners
 (benches/cp_charge.sp, schematic).
 
-The steering gates are cross-coupled latches, so the PMOS pair only overlaps
-low, the NMOS pair only overlaps high and the common source nodes never
-float. With a single gate per switch those nodes moved by 0.13 to 0.19 V at
-every edge, and coincident 0.4 ns pulses left -7.4 fC a cycle at code 39.
-With the latches and the rebuilt amplifiers the same bench reads +6.06 fC a
-cycle over the first ten cycles at tt (benches/cp_pulse.sp, schematic), where
-VCP carries the filter ripple during the pulse.
+Each steering pair is driven from a cross-coupled latch with a set and a
+reset gate fed straight from the PFD and one inverter per switch gate. Both
+gates of a pair switch with about 40 ps edges and overlap for about 60 ps,
+so the current changes sides at the mean of the two gate edges whatever the
+switch threshold is at that VCP, and the common source nodes never float.
+With kit gates in front of the latches the threshold's move along VCP made
+the static offset drift from -31 to -57 ps over VCP 0.35 to 0.85 V at tt and
+-39 to -97 ps at ss. It now stays within +0.9 to -5.0 ps at tt, +0.7 to
+-9.4 ps at ss and +4.1 to -0.4 ps at ff (pump pulse bench of bench model,
+schematic; doc/failures/cp-offset-range.md). Every PFD output carries 6 um of
+gate, so UP, UPB, DN and DNB are loaded alike. The drivers take 170 to 190 uW
+at 200 MHz.
 
-In pulses into the real filter the pump delivers only 0.50 to 0.68 of its DC
+In pulses into the real filter the pump delivers only 0.50 to 0.63 of its DC
 current (benches/cp_efficiency.sp at codes 39 and 63 and the three corners,
 schematic). The steering pairs work in triode, so the common node of a pair
 that is on follows VCP, and the charge that moves it returns to the dummy.
@@ -1126,19 +1133,18 @@ PFD reset delay
 ---------------
 
 The PFD is two sg13g2_dfrbp_1 whose clock pins are driven by identical pairs
-of kit inverters. Their reset comes from a NAND and four inverters, which give
-about 0.4 ns of overlap, because a PFD of kit flip-flops needs a delay in its
-reset. The true outputs pass through a transmission gate in place of a second
-inverter, so UP and UPB switch together. Bench pfd_timing gives a reset
-overlap of 417, 588 and 302 ps at tt, ss and ff and UP to UPB alignment
-within 2.1 ps (schematic).
+of kit inverters. Their reset comes from a NAND and two inverters (the second
+an inv_2, since with an inv_1 ngspice found no operating point at ss and
+-40 C), which hold reset 60 to 110 ps past the first Q fall, because a PFD of
+kit flip-flops needs a delay in its reset. With no inverters the overlap
+would shrink by only a further 18 to 40 ps. The true outputs pass through a
+transmission gate in place of a second inverter, so UP and UPB switch
+together. Bench pfd_timing gives a reset overlap of 357, 503 and 259 ps at
+tt, ss and ff, against 417, 588 and 302 ps with four inverters, and UP to
+UPB alignment within 3.6 ps (schematic, doc/pump.rst).
 
 The overlap is kept as short as the pump's switching allows, because the
-pump's slow noise passes with the square of the overlap duty. At ss, with the
-588 ps overlap, the pump gave 767 fs of a 0.81 ps jitter estimate (bench
-model's script at ss with the redesigned oscillator, schematic blocks, model
-estimate). The loop's static offset is 10.80, 12.38 and 17.04 ps at tt, ss and
-ff (clean-clone run of 50b5d94, bench loop, settling run).
+pump's slow noise passes with the square of the overlap duty.
 
 Quadrature divider and its layout
 ---------------------------------
@@ -1256,12 +1262,20 @@ trim rule to the simulated oscillator through one function
 (verif.measure.count_difference), which reads the window from the logic, so
 they trim alike.
 
-Forcing VCP moves the integrating capacitor only through R2, with a time
-constant near 0.37 us. The logic therefore waits SETTLE_CYCLES (185, five
-time constants) after every change of the forced tap before it counts or
-releases the loop. While VTUNE is forced the pump is parked, and VCP stays
-within 0.07 mV of its tap with UP and DN toggling (benches/cp_force.sp at tt,
-ss and ff, schematic).
+While FRC is high the pump forces VCP from a second ladder of eight rppd
+units of about 300 ohm, powered through a PMOS head and an NMOS foot only
+then (about 0.5 mA, none in lock), through wide transmission gates. The
+source is 0.72, 0.85 and 0.61 kohm at the middle tap at tt, ss and ff,
+against 9.5 kohm at tt from the 30 kohm reference ladder before. C2 still
+charges through R2, but VCP now sits within about a tenth of C2's lag from
+the first cycle, so the logic waits only GAIN_SETTLE_CYCLES (16) after a tap
+change before it counts and RELEASE_SETTLE_CYCLES (64) at VDD/2 before FRC
+falls. At the largest step (3/8 to 5/8 of VDD) VTUNE is within 7.6, 8.9 and
+5.7 mV of its tap after 16 cycles and 1.2, 2.3 and 0.3 mV after 64 at tt, ss
+and ff (benches/cp_settle.sp, schematic). The switches and the idle ladder
+leak at most 9.6 nA into VCP in lock over 0.3 to 0.9 V (ss,
+benches/cp_leak.sp, schematic), about 0.12 ps of static offset. While VTUNE
+is forced the pump is parked (benches/cp_force.sp).
 
 Lock detector
 -------------

@@ -50,12 +50,10 @@ PUMP_CODES = (36,)
 PUMP_SWEEP = (0.3, 0.9, 0.15)
 PULSE_PERIOD = 5e-9
 PULSE_RELEASE = 3.5e-9
-# eight counted cycles from about -175 to +245 ps, so that the up share, the down share and the
-# comparison charge are each fixed by more than one cycle
-PULSE_CYCLES = 10
+PULSE_CYCLES = 6
 PULSE_SKIP = 1
 PULSE_ERROR_STEP = 60e-12
-PULSE_START_ERROR = -265e-12
+PULSE_START_ERROR = -205e-12
 # static offset near the ends of the control range: the filter starts at each VCP and FDIV slides
 # by 10 ps a cycle through +/-25 ps, so VCP stays within about 20 mV of its start
 OFFSET_VCP = (0.35, 0.85)
