@@ -46,24 +46,25 @@ not held, and that stands in signoff/pending.
 | tuning_low | osc.f_low_ghz | 6.0860 GHz (ff, -40 C) | at most 6.15 GHz | bench osc, bank end at 0.3 V, -40/25/125 C | schematic oscillator, extracted iqdiv |
 | tuning_high | osc.f_high_ghz | 6.4966 GHz (ss, 125 C) | at least 6.45 GHz | bench osc, bank end at 0.9 V | as above |
 | band_overlap | osc.overlap_pct | 1620% of a step at the MSB join (ff, 125 C) | at least 30% | bench osc (every pair, schematic iqdiv: least 1251%, `make osc-sweep`, doc/oscillator_bands.rst) | as above |
-| bandwidth | model.bw_mhz | 7.95 / 7.55 / 8.14 MHz at 200 MHz, 7.41 / 7.27 / 8.03 MHz at 193.75 MHz | 6 to 10 MHz | bench model, after the logic's trim | model fitted from schematic blocks and the extracted iqdiv |
-| peaking | model.peaking_db | 1.26 dB (ff, 193.75 MHz) | at most 2 dB | bench model | as above |
-| jitter | model.jitter_ps | 0.90 ps (ss, 3.2 GHz) | at most 2 ps | bench model; an estimate from .noise and the impulse sensitivity function, reference taken as -150 dBc/Hz | model with schematic noise sources |
-| lock_time | model.lock_us | 36.24 us (ff, 193.75 MHz) | at most 40 us | bench model, logic in Icarus around the corner's fit, from reset | model and RTL |
-| ref_spur | spur.spur_dbc | -50.34 dBc (ss) | at most -40 dBc (stretch -45) | bench spur, pump in lock at band 2, code 53 | schematic pfd, cp, lpf, bias, refbuf; oscillator gain with the extracted iqdiv |
-| lock_typical, lock_corners | loop.phase_error_ps | 0.853 / 0.564 / 0.393 ps | at most 10 ps | bench loop, settling run (600 ns from a 190 ps error) | schematic pfd, cp, lpf, bias, refbuf; behavioural oscillator and dividers fitted at the corner |
-| static_offset | loop.offset_ps | 10.80 / 12.38 / 17.04 ps | at most 25 ps | bench loop, settling run | as above |
-| ratio_typical, ratio_corners | loop.ratio | 31.9993 / 31.9947 / 31.9962 | 31.99 to 32.01 | bench loop, transistor run (10 cycles started in lock) | whole transistor deck, iqdiv extracted |
+| bandwidth | model.bw_mhz | 6.88 / 6.39 / 7.34 MHz at 200 MHz, 6.65 / 6.28 / 6.67 MHz at 193.75 MHz | 6 to 10 MHz | bench model, after the logic's trim | model fitted from schematic blocks and the extracted iqdiv |
+| peaking | model.peaking_db | 1.39 dB (ff, 193.75 MHz) | at most 2 dB | bench model | as above |
+| jitter | model.jitter_ps | 0.80 ps (ss, 3.2 GHz) | at most 2 ps | bench model; an estimate from .noise and the impulse sensitivity function, reference taken as -150 dBc/Hz | model with schematic noise sources |
+| lock_time | model.lock_us | 34.23 us (tt, 193.75 MHz) | at most 40 us | bench model, logic in Icarus around the corner's fit, from reset | model and RTL |
+| ref_spur | spur.spur_dbc | -71.72 dBc (ss) | at most -40 dBc (stretch -45) | bench spur, pump in lock at band 2, code 53 | schematic pfd, cp, lpf, bias, refbuf; oscillator gain with the extracted iqdiv |
+| lock_typical, lock_corners | loop.phase_error_ps | 0.487 / 0.415 / 0.199 ps | at most 10 ps | bench loop, settling run (600 ns from a 190 ps error) | schematic pfd, cp, lpf, bias, refbuf; behavioural oscillator and dividers fitted at the corner |
+| static_offset | loop.offset_ps | 7.59 / 10.16 / 2.96 ps | at most 25 ps | bench loop, settling run | as above |
+| ratio_typical, ratio_corners | loop.ratio | 31.9973 / 31.9948 / 31.9926 | 31.99 to 32.01 | bench loop, transistor run (10 cycles started in lock) | whole transistor deck, iqdiv extracted |
 | correction | loop.correction_sign | 1 / 1 / 1 | 1 | bench loop, transistor run | as above |
-| model_agreement | loop.model_error_pct | 8.47 / 13.28 / 7.89% | at most 20% | bench loop, model against the settling run cycle by cycle | model against the settling run |
-| power | loop.power_mw | 13.05 mW (tt; 10.46 at ss, 15.47 at ff) | at most 30 mW (stretch 18 mW) | bench loop, transistor run | whole transistor deck, iqdiv extracted |
+| static_offset_drift | model.offset_drift_ps | 4.93 / 9.46 / 4.15 ps | at most 25 ps | bench model, pump pulse bench started at VCP 0.35 and 0.85 V | schematic refbuf, pfd, cp, lpf and bias, fitted in the model's block runs |
+| model_agreement | loop.model_error_pct | 15.41 / 23.12 / 15.81%, missed at ss (in signoff/pending) | at most 20% | bench loop, model against the settling run cycle by cycle | model against the settling run |
+| power | loop.power_mw | 13.23 mW (tt; 10.62 at ss, 15.67 at ff) | at most 30 mW (stretch 18 mW) | bench loop, transistor run | whole transistor deck, iqdiv extracted |
 | iq_spacing | iq.phase_deg | missed: 84.89 to 95.28 deg at tt, 85.92 to 95.02 at ff (sigma 3.32 and 3.06), 71.28 to 115.71 at ss (29 samples; sample 25 skips a cycle) | 88.5 to 91.5 deg, every sample | bench iq, 30 mismatch samples a corner, oscillator at the band nearest 6.4 GHz | extracted iqdiv, schematic oscillator and loads |
 | duty | iq.duty_pct | 49.34 to 50.86% at tt, 50.47 to 51.09% at ff; missed at ss (37.11 to 56.30% in the 29 samples that divide) | 48 to 52%, every sample | bench iq, the same runs | as above |
 | iqdiv_spacing | iqdiv.phase_deg | 90.53 deg (tt, -40 C); 90.53 / 90.25, 90.39 / 90.20, 90.35 / 90.21 at -40 / 125 C (at ss the block still wobbles by about 0.5 degree, doc/failures/iqdiv-block-slow-cold-settle.md) | 88.5 to 91.5 deg | bench iqdiv in signoff/iqdiv.toml, the block alone at 6.4 GHz, no mismatch | extracted iqdiv |
-| logic_bench | logic.required_failures | 0 of 17 cases | 0 | logic bench, cocotb in Icarus around five parameter sets | RTL and model |
+| logic_bench | logic.required_failures | 0 of 26 cases | 0 | logic bench, cocotb in Icarus around five parameter sets | RTL and model |
 | logic_reset | logic.reset_unknown_outputs | 0 | 0 | logic bench, reset test in Icarus | RTL |
-| logic_setup | flow.setup_slack_ns | 0.5172 ns (slow Liberty; 1.9161 ns fast) | at least 0 ns | bench flow, ORFS on sg13g2_stdcell, 5% derate early and late, one Liberty corner at a time | routed logic, OpenRCX parasitics |
-| logic_hold | flow.hold_slack_ns | 0.1013 ns (fast Liberty; 0.3102 ns slow) | at least 0 ns | bench flow | as above |
+| logic_setup | flow.setup_slack_ns | 0.4587 ns (slow Liberty) | at least 0 ns | bench flow, ORFS on sg13g2_stdcell, 5% derate early and late, one Liberty corner at a time | routed logic, OpenRCX parasitics |
+| logic_hold | flow.hold_slack_ns | 0.0943 ns (fast Liberty) | at least 0 ns | bench flow | as above |
 | logic_route | flow.route_violations | 0 | 0 | bench flow, detailed route | routed logic |
 
 Rows iq_spacing and duty are open in signoff/pending with their attempts.
