@@ -16,11 +16,11 @@ the calibration logic picks the band, measures the oscillator gain and trims
 the pump current, so the closed-loop bandwidth sits near 7.6 MHz in either
 bin. The IP runs from 1.2 V plus or minus 5% over -40 to 125 C.
 
-In the clean-clone run of commit 50b5d94 the analog blocks drew 13.05 mW at
+In the clean-clone run of commit b43d064 the analog blocks drew 13.23 mW at
 tt_1v20_25c in lock while driving the strobe-path load (bench loop, transistor
 run, whole transistor deck with the extracted iqdiv). The calibration logic is
-not in that deck. Routed by the kit's OpenROAD flow it holds 1992 standard
-cells with 32289 um2 of cell area (bench flow). The quadrature divider
+not in that deck. Routed by the kit's OpenROAD flow it holds 2537 standard
+cells with 38547 um2 of cell area (bench flow). The quadrature divider
 with its four buffers (iqdiv) is the one drawn block, at 75.4 by 82.05 um
 (6187 um2). The coil stays a pi model outside the layout and the other blocks
 have no layout yet, so the area of the IP is not known.
@@ -685,7 +685,7 @@ iqdiv_spacing at -40 and 125 C.
      - -40 C
      - bcs
 
-The figures below come from the clean-clone run of commit 50b5d94
+The figures below come from the clean-clone run of commit b43d064
 (``make test``, that is ``signoff run`` on signoff/iqdiv.toml and
 signoff/topquadclock.toml, with iqdiv extracted from its layout, capacitance
 only, in every bench). Where that run records only the worst figure over the
@@ -725,22 +725,22 @@ corners, the figure stands under its corner and the other corners read met.
      - schematic oscillator, extracted iqdiv
    * - bandwidth
      - 6 to 10 MHz after trim
-     - 7.95 MHz at 200 MHz, 7.41 MHz at 193.75 MHz
-     - 7.55 and 7.27 MHz
-     - 8.14 and 8.03 MHz
+     - 6.88 MHz at 200 MHz, 6.65 MHz at 193.75 MHz
+     - 6.39 and 6.28 MHz
+     - 7.34 and 6.67 MHz
      - bench model, after the logic's trim
      - model fitted from schematic blocks and the extracted iqdiv
    * - peaking
      - at most 2 dB after trim
      - met
      - met
-     - 1.26 dB at 193.75 MHz (worst)
+     - 1.39 dB at 193.75 MHz (worst)
      - bench model
      - model, as above
    * - jitter
      - at most 2 ps rms, 10 kHz to 100 MHz, 3.2 and 3.1 GHz outputs
      - met
-     - 0.90 ps at 3.2 GHz (worst)
+     - 0.80 ps at 3.2 GHz (worst)
      - met
      - bench model, estimate from .noise and the impulse sensitivity
        function, reference taken as -150 dBc/Hz
@@ -749,13 +749,13 @@ corners, the figure stands under its corner and the other corners read met.
      - at most 40 us from reset
      - met
      - met
-     - 36.24 us at 193.75 MHz (worst)
+     - 34.23 us at 193.75 MHz (worst)
      - bench model, logic in Icarus around the corner's fit
      - model and RTL
    * - ref_spur
      - at most -40 dBc at ss_1v14_125c
      - not judged
-     - -50.34 dBc
+     - -71.72 dBc
      - not judged
      - bench spur, pump in lock at band 2 and code 53
      - schematic pfd, cp, lpf, bias and refbuf, oscillator gain with the
@@ -763,7 +763,7 @@ corners, the figure stands under its corner and the other corners read met.
    * - ref_spur_stretch
      - at most -45 dBc (stretch, gates nothing)
      - not judged
-     - -50.34 dBc, met
+     - -71.72 dBc, met
      - not judged
      - as ref_spur
      - as ref_spur
@@ -785,24 +785,31 @@ corners, the figure stands under its corner and the other corners read met.
      - as iq_spacing
    * - lock_typical, lock_corners
      - at most 10 ps (lock_typical at tt alone)
-     - 0.853 ps
-     - 0.564 ps
-     - 0.393 ps
+     - 0.487 ps
+     - 0.415 ps
+     - 0.199 ps
      - bench loop, settling run, 600 ns from a 190 ps error
      - schematic pfd, cp, lpf, bias and refbuf, behavioural oscillator and
        dividers fitted at the corner
    * - static_offset
      - at most 25 ps
-     - 10.80 ps
-     - 12.38 ps
-     - 17.04 ps
+     - 7.59 ps
+     - 10.16 ps
+     - 2.96 ps
      - bench loop, settling run
      - as lock_corners
+   * - static_offset_drift
+     - at most 25 ps (project row)
+     - 4.93 ps
+     - 9.46 ps
+     - 4.15 ps
+     - bench model, pump pulse bench started at VCP 0.35 and 0.85 V
+     - schematic refbuf, pfd, cp, lpf and bias
    * - ratio_typical, ratio_corners
      - 31.99 to 32.01 (ratio_typical at tt alone)
-     - 31.9993
-     - 31.9947
-     - 31.9962
+     - 31.9973
+     - 31.9948
+     - 31.9926
      - bench loop, transistor run, ten reference cycles started in lock
      - whole transistor deck, extracted iqdiv
    * - correction
@@ -814,28 +821,28 @@ corners, the figure stands under its corner and the other corners read met.
      - whole transistor deck, extracted iqdiv
    * - model_agreement
      - at most 20%
-     - 8.47%
-     - 13.28%
-     - 7.89%
+     - 15.41%
+     - 23.12%, missed (signoff/pending)
+     - 15.81%
      - bench loop, model against the settling run cycle by cycle
      - model against the schematic settling run
    * - power
      - at most 30 mW at tt_1v20_25c
-     - 13.05 mW
-     - 10.46 mW (not judged)
-     - 15.47 mW (not judged)
+     - 13.23 mW
+     - 10.62 mW (not judged)
+     - 15.67 mW (not judged)
      - bench loop, transistor run
      - whole transistor deck, extracted iqdiv
    * - power_stretch
      - at most 18 mW at tt_1v20_25c (stretch, gates nothing)
-     - 13.05 mW, met
+     - 13.23 mW, met
      - not judged
      - not judged
      - as power
      - as power
    * - logic_bench
      - 0 failed cases
-     - 0 of 17 cases
+     - 0 of 26 cases
      - one run without a corner
      - one run without a corner
      - logic bench, cocotb in Icarus around five parameter sets that span
@@ -850,17 +857,17 @@ corners, the figure stands under its corner and the other corners read met.
      - RTL
    * - logic_setup
      - setup slack at least 0 ns
-     - 0.5172 ns
-     - slow_1p08V_125C Liberty, 0.5172 ns
-     - fast_1p32V_m40C Liberty, 1.9161 ns
+     - 0.4587 ns
+     - slow_1p08V_125C Liberty, 0.4587 ns
+     - fast_1p32V_m40C Liberty, 1.9043 ns
      - bench flow, the ORFS flow on sg13g2_stdcell to a routed block, 5%
        derate early and late, one corner loaded at a time
      - routed logic with OpenRCX parasitics
    * - logic_hold
      - hold slack at least 0 ns
-     - 0.1013 ns
-     - slow_1p08V_125C Liberty, 0.3102 ns
-     - fast_1p32V_m40C Liberty, 0.1013 ns
+     - 0.0943 ns
+     - slow_1p08V_125C Liberty, 0.2965 ns
+     - fast_1p32V_m40C Liberty, 0.0943 ns
      - bench flow
      - as logic_setup
    * - logic_route
