@@ -33,13 +33,16 @@ the corners it is judged at (tt_1v20_25c, ss_1v14_125c and ff_1v26_m40c
 unless the row names one), the run that made it and what it comes from. The
 figures come from `make test` (`signoff run` of signoff/iqdiv.toml and
 signoff/topquadclock.toml) on a clean clone, with iqdiv extracted from
-build/layout/iqdiv.gds (capacitance only) in every bench, at commit 50b5d94.
-That run (`.ci/run`) took 2499 s and 187.5 CPU minutes on eight cores.
-Earlier clean-clone runs took 174.4 CPU minutes (b6fdaa5) and 189.4
-(4ed1f59) before benches flow and pump were added, and 275.1 (9344b12, with
-the benches of today, on the host of an earlier session, which ran the same
-benches about 1.45 times slower), so the 150 CPU minutes that CI may use are
-not held, and that stands in signoff/pending.
+build/layout/iqdiv.gds (capacitance only) in every bench, at commit b43d064.
+That run (`.ci/run`) took 1652 s and 116.5 CPU minutes on eight cores and
+ended with exit 2: every row below holds or stands in signoff/pending, but
+the planted fault spur_c1_to_vtune is no longer caught by row ref_spur since
+the pump change (doc/failures/spur-fault-after-pump-change.md), so CI is not
+green. The oscillator, iq and iqdiv figures equal those of the clean-clone
+run of 50b5d94, whose blocks they use. Earlier clean-clone runs took 174.4
+CPU minutes (b6fdaa5), 189.4 (4ed1f59) and 187.5 (50b5d94), so the 150 CPU
+minutes that CI may use are not yet shown on two runs, and that stands in
+signoff/pending.
 
 | Row | Figure | Worst (per corner tt / ss / ff) | Limit | Run | From |
 |---|---|---|---|---|---|
@@ -123,9 +126,11 @@ loop edge by edge around the calibration logic.
 
 Four planted faults are run by `signoff run`, each a patch applied to a
 copy: C2 drawn at a quarter of its area (row peaking, bench model), C1's
-lower plate drawn on VTUNE in place of ground (row ref_spur, bench spur,
--38.29 dBc at ss_1v14_125c), a
-lock detector that restarts its comparison every window (row logic_bench),
+lower plate drawn on VTUNE in place of ground (row ref_spur, bench spur;
+-38.29 dBc at ss_1v14_125c with the earlier pump, but -60.42 dBc with the
+present one, so the run of b43d064 failed on it), a
+lock detector that forgets a slip at the end of its own window (row
+logic_bench),
 and a via left out of the layout script under the slave latch's IP input
 (LVS of signoff/iqdiv.toml).
 
