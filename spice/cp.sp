@@ -211,8 +211,8 @@ xmforcephigh VCP forcehighb force5 VDD sg13_lv_pmos w=48u l=0.13u ng=6 as=11.65p
 
 * force ladder, powered only while FRC is high
 * 0.6 to 0.9 kohm at each tap with its switch, so VCP holds its tap within a tenth of the lag of C2 behind R2
-xinvforceoff forceoff FRC VDD VSS sg13g2_inv_2
-xinvforceon forceon forceoff VDD VSS sg13g2_inv_2
+xinvforceoff forceoff FRC VDD VSS sg13g2_inv_2  $ drives the 128 um head
+xinvforceon forceon forceoff VDD VSS sg13g2_inv_2  $ drives the 40 um foot
 xmforcehead forcetop forceoff VDD VDD sg13_lv_pmos w=128u l=0.13u ng=16 as=26.21p ad=24.32p ps=150.6u pd=134.1u  $ about 20 ohm, off in lock
 xrforce7 forcetop force7 VSS rppd w=4u l=4.2u  $ 20 ohm short of the unit for the head, so the taps stay within 1 mV
 xrforce6 force7 force6 VSS rppd w=4u l=4.5u  $ about 300 ohm, 0.5 mA through 2.4 kohm while forcing
