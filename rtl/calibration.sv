@@ -31,6 +31,7 @@ module calibration #(
     output logic        err,
     output logic        track,
     output logic        gain_fault,
+    output logic        trim_saturated,
     output logic [3:0]  state_code,
     output logic [13:0] search_count,
     output logic [13:0] count_low,
@@ -140,8 +141,9 @@ module calibration #(
     assign trim_divisor = {2'b00, gain_counts, 1'b0};
     assign trim_keep = trim_remainder >= trim_divisor && trim_code != 6'd63;
 
-    logic restart_search;
-    assign restart_search = state == IDLE || state == MANUAL || restart || stall_event
+    logic new_calibration, restart_search;
+    assign new_calibration = state == IDLE || state == MANUAL || restart;
+    assign restart_search = new_calibration || stall_event
                             || (state == TRACK && (lost || (!locked && timer == '0)));
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -161,6 +163,7 @@ module calibration #(
             clr <= 1'b1;
             err <= 1'b0;
             gain_fault <= 1'b0;
+            trim_saturated <= 1'b0;
             search_count <= '0;
             count_low <= '0;
             count_high <= '0;
@@ -195,6 +198,11 @@ module calibration #(
             clr <= 1'b1;
             err <= 1'b0;
             trim_busy <= 1'b0;
+
+            // A search after a loss of lock keeps the flag of the trim in use until its own
+            // trim ends, so a saturated trim that never locks still shows between retries.
+            if (new_calibration)
+                trim_saturated <= 1'b0;
         end else begin
             case (state)
                 SEARCH, VERIFY, GAIN_LOW, GAIN_HIGH: begin
@@ -309,6 +317,7 @@ module calibration #(
                         end else begin
                             trim_busy <= 1'b0;
                             icp <= (trim_code == '0) ? 6'd1 : trim_code;
+                            trim_saturated <= trim_code <= 6'd1 || trim_code == 6'd63;
                         end
                     end
                     if (timer == '0 && !trim_busy) begin

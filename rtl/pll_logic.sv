@@ -55,7 +55,7 @@ module pll_logic #(
     logic [7:0] slip_count;
 
     logic        locked, lost, slip, stall_event, gap, track;
-    logic        gain_fault;
+    logic        gain_fault, trim_saturated;
     logic [3:0]  state_code;
     logic [13:0] search_count, count_low, count_high;
 
@@ -112,7 +112,7 @@ module pll_logic #(
                 ADDR_SEARCH_COUNT: REG_RDATA <= {2'd0, search_count};
                 ADDR_COUNT_LOW:    REG_RDATA <= {2'd0, count_low};
                 ADDR_COUNT_HIGH:   REG_RDATA <= {2'd0, count_high};
-                ADDR_STATUS:       REG_RDATA <= {8'd0, state_code, gain_fault, loss, ERR, locked};
+                ADDR_STATUS:       REG_RDATA <= {7'd0, trim_saturated, state_code, gain_fault, loss, ERR, locked};
                 ADDR_SLIP_COUNT:   REG_RDATA <= {8'd0, slip_count};
                 default:           REG_RDATA <= '0;
             endcase
@@ -158,6 +158,7 @@ module pll_logic #(
         .err(ERR),
         .track(track),
         .gain_fault(gain_fault),
+        .trim_saturated(trim_saturated),
         .state_code(state_code),
         .search_count(search_count),
         .count_low(count_low),

@@ -1,5 +1,7 @@
 from pathlib import Path
 
+import numpy as np
+
 from verif.bench import SINGLE, plan
 
 
@@ -46,3 +48,24 @@ def test_reference_gaps_lie_between_the_gap_detector_and_the_watchdog():
     for case in gaps:
         period = 1 / case["reference_hz"]
         assert 4 * period < case["gap"] < 15 * period
+
+
+def test_trim_saturated_gains_reach_both_ends_of_the_code_range():
+    from model.fit import searched_bands, trim_code
+    from model.oscillator import Oscillator
+    from model.params import load
+    from model.span import scale_gain
+
+    cases, _ = plan([Path("tests/cases/model_tt_1v20_25c.json")])
+    case = next(case for case in cases if case["kind"] == "trim_saturated")
+    codes = []
+    for gain in case["gains"]:
+        params = scale_gain(load(case["params"]), gain)
+        oscillator = Oscillator(params)
+        vdd = float(params["corner"]["vdd"])
+        # the steepest scaled tank has no frequency near the top rail, which the search never visits
+        with np.errstate(invalid="ignore"):
+            band = searched_bands(oscillator, vdd / 2)[0]
+            codes.append(trim_code(oscillator.frequency(band, 3 * vdd / 8),
+                                   oscillator.frequency(band, 5 * vdd / 8), case["reference_hz"]))
+    assert sorted(codes) == [1, 63]

@@ -16,7 +16,8 @@ BINS = {"200": 200e6, "193p75": 193.75e6}
 SINGLE = ("end_band", "error_reference_high", "error_reference_low", "drift_low",
           "reference_stopped", "bin_change", "bin_change_search_msb", "bin_change_search_middle",
           "bin_change_search_last", "reference_gap_search_msb", "reference_gap_search_middle",
-          "reference_gap_search_last", "single_slip", "double_slip", "oscillator_off")
+          "reference_gap_search_last", "single_slip", "double_slip", "oscillator_off",
+          "trim_saturated")
 
 
 def plan(sets):
@@ -63,6 +64,10 @@ def plan(sets):
              delay=1e-6, spacing=0.43e-6, within=0.5e-6),
         dict(name="oscillator_off", kind="oscillator_off", params=typical, reference_hz=193.75e6,
              within=0.1e-6, watch=1e-6),
+
+        # half the gain trims to 63 with N5 - N3 near 31, fifty times the gain to 1 near 3100
+        dict(name="trim_saturated", kind="trim_saturated", params=typical, reference_hz=200e6,
+             gains=(0.5, 50.0), within=40e-6),
     ]
     return cases, []
 

@@ -6,6 +6,7 @@ import cocotb
 
 from model.loop import Loop
 from model.params import load
+from model.span import scale_gain
 from verif import sim
 from verif.harness import Harness
 from verif.measure import NoLock, band_steps, lock_time, trim_code
@@ -18,14 +19,21 @@ RELEASE = 100e-9
 CONTROL = 0x0
 STATUS = 0x8
 SLIP_COUNT = 0x9
+ERROR = 0x2
 LOSS = 0x4
+GAIN_FAULT = 0x8
+SATURATED = 0x100
 ENABLES = 0x7
+RESTART = 0x10
+TRACKING = 6
 TUNING_RANGE = (0.3, 0.9)
 BAND_TOLERANCE = 2
 
 
 def new_loop(case, reference_hz):
     params = load(case["params"])
+    if "gain" in case:
+        params = scale_gain(params, case["gain"])
     return Loop(params, reference_hz=reference_hz, oscillator_phase=case.get("oscillator_phase", 0.25))
 
 
@@ -442,11 +450,86 @@ async def oscillator_off_case(dut, case):
     return result
 
 
+async def trimmed(dut, case, reference_hz):
+    """Reset, release and run until FRC falls after the trim.
+
+    Returns the harness and the time of that fall from the release, or None.
+    """
+    loop = new_loop(case, reference_hz)
+    harness = Harness(dut, loop, seed=case.get("seed", 1))
+    await harness.start()
+    harness.release_reset(RELEASE)
+    await harness.run_until(RELEASE + case["within"], stop=lambda h: h.outputs.get("FRC") == 0)
+    release = harness.first_fall("FRC", RELEASE)
+    return harness, None if release is None else release - RELEASE
+
+
+async def trim_saturated_case(dut, case):
+    """The saturation bit clear after an ordinary lock, and set by trims driven to 63 and to 1.
+
+    The oscillator gain is scaled about VDD/2, so the band search ends as at the
+    typical gain and only the count difference moves. At fifty times the gain the
+    tank has no frequency above about 0.9 V, so STATUS is read and the restart
+    written within a few cycles of FRC falling, before VTUNE can move.
+    """
+    reference_hz = case["reference_hz"]
+    constant = int(dut.K.value)
+    problems, runs = [], []
+
+    # ordinary lock
+    harness, lock_us = await acquire(dut, case, reference_hz)
+    result = judge(dut, harness, reference_hz, lock_us)
+    problems += result["problems"]
+    status = await harness.read_register(STATUS)
+    if status & SATURATED:
+        problems.append(f"saturation bit set after a lock at ICP {result['icp']}")
+    runs.append(dict(gain=1.0, icp=result["icp"], status=status, lock_us=lock_us))
+
+    # gains scaled to either end of the code range
+    for gain in case["gains"]:
+        harness, trim_s = await trimmed(dut, dict(case, gain=gain), reference_hz)
+        wanted = 63 if gain < 1 else 1
+        icp = harness.outputs.get("ICP")
+        low = [item["count"] for item in harness.counts if item["fsel"] == 1]
+        high = [item["count"] for item in harness.counts if item["fsel"] == 2]
+        difference = high[-1] - low[-1] if low and high else None
+        run = dict(gain=gain, icp=icp, difference=difference,
+                   trim_us=None if trim_s is None else trim_s * 1e6)
+        runs.append(run)
+        problems += harness.violations[:3]
+        if trim_s is None:
+            problems.append(f"no trim ended within {case['within'] * 1e6:.0f} us at gain x{gain}")
+            continue
+        try:
+            rule = trim_code(harness.counts, constant)
+        except ValueError as error:
+            rule = str(error)
+        if icp != wanted or rule != wanted:
+            problems.append(f"ICP {icp} at gain x{gain}, the trim rule gives {rule}, not {wanted}")
+        status = run["status"] = await harness.read_register(STATUS)
+        if not status & SATURATED:
+            problems.append(f"saturation bit clear after the trim to {icp} at gain x{gain}")
+        if status & (GAIN_FAULT | ERROR) or (status >> 4) & 0xF != TRACKING:
+            problems.append(f"status 0x{status:04x} after the trim at gain x{gain}")
+        await harness.write_register(CONTROL, ENABLES | RESTART)
+        again = run["restarted"] = await harness.read_register(STATUS)
+        if again & SATURATED:
+            problems.append(f"saturation bit still set after a restart at gain x{gain}")
+
+    result = dict(runs=runs, passed=not problems)
+    result["detail"] = "; ".join(problems) or "; ".join(
+        [f"bit clear after lock in {runs[0]['lock_us']:.2f} us at ICP {runs[0]['icp']}"]
+        + [f"gain x{run['gain']:g}, N5 - N3 = {run['difference']}, ICP {run['icp']} and bit set "
+           f"{run['trim_us']:.2f} us after the release, cleared by a restart" for run in runs[1:]])
+    return result
+
+
 CASES = dict(lock=lock_case, end_band=end_band_case, error=error_case, drift=drift_case,
              stopped=stopped_case, bin_change=bin_change_case,
              bin_change_search=bin_change_search_case,
              reference_gap_search=reference_gap_search_case, single_slip=single_slip_case,
              double_slip=double_slip_case, oscillator_off=oscillator_off_case,
+             trim_saturated=trim_saturated_case,
              registers=lambda dut, case: register_case(dut))
 
 

@@ -14,6 +14,9 @@ RESET_VALUES = {CONTROL: 0x0007, MANUAL_BAND: 0x0040, MANUAL_ICP: 0x0023, BAND: 
 WRITABLE = {CONTROL: 0x000F, MANUAL_BAND: 0x007F, MANUAL_ICP: 0x003F}
 READ_ONLY = (BAND, ICP, SEARCH_COUNT, COUNT_LOW, COUNT_HIGH)
 GAIN_COUNTS = 58
+LOSS = 0x0004
+GAIN_FAULT = 0x0008
+SATURATED = 0x0100
 
 
 class Bus:
@@ -50,8 +53,8 @@ async def divided_clock(dut, running):
         await Timer(2500, unit="ps")
 
 
-async def ideal_fcount(dut, log):
-    """Counts of exactly 8W at mid-rail, and GAIN_COUNTS more at the upper tap than the lower."""
+async def ideal_fcount(dut, log, gain):
+    """Counts of exactly 8W at mid-rail, and gain["counts"] more at the upper tap than the lower."""
     cycles = 0
     while True:
         await RisingEdge(dut.LCLK)
@@ -63,7 +66,7 @@ async def ideal_fcount(dut, log):
         if gate:
             cycles += 1
         elif cycles:
-            value = 8 * cycles + (GAIN_COUNTS if fsel == 2 else 0)
+            value = 8 * cycles + (gain["counts"] if fsel == 2 else 0)
             log.append((cycles, fsel, value))
             dut.Q.value = value
             cycles = 0
@@ -95,7 +98,9 @@ async def register_case(dut):
     clock.start()
     running = {"on": True, "skip": 0}
     counts = []
-    tasks = [cocotb.start_soon(divided_clock(dut, running)), cocotb.start_soon(ideal_fcount(dut, counts))]
+    gain = {"counts": GAIN_COUNTS}
+    tasks = [cocotb.start_soon(divided_clock(dut, running)),
+             cocotb.start_soon(ideal_fcount(dut, counts, gain))]
     bus = Bus(dut)
     for _ in range(4):
         await RisingEdge(dut.LCLK)
@@ -110,7 +115,7 @@ async def register_case(dut):
     for address, value in RESET_VALUES.items():
         wanted = 0 if address == CONTROL else value
         expect(f"reset value of register {address}", await bus.read(address), wanted)
-    expect("status after reset", await bus.read(STATUS) & 0x000F, 0)
+    expect("status after reset", await bus.read(STATUS) & 0x010F, 0)
     for address in range(10, 16):
         expect(f"unused address {address}", await bus.read(address), 0)
 
@@ -126,6 +131,9 @@ async def register_case(dut):
     for address in READ_ONLY:
         await bus.write(address, 0xFFFF ^ before[address])
         expect(f"read-only register {address}", await bus.read(address), before[address])
+    status = await bus.read(STATUS)
+    await bus.write(STATUS, 0xFFFF ^ LOSS)
+    expect("status after writing its read-only bits", await bus.read(STATUS), status)
 
     # manual mode drives the codes and closes the loop at once
     await bus.write(MANUAL_BAND, 0x55)
@@ -181,16 +189,48 @@ async def register_case(dut):
     if not await wait_for(dut, "LOCK", 1, 400):
         failures.append("LOCK did not rise after calibration")
     status = await bus.read(STATUS)
-    expect("status after calibration", status & 0xF, 0x1)
+    expect("status after calibration", status & 0x010F, 0x1)
     expect("state after calibration", (status >> 4) & 0xF, 6)
 
-    # restart reads back as zero and starts a new search
+    # restart reads back as zero and starts a new search, here with N5 equal to N3
+    gain["counts"] = 0
     await bus.write(CONTROL, 0x0017)
     expect("control after restart", await bus.read(CONTROL), 0x0007)
     await RisingEdge(dut.LCLK)
     await ReadOnly()
     expect("FRC after restart", int(dut.FRC.value), 1)
     expect("LOCK after restart", int(dut.LOCK.value), 0)
+
+    # saturation bit, set by a trim that ends at 1 or 63 and cleared as each calibration starts
+    constant = int(dut.K.value)
+
+    async def trimmed(counts):
+        if not await wait_for(dut, "FRC", 0, 6000):
+            failures.append(f"the pump was never released at {counts} counts")
+        wanted = pump_code(counts, constant)
+        expect(f"pump code at {counts} counts", await bus.read(ICP), wanted)
+        expect(f"status at {counts} counts", await bus.read(STATUS) & (SATURATED | GAIN_FAULT),
+               (SATURATED if wanted in (1, 63) else 0) | (GAIN_FAULT if counts <= 0 else 0))
+
+    await trimmed(0)
+    await bus.write(CONTROL, 0x000F)
+    expect("saturation bit in manual mode", await bus.read(STATUS) & SATURATED, SATURATED)
+
+    # the lowest difference that trims to 1, and the two either side of the top code
+    gain["counts"] = 2201
+    await bus.write(CONTROL, 0x0007)
+    expect("saturation bit after leaving manual mode", await bus.read(STATUS) & SATURATED, 0)
+    await trimmed(2201)
+    gain["counts"] = 53
+    await bus.write(CONTROL, 0x0017)
+    expect("saturation bit after a restart", await bus.read(STATUS) & SATURATED, 0)
+    await trimmed(53)
+    gain["counts"] = 52
+    await bus.write(CONTROL, 0x0017)
+    await trimmed(52)
+    await bus.write(CONTROL, 0x0000)
+    await bus.write(CONTROL, 0x0007)
+    expect("saturation bit after enabling again", await bus.read(STATUS) & SATURATED, 0)
 
     for task in tasks:
         task.cancel()
