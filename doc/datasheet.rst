@@ -256,6 +256,12 @@ and rtl/pll_logic.sv.
      - 0
      - r
      - sequencer state
+   * -
+     -
+     - [8]
+     - 0
+     - r
+     - trim saturated
    * - 0x9
      - SLIP_COUNT
      - [7:0]
@@ -302,6 +308,13 @@ Status bits
    * - [7:4]
      - state
      - The sequencer state, coded as in the table below.
+   * - [8]
+     - trim saturated
+     - The last trim ended at code 1 or 63, a gain fault included, so ICP
+       could not follow the measured gain. It is cleared when a calibration
+       is started by reset, a restart, setting the enables again or leaving
+       manual mode, and it is kept through a search after a loss of lock
+       until that search's own trim ends.
 
 .. list-table::
    :header-rows: 1
@@ -366,7 +379,8 @@ The user must do the following:
    of the logic bench took 32.84 to 34.23 us over the parameter sets in
    tests/cases at both bins (RTL around the loop model, not yet from a
    clean-clone run).
-4. Read STATUS. A calibrated part reads state 6 with bits [1] and [3] clear.
+4. Read STATUS. A calibrated part reads state 6 with bits [1], [3] and [8]
+   clear.
    ERR high, or state 7, means that no band reaches the reference.
 5. Watch LOCK, or poll STATUS bit [2], for loss of lock. The logic recovers
    on its own, and writing 1 to bit [2] clears the record.
@@ -440,9 +454,19 @@ VCP through a low-impedance tap source and VTUNE follows within a tenth of
 the lag of C2. VTUNE is then forced back to VDD/2 and ICP is set to
 round(K / (N5 - N3)) with K = 3300, halves rounded up and the result held to
 1 to 63. A difference of zero or less gives 63 and sets the gain fault bit.
+A trim that ends at code 1 or 63, after a gain fault too, sets STATUS bit
+[8], because the loop bandwidth is then no longer held by the trim.
 FRC falls RELEASE_SETTLE_CYCLES (64, about 2.5 time constants of C2 through
 R2) after the return to VDD/2, with FSEL at 00, so the pump is released
 together with VTUNE close to mid-rail.
+
+Case trim_saturated of the logic bench scales the oscillator gain of the
+typical set about VDD/2, so the band search ends as before and only N5 - N3
+moves. At half the gain N5 - N3 was 32 and the trim ended at 63, and at fifty
+times the gain it was 3140 and the trim ended at 1. Both trims ended 31.53 us
+after the release of RST_N with bit [8] set, and a restart cleared it. The
+unscaled set locked at ICP 53 with the bit clear (RTL around the loop model
+at tt_1v20_25c and 200 MHz, not yet from a clean-clone run).
 
 Tracking and lock detection
 ---------------------------

@@ -48,7 +48,7 @@ After the search one more 256-cycle count is taken at the chosen band. It is a m
 
 A reference gap during a count stretches its window, so such windows are counted again. A gap detector in the FDIVL domain counts FDIVL cycles since the last toggle of an LCLK flip-flop and reports more than three of them to the LCLK domain through a toggle and a two-flip-flop synchroniser. A gap reported between CLEAR and the decision marks the window as broken, and the window is repeated at the same band and tap with no further wait. A single missing reference edge stays below the threshold, and a gap of 16 FDIVL cycles or more is left to the watchdog, which restarts the search. The detector relies on FDIVL running below 1.5 times the reference during calibration, which holds over the bank for both bins in the parameter sets (at most 1.14 times).
 
-The gain is measured with VTUNE forced to 3VDD/8 and then 5VDD/8, a 768-cycle count at each (N3 and N5). VTUNE is then forced back to VDD/2 and ICP is set to round(K / (N5 - N3)), with halves rounded up and the result held to 1..63. A difference of zero or less gives 63 and sets the gain fault bit. Each count at a new tap starts GAIN_SETTLE_CYCLES (16) after the tap changes, and FRC falls RELEASE_SETTLE_CYCLES (64) after the return to VDD/2. FSEL is always 00 when FRC falls, so the pump is released together with VTUNE.
+The gain is measured with VTUNE forced to 3VDD/8 and then 5VDD/8, a 768-cycle count at each (N3 and N5). VTUNE is then forced back to VDD/2 and ICP is set to round(K / (N5 - N3)), with halves rounded up and the result held to 1..63. A difference of zero or less gives 63 and sets the gain fault bit. A trim that ends at code 1 or 63, after a gain fault too, sets the saturation bit of STATUS. The bit is cleared when a calibration is started by reset, a restart, setting the enables again or leaving manual mode. A search after a loss of lock keeps it until its own trim ends, so that a saturated trim which never locks still shows between the retries. Each count at a new tap starts GAIN_SETTLE_CYCLES (16) after the tap changes, and FRC falls RELEASE_SETTLE_CYCLES (64) after the return to VDD/2. FSEL is always 00 when FRC falls, so the pump is released together with VTUNE.
 
 | Step | LCLK cycles | Time at 200 MHz |
 |---|---|---|
@@ -97,6 +97,7 @@ Any loss of lock sets the sticky loss bit and sends the sequencer back to the st
 | | | [2] | 0 | r, write 1 to clear | loss of lock since last cleared |
 | | | [3] | 0 | r | gain fault, N5 not above N3 |
 | | | [7:4] | 0 | r | sequencer state |
+| | | [8] | 0 | r | trim saturated, the last trim ended at code 1 or 63 |
 | 0x9 | SLIP_COUNT | [7:0] | 0 | r, any write clears | slips seen in lock, held at 255 |
 | 0xA to 0xF | | | 0 | r | unused |
 
