@@ -241,34 +241,63 @@ def divider_delay(header, netlist, folder):
     return "\n".join(lines) + "\n"
 
 
-def pump_pulse(header, netlist, folder, code, fdiv_delay, error_step, release, stop, period=5e-9,
-               behavioural=False, vcp=None):
+def pump_pulse(header, netlist, folder, code, fdiv_delay, error_step, stop, vcp, period=5e-9):
     """refbuf, pfd, pump and filter with FDIV sliding past REF by error_step a cycle.
 
     FDIV comes from a kit buffer of the kind that drives it in div4, its
-    first edge fdiv_delay after REF's, or with behavioural from the same
-    tanh source through 100 ohm that bench loop's settling run uses. The pump
-    is forced to the middle tap and parked until release, so the operating
-    point starts every filter node and the replica's slow copy of VCP there.
-    With vcp, the filter nodes start at that voltage instead, FRC stays low
-    and the pfd flops start reset, as in bench loop's transistor run.
+    first edge fdiv_delay after REF's. The filter nodes start at vcp, FRC
+    stays low and the pfd flops start reset, as in bench loop's transistor run.
     """
     edge = 50e-12
     high = period / 2 - edge
+    feedback = [
+        f"vdiv divsource 0 pulse(0 {{vdd}} {1e-9 + fdiv_delay:.6e} {edge:.3e} {edge:.3e} "
+        f"{high + error_step / 2:.6e} {period + error_step:.6e})",
+        "rdiv divsource divin 50",
+        "xdivbuffer fdiv divin vdd 0 sg13g2_buf_4",
+    ]
+    return pulse_deck(header, netlist, folder, code, feedback, 0.0, stop, period, vcp)
+
+
+def pump_table(header, netlist, folder, code, delays, release, stop, period=5e-9, behavioural=False, step=20e-12):
+    """refbuf, pfd, pump and filter with the FDIV edge of cycle k delays[k] after the REF edge.
+
+    Cycle 0 has its REF edge at 1 ns. FDIV comes from a kit buffer of the
+    kind that drives it in div4, or with behavioural from the tanh source
+    through 100 ohm that bench loop's settling run uses, its phase a
+    piecewise linear voltage that reaches each whole cycle at that cycle's
+    edge. The pump is forced to the middle tap and parked until release.
+    """
+    edge = 50e-12
+    starts = [1e-9 + k * period + delay for k, delay in enumerate(delays)]
+    if any(b - a < period / 2 + 2 * edge for a, b in zip(starts, starts[1:])):
+        raise ValueError("the FDIV edges come closer than half a period")
     if behavioural:
-        # no buffer delays this source, so it starts later by about the buffer's own delay
-        first = 1e-9 + edge / 2 + fdiv_delay + 80e-12
+        # no buffer delays this source, so its edges come later by about the buffer's own delay
+        times = [start + edge / 2 + 80e-12 for start in starts]
+        points = [f"0 {-times[0] / period:.6f}", *(f"{t:.6e} {k}" for k, t in enumerate(times)),
+                  f"{times[-1] + period:.6e} {len(times)}"]
         feedback = [
-            f"bfdiv divsource 0 v={{vdd/2*(1+tanh(58*sin(2*pi*(time-{first:.6e})/{period + error_step:.6e})))}}",
+            f"vdivphase divphase 0 pwl({' '.join(points)})",
+            "bfdiv divsource 0 v={vdd/2*(1+tanh(58*sin(2*pi*v(divphase))))}",
             "rdiv divsource fdiv 100",
         ]
     else:
+        points = ["0 0"]
+        for start in starts:
+            points += [f"{start:.6e} 0", f"{start + edge:.6e} {{vdd}}",
+                       f"{start + period / 2:.6e} {{vdd}}", f"{start + period / 2 + edge:.6e} 0"]
         feedback = [
-            f"vdiv divsource 0 pulse(0 {{vdd}} {1e-9 + fdiv_delay:.6e} {edge:.3e} {edge:.3e} "
-            f"{high + error_step / 2:.6e} {period + error_step:.6e})",
+            f"vdiv divsource 0 pwl({' '.join(points)})",
             "rdiv divsource divin 50",
             "xdivbuffer fdiv divin vdd 0 sg13g2_buf_4",
         ]
+    return pulse_deck(header, netlist, folder, code, feedback, release, stop, period, step=step)
+
+
+def pulse_deck(header, netlist, folder, code, feedback, release, stop, period, vcp=None, step=20e-12):
+    edge = 50e-12
+    high = period / 2 - edge
     lines = [
         "pfd and pump charge per cycle against the edge error",
         *includes(header, netlist, folder),
@@ -322,7 +351,7 @@ def pump_pulse(header, netlist, folder, code, fdiv_delay, error_step, release, s
         *control(True,
                  "* times past 10 ns need more than the default digits to stay distinct",
                  "set numdgt=12",
-                 f"tran 2p {stop:.6e} 0 20p",
+                 f"tran 2p {stop:.6e} 0 {step * 1e12:.0f}p",
                  "wrdata pulse.txt v(ref) v(refck) v(fdiv) v(up) v(dn) i(vmeas) v(vcp)"),
     ]
     return "\n".join(lines) + "\n"

@@ -19,7 +19,8 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from base import kit, measure
-from model import benches, params as parameter_sets
+from model import benches, charge, params as parameter_sets
+from model.params import PFD_KEYS
 from model.oscillator import Oscillator, fit_tank
 from osc import measure as oscillator_measure
 from verif.measure import count_difference, pump_code, trim_constant
@@ -49,11 +50,7 @@ FALLBACK_STEP = 3e-12
 PUMP_CODES = (36,)
 PUMP_SWEEP = (0.3, 0.9, 0.15)
 PULSE_PERIOD = 5e-9
-PULSE_RELEASE = 3.5e-9
-PULSE_CYCLES = 6
 PULSE_SKIP = 1
-PULSE_ERROR_STEP = 60e-12
-PULSE_START_ERROR = -205e-12
 # static offset near the ends of the control range: the filter starts at each VCP and FDIV slides
 # by 10 ps a cycle through +/-25 ps, so VCP stays within about 20 mV of its start
 OFFSET_VCP = (0.35, 0.85)
@@ -314,7 +311,7 @@ def trim_code(frequency_low, frequency_high, reference_hz):
     return pump_code(count_difference(frequency_low, frequency_high, reference_hz), TRIM_K)
 
 
-# pfd and pump pulses
+# pfd and pump pulses, for the static offset
 
 def read_pulse(folder, vdd, release):
     """Edge error, PFD timing, charge and VCP of each cycle after the skipped ones."""
@@ -360,49 +357,28 @@ def read_pulse(folder, vdd, release):
     return rows
 
 
-def pulse_fit(rows, pump_params, code):
-    """Scales of the up and down currents in pulses, and the charge a comparison beyond them.
+def table_job(code, behavioural=False):
+    order = charge.sweep(charge.ERRORS)
+    delays = [error + charge.SKEW[behavioural] for error in order]
 
-    Each cycle's charge is fitted as s_up I_up w_up - s_dn I_dn w_dn + q, with
-    the DC currents at that cycle's VCP and its measured pulse widths.
-    """
-    vcp = np.asarray(pump_params["vcp"])
-    codes = pump_params["codes"]
-    matrix, charge = [], []
-    for row in rows:
-        unit_up = [np.interp(row["vcp"], vcp, line) / c for line, c in zip(pump_params["up"], codes)]
-        unit_down = [np.interp(row["vcp"], vcp, line) / c for line, c in zip(pump_params["down"], codes)]
-        up = code * float(np.interp(code, codes, unit_up))
-        down = code * float(np.interp(code, codes, unit_down))
-        matrix.append([up * row["up_width"], -down * row["down_width"], 1.0])
-        charge.append(row["charge"])
-    errors = np.array([row["error"] for row in rows])
-    if errors.max() < 50e-12 or errors.min() > -50e-12:
-        raise FitError("the pulse run does not reach 50 ps of error on both sides")
-    # columns scaled to one, since a charge and a count differ by fifteen decades
-    matrix = np.array(matrix)
-    norms = np.linalg.norm(matrix, axis=0)
-    solution, *_ = np.linalg.lstsq(matrix / norms, np.array(charge), rcond=None)
-    up_scale, down_scale, offset = solution / norms
-    residual = matrix @ [up_scale, down_scale, offset] - np.array(charge)
-    timing = {key: float(np.mean([row[key] for row in rows]))
-              for key in ("reference", "up_delay", "down_delay", "up_reset", "down_reset")}
-    return dict(timing, up_scale=float(up_scale), down_scale=float(down_scale), offset=float(offset),
-                residual=float(np.max(np.abs(residual))))
-
-
-def pulse_job(code, behavioural=False):
     def make(header, netlist, folder):
-        return benches.pump_pulse(header, netlist, folder, code, PULSE_START_ERROR, PULSE_ERROR_STEP,
-                                  PULSE_RELEASE, PULSE_RELEASE + PULSE_CYCLES * PULSE_PERIOD,
-                                  behavioural=behavioural)
-    return "pulse", make
+        return benches.pump_table(header, netlist, folder, code, delays, charge.RELEASE,
+                                  charge.stop_time(len(order)), behavioural=behavioural)
+    return "table", make
+
+
+def read_table(folder, vdd, code):
+    """The pump's charge table and the pfd timing from the table run."""
+    time, values = columns(Path(folder) / "pulse.txt", 7)
+    rows = charge.cycles(time, dict(zip(charge.WAVES, values)), vdd, charge.RELEASE)
+    measured = charge.table(rows, len(charge.ERRORS))
+    return dict(measured, code=code, timing=charge.timing(rows))
 
 
 def offset_job(code, vcp):
     def make(header, netlist, folder):
         return benches.pump_pulse(header, netlist, folder, code, OFFSET_START_ERROR, OFFSET_ERROR_STEP,
-                                  0.0, OFFSET_STOP, vcp=vcp)
+                                  OFFSET_STOP, vcp)
     return f"offset_{vcp * 1000:.0f}", make
 
 
@@ -455,16 +431,16 @@ def read_blocks(results, vdd):
 
 
 def fit_blocks(folder, header, netlist, corner, code, behavioural=False, log=print):
-    """Filter, pump, force taps, PFD and pulse offset at one pump code, without the oscillator.
+    """Filter, pump, force taps, PFD and the pump's charge table at one code, without the oscillator.
 
     The result is the part of a parameter set that does not depend on the
     band, for runs that bring their own oscillator curve; with behavioural
-    the pulse bench takes FDIV from the settling run's behavioural source.
+    the table run takes FDIV from the settling run's behavioural source.
     """
     runner = Runner(folder, header, netlist)
     vdd = float(corner["vdd"])
     jobs = [job for job in block_jobs(vdd) if job[0] != "divider"]
-    results = runner.many([*jobs, pulse_job(code, behavioural)])
+    results = runner.many([*jobs, table_job(code, behavioural)])
     folders = {folder.name: folder for folder, _, _ in results}
     frequency, (real_y, imag_y, real_h, imag_h) = columns(folders["filter"] / "filter_ac.txt", 4)
     values, _ = fit_filter(frequency, real_y + 1j * imag_y, real_h + 1j * imag_h)
@@ -473,32 +449,45 @@ def fit_blocks(folder, header, netlist, corner, code, behavioural=False, log=pri
     values["load"] = wires["vtune"]
     vcp_grid, up_rows, down_rows = read_pump([folders[f"pump_{c}"] for c in PUMP_CODES], PUMP_CODES)
     pump = dict(codes=list(PUMP_CODES), vcp=vcp_grid, up=up_rows, down=down_rows)
-    pulse = pulse_fit(read_pulse(folders["pulse"], vdd, PULSE_RELEASE), pump, code)
-    log(f"note: model blocks at {corner['name']}: {pulse_text(pulse, code)}, "
+    measured = read_table(folders["table"], vdd, code)
+    log(f"note: model blocks at {corner['name']}: {table_text(measured, pump, runner.cpu['table'])}, "
         f"{sum(runner.cpu.values()):.1f} CPU s of ngspice")
     return dict(
         corner=dict(name=corner["name"], vdd=vdd, temp=float(corner["temp"])),
         ratio=RATIO,
         filter=values,
         force=read_force(folders["force"]),
-        pump=pump_section(pump, pulse, code),
-        pfd={key: pulse[key] for key in ("up_delay", "down_delay", "up_reset", "down_reset")},
-        delays=dict(reference=pulse["reference"]),
+        pump=pump_section(pump, measured),
+        pfd={key: measured["timing"][key] for key in PFD_KEYS},
+        delays=dict(reference=measured["timing"]["reference"]),
     )
 
 
-def pulse_text(pulse, code):
-    return (f"pulses at code {code}: REF to REFCK {pulse['reference'] * 1e12:.1f} ps, UP after REFCK "
-            f"{pulse['up_delay'] * 1e12:.1f} ps, DN after FDIV {pulse['down_delay'] * 1e12:.1f} ps, "
-            f"reset {pulse['up_reset'] * 1e12:.1f} ps; in pulses the up current is {pulse['up_scale']:.3f} "
-            f"and the down current {pulse['down_scale']:.3f} of its DC value, with "
-            f"{pulse['offset'] * 1e15:+.2f} fC a comparison beside them (fit within "
-            f"{pulse['residual'] * 1e15:.2f} fC)")
+def dc_current(pump, code, vcp):
+    """Mean of the DC up and down currents at code and VCP, as the loop model takes them."""
+    codes = np.asarray(pump["codes"], dtype=float)
+    units = [float(np.interp(vcp, pump["vcp"], (np.asarray(up) + np.asarray(down)) / 2)) / c
+             for up, down, c in zip(pump["up"], pump["down"], codes)]
+    return code * float(np.interp(code, codes, units))
 
 
-def pump_section(pump, pulse, code):
-    return dict(pump, up_scale=pulse["up_scale"], down_scale=pulse["down_scale"],
-                offset_charge=pulse["offset"], offset_code=code)
+def table_text(measured, pump, cpu):
+    timing = measured["timing"]
+    table = charge.Table(measured)
+    current = dc_current(pump, measured["code"], measured["vcp"])
+    gain = table.gain()
+    return (f"pfd and pump at code {measured['code']}: REF to REFCK {timing['reference'] * 1e12:.1f} ps, "
+            f"UP after REFCK {timing['up_delay'] * 1e12:.1f} ps, DN after FDIV {timing['down_delay'] * 1e12:.1f} ps, "
+            f"reset {timing['up_reset'] * 1e12:.1f} ps; charge per cycle "
+            + ", ".join(f"{table.charge(e * charge.PS) * 1e15:+.1f}" for e in (-300, -100, 0, 100, 300))
+            + f" fC at -300, -100, 0, +100 and +300 ps, so {gain * 1e6:.1f} uA about zero error against "
+            f"{current * 1e6:.1f} uA DC ({gain / current:.3f}) at VCP {measured['vcp']:.3f} V; the sweep's two "
+            f"passes differ by up to {measured['passes'] * 1e15:.1f} fC; the table run took {cpu:.1f} CPU s")
+
+
+def pump_section(pump, measured):
+    return dict(pump, table=dict(code=measured["code"], vcp=measured["vcp"], error=measured["error"],
+                                 charge=measured["charge"]))
 
 
 def fit(folder, header, netlist, corner, log=print, drift=True):
@@ -549,15 +538,15 @@ def fit(folder, header, netlist, corner, log=print, drift=True):
     code = trim_code(chosen.frequency(main_band, 3 * vdd / 8), chosen.frequency(main_band, 5 * vdd / 8),
                      BINS[0])
 
-    # pfd and pump pulses at the trim's code, and with drift the 200 MHz band at the other temperature ends;
+    # the pump's charge table at the trim's code, and with drift the 200 MHz band at the other temperature ends;
     # a band that the logic's search reaches without a curve here is measured after its lock run,
     # because a prediction of the search to the band is not reliable
     drift_temps = [other for other in (-40.0, 125.0) if other != temp] if drift else []
-    jobs = [pulse_job(code), *(offset_job(code, level) for level in OFFSET_VCP)]
+    jobs = [table_job(code), *(offset_job(code, level) for level in OFFSET_VCP)]
     for other in drift_temps:
         jobs += point_jobs(f"oscillator_drift{int(other)}", main_band, DRIFT_POINTS, vdd, other)
     results = runner.many(jobs)
-    pulse = pulse_fit(read_pulse(results[0][0], vdd, PULSE_RELEASE), pump, code)
+    measured = read_table(results[0][0], vdd, code)
     offsets = [read_offset(run_folder, vdd, level) for level, (run_folder, _, _) in zip(OFFSET_VCP, results[1:])]
     first_drift = 1 + len(OFFSET_VCP)
     drifted = {}
@@ -575,7 +564,7 @@ def fit(folder, header, netlist, corner, log=print, drift=True):
         + ", ".join(f"{band} {f / 1e9:.4f}" for band, _, f in ends) + " GHz; curves measured in bands "
         + ", ".join(curves) + "; the search should end on bands "
         + ", ".join(str(band) for band in searched_bands(chosen, tap)))
-    log(f"note: {pulse_text(pulse, code)}")
+    log(f"note: {table_text(measured, pump, runner.cpu['table'])}")
     log("note: CPU s of ngspice by run: " + ", ".join(f"{name} {cpu:.1f}" for name, cpu in runner.cpu.items()))
 
     result = dict(
@@ -583,10 +572,10 @@ def fit(folder, header, netlist, corner, log=print, drift=True):
         ratio=RATIO,
         filter=values,
         force=force,
-        pump=pump_section(pump, pulse, code),
-        pfd={key: pulse[key] for key in ("up_delay", "down_delay", "up_reset", "down_reset")},
+        pump=pump_section(pump, measured),
+        pfd={key: measured["timing"][key] for key in PFD_KEYS},
         offsets=offsets,
-        delays=dict(reference=pulse["reference"], feedback=count + divider["feedback"],
+        delays=dict(reference=measured["timing"]["reference"], feedback=count + divider["feedback"],
                     logic=count + divider["logic"], count=count),
         oscillator=oscillator,
         drift=drifted,

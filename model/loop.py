@@ -2,10 +2,15 @@
 
 Between events the filter, the force path and the oscillator phase are
 solved exactly in the filter's modal form, which is its matrix exponential.
-Over one step the pump current is held at its value for the VCP at the start
-of the step and the oscillator frequency is taken as affine in VTUNE, from
-its local gain, so steps are kept short (PULSE_STEP while a pump current
-flows, MAX_STEP otherwise).
+Each comparison delivers the pump's measured charge for its edge error.
+While UP or DN is on alone, that charge follows the table as the pulse
+widens, so VCP rises through the pulse as it does in the circuit and a long
+pulse in acquisition meets the rails. The rest, which holds the table's
+charge at zero error, is delivered when the reset ends. Over one step the
+scaling of the charge to VCP is held at its value at the start of the step
+and the oscillator frequency is taken as affine in VTUNE, from its local
+gain, so steps are kept short (PULSE_STEP while UP or DN is on, MAX_STEP
+otherwise).
 """
 
 import bisect
@@ -15,6 +20,7 @@ import math
 import numpy as np
 
 from model import filter as loop_filter
+from model.charge import Table
 from model.oscillator import Oscillator
 from model.params import check
 
@@ -26,16 +32,20 @@ CONTROLS = ("band", "icp", "frc", "fsel", "en_bias", "en_vco", "en_cp")
 
 
 class Pump:
-    """Up and down currents against VCP for any code, from the measured codes."""
+    """Charge per comparison from the measured table, and the DC currents that scale it.
+
+    The table was taken at one code and VCP. For another code and VCP its
+    charge is scaled by the DC current there over the DC current at the
+    table's code and VCP.
+    """
 
     def __init__(self, params):
         pump = params["pump"]
         vdd = float(params["corner"]["vdd"])
         codes = np.asarray(pump["codes"], dtype=float)
         vcp = np.asarray(pump["vcp"], dtype=float)
-        # currents as delivered in pulses, which the pulse bench sets against the DC ones
-        up = float(pump["up_scale"]) * np.asarray(pump["up"], dtype=float) / codes[:, None]
-        down = float(pump["down_scale"]) * np.asarray(pump["down"], dtype=float) / codes[:, None]
+        up = np.asarray(pump["up"], dtype=float) / codes[:, None]
+        down = np.asarray(pump["down"], dtype=float) / codes[:, None]
 
         # the up source has no headroom at VDD and the down source none at VSS
         self.grid = np.linspace(0.0, vdd, 601)
@@ -48,22 +58,22 @@ class Pump:
             self.up[code] = np.interp(self.grid, rails, np.concatenate(([unit_up[0]], unit_up, [0.0])) * code)
             self.down[code] = np.interp(self.grid, rails,
                                         np.concatenate(([0.0], unit_down, [unit_down[-1]])) * code)
-        self.offset_charge = float(pump["offset_charge"])
-        self.offset_code = float(pump["offset_code"])
+        self.table = Table(pump["table"])
+        self.reference = {side: self.dc(self.table.code, self.table.vcp, side) for side in ("up", "down", None)}
 
-    def current(self, code, up_on, down_on, vcp):
-        """Net current into VCP."""
-        value = 0.0
-        if up_on and code:
-            value += float(np.interp(vcp, self.grid, self.up[code]))
-        if down_on and code:
-            value -= float(np.interp(vcp, self.grid, self.down[code]))
-        return value
+    def dc(self, code, vcp, side=None):
+        """DC current of the up or the down side at VCP, or their mean."""
+        up = float(np.interp(vcp, self.grid, self.up[code]))
+        down = float(np.interp(vcp, self.grid, self.down[code]))
+        return {"up": up, "down": down, None: 0.5 * (up + down)}[side]
 
-    def mean(self, code, vcp):
-        """Mean of the up and down currents at VCP, the loop's Icp."""
-        return 0.5 * float(np.interp(vcp, self.grid, self.up[code])
-                           + np.interp(vcp, self.grid, self.down[code]))
+    def scale(self, code, vcp, side=None):
+        """The table's charge at code and VCP over its charge as measured."""
+        return self.dc(code, vcp, side) / self.reference[side]
+
+    def gain(self, code, vcp):
+        """Charge per second of edge error about zero error at code and VCP, the loop's Icp in lock."""
+        return self.table.gain() * self.scale(code, vcp)
 
 
 class Mode:
@@ -162,6 +172,7 @@ class Loop:
         self.up = False
         self.down = False
         self.resetting = False
+        self.pulse = None
         self.events = []
         self.modes = {}
         self.order = 0
@@ -298,27 +309,33 @@ class Loop:
             self.modes[conductance] = Mode(self.values, conductance)
         return self.modes[conductance]
 
-    def _segment(self):
-        """Linear system from the present time, and the longest step it holds for."""
+    def _segment(self, span):
+        """Linear system from the present time over the next span, and the table's charge
+        per second that it delivers."""
         conductance = 0.0
         drive = 0.0
-        if self.pumping:
-            drive = self.pump.current(self.controls["icp"], self.up, self.down, self.state[0])
+        rate = 0.0
+        pulse = self.pulse
+        if self.pumping and pulse is not None and not self.resetting and self.up != self.down and span > 0:
+            sign = 1.0 if pulse["side"] == "up" else -1.0
+            width = self.time - pulse["start"]
+            rate = (self.pump.table.charge(sign * (width + span))
+                    - self.pump.table.charge(sign * width)) / span
+            drive = rate * self.pump.scale(self.controls["icp"], self.state[0], pulse["side"])
         if self.controls["frc"]:
             select = self.controls["fsel"]
             conductance = 1 / self.force_resistance[select]
             drive += conductance * self.force_voltage[select]
-        rate = gain = 0.0
+        frequency = gain = 0.0
         if self.running and self.stuck is not None:
-            rate = self.stuck
+            frequency = self.stuck
         elif self.running:
             band = self.controls["band"]
             vtune = self.state[2]
             gain = self.factor * self.oscillator.gain(band, vtune)
-            rate = self.factor * self.oscillator.frequency(band, vtune) - gain * vtune
-        segment = Segment(self._mode(conductance), self.state, self.b * drive, self.phase, rate, gain)
-        longest = PULSE_STEP if self.pumping and (self.up or self.down) else MAX_STEP
-        return segment, longest
+            frequency = self.factor * self.oscillator.frequency(band, vtune) - gain * vtune
+        segment = Segment(self._mode(conductance), self.state, self.b * drive, self.phase, frequency, gain)
+        return segment, rate
 
     def _schedule(self, time, kind):
         self.order += 1
@@ -329,10 +346,11 @@ class Loop:
         if not until >= self.time:
             raise ValueError(f"cannot advance from {self.time} back to {until}")
         while self.time < until:
-            segment, longest = self._segment()
+            longest = PULSE_STEP if self.pumping and (self.up or self.down) else MAX_STEP
             stop = min(until, self.time + longest, self._next_reference_edge())
             if self.events:
                 stop = min(stop, self.events[0][0])
+            segment, rate = self._segment(stop - self.time)
             elapsed = stop - self.time
             state, phase = segment.at(elapsed)
             crossed = self.running and phase >= self.next_target
@@ -344,6 +362,8 @@ class Loop:
             if elapsed > 0:
                 self.history.append((self.time, stop, segment))
                 self.history_start.append(self.time)
+            if rate:
+                self.pulse["consumed"] += rate * elapsed
             self.time = stop
             self.state = state
             self.phase = float(phase)
@@ -373,9 +393,11 @@ class Loop:
     def _handle(self, kind):
         if kind == "up" and not self.up and not self.resetting:
             self.up = True
+            self._opened("up")
             self._both()
         elif kind == "down" and not self.down and not self.resetting:
             self.down = True
+            self._opened("down")
             self._both()
         elif kind == "up_off":
             self.up = False
@@ -383,6 +405,12 @@ class Loop:
         elif kind == "down_off":
             self.down = False
             self._released()
+
+    def _opened(self, side):
+        edge = self.time - self.pfd[f"{side}_delay"]
+        if self.pulse is None:
+            self.pulse = dict(side=side, start=self.time, consumed=0.0, pumping=self.pumping, edges={})
+        self.pulse["edges"][side] = edge
 
     def _both(self):
         if self.up and self.down:
@@ -394,9 +422,12 @@ class Loop:
         if self.up or self.down:
             return
         self.resetting = False
-        if self.pumping and self.controls["icp"]:
-            charge = self.pump.offset_charge * self.controls["icp"] / self.pump.offset_code
-            self.state = self.state + self.b * charge
+        pulse, self.pulse = self.pulse, None
+        if pulse is not None and pulse["pumping"] and self.pumping and self.controls["icp"]:
+            # the edge error at the pfd inputs, FDIV minus REFCK
+            error = pulse["edges"]["down"] - pulse["edges"]["up"]
+            rest = self.pump.table.charge(error) - pulse["consumed"]
+            self.state = self.state + self.b * rest * self.pump.scale(self.controls["icp"], self.vcp)
 
     def _prune(self):
         keep = bisect.bisect_left(self.history_start, self.time - HISTORY)

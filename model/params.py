@@ -4,7 +4,7 @@ import json
 import math
 from pathlib import Path
 
-from model import filter as loop_filter
+from model import charge, filter as loop_filter
 
 SECTIONS = ("corner", "ratio", "filter", "force", "pump", "pfd", "delays", "oscillator")
 PFD_KEYS = ("up_delay", "down_delay", "up_reset", "down_reset")
@@ -73,10 +73,10 @@ def check(params):
             raise ParameterError(f"pump.{name} needs one row for each code")
         for index, row in enumerate(table):
             _series(row, f"pump.{name}[{index}]", len(vcp))
-    _number(pump.get("up_scale"), "pump.up_scale", positive=True)
-    _number(pump.get("down_scale"), "pump.down_scale", positive=True)
-    _number(pump.get("offset_charge"), "pump.offset_charge")
-    _number(pump.get("offset_code"), "pump.offset_code", positive=True)
+    try:
+        charge.check_section(pump.get("table"), float(corner["vdd"]))
+    except charge.ChargeError as error:
+        raise ParameterError(str(error)) from None
 
     for key in PFD_KEYS:
         _number(params["pfd"].get(key), f"pfd.{key}", positive=True)

@@ -3,6 +3,8 @@
 The pump's charge packet of each comparison is an impulse into the filter,
 so the loop is solved exactly from one reference period to the next
 (impulse invariance) rather than as a continuous-time approximation. The
+packet grows with the edge error at the slope of the measured charge table
+about zero error, which is the pump current that the loop sees in lock. The
 response is that of the feedback edge time to the reference edge time.
 """
 
@@ -18,12 +20,12 @@ RATIO = 32
 
 
 def lock_point(params, band, reference_hz, icp):
-    """Lock voltage, local gain, pump current and loop delay of one band and code."""
+    """Lock voltage, local gain, pump gain and loop delay of one band and code."""
     oscillator = Oscillator(params)
     vtune = oscillator.voltage_for(band, RATIO * reference_hz)
     if vtune is None:
         raise ValueError(f"band {band} does not reach {RATIO * reference_hz / 1e9:.4f} GHz")
-    current = Pump(params).mean(icp, vtune)
+    current = Pump(params).gain(icp, vtune)
     delay = float(params["delays"]["feedback"]) + float(params["pfd"]["down_delay"])
     return dict(vtune=vtune, kv=oscillator.gain(band, vtune), current=current, delay=delay)
 
@@ -56,7 +58,7 @@ def figures(params, band, reference_hz, icp, vtune=None, kv=None, current=None, 
     if vtune is not None:
         point["vtune"] = vtune
         point["kv"] = Oscillator(params).gain(band, vtune)
-        point["current"] = Pump(params).mean(icp, vtune)
+        point["current"] = Pump(params).gain(icp, vtune)
     if kv is not None:
         point["kv"] = kv
     if current is not None:

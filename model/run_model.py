@@ -83,6 +83,8 @@ def one_bin(params, reference_hz, header, netlist, folder, corner, lock):
     tag = f"{reference_hz / 1e6:g} MHz"
     band, icp = lock["band"], lock["icp"]
     print(f"note: {tag}: the logic chose band {band} and ICP {icp}, locked {lock['locked']}, ERR {lock['err']}")
+    print(f"note: {tag}: the trim left the pump at code {icp} of 63")
+    print(f"trim_code = {icp}")
     if 0 <= band <= 127 and str(band) not in params["oscillator"]["bands"]:
         # the lock run had this band's curve carried over from a measured neighbour
         params = measure_band(params, band, header, netlist, folder / f"band_{reference_hz / 1e6:g}")
@@ -98,7 +100,8 @@ def one_bin(params, reference_hz, header, netlist, folder, corner, lock):
 
     figures = response.figures(params, band, reference_hz, icp)
     print(f"note: {tag}: lock VTUNE {figures['vtune']:.4f} V, local Kv {figures['kv'] / 1e6:.1f} MHz/V, "
-          f"pump {figures['current'] * 1e6:.1f} uA, loop delay {figures['delay'] * 1e9:.2f} ns")
+          f"pump {figures['current'] * 1e6:.1f} uA from its charge table about zero error, loop delay "
+          f"{figures['delay'] * 1e9:.2f} ns")
     print(f"bw_mhz = {figures['bandwidth'] / 1e6:.3f}")
     print(f"peaking_db = {figures['peaking']:.3f}")
     trim = nominal_trim(params, band, reference_hz, icp, fit.TRIM_K)

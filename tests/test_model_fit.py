@@ -23,34 +23,10 @@ def test_filter_fit_refuses_a_network_it_cannot_match():
         fit.fit_filter(frequency, admittance * (1 + 0.3 * np.sin(np.log(frequency))), transfer)
 
 
-def rows(up_scale, down_scale, offset, errors):
-    made = []
-    for error in errors:
-        up_width = 418e-12 + max(error, 0.0)
-        down_width = 418e-12 + max(-error, 0.0)
-        charge = up_scale * 376e-6 * up_width - down_scale * 377e-6 * down_width + offset
-        made.append(dict(reference=81e-12, error=error, up_delay=322e-12, down_delay=318e-12,
-                         up_width=up_width, down_width=down_width, up_reset=418e-12, down_reset=418e-12,
-                         charge=charge, vcp=0.6))
-    return made
-
-
-def test_pulse_fit_recovers_scales_and_offset():
-    found = fit.pulse_fit(rows(0.61, 0.66, 5e-15, [-150e-12, -50e-12, 50e-12, 150e-12]), PUMP, 36)
-    assert found["up_scale"] == pytest.approx(0.61, rel=1e-6)
-    assert found["down_scale"] == pytest.approx(0.66, rel=1e-6)
-    assert found["offset"] == pytest.approx(5e-15, rel=1e-6)
-    assert found["up_delay"] == pytest.approx(322e-12)
-
-
-def test_pulse_fit_tells_up_from_down():
-    found = fit.pulse_fit(rows(0.66, 0.61, 0.0, [-150e-12, -50e-12, 50e-12, 150e-12]), PUMP, 36)
-    assert found["up_scale"] > found["down_scale"]
-
-
-def test_pulse_fit_needs_both_signs_of_error():
-    with pytest.raises(fit.FitError):
-        fit.pulse_fit(rows(0.61, 0.66, 0.0, [60e-12, 120e-12, 180e-12, 240e-12]), PUMP, 36)
+def test_dc_current_of_another_code_and_vcp():
+    # up 373 and down 368.5 uA at 0.45 V for code 36
+    assert fit.dc_current(PUMP, 52, 0.45) == pytest.approx(52 / 36 * 370.75e-6, rel=1e-9)
+    assert fit.dc_current(PUMP, 36, 0.9) == pytest.approx(379e-6, rel=1e-9)
 
 
 def test_trim_rule_as_the_logic_applies_it(monkeypatch):

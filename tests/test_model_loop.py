@@ -8,14 +8,26 @@ from scipy.linalg import expm
 
 from model import filter as loop_filter
 from model import params as parameter_sets
-from model.loop import Loop
+from model import response
+from model.loop import Loop, Pump
 from model.oscillator import Oscillator
 
 VDD = 1.2
 UNIT = 10e-6
+ERRORS = [e * 1e-12 for e in range(-300, 325, 25)]
 
 
-def synthetic(gain=200e6, offset_charge=0.0):
+def table(steepness=1.0, offset_charge=0.0, code=35, far=None):
+    """Charge of a pump that delivers steepness times its DC current at code 35, beyond +/-200 ps far times."""
+    far = steepness if far is None else far
+    charges = []
+    for error in ERRORS:
+        inner = max(-200e-12, min(200e-12, error))
+        charges.append(35 * UNIT * (steepness * inner + far * (error - inner)) + offset_charge)
+    return dict(code=code, vcp=0.6, error=ERRORS, charge=charges)
+
+
+def synthetic(gain=200e6, offset_charge=0.0, steepness=1.0):
     """A flat pump, a linear varactor and 6.4 GHz at 0.6 V in band 49."""
     inductance = 0.9e-9
     total = 1 / (4 * math.pi ** 2 * inductance * 6.4e9 ** 2)
@@ -27,7 +39,7 @@ def synthetic(gain=200e6, offset_charge=0.0):
         filter=dict(r2=15e3, c2=16e-12, c1=0.6e-12, r3=5e3, c3=0.1e-12, load=0.15e-12),
         force=dict(voltage=[0.6, 0.45, 0.75, 0.6], resistance=[9.5e3, 8.5e3, 8.5e3, 9.5e3]),
         pump=dict(codes=[35], vcp=[0.25, 0.6, 0.95], up=[[35 * UNIT] * 3], down=[[35 * UNIT] * 3],
-                  up_scale=1.0, down_scale=1.0, offset_charge=offset_charge, offset_code=35),
+                  table=table(steepness, offset_charge)),
         pfd=dict(up_delay=320e-12, down_delay=320e-12, up_reset=420e-12, down_reset=420e-12),
         delays=dict(reference=80e-12, feedback=650e-12, logic=670e-12, count=340e-12),
         oscillator=dict(inductance=inductance, fixed=total - 49 * step, step=step, msb_error=0.0,
@@ -118,6 +130,88 @@ def test_static_offset_charge_moves_the_lock_phase():
     assert errors[1] - errors[0] == pytest.approx(-10e-12, abs=0.3e-12)
 
 
+def stored_charge(loop, params, start=0.5):
+    values = params["filter"]
+    capacitance = np.array([values["c1"], values["c2"], values["c3"] + values["load"]])
+    return float(capacitance @ (loop.state - start))
+
+
+def held_error_loop(params, icp, error, vtune=0.6):
+    """The loop with the oscillator held at 6.4 GHz, so that FDIV comes error after REFCK every cycle."""
+    # REFCK at 2.58 ns, so the oscillator reaches phase 16 at 2.58 ns + error - 0.65 ns
+    phase = 16 - 6.4e9 * (2.58e-9 + error - 650e-12)
+    loop = Loop(params, 200e6, vtune=vtune, oscillator_phase=phase)
+    loop.set_controls(band=49, icp=icp, en_bias=True, en_vco=True, en_cp=True)
+    loop.scale_frequency(6.4e9 / loop.frequency, stuck=True)
+    return loop
+
+
+@pytest.mark.parametrize("error", [100e-12, -60e-12, 450e-12, -1.2e-9])
+def test_each_comparison_delivers_the_table_charge(error):
+    params = synthetic(offset_charge=2e-15)
+    params["pump"]["table"] = table(0.6, 2e-15, far=0.3)
+    loop = held_error_loop(params, 35, error)
+    loop.advance(2.5e-9 + 4 * 5e-9 - 1e-9)
+    # inside the table 0.6 of 350 uA, beyond 200 ps 0.3 of it, and 2 fC a comparison
+    inner = max(-200e-12, min(200e-12, error))
+    expected = 350e-6 * (0.6 * inner + 0.3 * (error - inner)) + 2e-15
+    assert stored_charge(loop, params, 0.6) == pytest.approx(4 * expected, rel=2e-3)
+
+
+def test_table_charge_scales_with_code_and_vcp():
+    params = synthetic()
+    # the DC current at 0.25 V is half that at 0.6 V, where the table was taken
+    params["pump"]["up"] = [[17.5 * UNIT, 35 * UNIT, 35 * UNIT]]
+    params["pump"]["down"] = [[17.5 * UNIT, 35 * UNIT, 35 * UNIT]]
+    pump = Pump(params)
+    assert pump.scale(35, 0.6) == pytest.approx(1.0)
+    assert pump.scale(63, 0.6) == pytest.approx(63 / 35)
+    assert pump.scale(35, 0.25) == pytest.approx(0.5)
+    assert pump.gain(63, 0.6) == pytest.approx(63 * UNIT)
+    charges = []
+    for icp, vtune in ((35, 0.6), (63, 0.6), (35, 0.25)):
+        loop = held_error_loop(params, icp, 100e-12, vtune)
+        loop.advance(4e-9)
+        charges.append(stored_charge(loop, params, vtune))
+    assert charges[0] == pytest.approx(35e-15, rel=1e-3)
+    assert charges[1] / charges[0] == pytest.approx(63 / 35, rel=1e-3)
+    # VCP steps up by about 60 mV in the pulse, where the DC current grows by 8%
+    assert 0.5 < charges[2] / charges[0] < 0.6
+
+
+def test_long_up_pulse_goes_on_at_the_far_end_gain():
+    params = synthetic()
+    params["pump"]["table"] = table(0.6, 0.0, far=0.3)
+    loop = Loop(params, 200e6, vtune=0.5)
+    loop.set_controls(icp=35, en_bias=True, en_cp=True)
+    loop.advance(4e-9)
+    # UP from 2.9 ns on: 0.6 of 350 uA for 200 ps and 0.3 of it for the rest
+    assert stored_charge(loop, params) == pytest.approx(350e-6 * (0.6 * 0.2e-9 + 0.3 * 0.9e-9), rel=1e-6)
+
+
+def test_steeper_table_doubles_the_correction_and_raises_the_bandwidth():
+    moves = []
+    for steepness in (0.5, 1.0):
+        params = synthetic(steepness=steepness)
+        loop = Loop(params, 200e6, vtune=0.6, oscillator_phase=16 - 6.4e9 * (2.58e-9 + 80e-12 - 650e-12))
+        loop.set_controls(band=49, icp=35, en_bias=True, en_vco=True, en_cp=True)
+        transitions = loop.advance(2.5e-9 + 3 * 5e-9)
+        rises = np.array([time for time, level in transitions if level == 1])[:3]
+        references = np.array(loop.reference_edges(0, 20e-9))[:3]
+        errors = rises - 670e-12 + 650e-12 - references - 80e-12
+        moves.append(errors[2] - errors[0])
+    assert moves[0] < -1e-12
+    assert moves[1] / moves[0] == pytest.approx(2.0, rel=0.1)
+
+    wide = response.figures(synthetic(steepness=1.0), 49, 200e6, 35)
+    narrow = response.figures(synthetic(steepness=0.5), 49, 200e6, 35)
+    assert narrow["current"] == pytest.approx(175e-6, rel=1e-9)
+    assert wide["current"] == pytest.approx(350e-6, rel=1e-9)
+    twice = response.figures(synthetic(steepness=0.5), 49, 200e6, 35, current=350e-6)
+    assert wide["bandwidth"] == pytest.approx(twice["bandwidth"], rel=1e-9)
+    assert wide["bandwidth"] > 1.4 * narrow["bandwidth"]
+
+
 def test_stopped_oscillator_gives_no_edges_or_counts():
     loop = Loop(synthetic(), 200e6, vtune=0.6)
     loop.set_controls(band=49, en_bias=True, en_vco=False)
@@ -202,15 +296,31 @@ def test_parameter_sets_round_trip(tmp_path):
     assert path.read_text().startswith('{\n "generator"')
 
 
-@pytest.mark.parametrize("change", ["section", "ratio", "pump", "band", "text"])
+@pytest.mark.parametrize("change", ["section", "ratio", "pump", "band", "text", "no table", "table code",
+                                    "table in ps", "table sign", "table length", "table nan", "table vcp"])
 def test_garbled_parameter_sets_raise(tmp_path, change):
     params = synthetic()
+    section = params["pump"]["table"]
     if change == "section":
         del params["pfd"]
     elif change == "ratio":
         params["ratio"] = 16
     elif change == "pump":
         params["pump"]["up"] = [[1e-4, 1e-4]]
+    elif change == "no table":
+        del params["pump"]["table"]
+    elif change == "table code":
+        section["code"] = 64
+    elif change == "table in ps":
+        section["error"] = [e * 1e12 for e in section["error"]]
+    elif change == "table sign":
+        section["charge"] = section["charge"][::-1]
+    elif change == "table length":
+        section["charge"] = section["charge"][:-1]
+    elif change == "table nan":
+        section["charge"][3] = float("nan")
+    elif change == "table vcp":
+        section["vcp"] = 1.5
     elif change == "band":
         params["oscillator"]["bands"] = {"x": dict(vtune=[0.5, 0.6], frequency=[1, 2])}
     path = tmp_path / "set.json"

@@ -1,0 +1,303 @@
+"""Charge that the pump delivers into the loop filter in one reference cycle, against the edge error.
+
+    python3 -m model.charge --corner ss_1v14_125c --code 54
+
+runs the table's sweep at the corner and code, with the 25 ps sweep and a
+constant-error run at every error beside it, and prints the three side by
+side. The edge error is FDIV minus REFCK at the pfd inputs, and a cycle's
+charge is everything that flows into the filter from 1 ns before its REFCK
+edge to 1 ns before the next.
+"""
+
+import argparse
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from base import measure
+
+PS = 1e-12
+# 25 ps steps within +/-100 ps, where the loop settles, and 50 ps beyond
+ERRORS = tuple(e * PS for e in (-300, -250, -200, -150, -100, -75, -50, -25, 0, 25, 50, 75, 100,
+                                150, 200, 250, 300))
+FINE_ERRORS = tuple(e * PS for e in range(-300, 325, 25))
+PERIOD = 5e-9
+RELEASE = 3.5e-9
+LEAD = 1e-9
+# cycle 0 comes while the pump is parked, and the first cycle after release is left out
+PARKED = 1
+SKIP = 1
+# the FDIV source's edge against REF's that puts an edge error of zero at the pfd: the refbuf
+# delays REFCK by about as much as the kit buffer delays FDIV, and the behavioural source starts late
+SKEW = {False: 5 * PS, True: 0.0}
+SPAN = 25 * PS
+FAR = 100 * PS
+LIMIT = 2e-9
+CONSTANT_CYCLES = 6
+WAVES = ("ref", "refck", "fdiv", "up", "dn", "current", "vcp")
+CONSTANT_SETTLE = 3
+
+
+class ChargeError(ValueError):
+    pass
+
+
+def sweep(errors):
+    """Edge error of every cycle of the table's run: up the errors and back down, each end held twice."""
+    errors = list(errors)
+    return [errors[0]] * (PARKED + SKIP) + errors + errors[::-1]
+
+
+def stop_time(cycles, period=PERIOD):
+    """End of the run: the last cycle's window closes LEAD before the next REFCK edge."""
+    return 1e-9 + cycles * period - LEAD + 0.3e-9
+
+
+def cycles(time, waves, vdd, release, skip=SKIP, period=PERIOD):
+    """Edge error, pfd timing, charge and mean VCP of each cycle of a table run.
+
+    waves holds ref, refck, fdiv, up, dn, the current into the filter and
+    VCP. The first skip cycles after release are left out; each window runs
+    from LEAD before one REFCK edge to LEAD before the next, so that a
+    cycle's late charge falls in the cycles after it.
+    """
+    missing = [name for name in WAVES if name not in waves]
+    if missing:
+        raise ChargeError(f"the table run lacks {', '.join(missing)}")
+    time = np.asarray(time, dtype=float)
+    if time.ndim != 1 or time.size < 10 or np.any(np.diff(time) <= 0):
+        raise ChargeError("the table run's time does not rise")
+    for name in WAVES:
+        if np.shape(waves[name]) != time.shape or not np.all(np.isfinite(waves[name])):
+            raise ChargeError(f"the table run's {name} is garbled")
+    half = vdd / 2
+    found = {name: measure.edges(time, np.asarray(waves[name]), half, name=name)
+             for name in ("ref", "refck", "fdiv", "up", "dn")}
+    falls = {name: measure.edges(time, np.asarray(waves[name]), half, rising=False, name=name)
+             for name in ("up", "dn")}
+    references = found["refck"][found["refck"] > release]
+    last = time[-1]
+    references = [edge for edge in references[skip:] if edge + period - LEAD <= last]
+    if not references:
+        raise ChargeError("the table run has no whole cycle after release")
+
+    def after(values, start, name):
+        later = values[(values > start) & (values < start + LIMIT)]
+        if later.size == 0:
+            raise ChargeError(f"no {name} edge within 2 ns after {start * 1e9:.3f} ns")
+        return float(later[0])
+
+    rows = []
+    current = np.asarray(waves["current"], dtype=float)
+    vcp = np.asarray(waves["vcp"], dtype=float)
+    for start in references:
+        if found["fdiv"].size == 0:
+            raise ChargeError("the table run has no FDIV edge")
+        feedback = float(found["fdiv"][np.argmin(np.abs(found["fdiv"] - start))])
+        if abs(feedback - start) > period / 2 - LEAD:
+            raise ChargeError(f"no FDIV edge within {(period / 2 - LEAD) * 1e9:.1f} ns of REFCK at "
+                              f"{start * 1e9:.3f} ns")
+        rises = (after(found["up"], start, "UP rise"), after(found["dn"], feedback, "DN rise"))
+        resets = (after(falls["up"], rises[0], "UP fall"), after(falls["dn"], rises[1], "DN fall"))
+        window = (time >= start - LEAD) & (time <= start + period - LEAD)
+        inside = time[window]
+        rows.append(dict(
+            reference=start - after(found["ref"], start - 0.5e-9, "REF"),
+            error=feedback - start,
+            up_delay=rises[0] - start,
+            down_delay=rises[1] - feedback,
+            up_reset=resets[0] - max(rises),
+            down_reset=resets[1] - max(rises),
+            charge=float(np.trapezoid(current[window], inside)),
+            vcp=float(np.trapezoid(vcp[window], inside) / (inside[-1] - inside[0])),
+        ))
+    return rows
+
+
+def table(rows, count):
+    """The charge table from the cycles of a sweep of count errors up and back down.
+
+    Each error is measured once on the way up, where the cycle before had a
+    smaller error, and once on the way down, where it had a larger one, so the
+    mean of the two cancels most of the late charge that each cycle takes
+    from its neighbour.
+    """
+    if count < 5 or len(rows) < 2 * count:
+        raise ChargeError(f"the sweep has {len(rows)} cycles, expected {2 * count}")
+    up = rows[:count]
+    down = rows[count:2 * count][::-1]
+    errors = np.array([[row["error"] for row in side] for side in (up, down)])
+    charges = np.array([[row["charge"] for row in side] for side in (up, down)])
+    if np.any(np.diff(errors, axis=1) <= 0):
+        raise ChargeError("the sweep's edge errors do not rise and fall in turn")
+    apart = float(np.max(np.abs(errors[0] - errors[1])))
+    if apart > 5 * PS:
+        raise ChargeError(f"the two passes of the sweep differ by {apart * 1e12:.1f} ps in edge error")
+    error = errors.mean(axis=0)
+    if error[0] > -200 * PS or error[-1] < 200 * PS:
+        raise ChargeError(f"the sweep spans {error[0] * 1e12:.0f} to {error[-1] * 1e12:.0f} ps only")
+    return dict(
+        error=[float(value) for value in error],
+        charge=[float(value) for value in charges.mean(axis=0)],
+        vcp=float(np.mean([row["vcp"] for row in rows[:2 * count]])),
+        passes=float(np.max(np.abs(charges[0] - charges[1]))),
+    )
+
+
+def timing(rows):
+    """Mean pfd timing over the cycles of a run."""
+    return {key: float(np.mean([row[key] for row in rows]))
+            for key in ("reference", "up_delay", "down_delay", "up_reset", "down_reset")}
+
+
+def constant_charge(rows, settle=CONSTANT_SETTLE):
+    """Edge error and charge of a constant-error run, averaged over its cycles after settle."""
+    if len(rows) <= settle:
+        raise ChargeError(f"the constant-error run has {len(rows)} cycles, more than {settle} needed")
+    kept = rows[settle:]
+    return float(np.mean([row["error"] for row in kept])), float(np.mean([row["charge"] for row in kept]))
+
+
+class Table:
+    """Charge per cycle against edge error at the table's code and VCP, extended past its ends."""
+
+    def __init__(self, section):
+        self.code = int(section["code"])
+        self.vcp = float(section["vcp"])
+        self.errors = np.asarray(section["error"], dtype=float)
+        self.charges = np.asarray(section["charge"], dtype=float)
+        # beyond the ends at the incremental gain of the outer 100 ps
+        inner = (max(self.errors[0] + FAR, self.errors[1]), min(self.errors[-1] - FAR, self.errors[-2]))
+        low = float(np.interp(inner[0], self.errors, self.charges))
+        high = float(np.interp(inner[1], self.errors, self.charges))
+        self.low_slope = (low - self.charges[0]) / (inner[0] - self.errors[0])
+        self.high_slope = (self.charges[-1] - high) / (self.errors[-1] - inner[1])
+
+    def charge(self, error):
+        if error < self.errors[0]:
+            return float(self.charges[0] + self.low_slope * (error - self.errors[0]))
+        if error > self.errors[-1]:
+            return float(self.charges[-1] + self.high_slope * (error - self.errors[-1]))
+        return float(np.interp(error, self.errors, self.charges))
+
+    def gain(self, span=SPAN):
+        """Charge per second of edge error about zero error, as a current."""
+        return (self.charge(span) - self.charge(-span)) / (2 * span)
+
+
+def check_section(section, vdd):
+    """Raise ChargeError unless section is a sane charge table."""
+    if not isinstance(section, dict):
+        raise ChargeError("pump.table must be an object")
+    code = section.get("code")
+    if isinstance(code, bool) or not isinstance(code, int) or not 1 <= code <= 63:
+        raise ChargeError(f"pump.table.code {code!r} is not a code in 1..63")
+    vcp = section.get("vcp")
+    if isinstance(vcp, bool) or not isinstance(vcp, (int, float)) or not 0 < vcp < vdd:
+        raise ChargeError(f"pump.table.vcp {vcp!r} is not a voltage within the supply")
+    lists = {}
+    for name in ("error", "charge"):
+        values = section.get(name)
+        if (not isinstance(values, list) or len(values) < 5
+                or any(isinstance(v, bool) or not isinstance(v, (int, float)) for v in values)):
+            raise ChargeError(f"pump.table.{name} must be a list of five or more numbers")
+        lists[name] = np.asarray(values, dtype=float)
+        if not np.all(np.isfinite(lists[name])):
+            raise ChargeError(f"pump.table.{name} holds a value that is not finite")
+    error, charge = lists["error"], lists["charge"]
+    if error.size != charge.size:
+        raise ChargeError("pump.table has unequal lists of errors and charges")
+    if np.any(np.diff(error) <= 0):
+        raise ChargeError("pump.table.error must rise")
+    if error[0] > -SPAN or error[-1] < SPAN or error[0] < -LIMIT or error[-1] > LIMIT:
+        raise ChargeError(f"pump.table.error spans {error[0]!r} to {error[-1]!r} s, not a few hundred ps "
+                          "either side of zero")
+    if not charge[0] < 0 < charge[-1] or Table(section).gain() <= 0:
+        raise ChargeError("pump.table.charge does not rise with the edge error")
+    return section
+
+
+def run_constant(runner, code, error, behavioural, name):
+    from model import benches
+
+    count = PARKED + SKIP + CONSTANT_CYCLES
+
+    def make(header, netlist, folder):
+        return benches.pump_table(header, netlist, folder, code, [error + SKEW[behavioural]] * count,
+                                  RELEASE, stop_time(count), behavioural=behavioural)
+    return name, make
+
+
+def run_sweep(code, errors, behavioural, name):
+    from model import benches
+
+    order = sweep(errors)
+
+    def make(header, netlist, folder):
+        return benches.pump_table(header, netlist, folder, code, [e + SKEW[behavioural] for e in order],
+                                  RELEASE, stop_time(len(order)), behavioural=behavioural)
+    return name, make
+
+
+def read_run(folder, vdd):
+    from model.fit import columns
+
+    time, values = columns(Path(folder) / "pulse.txt", 7)
+    return cycles(time, dict(zip(WAVES, values)), vdd, RELEASE)
+
+
+def main(argv=None):
+    from base import kit
+    from model import fit
+
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", choices=sorted(kit.CORNERS), required=True)
+    parser.add_argument("--code", type=int, required=True)
+    parser.add_argument("--behavioural", action="store_true", help="FDIV from the settling run's source")
+    parser.add_argument("--workers", type=int, default=3)
+    args = parser.parse_args(argv)
+    os.environ["SIGNOFF_CORNER"] = args.corner
+    corner = kit.corner_from_env()
+    vdd = float(corner["vdd"])
+    folder = kit.ROOT / "build" / "model" / f"charge_{corner['name']}_{args.code}"
+    header, netlist = kit.prepare(folder, corner)
+    runner = fit.Runner(folder, header, netlist)
+    jobs = [run_sweep(args.code, ERRORS, args.behavioural, "sweep"),
+            run_sweep(args.code, FINE_ERRORS, args.behavioural, "sweep_fine")]
+    jobs += [run_constant(runner, args.code, error, args.behavioural, f"constant_{error * 1e12:+.0f}")
+             for error in FINE_ERRORS]
+    with ThreadPoolExecutor(args.workers) as pool:
+        results = list(pool.map(lambda job: runner.run(*job), jobs))
+    coarse = table(read_run(results[0][0], vdd), len(ERRORS))
+    fine = table(read_run(results[1][0], vdd), len(FINE_ERRORS))
+    constant = [constant_charge(read_run(folder, vdd)) for folder, _, _ in results[2:]]
+    print(f"charge table at {corner['name']}, code {args.code}, "
+          f"{'behavioural' if args.behavioural else 'buffered'} FDIV: error ps, constant-error charge fC, "
+          "25 ps sweep, coarse sweep (interpolated)")
+    worst = dict(fine=0.0, coarse=0.0)
+    for error, charge in constant:
+        on_fine = float(np.interp(error, fine["error"], fine["charge"]))
+        on_coarse = float(np.interp(error, coarse["error"], coarse["charge"]))
+        worst["fine"] = max(worst["fine"], abs(on_fine - charge))
+        worst["coarse"] = max(worst["coarse"], abs(on_coarse - charge))
+        print(f"{error * 1e12:8.1f} {charge * 1e15:9.2f} {on_fine * 1e15:9.2f} {on_coarse * 1e15:9.2f}")
+    for name, result in (("coarse", coarse), ("fine", fine)):
+        gain = Table(dict(result, code=args.code)).gain()
+        print(f"{name} sweep: VCP {result['vcp']:.4f} V, passes apart by up to {result['passes'] * 1e15:.2f} fC, "
+              f"gain about zero {gain * 1e6:.1f} uA, largest difference from the constant-error runs "
+              f"{worst[name] * 1e15:.2f} fC")
+    costs = runner.cpu
+    print(f"CPU s: coarse sweep {costs['sweep']:.1f}, 25 ps sweep {costs['sweep_fine']:.1f}, "
+          f"constant-error runs {sum(v for k, v in costs.items() if k.startswith('constant')):.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (ValueError, RuntimeError, OSError) as error:
+        print(f"model charge: {error}", file=sys.stderr)
+        sys.exit(1)
