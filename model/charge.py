@@ -1,9 +1,9 @@
 """Charge that the pump delivers into the loop filter in one reference cycle, against the edge error.
 
-    python3 -m model.charge --corner ss_1v14_125c --code 54
+    python3 -m model.charge --corner ss_1v14_125c --code 53 --behavioural
 
-runs the table's sweep at the corner and code, with the 25 ps sweep and a
-constant-error run at every error beside it, and prints the three side by
+runs the table's two runs at the corner and code, the same with 25 ps steps
+throughout, and a constant-error run at every 25 ps, and prints them side by
 side. The edge error is FDIV minus REFCK at the pfd inputs, and a cycle's
 charge is everything that flows into the filter from 1 ns before its REFCK
 edge to 1 ns before the next.
@@ -20,15 +20,13 @@ import numpy as np
 from base import measure
 
 PS = 1e-12
-# 25 ps steps within +/-100 ps, where the loop settles, and 50 ps beyond
-ERRORS = tuple(e * PS for e in (-300, -250, -200, -150, -100, -75, -50, -25, 0, 25, 50, 75, 100,
-                                150, 200, 250, 300))
+# 25 ps steps within +/-100 ps, where the loop settles, and 100 ps beyond
+ERRORS = tuple(e * PS for e in (-300, -200, -100, -75, -50, -25, 0, 25, 50, 75, 100, 200, 300))
 FINE_ERRORS = tuple(e * PS for e in range(-300, 325, 25))
 PERIOD = 5e-9
-RELEASE = 3.5e-9
+RELEASE = 0.5e-9
 LEAD = 1e-9
-# cycle 0 comes while the pump is parked, and the first cycle after release is left out
-PARKED = 1
+# the first cycle after release carries the force switches' kick and is left out
 SKIP = 1
 # the FDIV source's edge against REF's that puts an edge error of zero at the pfd: the refbuf
 # delays REFCK by about as much as the kit buffer delays FDIV, and the behavioural source starts late
@@ -37,18 +35,22 @@ SPAN = 25 * PS
 FAR = 100 * PS
 LIMIT = 2e-9
 CONSTANT_CYCLES = 6
-WAVES = ("ref", "refck", "fdiv", "up", "dn", "current", "vcp")
 CONSTANT_SETTLE = 3
+WAVES = ("ref", "refck", "fdiv", "up", "dn", "current", "vcp")
 
 
 class ChargeError(ValueError):
     pass
 
 
-def sweep(errors):
-    """Edge error of every cycle of the table's run: up the errors and back down, each end held twice."""
-    errors = list(errors)
-    return [errors[0]] * (PARKED + SKIP) + errors + errors[::-1]
+def sides(errors):
+    """Edge error of every cycle of the table's two runs, each from zero error outward."""
+    errors = sorted(errors)
+    if 0.0 not in errors:
+        raise ChargeError("the table's errors must hold zero")
+    negative = [e for e in errors if e <= 0][::-1]
+    positive = [e for e in errors if e >= 0]
+    return [[0.0] * SKIP + negative, [0.0] * SKIP + positive]
 
 
 def stop_time(cycles, period=PERIOD):
@@ -117,33 +119,34 @@ def cycles(time, waves, vdd, release, skip=SKIP, period=PERIOD):
     return rows
 
 
-def table(rows, count):
-    """The charge table from the cycles of a sweep of count errors up and back down.
+def table(negative, positive):
+    """The charge table from the cycles of the two runs, one from zero error down and one up.
 
-    Each error is measured once on the way up, where the cycle before had a
-    smaller error, and once on the way down, where it had a larger one, so the
-    mean of the two cancels most of the late charge that each cycle takes
-    from its neighbour.
+    Each run starts from the operating point, so VCP and the pump's slow
+    copy of it start together, and the error grows from zero. A cycle then
+    follows cycles of nearby error, whose late charge is close to its own,
+    and the filter has taken charge of one sign only, as in a run at
+    constant error.
     """
-    if count < 5 or len(rows) < 2 * count:
-        raise ChargeError(f"the sweep has {len(rows)} cycles, expected {2 * count}")
-    up = rows[:count]
-    down = rows[count:2 * count][::-1]
-    errors = np.array([[row["error"] for row in side] for side in (up, down)])
-    charges = np.array([[row["charge"] for row in side] for side in (up, down)])
-    if np.any(np.diff(errors, axis=1) <= 0):
-        raise ChargeError("the sweep's edge errors do not rise and fall in turn")
-    apart = float(np.max(np.abs(errors[0] - errors[1])))
-    if apart > 5 * PS:
-        raise ChargeError(f"the two passes of the sweep differ by {apart * 1e12:.1f} ps in edge error")
-    error = errors.mean(axis=0)
+    if len(negative) < 3 or len(positive) < 3:
+        raise ChargeError(f"the table runs have {len(negative)} and {len(positive)} cycles, three or more each")
+    zero = (negative[0], positive[0])
+    if max(abs(row["error"]) for row in zero) > 15 * PS:
+        raise ChargeError("a table run does not start at zero error")
+    middle = dict(error=0.5 * (zero[0]["error"] + zero[1]["error"]),
+                  charge=0.5 * (zero[0]["charge"] + zero[1]["charge"]))
+    rows = negative[1:][::-1] + [middle] + positive[1:]
+    error = np.array([row["error"] for row in rows])
+    if np.any(np.diff(error) <= 0):
+        raise ChargeError("the table runs' edge errors do not grow from zero")
     if error[0] > -200 * PS or error[-1] < 200 * PS:
-        raise ChargeError(f"the sweep spans {error[0] * 1e12:.0f} to {error[-1] * 1e12:.0f} ps only")
+        raise ChargeError(f"the table runs span {error[0] * 1e12:.0f} to {error[-1] * 1e12:.0f} ps only")
+    cycles = negative + positive
     return dict(
         error=[float(value) for value in error],
-        charge=[float(value) for value in charges.mean(axis=0)],
-        vcp=float(np.mean([row["vcp"] for row in rows[:2 * count]])),
-        passes=float(np.max(np.abs(charges[0] - charges[1]))),
+        charge=[float(row["charge"]) for row in rows],
+        vcp=float(np.mean([row["vcp"] for row in cycles])),
+        zero_apart=float(abs(zero[0]["charge"] - zero[1]["charge"])),
     )
 
 
@@ -220,25 +223,29 @@ def check_section(section, vdd):
     return section
 
 
-def run_constant(runner, code, error, behavioural, name):
+def table_jobs(code, behavioural=False, errors=ERRORS, prefix="table"):
+    """The table's two runs as Runner jobs, named prefix_negative and prefix_positive."""
     from model import benches
 
-    count = PARKED + SKIP + CONSTANT_CYCLES
+    def job(order):
+        delays = [error + SKEW[behavioural] for error in order]
 
-    def make(header, netlist, folder):
-        return benches.pump_table(header, netlist, folder, code, [error + SKEW[behavioural]] * count,
-                                  RELEASE, stop_time(count), behavioural=behavioural)
-    return name, make
+        def make(header, netlist, folder):
+            return benches.pump_table(header, netlist, folder, code, delays, RELEASE, stop_time(len(order)),
+                                      behavioural=behavioural)
+        return make
+    negative, positive = sides(errors)
+    return [(f"{prefix}_negative", job(negative)), (f"{prefix}_positive", job(positive))]
 
 
-def run_sweep(code, errors, behavioural, name):
+def constant_job(code, error, behavioural, name):
     from model import benches
 
-    order = sweep(errors)
+    delays = [error + SKEW[behavioural]] * (SKIP + CONSTANT_CYCLES)
 
     def make(header, netlist, folder):
-        return benches.pump_table(header, netlist, folder, code, [e + SKEW[behavioural] for e in order],
-                                  RELEASE, stop_time(len(order)), behavioural=behavioural)
+        return benches.pump_table(header, netlist, folder, code, delays, RELEASE, stop_time(len(delays)),
+                                  behavioural=behavioural)
     return name, make
 
 
@@ -265,33 +272,36 @@ def main(argv=None):
     folder = kit.ROOT / "build" / "model" / f"charge_{corner['name']}_{args.code}"
     header, netlist = kit.prepare(folder, corner)
     runner = fit.Runner(folder, header, netlist)
-    jobs = [run_sweep(args.code, ERRORS, args.behavioural, "sweep"),
-            run_sweep(args.code, FINE_ERRORS, args.behavioural, "sweep_fine")]
-    jobs += [run_constant(runner, args.code, error, args.behavioural, f"constant_{error * 1e12:+.0f}")
+    jobs = [*table_jobs(args.code, args.behavioural),
+            *table_jobs(args.code, args.behavioural, FINE_ERRORS, "fine")]
+    jobs += [constant_job(args.code, error, args.behavioural, f"constant_{error * 1e12:+.0f}")
              for error in FINE_ERRORS]
     with ThreadPoolExecutor(args.workers) as pool:
         results = list(pool.map(lambda job: runner.run(*job), jobs))
-    coarse = table(read_run(results[0][0], vdd), len(ERRORS))
-    fine = table(read_run(results[1][0], vdd), len(FINE_ERRORS))
-    constant = [constant_charge(read_run(folder, vdd)) for folder, _, _ in results[2:]]
-    print(f"charge table at {corner['name']}, code {args.code}, "
-          f"{'behavioural' if args.behavioural else 'buffered'} FDIV: error ps, constant-error charge fC, "
-          "25 ps sweep, coarse sweep (interpolated)")
-    worst = dict(fine=0.0, coarse=0.0)
-    for error, charge in constant:
-        on_fine = float(np.interp(error, fine["error"], fine["charge"]))
-        on_coarse = float(np.interp(error, coarse["error"], coarse["charge"]))
-        worst["fine"] = max(worst["fine"], abs(on_fine - charge))
-        worst["coarse"] = max(worst["coarse"], abs(on_coarse - charge))
-        print(f"{error * 1e12:8.1f} {charge * 1e15:9.2f} {on_fine * 1e15:9.2f} {on_coarse * 1e15:9.2f}")
-    for name, result in (("coarse", coarse), ("fine", fine)):
+    read = [read_run(folder, vdd) for folder, _, _ in results]
+    tables = dict(coarse=table(read[0], read[1]), fine=table(read[2], read[3]))
+    constant = [constant_charge(rows) for rows in read[4:]]
+    print(f"charge per cycle at {corner['name']}, code {args.code}, "
+          f"{'behavioural' if args.behavioural else 'buffered'} FDIV, fC: error (ps), constant-error runs, "
+          "table runs at 25 ps steps, table runs as the model takes them (interpolated)")
+    worst = dict(coarse=0.0, fine=0.0)
+    for error, value in constant:
+        found = {name: float(np.interp(error, result["error"], result["charge"])) for name, result in tables.items()}
+        for name in worst:
+            worst[name] = max(worst[name], abs(found[name] - value))
+        print(f"{error * 1e12:8.1f} {value * 1e15:9.2f} {found['fine'] * 1e15:9.2f} {found['coarse'] * 1e15:9.2f}")
+    errors, values = zip(*constant)
+    reference = Table(dict(code=args.code, vcp=0.5 * vdd, error=list(errors), charge=list(values))).gain()
+    print(f"constant-error runs: {reference * 1e6:.1f} uA about zero error")
+    for name, result in tables.items():
         gain = Table(dict(result, code=args.code)).gain()
-        print(f"{name} sweep: VCP {result['vcp']:.4f} V, passes apart by up to {result['passes'] * 1e15:.2f} fC, "
-              f"gain about zero {gain * 1e6:.1f} uA, largest difference from the constant-error runs "
-              f"{worst[name] * 1e15:.2f} fC")
-    costs = runner.cpu
-    print(f"CPU s: coarse sweep {costs['sweep']:.1f}, 25 ps sweep {costs['sweep_fine']:.1f}, "
-          f"constant-error runs {sum(v for k, v in costs.items() if k.startswith('constant')):.1f}")
+        print(f"table runs, {'25 ps steps' if name == 'fine' else 'as the model takes them'}: VCP {result['vcp']:.4f} V, "
+              f"{gain * 1e6:.1f} uA about zero error, zero-error cycles {result['zero_apart'] * 1e15:.2f} fC apart, "
+              f"at most {worst[name] * 1e15:.2f} fC from the constant-error runs")
+    cost = runner.cpu
+    print(f"CPU s of ngspice: table runs {cost['table_negative'] + cost['table_positive']:.1f}, at 25 ps steps "
+          f"{cost['fine_negative'] + cost['fine_positive']:.1f}, constant-error runs "
+          f"{sum(v for k, v in cost.items() if k.startswith('constant')):.1f}")
     return 0
 
 

@@ -357,22 +357,14 @@ def read_pulse(folder, vdd, release):
     return rows
 
 
-def table_job(code, behavioural=False):
-    order = charge.sweep(charge.ERRORS)
-    delays = [error + charge.SKEW[behavioural] for error in order]
-
-    def make(header, netlist, folder):
-        return benches.pump_table(header, netlist, folder, code, delays, charge.RELEASE,
-                                  charge.stop_time(len(order)), behavioural=behavioural)
-    return "table", make
-
-
-def read_table(folder, vdd, code):
-    """The pump's charge table and the pfd timing from the table run."""
-    time, values = columns(Path(folder) / "pulse.txt", 7)
-    rows = charge.cycles(time, dict(zip(charge.WAVES, values)), vdd, charge.RELEASE)
-    measured = charge.table(rows, len(charge.ERRORS))
-    return dict(measured, code=code, timing=charge.timing(rows))
+def read_table(folders, vdd, code):
+    """The pump's charge table and the pfd timing from the table's two runs, negative errors first."""
+    runs = []
+    for folder in folders:
+        time, values = columns(Path(folder) / "pulse.txt", 7)
+        runs.append(charge.cycles(time, dict(zip(charge.WAVES, values)), vdd, charge.RELEASE))
+    measured = charge.table(*runs)
+    return dict(measured, code=code, timing=charge.timing(runs[0] + runs[1]))
 
 
 def offset_job(code, vcp):
@@ -440,7 +432,7 @@ def fit_blocks(folder, header, netlist, corner, code, behavioural=False, log=pri
     runner = Runner(folder, header, netlist)
     vdd = float(corner["vdd"])
     jobs = [job for job in block_jobs(vdd) if job[0] != "divider"]
-    results = runner.many([*jobs, table_job(code, behavioural)])
+    results = runner.many([*jobs, *charge.table_jobs(code, behavioural)])
     folders = {folder.name: folder for folder, _, _ in results}
     frequency, (real_y, imag_y, real_h, imag_h) = columns(folders["filter"] / "filter_ac.txt", 4)
     values, _ = fit_filter(frequency, real_y + 1j * imag_y, real_h + 1j * imag_h)
@@ -449,8 +441,8 @@ def fit_blocks(folder, header, netlist, corner, code, behavioural=False, log=pri
     values["load"] = wires["vtune"]
     vcp_grid, up_rows, down_rows = read_pump([folders[f"pump_{c}"] for c in PUMP_CODES], PUMP_CODES)
     pump = dict(codes=list(PUMP_CODES), vcp=vcp_grid, up=up_rows, down=down_rows)
-    measured = read_table(folders["table"], vdd, code)
-    log(f"note: model blocks at {corner['name']}: {table_text(measured, pump, runner.cpu['table'])}, "
+    measured = read_table([folders["table_negative"], folders["table_positive"]], vdd, code)
+    log(f"note: model blocks at {corner['name']}: {table_text(measured, pump, table_cpu(runner))}, "
         f"{sum(runner.cpu.values()):.1f} CPU s of ngspice")
     return dict(
         corner=dict(name=corner["name"], vdd=vdd, temp=float(corner["temp"])),
@@ -481,8 +473,13 @@ def table_text(measured, pump, cpu):
             f"reset {timing['up_reset'] * 1e12:.1f} ps; charge per cycle "
             + ", ".join(f"{table.charge(e * charge.PS) * 1e15:+.1f}" for e in (-300, -100, 0, 100, 300))
             + f" fC at -300, -100, 0, +100 and +300 ps, so {gain * 1e6:.1f} uA about zero error against "
-            f"{current * 1e6:.1f} uA DC ({gain / current:.3f}) at VCP {measured['vcp']:.3f} V; the sweep's two "
-            f"passes differ by up to {measured['passes'] * 1e15:.1f} fC; the table run took {cpu:.1f} CPU s")
+            f"{current * 1e6:.1f} uA DC ({gain / current:.3f}) at VCP {measured['vcp']:.3f} V; the two runs' "
+            f"zero-error cycles lie {measured['zero_apart'] * 1e15:.2f} fC apart; the table runs took "
+            f"{cpu:.1f} CPU s of ngspice")
+
+
+def table_cpu(runner):
+    return runner.cpu["table_negative"] + runner.cpu["table_positive"]
 
 
 def pump_section(pump, measured):
@@ -542,13 +539,13 @@ def fit(folder, header, netlist, corner, log=print, drift=True):
     # a band that the logic's search reaches without a curve here is measured after its lock run,
     # because a prediction of the search to the band is not reliable
     drift_temps = [other for other in (-40.0, 125.0) if other != temp] if drift else []
-    jobs = [table_job(code), *(offset_job(code, level) for level in OFFSET_VCP)]
+    jobs = [*charge.table_jobs(code), *(offset_job(code, level) for level in OFFSET_VCP)]
     for other in drift_temps:
         jobs += point_jobs(f"oscillator_drift{int(other)}", main_band, DRIFT_POINTS, vdd, other)
     results = runner.many(jobs)
-    measured = read_table(results[0][0], vdd, code)
-    offsets = [read_offset(run_folder, vdd, level) for level, (run_folder, _, _) in zip(OFFSET_VCP, results[1:])]
-    first_drift = 1 + len(OFFSET_VCP)
+    measured = read_table([results[0][0], results[1][0]], vdd, code)
+    offsets = [read_offset(run_folder, vdd, level) for level, (run_folder, _, _) in zip(OFFSET_VCP, results[2:])]
+    first_drift = 2 + len(OFFSET_VCP)
     drifted = {}
     for index, other in enumerate(drift_temps):
         runs = results[first_drift + index * len(DRIFT_POINTS):first_drift + (index + 1) * len(DRIFT_POINTS)]
@@ -564,7 +561,7 @@ def fit(folder, header, netlist, corner, log=print, drift=True):
         + ", ".join(f"{band} {f / 1e9:.4f}" for band, _, f in ends) + " GHz; curves measured in bands "
         + ", ".join(curves) + "; the search should end on bands "
         + ", ".join(str(band) for band in searched_bands(chosen, tap)))
-    log(f"note: {table_text(measured, pump, runner.cpu['table'])}")
+    log(f"note: {table_text(measured, pump, table_cpu(runner))}")
     log("note: CPU s of ngspice by run: " + ", ".join(f"{name} {cpu:.1f}" for name, cpu in runner.cpu.items()))
 
     result = dict(

@@ -55,9 +55,9 @@ def test_cycles_measure_error_charge_and_timing():
     late = [-3e-15, -2e-15, 1e-15, 5e-15, 0.0]
     time, waves = table_run(errors, charges, late)
     rows = charge.cycles(time, waves, VDD, charge.RELEASE)
-    # cycle 0 is parked and cycle 1 left out
-    assert [row["error"] for row in rows] == pytest.approx(errors[2:], abs=0.1e-12)
-    expected = [charges[k] + late[k - 1] for k in range(2, len(errors))]
+    # the first cycle after release is left out
+    assert [row["error"] for row in rows] == pytest.approx(errors[1:], abs=0.1e-12)
+    expected = [charges[k] + late[k - 1] for k in range(1, len(errors))]
     assert [row["charge"] for row in rows] == pytest.approx(expected, abs=0.2e-15)
     row = rows[0]
     assert row["reference"] == pytest.approx(80e-12, abs=0.1e-12)
@@ -90,44 +90,50 @@ def test_garbled_table_runs_raise(change):
         charge.cycles(time, waves, VDD, release)
 
 
-def passes(truth, errors, bias):
-    """Rows of a sweep up the errors and back, each pass carrying its own late charge."""
-    up = [dict(error=e, charge=truth(e) - bias, vcp=0.55) for e in errors]
-    down = [dict(error=e, charge=truth(e) + bias, vcp=0.65) for e in errors[::-1]]
-    return up + down
-
-
 def truth(error):
     return CURRENT * (0.6 * error - 0.4 * max(error - 100e-12, 0.0)) - 3e-15
 
 
-def test_table_takes_the_mean_of_both_passes():
-    errors = list(charge.ERRORS)
-    found = charge.table(passes(truth, errors, 4e-15), len(errors))
-    assert found["error"] == pytest.approx(errors)
-    assert found["charge"] == pytest.approx([truth(e) for e in errors], abs=1e-21)
-    assert found["vcp"] == pytest.approx(0.6)
-    assert found["passes"] == pytest.approx(8e-15)
+def runs(errors=charge.ERRORS, shift=0.0):
+    """Rows of the table's two runs, the negative one first, their skipped cycles left out."""
+    negative, positive = charge.sides(errors)
+    return [[dict(error=e + shift, charge=truth(e), vcp=0.55 + 0.1 * e / 300e-12) for e in order[charge.SKIP:]]
+            for order in (negative, positive)]
 
 
-@pytest.mark.parametrize("change", ["order", "apart", "short", "narrow"])
-def test_bad_sweeps_raise(change):
-    errors = list(charge.ERRORS)
-    rows = passes(truth, errors, 1e-15)
-    if change == "order":
-        rows = rows[len(errors):] + rows[:len(errors)]
-    elif change == "apart":
-        rows[3] = dict(rows[3], error=rows[3]["error"] + 8e-12)
+def test_table_joins_both_runs_at_zero_error():
+    found = charge.table(*runs())
+    assert found["error"] == pytest.approx(list(charge.ERRORS))
+    assert found["charge"] == pytest.approx([truth(e) for e in charge.ERRORS], abs=1e-21)
+    assert found["vcp"] == pytest.approx(0.55, abs=0.01)
+    negative, positive = runs()
+    positive[0] = dict(positive[0], charge=positive[0]["charge"] + 2e-15)
+    found = charge.table(negative, positive)
+    assert found["zero_apart"] == pytest.approx(2e-15)
+    assert found["charge"][charge.ERRORS.index(0.0)] == pytest.approx(truth(0.0) + 1e-15)
+
+
+@pytest.mark.parametrize("change", ["swapped", "start", "short", "narrow", "order"])
+def test_bad_table_runs_raise(change):
+    negative, positive = runs()
+    if change == "swapped":
+        negative, positive = positive, negative
+    elif change == "start":
+        negative, positive = runs(shift=20e-12)
     elif change == "short":
-        rows = rows[:-1]
+        positive = positive[:2]
     elif change == "narrow":
-        rows = passes(truth, [e / 2 for e in errors], 1e-15)
+        negative, positive = runs([e / 2 for e in charge.ERRORS])
+    elif change == "order":
+        positive[2], positive[3] = positive[3], positive[2]
     with pytest.raises(charge.ChargeError):
-        charge.table(rows, len(errors))
+        charge.table(negative, positive)
 
 
-def test_sweep_order_and_constant_runs():
-    assert charge.sweep([-1, 0, 2]) == [-1, -1, -1, 0, 2, 2, 0, -1]
+def test_sides_and_constant_runs():
+    assert charge.sides([-2, 0, 1, 3]) == [[0.0, 0, -2], [0.0, 0, 1, 3]]
+    with pytest.raises(charge.ChargeError):
+        charge.sides([-2, 1, 3])
     rows = [dict(error=50e-12, charge=q) for q in (9e-15, 7e-15, 6e-15, 5e-15, 5.2e-15, 4.8e-15)]
     assert charge.constant_charge(rows) == pytest.approx((50e-12, 5e-15))
     with pytest.raises(charge.ChargeError):
@@ -188,20 +194,25 @@ def test_table_deck_places_every_feedback_edge():
         benches.pump_table("h.spice", "n.spice", ".", 52, [300e-12, -2.3e-9], 3.5e-9, 12e-9)
 
 
-def test_table_run_read_from_its_file(tmp_path, monkeypatch):
+def test_table_runs_read_from_their_files(tmp_path, monkeypatch):
     monkeypatch.setattr(charge, "ERRORS", tuple(e * 1e-12 for e in (-300, -100, 0, 100, 300)))
-    order = charge.sweep(charge.ERRORS)
-    time, waves = table_run(order, [truth(e) for e in order], [0.0] * len(order))
-    keep = slice(None, None, 2)
-    columns = []
-    for name in charge.WAVES:
-        columns += [time[keep], waves[name][keep]]
-    np.savetxt(tmp_path / "pulse.txt", np.column_stack(columns))
-    found = fit.read_table(tmp_path, VDD, 52)
+    folders = []
+    for name, order in zip(("negative", "positive"), charge.sides(charge.ERRORS)):
+        time, waves = table_run(order, [truth(e) for e in order], [0.0] * len(order))
+        columns = []
+        for wave in charge.WAVES:
+            columns += [time, waves[wave]]
+        folder = tmp_path / name
+        folder.mkdir()
+        np.savetxt(folder / "pulse.txt", np.column_stack(columns))
+        folders.append(folder)
+    found = fit.read_table(folders, VDD, 52)
     assert found["code"] == 52
     assert found["error"] == pytest.approx(list(charge.ERRORS), abs=0.2e-12)
-    assert found["charge"] == pytest.approx([truth(e) for e in charge.ERRORS], abs=0.1e-15)
+    assert found["charge"] == pytest.approx([truth(e) for e in charge.ERRORS], abs=0.3e-15)
     assert found["timing"]["up_delay"] == pytest.approx(300e-12, abs=0.2e-12)
-    (tmp_path / "pulse.txt").write_text("0 1\n")
+    with pytest.raises(charge.ChargeError):
+        fit.read_table(folders[::-1], VDD, 52)
+    (folders[1] / "pulse.txt").write_text("0 1\n")
     with pytest.raises(fit.FitError):
-        fit.read_table(tmp_path, VDD, 52)
+        fit.read_table(folders, VDD, 52)
