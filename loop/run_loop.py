@@ -231,7 +231,7 @@ def transistor_run(folder, header, netlist, preset, lock, offset, vdd, buffer_de
 def model_comparison(folder, header, netlist, corner, preset, points, vdd, buffer_delay, settling):
     """The model started as the settling run starts, cycle by cycle against it."""
     blocks = model_fit.fit_blocks(folder / "model", header, netlist, corner, preset["icp"],
-                                  behavioural=True, log=lambda text: None)
+                                  behavioural=True, reference_delay=buffer_delay)
     voltages, frequencies = curve(points, "circuit")
     params = compare.comparison_params(blocks, preset["band"], list(zip(voltages, frequencies)),
                                        linear.VARACTOR_LOAD)

@@ -262,21 +262,20 @@ def pump_pulse(header, netlist, folder, code, fdiv_delay, error_step, stop, vcp,
 def pump_table(header, netlist, folder, code, delays, release, stop, period=5e-9, behavioural=False, step=20e-12):
     """refbuf, pfd, pump and filter with the FDIV edge of cycle k delays[k] after the REF edge.
 
-    Cycle 0 has its REF edge at 1 ns. FDIV comes from a kit buffer of the
-    kind that drives it in div4, or with behavioural from the tanh source
-    through 100 ohm that bench loop's settling run uses, its phase a
-    piecewise linear voltage that reaches each whole cycle at that cycle's
-    edge. The pump is forced to the middle tap and parked until release.
+    Cycle 0 has its REF source's edge starting at 1 ns. FDIV comes from a kit
+    buffer of the kind that drives it in div4, its source's edge starting
+    delays[k] after REF's, or with behavioural from the tanh source through
+    100 ohm that bench loop's settling run uses, its phase a piecewise linear
+    voltage that reaches each whole cycle delays[k] after REF's edge starts.
+    The pump is forced to the middle tap and parked until release.
     """
     edge = 50e-12
     starts = [1e-9 + k * period + delay for k, delay in enumerate(delays)]
     if any(b - a < period / 2 + 2 * edge for a, b in zip(starts, starts[1:])):
         raise ValueError("the FDIV edges come closer than half a period")
     if behavioural:
-        # no buffer delays this source, so its edges come later by about the buffer's own delay
-        times = [start + edge / 2 + 80e-12 for start in starts]
-        points = [f"0 {-times[0] / period:.6f}", *(f"{t:.6e} {k}" for k, t in enumerate(times)),
-                  f"{times[-1] + period:.6e} {len(times)}"]
+        points = [f"0 {-starts[0] / period:.6f}", *(f"{t:.6e} {k}" for k, t in enumerate(starts)),
+                  f"{starts[-1] + period:.6e} {len(starts)}"]
         feedback = [
             f"vdivphase divphase 0 pwl({' '.join(points)})",
             "bfdiv divsource 0 v={vdd/2*(1+tanh(58*sin(2*pi*v(divphase))))}",

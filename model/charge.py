@@ -28,9 +28,8 @@ RELEASE = 0.5e-9
 LEAD = 1e-9
 # the first cycle after release carries the force switches' kick and is left out
 SKIP = 1
-# the FDIV source's edge against REF's that puts an edge error of zero at the pfd: the refbuf
-# delays REFCK by about as much as the kit buffer delays FDIV, and the behavioural source starts late
-SKEW = {False: 5 * PS, True: 0.0}
+# the kit buffer delays FDIV by 5 ps less than the refbuf delays REFCK at every corner
+SKEW = 5 * PS
 SPAN = 25 * PS
 FAR = 100 * PS
 LIMIT = 2e-9
@@ -130,12 +129,10 @@ def table(negative, positive):
     """
     if len(negative) < 3 or len(positive) < 3:
         raise ChargeError(f"the table runs have {len(negative)} and {len(positive)} cycles, three or more each")
-    zero = (negative[0], positive[0])
-    if max(abs(row["error"]) for row in zero) > 15 * PS:
+    # both runs are alike up to their first measured cycle, at zero error
+    if max(abs(row["error"]) for row in (negative[0], positive[0])) > 15 * PS:
         raise ChargeError("a table run does not start at zero error")
-    middle = dict(error=0.5 * (zero[0]["error"] + zero[1]["error"]),
-                  charge=0.5 * (zero[0]["charge"] + zero[1]["charge"]))
-    rows = negative[1:][::-1] + [middle] + positive[1:]
+    rows = negative[1:][::-1] + positive
     error = np.array([row["error"] for row in rows])
     if np.any(np.diff(error) <= 0):
         raise ChargeError("the table runs' edge errors do not grow from zero")
@@ -146,7 +143,6 @@ def table(negative, positive):
         error=[float(value) for value in error],
         charge=[float(row["charge"]) for row in rows],
         vcp=float(np.mean([row["vcp"] for row in cycles])),
-        zero_apart=float(abs(zero[0]["charge"] - zero[1]["charge"])),
     )
 
 
@@ -223,12 +219,27 @@ def check_section(section, vdd):
     return section
 
 
-def table_jobs(code, behavioural=False, errors=ERRORS, prefix="table"):
+def skew(behavioural, reference_delay):
+    """FDIV's source delay against REF's that puts zero edge error at the pfd.
+
+    The behavioural FDIV has no buffer, so it takes the refbuf's own delay
+    from the start of REF's edge to REFCK, as bench loop measures it.
+    """
+    if not behavioural:
+        return SKEW
+    if reference_delay is None or not 0 < reference_delay < 1e-9:
+        raise ChargeError(f"the behavioural FDIV needs the refbuf delay, not {reference_delay!r}")
+    return reference_delay
+
+
+def table_jobs(code, behavioural=False, reference_delay=None, errors=ERRORS, prefix="table"):
     """The table's two runs as Runner jobs, named prefix_negative and prefix_positive."""
     from model import benches
 
+    shift = skew(behavioural, reference_delay)
+
     def job(order):
-        delays = [error + SKEW[behavioural] for error in order]
+        delays = [error + shift for error in order]
 
         def make(header, netlist, folder):
             return benches.pump_table(header, netlist, folder, code, delays, RELEASE, stop_time(len(order)),
@@ -238,10 +249,10 @@ def table_jobs(code, behavioural=False, errors=ERRORS, prefix="table"):
     return [(f"{prefix}_negative", job(negative)), (f"{prefix}_positive", job(positive))]
 
 
-def constant_job(code, error, behavioural, name):
+def constant_job(code, error, behavioural, reference_delay, name):
     from model import benches
 
-    delays = [error + SKEW[behavioural]] * (SKIP + CONSTANT_CYCLES)
+    delays = [error + skew(behavioural, reference_delay)] * (SKIP + CONSTANT_CYCLES)
 
     def make(header, netlist, folder):
         return benches.pump_table(header, netlist, folder, code, delays, RELEASE, stop_time(len(delays)),
@@ -257,7 +268,7 @@ def read_run(folder, vdd):
 
 
 def main(argv=None):
-    from base import kit
+    from base import decks, kit
     from model import fit
 
     parser = argparse.ArgumentParser()
@@ -272,9 +283,13 @@ def main(argv=None):
     folder = kit.ROOT / "build" / "model" / f"charge_{corner['name']}_{args.code}"
     header, netlist = kit.prepare(folder, corner)
     runner = fit.Runner(folder, header, netlist)
-    jobs = [*table_jobs(args.code, args.behavioural),
-            *table_jobs(args.code, args.behavioural, FINE_ERRORS, "fine")]
-    jobs += [constant_job(args.code, error, args.behavioural, f"constant_{error * 1e12:+.0f}")
+    delay = None
+    if args.behavioural:
+        kit.bench_cells(Path(netlist).parent, netlist, decks.BENCH_CELLS)
+        delay = decks.measure_refbuf_delay(folder, header, netlist, vdd)
+    jobs = [*table_jobs(args.code, args.behavioural, delay),
+            *table_jobs(args.code, args.behavioural, delay, FINE_ERRORS, "fine")]
+    jobs += [constant_job(args.code, error, args.behavioural, delay, f"constant_{error * 1e12:+.0f}")
              for error in FINE_ERRORS]
     with ThreadPoolExecutor(args.workers) as pool:
         results = list(pool.map(lambda job: runner.run(*job), jobs))
@@ -296,8 +311,7 @@ def main(argv=None):
     for name, result in tables.items():
         gain = Table(dict(result, code=args.code)).gain()
         print(f"table runs, {'25 ps steps' if name == 'fine' else 'as the model takes them'}: VCP {result['vcp']:.4f} V, "
-              f"{gain * 1e6:.1f} uA about zero error, zero-error cycles {result['zero_apart'] * 1e15:.2f} fC apart, "
-              f"at most {worst[name] * 1e15:.2f} fC from the constant-error runs")
+              f"{gain * 1e6:.1f} uA about zero error, at most {worst[name] * 1e15:.2f} fC from the constant-error runs")
     cost = runner.cpu
     print(f"CPU s of ngspice: table runs {cost['table_negative'] + cost['table_positive']:.1f}, at 25 ps steps "
           f"{cost['fine_negative'] + cost['fine_positive']:.1f}, constant-error runs "

@@ -422,17 +422,19 @@ def read_blocks(results, vdd):
     return values, filter_error, wires, pump, force, divider
 
 
-def fit_blocks(folder, header, netlist, corner, code, behavioural=False, log=print):
+def fit_blocks(folder, header, netlist, corner, code, behavioural=False, reference_delay=None, log=print):
     """Filter, pump, force taps, PFD and the pump's charge table at one code, without the oscillator.
 
     The result is the part of a parameter set that does not depend on the
     band, for runs that bring their own oscillator curve; with behavioural
-    the table run takes FDIV from the settling run's behavioural source.
+    the table runs take FDIV from the settling run's behavioural source,
+    placed against REFCK by the refbuf's delay (reference_delay, from the
+    start of REF's edge).
     """
     runner = Runner(folder, header, netlist)
     vdd = float(corner["vdd"])
     jobs = [job for job in block_jobs(vdd) if job[0] != "divider"]
-    results = runner.many([*jobs, *charge.table_jobs(code, behavioural)])
+    results = runner.many([*jobs, *charge.table_jobs(code, behavioural, reference_delay)])
     folders = {folder.name: folder for folder, _, _ in results}
     frequency, (real_y, imag_y, real_h, imag_h) = columns(folders["filter"] / "filter_ac.txt", 4)
     values, _ = fit_filter(frequency, real_y + 1j * imag_y, real_h + 1j * imag_h)
@@ -473,8 +475,7 @@ def table_text(measured, pump, cpu):
             f"reset {timing['up_reset'] * 1e12:.1f} ps; charge per cycle "
             + ", ".join(f"{table.charge(e * charge.PS) * 1e15:+.1f}" for e in (-300, -100, 0, 100, 300))
             + f" fC at -300, -100, 0, +100 and +300 ps, so {gain * 1e6:.1f} uA about zero error against "
-            f"{current * 1e6:.1f} uA DC ({gain / current:.3f}) at VCP {measured['vcp']:.3f} V; the two runs' "
-            f"zero-error cycles lie {measured['zero_apart'] * 1e15:.2f} fC apart; the table runs took "
+            f"{current * 1e6:.1f} uA DC ({gain / current:.3f}) at VCP {measured['vcp']:.3f} V; the table runs took "
             f"{cpu:.1f} CPU s of ngspice")
 
 

@@ -108,9 +108,7 @@ def test_table_joins_both_runs_at_zero_error():
     assert found["vcp"] == pytest.approx(0.55, abs=0.01)
     negative, positive = runs()
     positive[0] = dict(positive[0], charge=positive[0]["charge"] + 2e-15)
-    found = charge.table(negative, positive)
-    assert found["zero_apart"] == pytest.approx(2e-15)
-    assert found["charge"][charge.ERRORS.index(0.0)] == pytest.approx(truth(0.0) + 1e-15)
+    assert charge.table(negative, positive)["charge"][charge.ERRORS.index(0.0)] == pytest.approx(truth(0.0) + 2e-15)
 
 
 @pytest.mark.parametrize("change", ["swapped", "start", "short", "narrow", "order"])
@@ -128,6 +126,14 @@ def test_bad_table_runs_raise(change):
         positive[2], positive[3] = positive[3], positive[2]
     with pytest.raises(charge.ChargeError):
         charge.table(negative, positive)
+
+
+def test_skew_of_both_feedback_sources():
+    assert charge.skew(False, None) == pytest.approx(5e-12)
+    assert charge.skew(True, 135e-12) == pytest.approx(135e-12)
+    for delay in (None, -20e-12, 135.0):
+        with pytest.raises(charge.ChargeError):
+            charge.skew(True, delay)
 
 
 def test_sides_and_constant_runs():
@@ -189,7 +195,7 @@ def test_table_deck_places_every_feedback_edge():
     deck = benches.pump_table("h.spice", "n.spice", ".", 52, delays, 3.5e-9, 24e-9, behavioural=True)
     phase = pwl_points(deck, "vdivphase")
     whole = [t for t, v in phase if float(v).is_integer() and float(v) >= 0]
-    assert whole[:5] == pytest.approx([1e-9 + 5e-9 * k + d + 105e-12 for k, d in enumerate(delays)], abs=1e-15)
+    assert whole[:5] == pytest.approx([1e-9 + 5e-9 * k + d for k, d in enumerate(delays)], abs=1e-15)
     with pytest.raises(ValueError):
         benches.pump_table("h.spice", "n.spice", ".", 52, [300e-12, -2.3e-9], 3.5e-9, 12e-9)
 
