@@ -821,10 +821,10 @@ corners, the figure stands under its corner and the other corners read met.
      - whole transistor deck, extracted iqdiv
    * - model_agreement
      - at most 20%
-     - 15.41%
-     - 23.12%, missed (signoff/pending)
-     - 15.81%
-     - bench loop, model against the settling run cycle by cycle
+     - 13.35%
+     - 17.71%
+     - 9.10%
+     - bench loop's settling run and comparison alone (``signoff sim``), model with the pump's charge table, cycle by cycle
      - model against the schematic settling run
    * - power
      - at most 30 mW at tt_1v20_25c
@@ -1080,12 +1080,20 @@ In pulses into the real filter the pump delivers only 0.50 to 0.63 of its DC
 current (benches/cp_efficiency.sp at codes 39 and 63 and the three corners,
 schematic). The steering pairs work in triode, so the common node of a pair
 that is on follows VCP, and the charge that moves it returns to the dummy.
-The model fits the pulse currents at every corner, and the trim constant
-absorbs the loss. With K = 2000 the trimmed bandwidth was 4.7 to 4.9 MHz
-(bench model, schematic blocks, an earlier oscillator, model), and K = 3300
-from the refitted model centres it near 7.6 MHz. The trim codes then reach 54
-to 62 of 63 in the logic bench, and bench spur trims to code 53 at ss. A pump
-that delivers its DC current in pulses remains a design item.
+The loop model takes the pump as its measured charge per reference cycle
+against the edge error at each corner. About zero error that charge grows at
+0.641, 0.652 and 0.581 of the DC current at tt, ss and ff (348, 284 and 435 uA
+at the trim's codes 52, 54 and 55, ``make model-fit``, schematic blocks), and
+the trim constant absorbs the loss. With K = 2000 the trimmed bandwidth was
+4.7 to 4.9 MHz (bench model, schematic blocks, an earlier oscillator, model),
+and K = 3300 was chosen from the model's earlier fit of pulse currents. With
+the charge table, bench model at tt_1v20_25c trims to codes 52 and 57 and
+gives 8.045 and 7.789 MHz with 1.133 and 1.142 dB of peaking at 200 and
+193.75 MHz, where K = 3111 and 3217 would give 7.6 MHz (``signoff sim`` of
+bench model, schematic blocks and the extracted iqdiv, model). The trim codes
+reach 53 to 58 of 63 in the logic bench's lock cases around the refitted
+parameter sets (``python3 -m verif.bench``, RTL and model), and bench spur
+trims to code 53 at ss. A pump that delivers its DC current in pulses remains a design item.
 
 While EN is low a 0.5 um PMOS holds vbp, the gate of the up sources, at VDD.
 Without it vbp floated on leakage, and at ss, 1.14 V and -40 C the disabled
@@ -1324,7 +1332,17 @@ started in lock with VTUNE, VCP and the C2 node at the fitted lock voltage,
 for ten reference cycles. It gives the ratio, the sign of the correction and
 the power. Cold start, calibration and long runs use the loop model, which is
 fitted at each corner from block benches that its own bench runs and closes
-the loop edge by edge around the RTL in Icarus.
+the loop edge by edge around the RTL in Icarus. The model's pump is a table of
+the charge that the transistor refbuf, pfd, pump and bias deliver into the
+filter in one reference cycle against the edge error (FDIV minus REFCK at the
+PFD), late charge included, at one code. It comes from two runs that start
+at the operating point and grow the error from zero to -300 and to +300 ps
+(25 ps steps within +/-100 ps and 100 ps beyond), so that each cycle follows
+cycles of nearby error as in the settling loop. Each comparison delivers the
+table's charge for its error, scaled to the code in use and to VCP by the
+pump's DC currents, and beyond +/-300 ps the charge grows at the gain of the
+table's outer 100 ps. The linear loop that gives the bandwidth and peaking
+takes the table's slope over +/-25 ps about zero error as the pump current.
 
 ngspice has no periodic noise analysis and its devices are silent in
 transient. The jitter and phase-noise figures are therefore estimates. Block

@@ -59,7 +59,7 @@ signoff/pending.
 | ratio_typical, ratio_corners | loop.ratio | 31.9973 / 31.9948 / 31.9926 | 31.99 to 32.01 | bench loop, transistor run (10 cycles started in lock) | whole transistor deck, iqdiv extracted |
 | correction | loop.correction_sign | 1 / 1 / 1 | 1 | bench loop, transistor run | as above |
 | static_offset_drift | model.offset_drift_ps | 4.93 / 9.46 / 4.15 ps | at most 25 ps | bench model, pump pulse bench started at VCP 0.35 and 0.85 V | schematic refbuf, pfd, cp, lpf and bias, fitted in the model's block runs |
-| model_agreement | loop.model_error_pct | 15.41 / 23.12 / 15.81%, missed at ss (in signoff/pending) | at most 20% | bench loop, model against the settling run cycle by cycle | model against the settling run |
+| model_agreement | loop.model_error_pct | 13.35 / 17.71 / 9.10% with the pump's charge table (15.41 / 23.12 / 15.81% with the pulse fit in the run of b43d064) | at most 20% | bench loop's settling run and comparison alone (`signoff sim`), model against the settling run cycle by cycle | model against the settling run |
 | power | loop.power_mw | 13.23 mW (tt; 10.62 at ss, 15.67 at ff) | at most 30 mW (stretch 18 mW) | bench loop, transistor run | whole transistor deck, iqdiv extracted |
 | iq_spacing | iq.phase_deg | missed: 84.89 to 95.28 deg at tt, 85.92 to 95.02 at ff (sigma 3.32 and 3.06), 71.28 to 115.71 at ss (29 samples; sample 25 skips a cycle) | 88.5 to 91.5 deg, every sample | bench iq, 30 mismatch samples a corner, oscillator at the band nearest 6.4 GHz | extracted iqdiv, schematic oscillator and loads |
 | duty | iq.duty_pct | 49.34 to 50.86% at tt, 50.47 to 51.09% at ff; missed at ss (37.11 to 56.30% in the 29 samples that divide) | 48 to 52%, every sample | bench iq, the same runs | as above |
@@ -122,7 +122,11 @@ its real loads. The transistor run is the whole transistor deck, started in
 lock with VTUNE, VCP and the C2 node at the fitted lock voltage and a small
 phase error, for ten reference cycles. The loop model (model/) is fitted at
 each corner from block benches that its bench runs itself, and closes the
-loop edge by edge around the calibration logic.
+loop edge by edge around the calibration logic. It takes the pump as its
+measured charge per reference cycle against the edge error, from two runs of
+the transistor refbuf, pfd, pump, filter and bias that grow the error from
+zero to -300 and to +300 ps, scaled to other codes and control voltages by
+the pump's DC currents.
 
 Four planted faults are run by `signoff run`, each a patch applied to a
 copy: C2 drawn at a quarter of its area (row peaking, bench model), C1's
