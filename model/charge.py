@@ -18,6 +18,7 @@ from pathlib import Path
 import numpy as np
 
 from base import measure
+from model import benches
 
 PS = 1e-12
 # 25 ps steps within +/-100 ps, where the loop settles, and 100 ps beyond
@@ -234,8 +235,6 @@ def skew(behavioural, reference_delay):
 
 def table_jobs(code, behavioural=False, reference_delay=None, errors=ERRORS, prefix="table"):
     """The table's two runs as Runner jobs, named prefix_negative and prefix_positive."""
-    from model import benches
-
     shift = skew(behavioural, reference_delay)
 
     def job(order):
@@ -250,8 +249,6 @@ def table_jobs(code, behavioural=False, reference_delay=None, errors=ERRORS, pre
 
 
 def constant_job(code, error, behavioural, reference_delay, name):
-    from model import benches
-
     delays = [error + skew(behavioural, reference_delay)] * (SKIP + CONSTANT_CYCLES)
 
     def make(header, netlist, folder):
