@@ -1087,10 +1087,11 @@ at the trim's codes 52, 54 and 55, ``make model-fit``, schematic blocks), and
 the trim constant absorbs the loss. With K = 2000 the trimmed bandwidth was
 4.7 to 4.9 MHz (bench model, schematic blocks, an earlier oscillator, model),
 and K = 3300 was chosen from the model's earlier fit of pulse currents. With
-the charge table, bench model at tt_1v20_25c trims to codes 52 and 57 and
-gives 8.045 and 7.789 MHz with 1.133 and 1.142 dB of peaking at 200 and
-193.75 MHz, where K = 3111 and 3217 would give 7.6 MHz (``signoff sim`` of
-bench model, schematic blocks and the extracted iqdiv, model). The trim codes
+the charge table, bench model trims to codes 52 and 57 at tt, 53 and 57 at
+ss and 55 and 58 at ff, and gives 8.045 and 7.789 MHz, 7.478 and 7.349 MHz and
+8.385 and 7.630 MHz with at most 1.295 dB of peaking at 200 and 193.75 MHz,
+where K = 2992 to 3423 would give 7.6 MHz (``signoff sim`` of bench model at
+each corner, schematic blocks and the extracted iqdiv, model). The trim codes
 reach 53 to 58 of 63 in the logic bench's lock cases around the refitted
 parameter sets (``python3 -m verif.bench``, RTL and model), and bench spur
 trims to code 53 at ss. A pump that delivers its DC current in pulses remains a design item.

@@ -27,4 +27,4 @@ The model now takes the pump as its measured charge per cycle against the edge e
 
 The remaining difference is the model's slower approach to zero error. The settling deck at tt, rerun with VCP and the C2 node saved (schematic iqdiv), shows where it comes from: in the first eight cycles the run's filter takes within 5 fC of the table's charge for each cycle's error, but from there to zero error, with VCP 90 to 150 mV below the 0.6 V at which the replica amplifier's 1 us copy of VCP started, it takes 5 to 10 fC a cycle more negative charge than the table gives. The run therefore reaches zero error and overshoots to +9 ps sooner than the model. The table is measured with VCP near that copy and cannot carry the dependence. A model-only trial that added it, with the slope of charge against VCP taken from the two passes of the swept table and a 1 us copy of VCP in the model, gave 6.8% at tt (on the swept table, not kept).
 
-Bench model at tt_1v20_25c with the table (``signoff sim``, schematic blocks and the extracted iqdiv) trims to codes 52 and 57 and gives 8.045 and 7.789 MHz, 1.133 and 1.142 dB, 0.4446 and 0.4410 ps and 32.832 and 34.225 us at 200 and 193.75 MHz, where the four-cycle fit gave 6.88 and 6.65 MHz in the clean-clone run of b43d064. About zero error the table gives 0.641 of the DC current at code 52, where the fit's shares were 0.603 up and 0.488 down, so the trim constant that gives 7.6 MHz at tt falls to 3111 and 3217, where the fit gave 3432 to 3986 over the three corners.
+Bench model with the table (``signoff sim`` at each corner, schematic blocks and the extracted iqdiv) trims to codes 52 and 57 at tt, 53 and 57 at ss and 55 and 58 at ff, and gives 8.045 and 7.789 MHz, 7.478 and 7.349 MHz and 8.385 and 7.630 MHz at 200 and 193.75 MHz, where the four-cycle fit gave 6.88 and 6.65, 6.39 and 6.28 and 7.34 and 6.67 MHz in the clean-clone run of b43d064. Peaking is at most 1.295 dB (ff, 193.75 MHz), jitter at most 0.7353 ps (ss, 200 MHz) and lock time at most 34.225 us (tt, 193.75 MHz). About zero error the table gives 0.641 of the DC current at code 52 at tt, where the fit's shares were 0.603 up and 0.488 down, and the trim constant that gives 7.6 MHz is now 2992 to 3423, where the fit gave 3432 to 3986.

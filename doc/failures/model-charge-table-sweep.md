@@ -19,3 +19,5 @@ The table now comes from two runs that each start at the operating point, where 
 | 300.8 | 65.15 | 72.84 | 82.84 |
 
 Within +/-100 ps both forms lie within 3.0 fC of the constant-error runs, and about zero error they give 361 uA against 400 uA. Beyond +100 ps the 100 ps steps read up to 17.7 fC high where 25 ps steps read 7.7 fC high (50 ps steps, run once the same way, 10.8 fC), because the filter has taken less charge by the time the error gets there and VCP has more headroom. The model's figures do not move with the step: the settling comparison at tt gave 13.5% with 100 ps steps and 13.6% with 50 ps steps beyond +/-100 ps (settling deck with the schematic iqdiv, model only), the slope about zero error is the same, and the lock runs of the logic around the tt parameter set gave 32.832 and 33.895 us at 200 and 193.75 MHz with each of the three tables (RTL and model). The 100 ps steps are kept for their cost. The two runs took 69.5 CPU s of ngspice in that comparison, 125.7 s at 25 ps steps, 91 s at 50 ps, against 29.4 s for the six-cycle pulse run that the table replaces (all on a loaded machine, where the pulse run took 13.3 s when quiet), and the constant-error runs 721 s.
+
+The model delivers each comparison's charge along the table while UP or DN is on alone, and the rest, which holds the charge at zero error, when the reset ends. Delivering all of it when the reset ends changed the tt comparison only from 23.5 to 23.1% (swept table, model only), but a pulse that lasts nanoseconds in acquisition, or an UP that no FDIV edge resets, must move VCP while it lasts and stop at the rail, so the charge follows the pulse.
