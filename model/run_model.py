@@ -34,8 +34,8 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
-def drifted(params, band, reference_hz, temperature):
-    """Lock voltage and local gain of band at another temperature.
+def drift_map(params, temperature):
+    """Scale and offset that map this corner's curves onto another temperature.
 
     The fit measured one band at two VTUNE points at that temperature. This
     corner's curves are mapped onto them by f' = a f + b, which keeps the
@@ -47,11 +47,26 @@ def drifted(params, band, reference_hz, temperature):
     here_low = oscillator.frequency(drift["band"], low)
     here_high = oscillator.frequency(drift["band"], high)
     scale = (f_high - f_low) / (here_high - here_low)
-    offset = f_low - scale * here_low
+    return scale, f_low - scale * here_low
+
+
+def drifted(params, band, reference_hz, temperature):
+    """Lock voltage and local gain of band at another temperature."""
+    scale, offset = drift_map(params, temperature)
+    oscillator = Oscillator(params)
     vtune = oscillator.voltage_for(band, (RATIO * reference_hz - offset) / scale)
     if vtune is None:
         return None
     return vtune, scale * oscillator.gain(band, vtune)
+
+
+def drifted_trim(params, band, reference_hz, temperature):
+    """ICP that the trim would pick on band if the calibration ran at another temperature."""
+    scale, offset = drift_map(params, temperature)
+    oscillator = Oscillator(params)
+    vdd = float(params["corner"]["vdd"])
+    low, high = (scale * oscillator.frequency(band, fraction * vdd) + offset for fraction in (3 / 8, 5 / 8))
+    return fit.trim_code(low, high, reference_hz)
 
 
 def nominal_trim(params, band, reference_hz, icp, constant):
@@ -120,6 +135,8 @@ def one_bin(params, reference_hz, header, netlist, folder, corner, lock):
         print(f"note: {tag}: drifted to {temperature} C, lock VTUNE {vtune:.4f} V, local Kv "
               f"{kv / 1e6:.1f} MHz/V, bandwidth {moved['bandwidth'] / 1e6:.3f} MHz, peaking "
               f"{moved['peaking']:.3f} dB")
+        print(f"note: {tag}: calibrated at {temperature} C on band {band}, the trim would pick ICP "
+              f"{drifted_trim(params, band, reference_hz, temperature)}")
 
     # jitter
     sources = noise.measure_sources(header, netlist, folder / f"noise_{reference_hz / 1e6:g}", corner,
