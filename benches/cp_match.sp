@@ -1,4 +1,4 @@
-cp up to down match over vcp and the disabled pump's current, codes across the trim span
+cp up to down match over vcp, the disabled pump's current, and the dc current at vdd/2
 .options method=trap
 
 .param code5=0 code4=1 code3=1 code2=0 code1=0 code0=1
@@ -46,7 +46,9 @@ xoffdnb offdnb low vdd vss sg13g2_inv_1
 xcpoff offup offupb offdn offdnb vcpoff icp5 icp4 icp3 icp2 icp1 icp0 frc fsel1 fsel0 low ibcp vdd vss cp
 vmeasoff vcp vcpoff 0
 
-vvcp vcp 0 0.6
+* the static pumps' operating point is taken at vdd/2, where the pulse gain's dc current is read
+vvcp vcp 0 {vdd/2}
+
 
 .control
 set noaskquit
@@ -67,6 +69,11 @@ foreach code 25 39 50 57 63
   alterparam code1 = $&b1
   alterparam code0 = $&b0
   reset
+  op
+  let upmid = -1e6 * i(vmeasup)
+  let downmid = 1e6 * i(vmeasdn)
+  echo "dc $code $&upmid $&downmid"
+  destroy all
   dc vvcp 0.3 0.9 0.05
   let iup = -i(vmeasup)
   let idn = i(vmeasdn)
@@ -80,6 +87,7 @@ foreach code 25 39 50 57 63
   if codeleak > leak
     let leak = codeleak
   end
+  destroy all
 end
 echo "match_pct = $&worst"
 echo "disabled_na = $&leak"
