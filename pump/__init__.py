@@ -1,0 +1,1 @@
+"""Charge pump bench: static match and leakage, and the pulse gain into the filter."""
