@@ -24,7 +24,7 @@ from model.params import check
 
 ROOT = Path(__file__).resolve().parent.parent
 RATIO = 32
-NOMINAL_BANDWIDTH = 7.6e6
+NOMINAL_BANDWIDTH = 7.8e6
 OUTPUT_DIVIDER = 2
 
 

@@ -86,16 +86,18 @@ xrref0 xref xrefmid VSS rppd w=1u l=14.5u  $ same unit as the ladder for the rat
 xrref1 xrefmid VSS VSS rppd w=1u l=14.5u  $ same unit as the ladder for the ratio
 xmrefcopy copydrain agate VDD VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ copy of the 20 uA reference
 xmcopysw vbn enb copydrain VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ same drop as the reference switch
-xmvbn vbn vbn VSS VSS sg13_lv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u  $ two down units at 20 uA
+xmvbn vbn vbn VSS VSS sg13_lv_nmos w=18.2u l=2u ng=2 as=6.188p ad=3.458p ps=37.56u pd=18.86u  $ 20 uA sets a down unit of 8.8 uA; a larger unit costs the match at code 63 and 0.9 V
 xmvbnoff vbn enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ holds the down sources off
 
 * replica branch
 xmrepup repup vbp VDD VDD sg13_lv_pmos w=24u l=1u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u  $ two up units
 xmrepupsw repupsw VSS repup VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ bit switch density
-xmrepupst rep VSS repupsw VDD sg13_lv_pmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u  $ up and down equal at vdd/2 and code 39
-xmrepdnst rep VDD repdnsw VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ matches the main steering drop at code 39
+xmrepupst repupcas VSS repupsw VDD sg13_lv_pmos w=1.3u l=0.13u ng=1 as=0.442p ad=0.442p ps=3.28u pd=3.28u  $ the main steering drop at code 48, mid-way up the trimmed codes
+xmrepdnst repdncas VDD repdnsw VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u  $ the main steering drop at code 48
 xmrepdnsw repdnsw VDD repdn VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ bit switch density
 xmrepdn repdn vbn VSS VSS sg13_lv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u  $ two down units
+xmrepupcas rep vcasp repupcas VDD sg13_lv_pmos w=1.28u l=0.13u ng=1 as=0.4352p ad=0.4352p ps=3.24u pd=3.24u  $ two units of the output cascode
+xmrepdncas rep vcasn repdncas VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ two units of the output cascode
 
 * replica amplifier, output vbp
 * pump pulses swing vcp by hundreds of mV through the zero resistor, and a replica loop near the pll's
@@ -128,11 +130,11 @@ xccomp rzero rep cap_cmim w=25.8u l=25.8u  $ 1 pf miller, splits vbp and the rep
 * the off-side steering devices load the dummy with the dac's output conductance, so a common-source
 * stage follows the folded stage and the folded stage carries the loop gain
 xmdntail dntail nbias VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 10 uA, carries the loop above mid-rail
-xmdnp dfoldp VCP dntail VSS sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ 5 uA a side, wide to stay saturated at 0.9 V and 1.14 V
-xmdnm dfoldm dummy dntail VSS sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ 5 uA a side, wide to stay saturated at 0.9 V and 1.14 V
+xmdnp dfoldp VCP dntail VSS sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 5 uA a side, small gate on VCP, whose load the pulses charge
+xmdnm dfoldm dummy dntail VSS sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ matches the VCP side
 xmdptail dptail pbias VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 10 uA, carries the loop below mid-rail
-xmdpp dlowp VCP dptail dptail sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ 5 uA a side, long for offset
-xmdpm dlowm dummy dptail dptail sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ 5 uA a side, long for offset
+xmdpp dlowp VCP dptail dptail sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 5 uA a side, small gate on VCP; behind the cascodes its offset moves no current
+xmdpm dlowm dummy dptail dptail sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ matches the VCP side
 xmdtopp dfoldp pbias VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 10 uA, twice the nmos pair's share
 xmdtopm dfoldm pbias VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 10 uA, twice the nmos pair's share
 xmdfoldp dout pcascode dfoldp VDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 5 to 10 uA, low drop into the mirror
@@ -186,10 +188,77 @@ xmdnsw0 dnnode ICP0 dnsrc0 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17
 xmdn0 dnsrc0 vbn VSS VSS sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ 1 down units of 10 uA, l 2u against drain-induced drift
 
 * steering
-xmupon VCP gupon upnode VDD sg13_lv_pmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u  $ about 50 mV at 490 uA
-xmupoff dummy gupoff upnode VDD sg13_lv_pmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u  $ matches the output side
-xmdnon VCP gdnon dnnode VSS sg13_lv_nmos w=13u l=0.13u ng=2 as=4.42p ad=2.47p ps=27.36u pd=13.76u  $ width trims the net charge of an overlap pulse
-xmdnoff dummy gdnoff dnnode VSS sg13_lv_nmos w=13u l=0.13u ng=2 as=4.42p ad=2.47p ps=27.36u pd=13.76u  $ matches the output side
+* each side of both pairs drives VCP or the dummy through a cascode of its own. A pulse steps VCP by
+* Icp/C1, and a pair whose common node followed it in triode handed that node's charge, the dac's
+* drains included, to the dummy when it switched back. The cascodes are split like the dac and only
+* the set bits' segments conduct, so their drop, and with it the dac's headroom, does not change
+* with the code and the replica matches at every code
+xmupon upcasin gupon upnode VDD sg13_lv_pmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u  $ about 50 mV at 490 uA
+xmupoff updumin gupoff upnode VDD sg13_lv_pmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u  $ matches the output side
+xmdnon dncasin gdnon dnnode VSS sg13_lv_nmos w=13u l=0.13u ng=2 as=4.42p ad=2.47p ps=27.36u pd=13.76u  $ width trims the net charge of an overlap pulse
+xmdnoff dndumin gdnoff dnnode VSS sg13_lv_nmos w=13u l=0.13u ng=2 as=4.42p ad=2.47p ps=27.36u pd=13.76u  $ matches the output side
+xmupcas5 VCP gcasp5 upcasin VDD sg13_lv_pmos w=20.48u l=0.13u ng=8 as=4.659p ad=3.891p ps=29.24u pd=23.52u  $ 32 up units, 0.64 um a unit keeps every code at one density
+xmupcasdum5 dummy gcasp5 updumin VDD sg13_lv_pmos w=20.48u l=0.13u ng=8 as=4.659p ad=3.891p ps=29.24u pd=23.52u  $ matches the output side
+xmdncas5 VCP gcasn5 dncasin VSS sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u  $ 32 down units, 0.5 um a unit
+xmdncasdum5 dummy gcasn5 dndumin VSS sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u  $ matches the output side
+xmupcas4 VCP gcasp4 upcasin VDD sg13_lv_pmos w=10.24u l=0.13u ng=4 as=2.714p ad=1.946p ps=17.48u pd=11.76u  $ 16 up units, 0.64 um a unit keeps every code at one density
+xmupcasdum4 dummy gcasp4 updumin VDD sg13_lv_pmos w=10.24u l=0.13u ng=4 as=2.714p ad=1.946p ps=17.48u pd=11.76u  $ matches the output side
+xmdncas4 VCP gcasn4 dncasin VSS sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u  $ 16 down units, 0.5 um a unit
+xmdncasdum4 dummy gcasn4 dndumin VSS sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u  $ matches the output side
+xmupcas3 VCP gcasp3 upcasin VDD sg13_lv_pmos w=5.12u l=0.13u ng=2 as=1.741p ad=0.9728p ps=11.6u pd=5.88u  $ 8 up units, 0.64 um a unit keeps every code at one density
+xmupcasdum3 dummy gcasp3 updumin VDD sg13_lv_pmos w=5.12u l=0.13u ng=2 as=1.741p ad=0.9728p ps=11.6u pd=5.88u  $ matches the output side
+xmdncas3 VCP gcasn3 dncasin VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u  $ 8 down units, 0.5 um a unit
+xmdncasdum3 dummy gcasn3 dndumin VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u  $ matches the output side
+xmupcas2 VCP gcasp2 upcasin VDD sg13_lv_pmos w=2.56u l=0.13u ng=1 as=0.8704p ad=0.8704p ps=5.8u pd=5.8u  $ 4 up units, 0.64 um a unit keeps every code at one density
+xmupcasdum2 dummy gcasp2 updumin VDD sg13_lv_pmos w=2.56u l=0.13u ng=1 as=0.8704p ad=0.8704p ps=5.8u pd=5.8u  $ matches the output side
+xmdncas2 VCP gcasn2 dncasin VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 4 down units, 0.5 um a unit
+xmdncasdum2 dummy gcasn2 dndumin VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ matches the output side
+xmupcas1 VCP gcasp1 upcasin VDD sg13_lv_pmos w=1.28u l=0.13u ng=1 as=0.4352p ad=0.4352p ps=3.24u pd=3.24u  $ 2 up units, 0.64 um a unit keeps every code at one density
+xmupcasdum1 dummy gcasp1 updumin VDD sg13_lv_pmos w=1.28u l=0.13u ng=1 as=0.4352p ad=0.4352p ps=3.24u pd=3.24u  $ matches the output side
+xmdncas1 VCP gcasn1 dncasin VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ 2 down units, 0.5 um a unit
+xmdncasdum1 dummy gcasn1 dndumin VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ matches the output side
+xmupcas0 VCP gcasp0 upcasin VDD sg13_lv_pmos w=0.64u l=0.13u ng=1 as=0.2176p ad=0.2176p ps=1.96u pd=1.96u  $ 1 up units, 0.64 um a unit keeps every code at one density
+xmupcasdum0 dummy gcasp0 updumin VDD sg13_lv_pmos w=0.64u l=0.13u ng=1 as=0.2176p ad=0.2176p ps=1.96u pd=1.96u  $ matches the output side
+xmdncas0 VCP gcasn0 dncasin VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ 1 down units, 0.5 um a unit
+xmdncasdum0 dummy gcasn0 dndumin VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ matches the output side
+
+* cascode segment gates, at the bias while their bit is set and off otherwise
+xmgcaspon5 gcasp5 ICP5 vcasp VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ about 0.5 kohm to the decoupled bias
+xmgcaspoff5 gcasp5 ICP5 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ holds an unused segment off
+xmgcasnon5 gcasn5 icpb5 vcasn VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ about 0.5 kohm to the decoupled bias
+xmgcasnoff5 gcasn5 icpb5 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ holds an unused segment off
+xmgcaspon4 gcasp4 ICP4 vcasp VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ about 0.5 kohm to the decoupled bias
+xmgcaspoff4 gcasp4 ICP4 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ holds an unused segment off
+xmgcasnon4 gcasn4 icpb4 vcasn VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ about 0.5 kohm to the decoupled bias
+xmgcasnoff4 gcasn4 icpb4 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ holds an unused segment off
+xmgcaspon3 gcasp3 ICP3 vcasp VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ about 0.5 kohm to the decoupled bias
+xmgcaspoff3 gcasp3 ICP3 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ holds an unused segment off
+xmgcasnon3 gcasn3 icpb3 vcasn VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ about 0.5 kohm to the decoupled bias
+xmgcasnoff3 gcasn3 icpb3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ holds an unused segment off
+xmgcaspon2 gcasp2 ICP2 vcasp VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ small segment, small gate
+xmgcaspoff2 gcasp2 ICP2 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ holds an unused segment off
+xmgcasnon2 gcasn2 icpb2 vcasn VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ small segment, small gate
+xmgcasnoff2 gcasn2 icpb2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ holds an unused segment off
+xmgcaspon1 gcasp1 ICP1 vcasp VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ small segment, small gate
+xmgcaspoff1 gcasp1 ICP1 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ holds an unused segment off
+xmgcasnon1 gcasn1 icpb1 vcasn VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ small segment, small gate
+xmgcasnoff1 gcasn1 icpb1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ holds an unused segment off
+xmgcaspon0 gcasp0 ICP0 vcasp VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ small segment, small gate
+xmgcaspoff0 gcasp0 ICP0 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ holds an unused segment off
+xmgcasnon0 gcasn0 icpb0 vcasn VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ small segment, small gate
+xmgcasnoff0 gcasn0 icpb0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ holds an unused segment off
+
+* output cascode bias
+* a diode at the cascodes' current density under a 0.3 V drop sets each cascode's source, so the
+* dac keeps its headroom at every code and the cascode its own down to VCP 0.45 V
+xmcaspsink vcasp nbias VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 10 uA
+xrcaspdrop VDD caspfoot VSS rppd w=0.5u l=58u  $ 30 kohm, 0.3 V for the up dac and its switches
+xmcaspdiode vcasp vcasp caspfoot VDD sg13_lv_pmos w=0.64u l=0.13u ng=1 as=0.2176p ad=0.2176p ps=1.96u pd=1.96u  $ one up unit of the cascode at 10 uA
+xccasp vcasp VDD cap_cmim w=25.8u l=25.8u  $ 1 pF holds the gate through the cascodes' source steps
+xmcasnsource vcasn pbias VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 10 uA
+xrcasndrop casnfoot VSS VSS rppd w=0.5u l=58u  $ 30 kohm, 0.3 V for the down dac and its switches
+xmcasndiode vcasn vcasn casnfoot VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ one down unit of the cascode at 10 uA
+xccasn vcasn VSS cap_cmim w=25.8u l=25.8u  $ 1 pF holds the gate through the cascodes' source steps
 
 * force select
 xinvsel1 fsel1b FSEL1 VDD VSS sg13g2_inv_1
@@ -202,12 +271,12 @@ xinvlow forcelow forcelowb VDD VSS sg13g2_inv_1
 xinvhigh forcehigh forcehighb VDD VSS sg13g2_inv_1
 xinvmid forcemid forcemidb VDD VSS sg13g2_inv_1
 * force switches, vcp on the inner diffusions
-xmforcenlow VCP forcelow force3 VSS sg13_lv_nmos w=12u l=0.13u ng=2 as=4.368p ad=2.28p ps=25.46u pd=12.76u  $ carries the 3/8 tap, about 0.15 kohm
-xmforceplow VCP forcelowb force3 VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ helps the nmos at ss and -40 C
-xmforcenmid VCP forcemid force4 VSS sg13_lv_nmos w=40u l=0.13u ng=4 as=10.92p ad=7.6p ps=62.18u pd=41.52u  $ wider than the pmos, so the two gate edges at release put no net charge on VCP
-xmforcepmid VCP forcemidb force4 VDD sg13_lv_pmos w=34u l=0.13u ng=4 as=9.282p ad=6.46p ps=53.18u pd=35.52u  $ with the nmos about 0.3 kohm at mid-rail, where both halves are weak
-xmforcenhigh VCP forcehigh force5 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ little gate drive at the 5/8 tap
-xmforcephigh VCP forcehighb force5 VDD sg13_lv_pmos w=48u l=0.13u ng=6 as=11.65p ad=9.12p ps=66.91u pd=50.28u  $ carries the 5/8 tap, about 0.25 kohm
+xmforcenlow VCP forcelow force3 VSS sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u  $ carries the 3/8 tap, about 0.3 kohm; half width for less load on VCP
+xmforceplow VCP forcelowb force3 VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ helps the nmos at ss and -40 C
+xmforcenmid VCP forcemid force4 VSS sg13_lv_nmos w=20u l=0.13u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u  $ wider than the pmos, so the two gate edges at release put no net charge on VCP
+xmforcepmid VCP forcemidb force4 VDD sg13_lv_pmos w=17u l=0.13u ng=2 as=5.78p ad=3.23p ps=35.36u pd=17.76u  $ with the nmos about 0.6 kohm at mid-rail, 1.2 kohm with the ladder, a twelfth of R2
+xmforcenhigh VCP forcehigh force5 VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ little gate drive at the 5/8 tap
+xmforcephigh VCP forcehighb force5 VDD sg13_lv_pmos w=24u l=0.13u ng=3 as=5.76p ad=5.76p ps=33.44u pd=33.44u  $ carries the 5/8 tap, about 0.5 kohm
 
 * force ladder, powered only while FRC is high
 * 0.6 to 0.9 kohm at each tap with its switch, so VCP holds its tap within a tenth of the lag of C2 behind R2
