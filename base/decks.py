@@ -12,7 +12,7 @@ EDGE = 50e-12
 FINISH_AFTER = 0.4e-9
 
 # spice/lpf.sp as drawn, and the varactor's load on VTUNE
-FILTER = dict(r2=18e3, c2=24e-12, c1=0.85e-12, r3=2.5e3, c3=0.1e-12)
+FILTER = dict(r2=20e3, c2=24e-12, c1=0.77e-12, r3=2.5e3, c3=0.1e-12)
 VARACTOR_LOAD = 0.15e-12
 
 # wrdata's default six digits give two steps under 0.1 ps apart the same time

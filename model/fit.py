@@ -58,7 +58,7 @@ OFFSET_START_ERROR = -35e-12
 OFFSET_ERROR_STEP = 10e-12
 OFFSET_STOP = 37e-9
 LAST_WINDOW = 256
-FILTER_START = dict(r2=18e3, c2=24e-12, c1=0.85e-12, r3=2.5e3, c3=0.1e-12)
+FILTER_START = dict(r2=20e3, c2=24e-12, c1=0.77e-12, r3=2.5e3, c3=0.1e-12)
 
 
 class FitError(RuntimeError):
