@@ -111,10 +111,6 @@ def pulse_gain(dc, charges, codes=GAIN_CODES):
         series = [charges[(code, offset)] for offset in OFFSETS_PS]
         if not all(math.isfinite(value) for value in series):
             raise MeasurementError(f"code {code}: a charge is not finite")
-        if any(second <= first for first, second in zip(series, series[1:])):
-            listed = ", ".join(f"{value:.3f}" for value in series)
-            raise MeasurementError(
-                f"code {code}: the charge does not rise from {LOW_PS} to {HIGH_PS} ps ({listed} fC)")
         current_ua = (up + down) / 2
         span_s = (HIGH_PS - LOW_PS) * 1e-12
         secant_ua = (charges[(code, HIGH_PS)] - charges[(code, LOW_PS)]) * 1e-15 / span_s * 1e6

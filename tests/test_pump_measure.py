@@ -58,18 +58,23 @@ def test_mean_of_up_and_down():
     assert result["per_code"][39]["dc_ua"] == pytest.approx(400)
 
 
-def test_swapped_offsets_fail():
+def test_swapped_offsets_give_a_negative_gain():
+    # a swapped sign reads as a negative gain, which the row's minimum catches
     rows = symmetric({25: 36, 39: 36, 63: 58.5})
     rows = [(code, -offset, charge) if code == 39 else (code, offset, charge)
             for code, offset, charge in rows]
-    with pytest.raises(MeasurementError, match="does not rise"):
-        gain_of(DC_TEXT, rows)
+    result = gain_of(DC_TEXT, rows)
+    assert result["per_code"][39]["gain"] == pytest.approx(-0.9)
+    assert result["least"] == pytest.approx(-0.9)
+    assert result["least_code"] == 39
 
 
-def test_flat_charge_fails():
-    rows = [(25, -100, 5.0), (25, 0, 5.0), (25, 100, 5.0)] + symmetric({39: 36, 63: 58.5})
-    with pytest.raises(MeasurementError, match="does not rise"):
-        gain_of(DC_TEXT, rows)
+def test_flat_charge_gives_zero_gain():
+    # a pump that sinks a steady current whatever the error delivers no pulse gain
+    rows = [(25, -100, -107.4), (25, 0, -107.8), (25, 100, -107.4)] + symmetric({39: 36, 63: 58.5})
+    result = gain_of(DC_TEXT, rows)
+    assert result["per_code"][25]["gain"] == pytest.approx(0.0, abs=1e-9)
+    assert result["least_code"] == 25
 
 
 @pytest.mark.parametrize("order", [(25, 39, 63), (63, 39, 25), (39, 63, 25)])
