@@ -4,8 +4,9 @@
 
 Without --sources it runs measure_sources at tt_1v20_25c first (under a CPU
 minute). The lock point (band, VTUNE, pump code and current, local gain and
-loop delay) is the one that bench model reported at tt_1v20_25c for 200 MHz,
-and the filter is the starting set.
+loop delay) is the one that bench model reported at tt_1v20_25c for 200 MHz
+(make model-drift at 9a5a15c, schematic blocks), and the filter is the
+starting set.
 """
 
 import argparse
@@ -22,11 +23,11 @@ from base import kit
 from model import noise
 
 BAND = 41
-VTUNE = 0.5695
-ICP = 54
-CURRENT = 336.1e-6
-KV = 207.1e6
-DELAY = 0.97e-9
+VTUNE = 0.5673
+ICP = 43
+CURRENT = 296.0e-6
+KV = 206.8e6
+DELAY = 0.99e-9
 OUTPUT = kit.ROOT / "doc" / "phase_noise.png"
 LABELS = {"oscillator": "oscillator", "pump": "pump", "filter_r2": "R2", "filter_r3": "R3",
           "reference": "reference", "total": "total"}
