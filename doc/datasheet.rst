@@ -13,7 +13,7 @@ The feedback ratio is fixed at 32. A 200 MHz reference gives 6.4 GHz at the
 oscillator and 3.2 GHz at the outputs, and the lower speed bin's 193.75 MHz
 reference gives 6.2 GHz and 3.1 GHz. No register selects the bin. After reset
 the calibration logic picks the band, measures the oscillator gain and trims
-the pump current, so the closed-loop bandwidth sits near 7.6 MHz in either
+the pump current, so the closed-loop bandwidth sits near 7.8 MHz in either
 bin. The IP runs from 1.2 V plus or minus 5% over -40 to 125 C.
 
 In the clean-clone run of commit b43d064 the analog blocks drew 13.23 mW at
@@ -452,11 +452,11 @@ at each (N3 and N5 in COUNT_LOW and COUNT_HIGH). Each count starts
 GAIN_SETTLE_CYCLES (16) after its tap is selected, because the pump forces
 VCP through a low-impedance tap source and VTUNE follows within a tenth of
 the lag of C2. VTUNE is then forced back to VDD/2 and ICP is set to
-round(K / (N5 - N3)) with K = 3300, halves rounded up and the result held to
+round(K / (N5 - N3)) with K = 2640, halves rounded up and the result held to
 1 to 63. A difference of zero or less gives 63 and sets the gain fault bit.
 A trim that ends at code 1 or 63, after a gain fault too, sets STATUS bit
 [8], because the loop bandwidth is then no longer held by the trim.
-FRC falls RELEASE_SETTLE_CYCLES (64, about 2.5 time constants of C2 through
+FRC falls RELEASE_SETTLE_CYCLES (64, about 1.3 time constants of C2 through
 R2) after the return to VDD/2, with FSEL at 00, so the pump is released
 together with VTUNE close to mid-rail.
 
@@ -1015,9 +1015,59 @@ osc_gain_spread and 133.4 mV for row osc_band_drift.
 The spread matters after drift. With an earlier oscillator, the 193.75 MHz bin
 at ff calibrated at -40 C and warmed to 125 C fell to 3.2 MHz of bandwidth
 and 2.18 dB of peaking (bench model, schematic blocks, model). With the
-present varactor, bench model in the clean-clone run of 97520ef printed 6.81
-to 9.20 MHz and at most 1.39 dB at both ends of the drift (extracted iqdiv,
-model). That case now runs outside CI as ``make model-drift``.
+present varactor, pump and filter, ``make model-drift`` at the three corners
+(9a5a15c, schematic blocks and iqdiv schematic, model) gives these bandwidths
+and peaking after the band and the trim chosen at the corner's temperature
+are carried to the other end of the range:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 32 32
+
+   * - Corner, drifted to
+     - Bin
+     - at the corner (trim code)
+     - after the drift (code a calibration there would pick)
+   * - tt_1v20_25c, -40 C
+     - 200 MHz
+     - 8.27 MHz, 1.46 dB (43)
+     - 8.50 MHz, 1.55 dB (39)
+   * - tt_1v20_25c, 125 C
+     - 200 MHz
+     - 8.27 MHz, 1.46 dB (43)
+     - 8.54 MHz, 1.57 dB (46)
+   * - tt_1v20_25c, -40 C
+     - 193.75 MHz
+     - 7.76 MHz, 1.26 dB (45)
+     - 9.18 MHz, 1.86 dB (41)
+   * - tt_1v20_25c, 125 C
+     - 193.75 MHz
+     - 7.76 MHz, 1.26 dB (45)
+     - 7.30 MHz, 1.10 dB (48)
+   * - ss_1v14_125c, -40 C
+     - 200 MHz
+     - 7.27 MHz, 1.66 dB (43)
+     - 8.08 MHz, 2.12 dB (34)
+   * - ss_1v14_125c, -40 C
+     - 193.75 MHz
+     - 6.99 MHz, 1.51 dB (46)
+     - 8.58 MHz, 2.42 dB (37)
+   * - ff_1v26_m40c, 125 C
+     - 200 MHz
+     - 8.65 MHz, 1.09 dB (45)
+     - 8.89 MHz, 1.16 dB (47)
+   * - ff_1v26_m40c, 125 C
+     - 193.75 MHz
+     - 8.09 MHz, 0.97 dB (47)
+     - 7.56 MHz, 0.89 dB (50)
+
+No bin falls below 7.3 MHz, and every code that a calibration at either end
+would pick lies within 34 to 50. The peaking at ss cooled to -40 C exceeds
+2 dB, because the oscillator gain rises by about a sixth and the loop moves
+toward the filter's first pole near 10 MHz; it stands as drift-peaking in
+signoff/pending. Before the pump change, the clean-clone run of 97520ef
+printed 6.81 to 9.20 MHz and at most 1.39 dB at both ends of the drift
+(extracted iqdiv, model).
 
 Oscillator base bias
 --------------------
@@ -1053,8 +1103,8 @@ or more tail headroom at ss would reduce it, and neither is in the design.
 Charge pump and its trim
 ------------------------
 
-The pump steers a 6-bit current DAC of nominally 10 uA units (about 10.4 uA a
-step at tt_1v20_25c). The down sources are mirrored from VDD/8 across two
+The pump steers a 6-bit current DAC of nominally 8.8 uA units (about 8.2 uA a
+step at VDD/2 at tt_1v20_25c). The down sources are mirrored from VDD/8 across two
 units of an rppd ladder, so the pump current follows VDD over a resistor of
 the filter's kind. The product of pump current, R2 and oscillator gain after
 trim is then free of the resistor corner and the supply, and the trim only
@@ -1072,10 +1122,12 @@ NMOS and a PMOS input pair into one cascoded mirror, because two
 complementary halves with mirrors of their own each carry an offset that
 moves across the control range. The amplifier's NMOS input pair is 1 um by
 2 um, so that it stays in saturation at 0.9 V with a 1.14 V supply at 125 C.
-Up and down match within 0.91, 1.42 and 1.07% over VCP from 0.3 to 0.9 V and
-codes 25 to 63 at tt, ss and ff (bench pump, ``signoff sim``, schematic),
-where they drifted apart by up to 3.4% toward 0.3 V at ff with the first
-amplifiers.
+Up and down match within 1.11, 3.10 and 0.48% over VCP from 0.3 to 0.9 V and
+codes 25 to 63 at tt, ss and ff, and within 1.37% at ss and -40 C (bench pump,
+``python3 -m pump.bench`` at a6c433f's pump, schematic). The worst case is
+always VCP at 0.9 V, where the up path leaves saturation; at ss and 125 C it
+is 3.10% at code 25 and 2.68% at code 63, against 1.42% before the output
+cascodes.
 
 While UP or DN is low, its current is steered into a dummy node of 8 pF,
 which a buffer with a common-source output stage holds at VCP. The first
@@ -1100,25 +1152,33 @@ schematic; doc/failures/cp-offset-range.md). Every PFD output carries 6 um of
 gate, so UP, UPB, DN and DNB are loaded alike. The drivers take 170 to 190 uW
 at 200 MHz.
 
-In pulses into the real filter the pump delivers only 0.50 to 0.63 of its DC
-current (benches/cp_efficiency.sp at codes 39 and 63 and the three corners,
-schematic). The steering pairs work in triode, so the common node of a pair
-that is on follows VCP, and the charge that moves it returns to the dummy.
+Each side of both steering pairs drives VCP or the dummy through a cascode of
+its own, split like the DAC into six binary segments whose gates sit at the
+bias while their bit is set and at the rail otherwise. A pulse steps VCP by
+Icp/C1, and the first pump's pairs, whose common nodes followed VCP in
+triode, handed that node's charge, the DAC's drains included, to the dummy
+when they switched back, so the pump delivered only 0.55 to 0.67 of its DC
+current in pulses. The cascodes hold the common nodes over VCP 0.45 to 0.75 V,
+and the segments keep the cascodes' drop, and with it the DAC's headroom, the
+same at every code, so the replica matches at every code. Bench pump prints
+the least secant gain from -100 to +100 ps over the DC current at VDD/2 at
+codes 25, 39 and 63 (second cycle of the pulse through the real pfd into the
+real filter). The kept pump gives 0.83, 0.82 and 0.79 at tt, 0.81, 0.79 and
+0.76 at ss and 0.83, 0.83 and 0.79 at ff (``python3 -m pump.bench``,
+schematic), short of row pump_pulse_gain's 0.85 at code 63. About 0.2 pF of
+the pump's own load on VCP keeps the rest, and the row stands out of reach
+with three recorded attempts (doc/failures/cp-pulse-gain-output-cascodes.md).
+
 The loop model takes the pump as its measured charge per reference cycle
-against the edge error at each corner. About zero error that charge grows at
-0.641, 0.652 and 0.581 of the DC current at tt, ss and ff (348, 284 and 435 uA
-at the trim's codes 52, 54 and 55, ``make model-fit``, schematic blocks), and
-the trim constant absorbs the loss. With K = 2000 the trimmed bandwidth was
-4.7 to 4.9 MHz (bench model, schematic blocks, an earlier oscillator, model),
-and K = 3300 was chosen from the model's earlier fit of pulse currents. With
-the charge table, bench model trims to codes 52 and 57 at tt, 53 and 57 at
-ss and 55 and 58 at ff, and gives 8.045 and 7.789 MHz, 7.478 and 7.349 MHz and
-8.385 and 7.630 MHz with at most 1.295 dB of peaking at 200 and 193.75 MHz,
-where K = 2992 to 3423 would give 7.6 MHz (``signoff sim`` of bench model at
-each corner, schematic blocks and the extracted iqdiv, model). The trim codes
-reach 53 to 58 of 63 in the logic bench's lock cases around the refitted
-parameter sets (``python3 -m verif.bench``, RTL and model), and bench spur
-trims to code 53 at ss. A pump that delivers its DC current in pulses remains a design item.
+against the edge error at each corner and code. The trim constant is
+K = 2640, with R2 at 20 kohm, so that the trimmed codes sit mid-range and the
+bandwidth inside 6.8 to 8.8 MHz (row bandwidth_centred). Bench model trims to
+codes 43 and 45 at tt, 43 and 46 at ss and 45 and 47 at ff at 200 and
+193.75 MHz, with 8.27 and 7.76, 7.27 and 6.99, and 8.65 and 8.09 MHz and at
+most 1.66 dB of peaking (``make model-drift`` at 9a5a15c, schematic blocks and
+iqdiv schematic, model), where K = 2450 to 3061 would give 7.8 MHz. The logic
+bench's lock cases trim to codes 42 to 47 around the refitted parameter sets
+(``python3 -m verif.bench``, RTL and model).
 
 While EN is low a 0.5 um PMOS holds vbp, the gate of the up sources, at VDD.
 Without it vbp floated on leakage, and at ss, 1.14 V and -40 C the disabled
@@ -1144,17 +1204,17 @@ Loop filter
      - Value
      - Role
    * - R2
-     - 15 kohm, rppd
-     - sets the zero and the in-band gain
+     - 20 kohm, rppd
+     - sets the zero and the in-band gain, so the trimmed codes sit mid-range
    * - C2
-     - 16 pF, cap_cmim
-     - puts the zero near a sixth of crossover
+     - 24 pF, cap_cmim
+     - puts the zero near an eighth of crossover
    * - C1
-     - 0.6 pF, cap_cmim
-     - first pole about 5 times crossover, with C3 in parallel
+     - 0.77 pF, cap_cmim
+     - first pole near 10 MHz, about twice crossover; larger costs peaking
    * - R3
-     - 5 kohm, rppd
-     - with C3, the ripple pole about 10 times crossover
+     - 2.5 kohm, rppd
+     - with C3, the ripple pole about 20 times crossover
    * - C3
      - 0.1 pF, cap_cmim
      - with the varactor's load of about 0.15 pF, stays below C1
@@ -1162,12 +1222,14 @@ Loop filter
 The filter is sized from the whole network, because C1 and C3 act in parallel
 below the R3 C3 pole. Poles placed without that gave 9.6 MHz of bandwidth and
 1.82 dB of peaking at typical, and over 2 dB with the fast filter corner
-(first review). The linear loop (``make linear``) gives 7.2 to 10.0 MHz and at
-most 1.24 dB over RC from 0.80 to 1.24 times nominal, a trim error of plus or
-minus 15% and 0.5 ns of delay, at 390 uA and 200 MHz/V. The behavioural loop
-around the kit filter (``make behavioural``) settles from a 200 ps step to 1.0
-ps of deviation and 4.9 ps of offset after 600 ns. The planted fault that
-draws C2 at a quarter of its area is caught by row peaking in bench model.
+(first review). The linear loop (``make linear``) gives 6.8 to 9.6 MHz and at
+most 2.07 dB over RC from 0.80 to 1.24 times nominal, a trim error of plus or
+minus 15% and 0.5 ns of delay, at 300 uA and 200 MHz/V; the first filter
+(R2 15 kohm, C2 16 pF, C1 0.6 pF, R3 5 kohm) gave at most 1.24 dB at 390 uA. With the first filter the
+behavioural loop around the kit filter (``make behavioural``) settled from a
+200 ps step to 1.0 ps of deviation and 4.9 ps of offset after 600 ns; it was
+not run again with the present one. The planted fault that
+draws C2 at a sixth of its area is caught by row peaking in bench model.
 
 PFD reset delay
 ---------------

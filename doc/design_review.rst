@@ -494,3 +494,68 @@ beside it.
      - Logic bench case oscillator_off: LOCK fell 25 ns after EN_VCO was
        cleared and 35 ns after the oscillator stopped with its enable still
        set (logic bench at 8a0c85b).
+
+Review of the pump change and the calibration under disturbance
+---------------------------------------------------------------
+
+The third review swept the pump's pulse over -300 to +300 ps into the real
+filter at three codes and three corners, read the force ladder, the release
+and the parameter sets, and ran the logic around the model with reference
+edges missing and the reference stopped during the calibration (82 cases at
+tt_1v20_25c). P1, P2 and P9 are covered below. P3 to P8 concern the
+calibration logic and the disabled state and stand open under
+review-disturbance in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P1
+     - The pump delivers 0.55 to 0.67 of its DC current in pulses, less at
+       high codes and large errors, because each steering pair's common node
+       follows VCP in triode and hands its charge to the dummy. The loop's
+       gain then depends on code, corner and error, model_agreement fell to
+       23.12% at ss and the trimmed codes sat at 52 to 62.
+     - blocks model_agreement, risks bandwidth
+     - Segmented output cascodes keep the pairs' common nodes and the dac's
+       drains still, C1 is larger, and the model takes the pump as its
+       measured charge table. K and the dac unit put the trimmed codes mid
+       range.
+     - Row pump_pulse_gain (bench pump): 0.785, 0.758 and 0.794 at code 63
+       at tt, ss and ff against at least 0.85, out of reach after three
+       recorded attempts and listed in signoff/pending. Row
+       bandwidth_centred and row model_agreement in CI. Bench model trims
+       to codes 43 to 47 (make model-drift at 9a5a15c, schematic blocks).
+   * - P2
+     - The bandwidth after drift was last run before the pump change and
+       scaled to about 5.9 MHz.
+     - risks bandwidth after drift
+     - The drift run repeated with the present pump and recorded.
+     - ``make model-drift`` at the three corners (9a5a15c, schematic blocks
+       and iqdiv schematic): 7.30 to 9.18 MHz at both ends of the drift and
+       trimmed codes of 34 to 50 at the drift ends. Peaking after drift
+       reaches 2.42 dB at ss cooled to -40 C, listed as drift-peaking in
+       signoff/pending.
+   * - P9
+     - The planted fault spur_c1_to_vtune is no longer caught.
+     - the second planted circuit fault is missing
+     - The fault stays as a listed miss, and a second circuit slip is
+       planted in the pump's output cascodes.
+     - signoff's fault check: pump_cascode_drains (largest down cascode
+       segment's drains swapped) must fail row pump_match_cold; by hand at
+       ss_1v14_125c and -40 C it read 143% against at most 1.5.
+   * - P3 to P8
+     - The force ladder draws while disabled, one missing reference edge in
+       a count window is not caught, the release can come before the pump's
+       bias settles, a reference stop restarts the search, one repeated
+       gain window takes lock past 40 us, and the span parameter sets equal
+       the ss and ff sets.
+     - risks power, bandwidth and lock_time
+     - As the review gives them, in the calibration logic and the force
+       ladder.
+     - open: review-disturbance in signoff/pending.

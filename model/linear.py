@@ -28,7 +28,7 @@ def closed_loop_figures(current, gain_hz_per_v, delay=0.0, scale_rc=1.0, **filte
     return bandwidth, peaking, crossover
 
 
-def spread_table(current=390e-6, gain_hz_per_v=200e6):
+def spread_table(current=300e-6, gain_hz_per_v=200e6):
     """Bandwidth and peaking over RC x0.80 to x1.24, trim error +/-15% and 0.5 ns delay."""
     rows = []
     for scale_rc in (0.80, 1.0, 1.24):

@@ -128,8 +128,11 @@ the transistor refbuf, pfd, pump, filter and bias that grow the error from
 zero to -300 and to +300 ps, scaled to other codes and control voltages by
 the pump's DC currents.
 
-Four planted faults are run by `signoff run`, each a patch applied to a
-copy: C2 drawn at a quarter of its area (row peaking, bench model), C1's
+Five planted faults are run by `signoff run`, each a patch applied to a
+copy: C2 drawn at a sixth of its area (row peaking, bench model), the drains
+of the largest down cascode segment of the pump swapped between VCP and the
+dummy (row pump_match_cold, bench pump; 143% at ss_1v14_125c and -40 C by
+hand against at most 1.5), C1's
 lower plate drawn on VTUNE in place of ground (row ref_spur, bench spur;
 -38.29 dBc at ss_1v14_125c with the earlier pump, but -60.42 dBc with the
 present one, so the run of b43d064 failed on it), a
