@@ -2,14 +2,17 @@ Charge pump
 ===========
 
 The pump (spice/cp.sp) is a current-steering design with a 6-bit current DAC
-of nominally 10 uA units. The down sources are mirrored from a reference of
+of nominally 8.8 uA units. The down sources are mirrored from a reference of
 VDD/8 across two units of the rppd ratio ladder, so the pump current follows
 VDD over a resistor of the filter's kind. The up sources are set by a replica
 branch of two up and two down units, whose amplifier holds the replica node at
 VCP. The amplifier sees VCP through a low pass of about 1 us (250 kohm and
 4 pF), so it follows the settled control voltage and not the ripple of each
 pulse. While UP or DN is low, its current is steered into a dummy node of 8 pF,
-which a buffer holds at VCP.
+which a buffer holds at VCP. Each side of both steering pairs reaches VCP or
+the dummy through an output cascode of its own, so that the pairs' common
+nodes and the DAC's drains stay put while a pulse steps VCP (section "Output
+cascodes and charge in pulses").
 
 Each steering pair is driven by a set gate and a reset gate fed straight from
 the pfd, a cross-coupled latch (NAND for the up pair, NOR for the down pair)
@@ -32,7 +35,7 @@ gate, so UP, UPB, DN and DNB leave the pfd alike.
    * - VCP
      - pump output into the loop filter
    * - ICP[5:0]
-     - current code, about 10.4 uA a step at tt_1v20_25c
+     - current code, about 8.2 uA a step at VDD/2 at tt_1v20_25c
    * - FRC, FSEL[1:0]
      - force VCP to a tap of the force ladder and park both currents in the
        dummy branch
@@ -47,17 +50,18 @@ gate, so UP, UPB, DN and DNB leave the pfd alike.
 While FRC is asserted, a second ladder of eight rppd units of about 300 ohm
 is powered through a PMOS head and an NMOS foot, and VCP is connected to its
 tap at 3/8 VDD for FSEL 01, 5/8 VDD for FSEL 10 and VDD/2 otherwise. With its
-switch, each tap is a source of 0.6 to 0.9 kohm at the three corners, so VCP
+switch, each tap was a source of 0.6 to 0.9 kohm at the three corners, so VCP
 stays within about a tenth of the lag of C2 behind R2 from the first cycle
-after a tap change. The ladder draws about 0.5 mA while FRC is high and
+after a tap change. The switches are now half as wide, to take load off VCP,
+which puts the taps near 0.9 to 1.2 kohm against R2's 20 kohm; with them VCP
+holds each tap within 0.73 mV (benches/cp_force.sp at tt_1v20_25c, schematic,
+at the output cascodes' first version). The ladder draws about 0.5 mA while FRC is high and
 nothing in lock, when a 20 kohm resistor to the reference ladder holds it at
 VDD/2, so every off switch has at least 0.3 V of reverse gate drive. The pump
 is released together with FRC. The trim sets the code from the oscillator
-gain. With the trim constant of the present model (K = 3300) the logic bench
-trims to codes 54 to 62 and bench spur to code 53 at ss, so the pump works
-near the top of its range; the tables below give codes 25 to 50 and 63, and
-rows pump_match_cold and pump_disabled_cold cover codes 25 to 63 at ss,
-1.14 V and -40 C.
+gain. With K = 2640 the logic bench trims to codes 42 to 47 and bench model
+to codes 43 to 47, mid-range; rows pump_match_cold and pump_disabled_cold
+cover codes 25 to 63 at ss, 1.14 V and -40 C.
 
 The up and down currents match within 1.5% over VCP from 0.3 to 0.9 V at
 every corner, and the pfd's reset overlap is as short as its flip-flops allow
@@ -67,6 +71,87 @@ temperature drift after calibration moves the lock point toward its ends.
 Bench model takes it from the pump pulse bench started at VCP 0.35 V and at
 0.85 V and prints the larger magnitude as model.offset_drift_ps (row
 static_offset_drift, at most 25 ps).
+
+Output cascodes and charge in pulses
+------------------------------------
+
+A pulse steps VCP by Icp/C1. With the steering switches in triode, the
+common node of the pair that is on followed VCP, together with the DAC's
+drains behind the closed bit switches, and that node's charge went to the
+dummy when the pair switched back. The first pump delivered 0.55 to 0.67 of
+its DC current in pulses. Each side of both pairs now drives VCP or the dummy
+through a saturated cascode (40 um PMOS and 31.5 um NMOS in all). The
+cascodes are split into six binary segments like the DAC, and a segment's
+gate sits at the bias (vcasp, vcasn) while its bit is set and at the rail
+otherwise, so every code runs them at one current density. Their drop, and
+with it the DAC's headroom, is then the same at every code, and the replica
+branch, which carries two units of the cascode and steering devices at the
+drop of code 48, matches the main branch over the codes. A single cascode
+sized for code 63 had left the match at 7.0% at code 63 at tt. The bias is a
+diode at one unit's density under 0.3 V (30 kohm at 10 uA) from the rail, so
+the cascodes hold the common nodes over VCP 0.45 to 0.75 V at 1.14 V.
+
+Bench pump (``python3 -m pump.bench``, the match deck and the pulse deck side
+by side, schematic, at a6c433f's pump and filter) gives, with the gain the
+secant from -100 to +100 ps of the charge into the real filter in the second
+cycle of a pulse through the real pfd, over the DC current at VDD/2:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Corner
+     - DC code 25 (uA)
+     - gain 25
+     - DC code 39 (uA)
+     - gain 39
+     - DC code 63 (uA)
+     - gain 63
+   * - tt_1v20_25c
+     - 205.1
+     - 0.831
+     - 318.6
+     - 0.821
+     - 510.9
+     - 0.785
+   * - ss_1v14_125c
+     - 167.4
+     - 0.813
+     - 259.9
+     - 0.794
+     - 416.2
+     - 0.758
+   * - ff_1v26_m40c
+     - 258.2
+     - 0.832
+     - 401.2
+     - 0.826
+     - 643.4
+     - 0.794
+   * - ss_1v14_125c, -40 C
+     - 159.2
+     - 0.856
+     - 247.2
+     - 0.847
+     - 396.2
+     - 0.818
+
+The worst up to down mismatch over VCP 0.3 to 0.9 V and codes 25 to 63 is
+1.11% at tt, 3.10% at ss, 0.48% at ff and 1.37% at ss and -40 C (row
+pump_match_cold, at most 1.5), always at 0.9 V, where the up path leaves
+saturation. The disabled pump puts at most 0.005 nA into VCP at ss and -40 C
+(row pump_disabled_cold) and 6.98 nA at ss and 125 C.
+
+Row pump_pulse_gain asks for 0.85 at every code and corner and is out of
+reach with this pump (doc/failures/cp-pulse-gain-output-cascodes.md and the
+two notes before it). A ramp of VCP at the rate of a pulse at code 63
+(0.27 V/ns) takes 55 uA out of 416 uA at ss_1v14_125c, as if 0.2 pF hung on
+VCP inside the pump: the force switches take 12 uA of it, the 250 kohm
+low-pass resistor to the replica 6.5 uA, the dummy amplifier's inputs 3.7 uA
+and the cascodes' drains and the off switches most of the rest (a copy of
+the static deck with VCP ramped and each group moved off VCP in turn,
+schematic). The charge that this load holds at the end of the second cycle
+is not counted into the filter.
 
 Amplifiers
 ----------
@@ -135,7 +220,11 @@ With the 2 um by 1 um pair the same runs gave 2.56 to 6.21 MHz and 64 to
 Results
 -------
 
-Every figure below is a schematic simulation of the pump, from the deck
+The figures of this section were run before the output cascodes, the 8.8 uA
+unit, the halved force switches and the present loop filter, and were not
+repeated; section "Output cascodes and charge in pulses" gives bench pump's
+figures for the present pump. Every figure below is a schematic simulation of
+the pump, from the deck
 benches/NAME.sp run with the header and block netlists that ``python3 -m
 base.bench benches/NAME.sp --corner CORNER`` writes, at the corner named in
 the table, with the present spice/cp.sp and spice/pfd.sp unless the text says

@@ -19,6 +19,8 @@ from model import linear
 
 RUN = kit.ROOT / "build" / "corners" / "loop_tt_1v20_25c"
 DOC = kit.ROOT / "doc"
+# bench model's pump current at tt_1v20_25c after the trim, from its charge table
+CURRENT = 296e-6
 
 
 def lock_transient(run=RUN):
@@ -35,7 +37,7 @@ def lock_transient(run=RUN):
     bottom.set_ylabel("VTUNE (V)")
     bottom.set_xlabel("time (ns)")
     bottom.grid(True, alpha=0.3)
-    top.set_title(f"settling run, tt_1v20_25c, band {record['band']}, ICP {record['icp']} "
+    top.set_title(f"settling run (make loop), tt_1v20_25c, band {record['band']}, ICP {record['icp']} "
                   "(schematic pump, behavioural oscillator)", fontsize=9)
     figure.tight_layout()
     figure.savefig(DOC / "lock_transient.png", dpi=90)
@@ -45,7 +47,7 @@ def loop_response():
     frequency = np.logspace(5, 8.5, 400)
     figure, axis = plt.subplots(figsize=(6, 3.5))
     for scale_rc, trim in ((0.80, 1.15), (1.0, 1.0), (1.24, 0.85)):
-        g = linear.open_loop(frequency, 390e-6 * trim / scale_rc, 200e6, 0.5e-9, scale_rc)
+        g = linear.open_loop(frequency, CURRENT * trim / scale_rc, 200e6, 0.5e-9, scale_rc)
         h = 20 * np.log10(np.abs(g / (1 + g)))
         axis.semilogx(frequency / 1e6, h, label=f"RC x{scale_rc:.2f}, trim x{trim:.2f}")
     axis.set_xlabel("offset (MHz)")
@@ -53,7 +55,7 @@ def loop_response():
     axis.set_ylim(-20, 4)
     axis.grid(True, which="both", alpha=0.3)
     axis.legend(fontsize=8)
-    axis.set_title("linear loop, 390 uA and 200 MHz/V, 0.5 ns delay", fontsize=9)
+    axis.set_title(f"linear loop, {CURRENT * 1e6:.0f} uA and 200 MHz/V, 0.5 ns delay, present filter", fontsize=9)
     figure.tight_layout()
     figure.savefig(DOC / "loop_response.png", dpi=90)
 
