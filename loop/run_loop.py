@@ -35,13 +35,17 @@ SETTLING_TIME = 600e-9
 SETTLING_STEP = 20e-12
 WINDOW = 20
 TRANSISTOR_CYCLES = 10
-# The first REF edge is aimed 6 ps early against the settling run's settled
-# error. The whole deck locks about 10 ps lower still (the real div4 buffer
-# drives FDIV, and VCP sits higher for the 5 ps tank), so the first edge lands
-# a few ps late against the deck's own lock point. The first FDIV edge also
-# leaves the dividers later than the settled ones at ss_1v14_125c (63.6
-# against 60.4 ps after a tank edge), and within 0.3 ps of them at tt_1v20_25c.
-STEP_ERROR = -6e-12
+# The first REF edge is aimed 3 ps early against the settling run's settled
+# error, so that the correction's sign shows while the start stays near lock.
+# The whole deck's own lock point lies 9 ps below the settling run's at
+# tt_1v20_25c and 4 ps below at ff_1v26_m40c, but 3.6 ps above at
+# ss_1v14_125c, where the transistor run's VCP sits 0.1 V higher (for the 5 ps
+# tank) and the pump's static offset changes by about 22 ps/V; aimed 6 ps
+# early, the ss run started 9.5 ps from that lock point and moved 16.7 ps in
+# ten cycles. The first FDIV edge also leaves the dividers later than the
+# settled ones at ss_1v14_125c (63.6 against 60.4 ps after a tank edge), and
+# within 0.3 ps of them at tt_1v20_25c.
+STEP_ERROR = -3e-12
 QUIET_START = 1.2e-9
 QUIET_STOP = 0.3e-9
 FILTER_NODES = ["v(xcore.vcp)", "v(xcore.xlpf.nz)", "v(xcore.vtune)"]

@@ -1,5 +1,5 @@
 module calibration #(
-    parameter int K = 2640,
+    parameter int K = 2590,
     parameter int START_CYCLES = 50,
     parameter int GAIN_SETTLE_CYCLES = 16,
     parameter int RELEASE_SETTLE_CYCLES = 64,

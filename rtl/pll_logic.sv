@@ -1,5 +1,5 @@
 module pll_logic #(
-    parameter int K = 2640,
+    parameter int K = 2590,
     parameter int START_CYCLES = 50,
     // the pump holds the forced tap stiffly, so a count needs only VCP and VTUNE settled
     parameter int GAIN_SETTLE_CYCLES = 16,
