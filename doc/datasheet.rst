@@ -16,11 +16,11 @@ the calibration logic picks the band, measures the oscillator gain and trims
 the pump current, so the closed-loop bandwidth sits near 7.8 MHz in either
 bin. The IP runs from 1.2 V plus or minus 5% over -40 to 125 C.
 
-In the clean-clone run of commit b43d064 the analog blocks drew 13.23 mW at
+In the clean-clone run of commit 6bb6a62 the analog blocks drew 13.00 mW at
 tt_1v20_25c in lock while driving the strobe-path load (bench loop, transistor
 run, whole transistor deck with the extracted iqdiv). The calibration logic is
-not in that deck. Routed by the kit's OpenROAD flow it holds 2537 standard
-cells with 38547 um2 of cell area (bench flow). The quadrature divider
+not in that deck. Routed by the kit's OpenROAD flow it holds 2626 standard
+cells with 41011 um2 of cell area (bench flow). The quadrature divider
 with its four buffers (iqdiv) is the one drawn block, at 75.4 by 82.05 um
 (6187 um2). The coil stays a pi model outside the layout and the other blocks
 have no layout yet, so the area of the IP is not known.
@@ -452,7 +452,7 @@ at each (N3 and N5 in COUNT_LOW and COUNT_HIGH). Each count starts
 GAIN_SETTLE_CYCLES (16) after its tap is selected, because the pump forces
 VCP through a low-impedance tap source and VTUNE follows within a tenth of
 the lag of C2. VTUNE is then forced back to VDD/2 and ICP is set to
-round(K / (N5 - N3)) with K = 2640, halves rounded up and the result held to
+round(K / (N5 - N3)) with K = 2590, halves rounded up and the result held to
 1 to 63. A difference of zero or less gives 63 and sets the gain fault bit.
 A trim that ends at code 1 or 63, after a gain fault too, sets STATUS bit
 [8], because the loop bandwidth is then no longer held by the trim.
@@ -709,7 +709,7 @@ iqdiv_spacing at -40 and 125 C.
      - -40 C
      - bcs
 
-The figures below come from the clean-clone run of commit b43d064
+The figures below come from the clean-clone run of commit 6bb6a62
 (``make test``, that is ``signoff run`` on signoff/iqdiv.toml and
 signoff/topquadclock.toml, with iqdiv extracted from its layout, capacitance
 only, in every bench). Where that run records only the worst figure over the
@@ -749,45 +749,53 @@ corners, the figure stands under its corner and the other corners read met.
      - schematic oscillator, extracted iqdiv
    * - bandwidth
      - 6 to 10 MHz after trim
-     - 6.88 MHz at 200 MHz, 6.65 MHz at 193.75 MHz
-     - 6.39 and 6.28 MHz
-     - 7.34 and 6.67 MHz
-     - bench model, after the logic's trim
+     - 8.119 MHz at 200 MHz, 7.628 MHz at 193.75 MHz
+     - 7.007 and 6.881 MHz
+     - 8.682 and 8.524 MHz
+     - bench model, after the logic's trim (codes 42 and 44, 42 and 45, 44
+       and 46)
      - model fitted from schematic blocks and the extracted iqdiv
+   * - bandwidth_centred
+     - 6.8 to 8.8 MHz after trim (project row)
+     - as bandwidth
+     - as bandwidth
+     - as bandwidth
+     - bench model
+     - as bandwidth
    * - peaking
      - at most 2 dB after trim
-     - met
-     - met
-     - 1.39 dB at 193.75 MHz (worst)
+     - 1.397 and 1.212 dB
+     - 1.520 and 1.456 dB (worst)
+     - 1.103 and 1.064 dB
      - bench model
      - model, as above
    * - jitter
      - at most 2 ps rms, 10 kHz to 100 MHz, 3.2 and 3.1 GHz outputs
-     - met
-     - 0.80 ps at 3.2 GHz (worst)
-     - met
+     - 0.433 and 0.424 ps
+     - 0.741 and 0.737 ps (worst)
+     - 0.291 and 0.294 ps
      - bench model, estimate from .noise and the impulse sensitivity
        function, reference taken as -150 dBc/Hz
      - model with schematic noise sources
    * - lock_time
      - at most 40 us from reset
-     - met
-     - met
-     - 34.23 us at 193.75 MHz (worst)
+     - 32.83 and 34.23 us (worst)
+     - 32.83 and 33.90 us
+     - 32.83 and 34.23 us
      - bench model, logic in Icarus around the corner's fit
      - model and RTL
    * - ref_spur
      - at most -40 dBc at ss_1v14_125c
      - not judged
-     - -71.72 dBc
+     - -60.60 dBc
      - not judged
-     - bench spur, pump in lock at band 2 and code 53
+     - bench spur, pump in lock at band 2 and code 42
      - schematic pfd, cp, lpf, bias and refbuf, oscillator gain with the
        extracted iqdiv
    * - ref_spur_stretch
      - at most -45 dBc (stretch, gates nothing)
      - not judged
-     - -71.72 dBc, met
+     - -60.60 dBc, met
      - not judged
      - as ref_spur
      - as ref_spur
@@ -809,32 +817,41 @@ corners, the figure stands under its corner and the other corners read met.
      - as iq_spacing
    * - lock_typical, lock_corners
      - at most 10 ps (lock_typical at tt alone)
-     - 0.487 ps
-     - 0.415 ps
-     - 0.199 ps
+     - 0.331 ps
+     - 0.485 ps
+     - 0.190 ps
      - bench loop, settling run, 600 ns from a 190 ps error
      - schematic pfd, cp, lpf, bias and refbuf, behavioural oscillator and
        dividers fitted at the corner
    * - static_offset
      - at most 25 ps
-     - 7.59 ps
-     - 10.16 ps
-     - 2.96 ps
+     - 5.02 ps
+     - 2.03 ps
+     - 1.52 ps
      - bench loop, settling run
      - as lock_corners
    * - static_offset_drift
      - at most 25 ps (project row)
-     - 4.93 ps
-     - 9.46 ps
-     - 4.15 ps
+     - 14.12 ps
+     - 17.81 ps
+     - 8.58 ps
      - bench model, pump pulse bench started at VCP 0.35 and 0.85 V
      - schematic refbuf, pfd, cp, lpf and bias
+   * - pump_pulse_gain
+     - at least 0.85 (project row)
+     - unmet, 0.785 at code 63
+     - unmet, 0.758 at code 63
+     - unmet, 0.794 at code 63
+     - bench pump, second cycle of a pulse of -100 and +100 ps through the
+       real pfd into the real filter; out of reach with three attempts
+     - schematic pfd, cp and lpf
    * - ratio_typical, ratio_corners
      - 31.99 to 32.01 (ratio_typical at tt alone)
-     - 31.9973
-     - 31.9948
-     - 31.9926
-     - bench loop, transistor run, ten reference cycles started in lock
+     - 32.0009
+     - 31.9906
+     - 31.9969
+     - bench loop, transistor run, ten reference cycles started in lock,
+       first edge aimed 3 ps early
      - whole transistor deck, extracted iqdiv
    * - correction
      - 1, the control voltage moves to cancel the error
@@ -845,28 +862,29 @@ corners, the figure stands under its corner and the other corners read met.
      - whole transistor deck, extracted iqdiv
    * - model_agreement
      - at most 20%
-     - 13.35%
-     - 17.71%
-     - 9.10%
-     - bench loop's settling run and comparison alone (``signoff sim``), model with the pump's charge table, cycle by cycle
+     - 6.79%
+     - 9.53%
+     - 4.29%
+     - bench loop, model with the pump's charge table against the settling
+       run, cycle by cycle
      - model against the schematic settling run
    * - power
      - at most 30 mW at tt_1v20_25c
-     - 13.23 mW
-     - 10.62 mW (not judged)
-     - 15.67 mW (not judged)
+     - 13.00 mW
+     - 10.47 mW (not judged)
+     - 15.29 mW (not judged)
      - bench loop, transistor run
      - whole transistor deck, extracted iqdiv
    * - power_stretch
      - at most 18 mW at tt_1v20_25c (stretch, gates nothing)
-     - 13.23 mW, met
+     - 13.00 mW, met
      - not judged
      - not judged
      - as power
      - as power
    * - logic_bench
      - 0 failed cases
-     - 0 of 26 cases
+     - 0 of 27 cases
      - one run without a corner
      - one run without a corner
      - logic bench, cocotb in Icarus around five parameter sets that span
@@ -881,17 +899,17 @@ corners, the figure stands under its corner and the other corners read met.
      - RTL
    * - logic_setup
      - setup slack at least 0 ns
-     - 0.4587 ns
-     - slow_1p08V_125C Liberty, 0.4587 ns
-     - fast_1p32V_m40C Liberty, 1.9043 ns
+     - 0.2503 ns
+     - slow_1p08V_125C Liberty, 0.2503 ns
+     - fast_1p32V_m40C Liberty, 1.8756 ns
      - bench flow, the ORFS flow on sg13g2_stdcell to a routed block, 5%
        derate early and late, one corner loaded at a time
      - routed logic with OpenRCX parasitics
    * - logic_hold
      - hold slack at least 0 ns
-     - 0.0943 ns
-     - slow_1p08V_125C Liberty, 0.2965 ns
-     - fast_1p32V_m40C Liberty, 0.0943 ns
+     - 0.0982 ns
+     - slow_1p08V_125C Liberty, 0.3058 ns
+     - fast_1p32V_m40C Liberty, 0.0982 ns
      - bench flow
      - as logic_setup
    * - logic_route
@@ -1016,7 +1034,8 @@ The spread matters after drift. With an earlier oscillator, the 193.75 MHz bin
 at ff calibrated at -40 C and warmed to 125 C fell to 3.2 MHz of bandwidth
 and 2.18 dB of peaking (bench model, schematic blocks, model). With the
 present varactor, pump and filter, ``make model-drift`` at the three corners
-(9a5a15c, schematic blocks and iqdiv schematic, model) gives these bandwidths
+(9a5a15c, K = 2640, schematic blocks and iqdiv schematic, model; K is now 2590,
+which lowers each bandwidth by about 1.6%) gives these bandwidths
 and peaking after the band and the trim chosen at the corner's temperature
 are carried to the other end of the range:
 
@@ -1171,14 +1190,18 @@ with three recorded attempts (doc/failures/cp-pulse-gain-output-cascodes.md).
 
 The loop model takes the pump as its measured charge per reference cycle
 against the edge error at each corner and code. The trim constant is
-K = 2640, with R2 at 20 kohm, so that the trimmed codes sit mid-range and the
-bandwidth inside 6.8 to 8.8 MHz (row bandwidth_centred). Bench model trims to
-codes 43 and 45 at tt, 43 and 46 at ss and 45 and 47 at ff at 200 and
-193.75 MHz, with 8.27 and 7.76, 7.27 and 6.99, and 8.65 and 8.09 MHz and at
-most 1.66 dB of peaking (``make model-drift`` at 9a5a15c, schematic blocks and
-iqdiv schematic, model), where K = 2450 to 3061 would give 7.8 MHz. The logic
-bench's lock cases trim to codes 42 to 47 around the refitted parameter sets
-(``python3 -m verif.bench``, RTL and model).
+K = 2590, with R2 at 20 kohm, so that the trimmed codes sit mid-range and the
+bandwidth inside 6.8 to 8.8 MHz (row bandwidth_centred). In the clean-clone
+run of 6bb6a62 bench model trims to codes 42 and 44 at tt, 42 and 45 at ss and
+44 and 46 at ff at 200 and 193.75 MHz, with 8.119 and 7.628, 7.007 and 6.881,
+and 8.682 and 8.524 MHz and at most 1.52 dB of peaking (schematic blocks and
+the extracted iqdiv, model). With K = 2640 the same bench gave 8.848 MHz at
+ff, above the row's 8.8 (doc/failures/bandwidth-centred-extracted-ff.md). The
+trim constants that would give 7.8 MHz spread from 2273 to 3060 over the six
+cases, so one K holds them inside 6.8 to 8.8 MHz with about 1% to spare at
+each end. Row model_agreement reads 6.79, 9.53 and 4.29% at tt, ss and ff in
+the same run, against 13.35, 23.12 and 15.81% with the first pump and a fit
+of pulse shares.
 
 While EN is low a 0.5 um PMOS holds vbp, the gate of the up sources, at VDD.
 Without it vbp floated on leakage, and at ss, 1.14 V and -40 C the disabled

@@ -528,9 +528,10 @@ review-disturbance in signoff/pending.
        range.
      - Row pump_pulse_gain (bench pump): 0.785, 0.758 and 0.794 at code 63
        at tt, ss and ff against at least 0.85, out of reach after three
-       recorded attempts and listed in signoff/pending. Row
-       bandwidth_centred and row model_agreement in CI. Bench model trims
-       to codes 43 to 47 (make model-drift at 9a5a15c, schematic blocks).
+       recorded attempts and listed in signoff/pending. In the clean-clone
+       run of 6bb6a62 row model_agreement reads 6.79, 9.53 and 4.29%, row
+       bandwidth_centred 6.881 to 8.682 MHz, and bench model trims to codes
+       42 to 46.
    * - P2
      - The bandwidth after drift was last run before the pump change and
        scaled to about 5.9 MHz.
@@ -547,8 +548,9 @@ review-disturbance in signoff/pending.
      - The fault stays as a listed miss, and a second circuit slip is
        planted in the pump's output cascodes.
      - signoff's fault check: pump_cascode_drains (largest down cascode
-       segment's drains swapped) must fail row pump_match_cold; by hand at
-       ss_1v14_125c and -40 C it read 143% against at most 1.5.
+       segment's drains swapped) fails row pump_match_cold with 143% against
+       at most 1.5 (clean-clone run of 6bb6a62). spur_c1_to_vtune reads
+       -50.33 dBc against -60.60 without it and stays a listed miss.
    * - P3 to P8
      - The force ladder draws while disabled, one missing reference edge in
        a count window is not caught, the release can come before the pump's

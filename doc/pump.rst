@@ -59,8 +59,8 @@ at the output cascodes' first version). The ladder draws about 0.5 mA while FRC 
 nothing in lock, when a 20 kohm resistor to the reference ladder holds it at
 VDD/2, so every off switch has at least 0.3 V of reverse gate drive. The pump
 is released together with FRC. The trim sets the code from the oscillator
-gain. With K = 2640 the logic bench trims to codes 42 to 47 and bench model
-to codes 43 to 47, mid-range; rows pump_match_cold and pump_disabled_cold
+gain. With K = 2590 the logic bench's lock cases trim to codes 41 to 46 and
+bench model to codes 42 to 46 (clean-clone run of 6bb6a62), mid-range; rows pump_match_cold and pump_disabled_cold
 cover codes 25 to 63 at ss, 1.14 V and -40 C.
 
 The up and down currents match within 1.5% over VCP from 0.3 to 0.9 V at
