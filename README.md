@@ -38,9 +38,10 @@ That run (`.ci/run`, empty HOME) took 1849 s and 154.2 CPU minutes on eight
 cores and exited 0: signoff/iqdiv.toml ended SIGNOFF PASS and
 signoff/topquadclock.toml SIGNOFF OPEN, with every failing item on the
 pending list (rows iq_spacing, duty and pump_pulse_gain, and the planted
-fault spur_c1_to_vtune, which is not caught). The run before it, of e0e4e2e,
-took 145.8 CPU minutes, so the 150 CPU minutes that CI may use are not yet
-shown on every run, and that stands in signoff/pending. The oscillator, iq
+fault spur_c1_to_vtune, which is not caught). A run of 26fd63c, which changed only
+documents and the pending list, gave the same figures in 2010 s and 170.4 CPU
+minutes, and the run of e0e4e2e took 145.8, so the 150 CPU minutes that CI
+may use are not shown on every run, and that stands in signoff/pending. The oscillator, iq
 and iqdiv figures equal those of the clean-clone run of 50b5d94, whose
 blocks they use.
 
