@@ -102,17 +102,23 @@ def kit_cells(names):
     return "\n".join("\n".join(found[name]) for name in sorted(found)) + "\n"
 
 
+def subcircuits(netlist):
+    """Lower-case names of the subcircuits that a netlist defines."""
+    defined = set()
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt":
+            defined.add(words[1].lower())
+    return defined
+
+
 def bench_cells(folder, netlist, names):
     """Write the kit cells that the bench itself uses and the netlist lacks.
 
     signoff's netlist holds only the cells that the listed blocks use, so the
     strobe-path load's flip-flops and the bench's tie cells may be missing.
     """
-    defined = set()
-    for line in Path(netlist).read_text().splitlines():
-        words = line.split()
-        if len(words) > 1 and words[0].lower() == ".subckt":
-            defined.add(words[1].lower())
+    defined = subcircuits(netlist)
     path = Path(folder) / "bench_cells.spice"
     path.write_text(kit_cells(set(names) - defined) if set(names) - defined else "* none\n")
     return path

@@ -57,7 +57,7 @@ foreach code 25 39 63
   alterparam code2 = $&b2
   alterparam code1 = $&b1
   alterparam code0 = $&b0
-  foreach offset -100 0 100
+  foreach offset -100 100
     alterparam offset = {$offset*1e-12}
     reset
     * the second cycle: the first holds the pfd's start and the replica's first step

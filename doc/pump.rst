@@ -821,7 +821,8 @@ Current in pulses
 Charge per cycle against edge error with the real pfd and the pump driving
 the loop filter itself, every filter node started at VDD/2, expressed as the
 current that the extra width of UP or DN delivers, from the points at -100,
-0 and +100 ps (benches/cp_efficiency.sp, schematic). The ratio is that
+0 and +100 ps (benches/cp_efficiency.sp, since folded into
+benches/cp_pulse_gain.sp, schematic). The ratio is that
 current over the DC current at VDD/2.
 
 .. list-table::

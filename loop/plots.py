@@ -19,7 +19,8 @@ from model import linear
 
 RUN = kit.ROOT / "build" / "corners" / "loop_tt_1v20_25c"
 DOC = kit.ROOT / "doc"
-# bench model's pump current at tt_1v20_25c after the trim, from its charge table
+# bench model's pump current at tt_1v20_25c after the trim with K 2640, from its
+# charge table (make model-drift at 9a5a15c)
 CURRENT = 296e-6
 
 

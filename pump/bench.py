@@ -37,11 +37,7 @@ def deck_text(text, includes):
 
 def check_blocks(netlist, blocks=BLOCKS):
     """Raise unless the netlist defines every block that the decks place."""
-    defined = set()
-    for line in Path(netlist).read_text().splitlines():
-        words = line.split()
-        if len(words) > 1 and words[0].lower() == ".subckt":
-            defined.add(words[1].lower())
+    defined = kit.subcircuits(netlist)
     missing = [block for block in blocks if block not in defined]
     if missing:
         raise RuntimeError(f"the netlist {netlist} has no subcircuit {', '.join(missing)}")

@@ -11,7 +11,7 @@ import math
 from base.measure import MeasurementError
 
 GAIN_CODES = (25, 39, 63)
-OFFSETS_PS = (-100, 0, 100)
+OFFSETS_PS = (-100, 100)
 LOW_PS = -100
 HIGH_PS = 100
 

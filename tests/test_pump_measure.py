@@ -21,10 +21,10 @@ def pulse_text(rows):
 
 
 def symmetric(charges_fc):
-    """Rows at -100, 0 and +100 ps with +-charge per code."""
+    """Rows at -100 and +100 ps with +-charge per code."""
     rows = []
     for code, charge in charges_fc.items():
-        rows += [(code, -100, -charge), (code, 0, 0.1), (code, 100, charge)]
+        rows += [(code, -100, -charge), (code, 100, charge)]
     return rows
 
 
@@ -71,7 +71,7 @@ def test_swapped_offsets_give_a_negative_gain():
 
 def test_flat_charge_gives_zero_gain():
     # a pump that sinks a steady current whatever the error delivers no pulse gain
-    rows = [(25, -100, -107.4), (25, 0, -107.8), (25, 100, -107.4)] + symmetric({39: 36, 63: 58.5})
+    rows = [(25, -100, -107.4), (25, 100, -107.4)] + symmetric({39: 36, 63: 58.5})
     result = gain_of(DC_TEXT, rows)
     assert result["per_code"][25]["gain"] == pytest.approx(0.0, abs=1e-9)
     assert result["least_code"] == 25
@@ -100,7 +100,7 @@ def test_missing_code_fails():
         gain_of(DC_TEXT, symmetric({25: 36, 39: 36}))
 
 
-@pytest.mark.parametrize("offset", [-100, 0, 100])
+@pytest.mark.parametrize("offset", [-100, 100])
 def test_missing_offset_fails(offset):
     rows = [row for row in symmetric({25: 36, 39: 36, 63: 58.5}) if row[:2] != (39, offset)]
     with pytest.raises(MeasurementError, match="code 39"):

@@ -13,7 +13,7 @@ The settling run now reaches zero error at cycle 15 and overshoots to +38.4 ps, 
 
 With the second row's fit, the model gave 16.52% with both shares raised by 15% and 14.84% with 30%, and 21.65% with C1 raised by the pump's own 0.17 pF on VCP, which the model leaves out (model only, diagnostic). The force switches' kick at release was not the cause: with it removed (third row) the error rose.
 
-Not mended here. The present pump delivers about 5% less in pulses than before (benches/cp_efficiency.sp) and the pulse fit reads 8 to 13% less, which also lowers the model's trimmed bandwidth (6.28 to 7.30 MHz at the three corners against 7.27 to 8.14 MHz before, 6.28 MHz at ss). A pulse fit with more cycles on both sides of zero, or a comparison charge measured on its own at zero error, would condition the model's pump; the trim constant K that puts the bandwidth back at 7.6 MHz is 3432 to 3986 by bench model's notes, against 3300.
+Not mended here. The present pump delivers about 5% less in pulses than before (benches/cp_efficiency.sp, since folded into benches/cp_pulse_gain.sp) and the pulse fit reads 8 to 13% less, which also lowers the model's trimmed bandwidth (6.28 to 7.30 MHz at the three corners against 7.27 to 8.14 MHz before, 6.28 MHz at ss). A pulse fit with more cycles on both sides of zero, or a comparison charge measured on its own at zero error, would condition the model's pump; the trim constant K that puts the bandwidth back at 7.6 MHz is 3432 to 3986 by bench model's notes, against 3300.
 
 The eight-cycle pulse run (PULSE_CYCLES 10 and PULSE_START_ERROR -265 ps in model/fit.py) was tried as the model's, because it fixes each of the three fitted values by more than one cycle. With it the settling run of bench loop (``python3 -m loop.run_loop --only settling``) gave 20.75% at ss_1v14_125c with signoff's netlist (extracted iqdiv), and 17.31 and 13.99% at tt_1v20_25c and ff_1v26_m40c with the schematic iqdiv. The clean-clone run of 4291cb5 with that fit gave 21.17, 20.75 and 19.00% at tt, ss and ff, and its lower pulse shares put bench model's trimmed bandwidth at 6.316 / 6.102, 5.962 / 5.850 and 6.564 / 5.956 MHz at tt, ss and ff (200 / 193.75 MHz), below the 6 MHz of row bandwidth. The four-cycle fit is back in model/fit.py. Row model_agreement stays missed and listed in signoff/pending, and the spread of the bandwidth between the two fits is listed there too, as a margin that the pump's delivery in pulses or the trim constant must give.
 
