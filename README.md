@@ -40,8 +40,10 @@ signoff/topquadclock.toml SIGNOFF OPEN, with every failing item on the
 pending list (rows iq_spacing, duty and pump_pulse_gain, and the planted
 fault spur_c1_to_vtune, which is not caught). A run of 26fd63c, which changed only
 documents and the pending list, gave the same figures in 2010 s and 170.4 CPU
-minutes, and the run of e0e4e2e took 145.8, so the 150 CPU minutes that CI
-may use are not shown on every run, and that stands in signoff/pending. The oscillator, iq
+minutes. The last clean-clone run, of 3e2883b (the pulse deck without its
+unused zero-offset pulse), gave the same figures in 1835 s and 145.6 CPU
+minutes and exited 0, but the 150 CPU minutes that CI may use are not held on
+every run, and that stands in signoff/pending. The oscillator, iq
 and iqdiv figures equal those of the clean-clone run of 50b5d94, whose
 blocks they use.
 
