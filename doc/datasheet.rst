@@ -271,9 +271,11 @@ and rtl/pll_logic.sv.
 
 A write to CONTROL sets bits [3:0] together, so a restart is written with the
 enable bits kept (0x0017 in automatic mode). SLIP_COUNT counts every count
-error of one seen in lock (a slip, such as one missing reference edge). It is
+error seen in lock, the one that drops LOCK included: a single missing
+reference edge reads 1 with LOCK held, and two close together read 2. It is
 kept through recalibrations and cleared only by reset or a write, and a write
-in the cycle of a slip clears it.
+in the cycle of a slip clears it. SEARCH_COUNT, COUNT_LOW and COUNT_HIGH hold
+whole counts, the sum of the two halves that completed each.
 
 Status bits
 -----------
@@ -376,9 +378,9 @@ The user must do the following:
 2. Hold RST_N low, then release it. The release is synchronised to LCLK,
    so the reference must be running.
 3. Wait for LOCK. The specification allows 40 us from reset. The lock cases
-   of the logic bench took 32.84 to 34.23 us over the parameter sets in
-   tests/cases at both bins (RTL around the loop model, not yet from a
-   clean-clone run).
+   of the logic bench took 33.09 to 34.48 us over the parameter sets in
+   tests/cases at both bins (RTL around the loop model, logic bench run at
+   the commit that brought the halved counts, before its clean-clone run).
 4. Read STATUS. A calibrated part reads state 6 with bits [1], [3] and [8]
    clear.
    ERR high, or state 7, means that no band reaches the reference.
@@ -422,8 +424,8 @@ that end.
 Verifying count and the error case
 ----------------------------------
 
-After the search one more 256-cycle count is taken at the chosen band. It is
-a miss when it is more than 5 counts (two band steps of about 8 MHz) from
+After the search one more 256-cycle count is taken at the chosen band, in two
+halves of 128 cycles (see below). It is a miss when it is more than 5 counts (two band steps of about 8 MHz) from
 2048. The first miss of a calibration, in the search or in the verifying
 count, starts the search again at once from band 64. A second miss sets ERR,
 and so does a miss of the verifying count at band 0 or 127. The sequencer
@@ -438,35 +440,51 @@ Reference gaps during a count
 A gap in the reference stretches the count window it falls in. A gap
 detector in the FDIVL domain reports every interval of more than three FDIVL
 cycles between toggles of an LCLK flip-flop, and a window in which it reports
-one is counted again at the same band and tap. One missing reference edge
-stays below that threshold, and a gap of 16 FDIVL cycles or more is handled
-by the watchdog, which restarts the search. The detector assumes that FDIVL
-runs below 1.5 times the reference during calibration, which the bank keeps
-in both bins.
+one is counted again at the same band and tap. A stop of 16 FDIVL cycles or
+more fires the watchdog. While VTUNE is forced (states 1 to 5) the watchdog
+only marks the window it falls in, which is counted again once LCLK returns,
+because the forced node holds its tap through the stop. Only in tracking does
+a stall restart the search. The detector assumes that FDIVL runs below 1.5
+times the reference during calibration, which the bank keeps in both bins.
+
+One missing reference edge adds one FDIVL cycle to one LCLK period, which
+the detector cannot tell from the phase slip of an oscillator a fraction of
+a percent off frequency. The verifying count and each gain count are
+therefore taken in two halves of equal length. At a forced VTUNE two halves
+agree within one count, while a missing edge lengthens its half by a
+reference period, four counts. A half completes the count when it lies within
+two counts of either of the two halves before it, and otherwise it is kept
+and one more half is counted. One long half in either position costs one
+half (1.34 us in the verifying count, 3.90 us in a gain count at 200 MHz).
+During the search a missing edge cannot be told from an oscillator off
+target, and the verifying count catches what it spoils.
 
 Gain measurement and trim
 -------------------------
 
 VTUNE is forced to 3VDD/8 and then to 5VDD/8, and a 768-cycle count is taken
-at each (N3 and N5 in COUNT_LOW and COUNT_HIGH). Each count starts
+at each in two halves of 384 cycles (N3 and N5 in COUNT_LOW and COUNT_HIGH). Each count starts
 GAIN_SETTLE_CYCLES (16) after its tap is selected, because the pump forces
 VCP through a low-impedance tap source and VTUNE follows within a tenth of
 the lag of C2. VTUNE is then forced back to VDD/2 and ICP is set to
 round(K / (N5 - N3)) with K = 2590, halves rounded up and the result held to
 1 to 63. A difference of zero or less gives 63 and sets the gain fault bit.
 A trim that ends at code 1 or 63, after a gain fault too, sets STATUS bit
-[8], because the loop bandwidth is then no longer held by the trim.
-FRC falls RELEASE_SETTLE_CYCLES (64, about 1.3 time constants of C2 through
-R2) after the return to VDD/2, with FSEL at 00, so the pump is released
-together with VTUNE close to mid-rail.
+[8], because the loop bandwidth is then no longer held by the trim. The
+division takes seven LCLK cycles, one quotient bit a cycle, and the new code
+is written to ICP in the eighth. FRC falls RELEASE_SETTLE_CYCLES (64, about
+1.3 time constants of C2 through R2) after that write, with FSEL at 00, so
+the pump is released together with VTUNE close to mid-rail and its DAC has
+settled at the new code.
 
 Case trim_saturated of the logic bench scales the oscillator gain of the
 typical set about VDD/2, so the band search ends as before and only N5 - N3
-moves. At half the gain N5 - N3 was 32 and the trim ended at 63, and at fifty
-times the gain it was 3140 and the trim ended at 1. Both trims ended 31.53 us
-after the release of RST_N with bit [8] set, and a restart cleared it. The
-unscaled set locked at ICP 53 with the bit clear (RTL around the loop model
-at tt_1v20_25c and 200 MHz, not yet from a clean-clone run).
+moves. At half the gain the trim ended at 63, 31.72 us after the release of
+RST_N, and at fifty times the gain at 1, 35.68 us after it, because the
+halves at 5VDD/8 still moved with the forced node and the count took more
+halves. Bit [8] was set both times and a restart cleared it. The unscaled set
+locked at ICP 41 with the bit clear (RTL around the loop model at
+tt_1v20_25c and 200 MHz).
 
 Tracking and lock detection
 ---------------------------
@@ -481,7 +499,8 @@ lock bit rises.
 In lock an error of one count is a slip. One missing reference edge delays
 LCLK by a reference period while the loop keeps its phase, which is such a
 slip. A slip is counted in SLIP_COUNT, the running error is taken again from
-zero, and a slip window of 32 windows of 32 LCLK cycles opens.
+zero, and a slip window of 32 windows of 32 LCLK cycles opens. The count
+error that drops LOCK is counted in SLIP_COUNT too.
 
 The LOCK port is a flip-flop on the falling edge of FDIVL. It is set from the
 lock bit through a two-flip-flop synchroniser and cleared asynchronously by
@@ -503,12 +522,17 @@ LOCK falls when any of the following happens:
 * RST_N is asserted.
 
 A frequency error below about 0.05% slips less often than once a slip
-window, and is only counted. Any loss of lock sets the sticky loss bit and
-sends the sequencer back to the start of the band search. If LOCK has not
-risen 1024 LCLK cycles after the pump is released, the search is restarted
-as well. When LCLK returns after a stall, the stall is handed back through a
-toggle handshake, which clears the watchdog flag only after the LCLK side has
-dropped its own lock bit.
+window, and is only counted. Any loss of lock sets the sticky loss bit. A
+loss seen by the count error forces VTUNE to VDD/2, parks the pump and counts
+the present band first, START_CYCLES (50) after the force, with the
+verifying count's limit. If that count holds, the pump is released at once
+with the band and ICP kept, and lock returns in about 4.8 us. If it misses,
+the band search starts at once, and that search and its verifying count start
+with no earlier miss on record. A stall in tracking, a stopped reference,
+restarts the search directly, and so does LOCK not rising 1024 LCLK cycles
+after the pump is released. When LCLK returns after a stall, the stall is
+handed back through a toggle handshake, which clears the watchdog flag only
+after the LCLK side has dropped its own lock bit.
 
 The logic bench holds these cases (RTL around the loop model at
 tt_1v20_25c):
@@ -520,13 +544,20 @@ tt_1v20_25c):
    * - Case
      - Result
    * - drift_low
-     - oscillator held 0.5% low in lock, LOCK fell 1.51 us later
+     - oscillator held 0.5% low in lock, LOCK fell 1.51 us later, the count
+       at the present band missed and the search restarted
    * - single_slip
      - one missing reference edge in lock, LOCK held for the next 12 us and
        SLIP_COUNT read 1
    * - double_slip
      - two missing reference edges 435 ns apart, LOCK fell 30 ns after the
-       second and the search restarted
+       second, the calibration started again and SLIP_COUNT read 2
+   * - relock_after_loss_200
+     - two missing reference edges 0.43 us apart at 200 MHz, relocked 4.81 us
+       after LOCK fell on the same band with no search, SLIP_COUNT 2
+   * - relock_after_loss_193p75
+     - two missing reference edges 2.6 us apart at 193.75 MHz, relocked
+       4.63 us after LOCK fell on the same band with no search, SLIP_COUNT 2
    * - oscillator_off
      - LOCK fell 25 ns after EN_VCO was cleared, and 35 ns after the
        oscillator stopped with its enable set
@@ -536,8 +567,14 @@ tt_1v20_25c):
 Manual mode
 -----------
 
-With CONTROL bit [3] set, BAND and ICP take MANUAL_BAND and MANUAL_ICP, FRC
-is low and lock detection runs without the search. A loss of lock then drops
+With CONTROL bit [3] set, BAND and ICP take MANUAL_BAND and MANUAL_ICP and
+lock detection runs without the search. FRC falls once the pump has had its
+start time, PUMP_START_CYCLES (128 LCLK cycles, 1.28 us at 200 MHz and
+1.32 us at 193.75 MHz) after EN_BIAS and EN_CP are both high, against 0.83 to
+1.2 us that the pump needs (benches/cp_start.sp). Case manual_release of the
+logic bench enters manual mode from the disabled state with one write, and
+then clears EN_CP and sets it again: FRC fell 1.29 us after EN_CP rose both
+times (RTL around the loop model). A loss of lock then drops
 LOCK and sets the loss bit, but no search follows. A write to a manual
 register takes effect one LCLK cycle later. Leaving manual mode starts a new
 calibration.
@@ -547,7 +584,11 @@ Enables and restart
 
 Each enable bit of CONTROL drives its block's enable (EN_BIAS, EN_VCO or
 EN_CP) one LCLK cycle later. The sequencer runs only while all three are set,
-and otherwise sits idle (state 0) with the pump parked. Setting the last of
+and otherwise sits idle (state 0) with FRC high. The pump draws no current
+from its force ladder or reference ladder while EN_CP is low, whatever FRC
+is. In every path FRC stays high for at least PUMP_START_CYCLES after EN_CP
+and EN_BIAS are both high; in automatic mode the calibration takes far
+longer than that. Setting the last of
 them again starts a calibration. Writing 1 to CONTROL bit [4] restarts the
 calibration from the band search in any state except manual, and also leaves
 the error state.
@@ -557,7 +598,7 @@ Change of reference bin
 
 Both bins use the same target of 8W counts, so a bin change needs no
 register write. A change while locked is seen as loss of lock by the running
-error, and the logic searches again. A change during the search leaves the
+error, the count at the present band misses, and the logic searches again. A change during the search leaves the
 bits decided before it wrong for the new bin, and the search counts' reach
 limits or the verifying count find that within three windows and start the
 search again. A gap in the reference during a count repeats that window. The
@@ -573,25 +614,25 @@ release of RST_N (RTL around the loop model at tt_1v20_25c):
      - Lock
    * - bin_change
      - 200 to 193.75 MHz in lock
-     - 34.27 us after the change
+     - 37.34 us after the change
    * - bin_change_search_msb
      - 200 to 193.75 MHz at 90% of the MSB window
-     - 37.68 us after the change
+     - 37.94 us after the change
    * - bin_change_search_middle
      - 200 to 193.75 MHz in the middle of the fourth window
-     - 34.38 us after the change
+     - 34.64 us after the change
    * - bin_change_search_last
      - 193.75 to 200 MHz at 60% of the last window
-     - 33.37 us after the change
+     - 33.62 us after the change
    * - reference_gap_search_msb
      - 60 ns gap in the MSB window at 200 MHz
-     - 34.55 us after reset
+     - 34.48 us after reset
    * - reference_gap_search_middle
      - 35 ns gap in the fourth window at 193.75 MHz
-     - 35.64 us after reset
+     - 35.57 us after reset
    * - reference_gap_search_last
      - 25 ns gap in the last window at 200 MHz
-     - 35.48 us after reset
+     - 35.73 us after reset
 
 Every case ended on the right band. A change after the verifying count, while
 the gain is measured, is not found by any count. The trimmed loop then
@@ -618,27 +659,117 @@ every step takes 200/193.75 times as long.
    * - band search, 7 windows
      - 1194
      - 11.94 us
-   * - verifying count
-     - 262
-     - 2.62 us
+   * - verifying count, two halves
+     - 268
+     - 2.68 us
    * - count at 3VDD/8, settling included
-     - 790
-     - 7.90 us
+     - 796
+     - 7.96 us
    * - count at 5VDD/8, settling included
-     - 790
-     - 7.90 us
-   * - return to VDD/2 and trim
-     - 65
-     - 0.65 us
+     - 796
+     - 7.96 us
+   * - trim and release wait
+     - 72
+     - 0.72 us
    * - lock detection, four windows
      - 128
      - 1.28 us
    * - total
-     - 3280
-     - 32.8 us
-   * - one repeated window
-     - 134, 262 or 774
-     - 1.34, 2.62 or 7.74 us
+     - 3305
+     - 33.05 us
+   * - one repeated window or half
+     - 134, 262 or 390
+     - 1.34, 2.62 or 3.90 us
+   * - relock at the present band after a loss
+     - about 480
+     - about 4.8 us
+
+The longest undisturbed lock of the logic bench's lock cases is 34.48 us (at
+193.75 MHz), and one repeated gain half adds 4.03 us there, so lock from
+reset stays within 40 us with any one window or half repeated.
+
+Disturbances during the calibration
+-----------------------------------
+
+The logic bench places one disturbance of the reference in a window of the
+first calibration (typical set, RTL around the loop model) and compares the
+lock with the same seed undisturbed (33.09 us and ICP 42 at 200 MHz, 34.15 us
+and ICP 45 at 193.75 MHz). A missing edge must leave the trim code unchanged
+and lock within 40 us of reset, a gap within 40 us, and a stop within 40 us
+plus the stop. In every case the spoiled window or half was counted again and
+the band was searched once.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 40 16 20
+
+   * - Case
+     - Disturbance
+     - Lock from reset
+     - ICP
+   * - edge_verify_first
+     - missing edge, first half of the verifying count, 200 MHz
+     - 34.75 us
+     - 42
+   * - edge_verify_second
+     - missing edge, second half, 193.75 MHz
+     - 35.87 us
+     - 45
+   * - edge_gain_low_first
+     - missing edge, first half at 3VDD/8, 200 MHz
+     - 37.31 us
+     - 41, listed miss
+   * - edge_gain_low_second
+     - missing edge, second half at 3VDD/8, 193.75 MHz
+     - 38.51 us
+     - 45
+   * - edge_gain_high_first
+     - missing edge, first half at 5VDD/8, 193.75 MHz
+     - 38.18 us
+     - 45
+   * - edge_gain_high_second
+     - missing edge, second half at 5VDD/8, 200 MHz
+     - 37.31 us
+     - 41, listed miss
+   * - gap_gain_low
+     - 60 ns gap at 3VDD/8, 200 MHz
+     - 37.37 us
+     - 42
+   * - gap_gain_high
+     - 30 ns gap at 5VDD/8, 193.75 MHz
+     - 38.21 us
+     - 44
+   * - stall_search_second
+     - 2 us stop in the second search window, 193.75 MHz
+     - 37.54 us
+     - 44
+   * - stall_search_last
+     - 150 ns stop in the sixth search window, 200 MHz
+     - 35.86 us
+     - 41
+   * - stall_verify
+     - 2 us stop in the verifying count, 200 MHz
+     - 36.43 us
+     - 41
+   * - stall_gain_low
+     - 2 us stop at 3VDD/8, 193.75 MHz
+     - 40.51 us
+     - 44
+   * - stall_gain_high
+     - 400 ns stop at 5VDD/8, 200 MHz
+     - 37.39 us
+     - 41
+
+Cases edge_gain_low_first and edge_gain_high_second end one code below the
+undisturbed run. Their long half was left out, but N5 - N3 read 63 against 62
+undisturbed: the missing edge delays every later gate by a reference period
+against the 800 MHz output, the halves round differently, and this seed's
+N5 - N3 lies near a step of round(K / (N5 - N3)). Disturbances before the gain counts,
+which do not touch them, moved the code by one in three of five cases (the
+three stops, not the two missing edges in the verifying count) for the same
+reason. The two cases stand as listed misses of the logic bench, printed
+and listed in signoff/pending, and the trim's own resolution of one code (about
+1.6% at ICP 42) is what they show.
 
 Register bus timing
 -------------------

@@ -3,9 +3,12 @@ module calibration #(
     parameter int START_CYCLES = 50,
     parameter int GAIN_SETTLE_CYCLES = 16,
     parameter int RELEASE_SETTLE_CYCLES = 64,
+    parameter int PUMP_START_CYCLES = 128,
     parameter int GAIN_WINDOW = 768,
+    parameter int VERIFY_WINDOW = 256,
     parameter int READ_DELAY = 3,
     parameter int ERR_COUNTS = 5,
+    parameter int HALF_MATCH = 2,
     parameter int STEP_DIVISOR = 80,
     parameter int REACH_SPARE = 2,
     parameter int ACQUIRE_CYCLES = 1024
@@ -14,6 +17,7 @@ module calibration #(
     input  logic        rst_n,
     input  logic        enabled,
     input  logic        manual,
+    input  logic        pump_enabled,
     input  logic [6:0]  manual_band,
     input  logic [5:0]  manual_icp,
     input  logic        restart,
@@ -69,25 +73,65 @@ module calibration #(
     logic [13:0] count;
     logic        broken;
     logic        missed;
+    logic        relock;
+
+    // Verifying and gain counts are taken in halves. A half completes the count when it
+    // lies within HALF_MATCH of either of the two halves before it, so a half lengthened
+    // by a missing reference edge (four counts) or taken while VTUNE still moved is
+    // left out at the cost of one more half.
+    logic [1:0]  halves;
+    logic [13:0] last_half, older_half;
+    logic        halved, near_last, near_older;
+    logic [14:0] measured;
+    assign halved = state == VERIFY || state == GAIN_LOW || state == GAIN_HIGH;
+
+    function automatic logic near(input logic [13:0] a, input logic [13:0] b);
+        return (a > b ? a - b : b - a) <= 14'(HALF_MATCH);
+    endfunction
+
+    assign near_last = halves != 2'd0 && near(count, last_half);
+    assign near_older = halves == 2'd2 && near(count, older_half);
+    assign measured = !halved ? {1'b0, count}
+                      : near_last ? {1'b0, last_half} + {1'b0, count}
+                      : {1'b0, older_half} + {1'b0, count};
 
     logic [5:0]  trim_code;
-    logic [16:0] trim_remainder;
+    logic [20:0] trim_remainder;
+    logic [14:0] trim_divisor;
+    logic [2:0]  trim_bit;
     logic        trim_busy;
-    logic [13:0] gain_counts;
+    logic        icp_written;
 
-    // window of the present count
+    // pump start after its enable
+    logic [7:0]  pump_age;
+    logic        pump_ready;
+    assign pump_ready = pump_age == 8'(PUMP_START_CYCLES);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            pump_age <= '0;
+        else if (!pump_enabled)
+            pump_age <= '0;
+        else if (!pump_ready)
+            pump_age <= pump_age + 8'd1;
+    end
+
+    // window of the whole count
     function automatic logic [11:0] window_of(input state_t which, input logic [2:0] search_step);
         if (which == GAIN_LOW || which == GAIN_HIGH)
             return 12'(GAIN_WINDOW);
-        else if (which == SEARCH && search_step < 3'd5)
+        else if (which == VERIFY)
+            return 12'(VERIFY_WINDOW);
+        else if (search_step < 3'd5)
             return 12'd128;
         else
             return 12'd256;
     endfunction
 
-    logic [11:0] window;
+    logic [11:0] window, gate_window;
     logic [16:0] target;
     assign window = window_of(state, step);
+    assign gate_window = halved ? window >> 1 : window;
     assign target = {2'b00, window, 3'b000};
 
     // search decision
@@ -95,7 +139,7 @@ module calibration #(
     logic [6:0] band_kept;
     logic       above;
     assign search_bit = 3'd6 - step;
-    assign above = {3'b000, count} > target;
+    assign above = {2'b00, measured} > target;
 
     always_comb begin
         band_kept = band;
@@ -105,7 +149,7 @@ module calibration #(
 
     // distance of the count from its target
     logic [16:0] count_error;
-    assign count_error = above ? {3'b000, count} - target : target - {3'b000, count};
+    assign count_error = above ? {2'b00, measured} - target : target - {2'b00, measured};
 
     // A search count may miss its target by no more than the remaining steps can still
     // cover, 2^bit band steps of at most W / STEP_DIVISOR counts each (10 MHz at 200 MHz),
@@ -135,16 +179,21 @@ module calibration #(
     logic end_band;
     assign end_band = band == 7'd0 || band == 7'd127;
 
-    // pump code, round(K / gain_counts) as floor((2K + gain_counts) / (2 gain_counts))
-    logic [16:0] trim_divisor;
-    logic        trim_keep;
-    assign trim_divisor = {2'b00, gain_counts, 1'b0};
-    assign trim_keep = trim_remainder >= trim_divisor && trim_code != 6'd63;
+    // pump code, round(K / gain) as floor((2K + gain) / (2 gain)), one quotient bit a cycle
+    logic [20:0] trim_shifted;
+    logic        trim_fits;
+    logic [13:0] gain;
+    assign trim_shifted = {6'd0, trim_divisor} << trim_bit;
+    assign trim_fits = trim_remainder >= trim_shifted;
+    assign gain = measured[13:0] > count_low ? measured[13:0] - count_low : '0;
 
-    logic new_calibration, restart_search;
+    // While VTUNE is forced a stopped reference only spoils the window, which is counted again.
+    // A loss of lock counts the present band before any search.
+    logic new_calibration, restart_search, relock_start;
     assign new_calibration = state == IDLE || state == MANUAL || restart;
-    assign restart_search = new_calibration || stall_event
-                            || (state == TRACK && (lost || (!locked && timer == '0)));
+    assign restart_search = new_calibration
+                            || (state == TRACK && (stall_event || (!locked && timer == '0)));
+    assign relock_start = state == TRACK && lost;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -155,6 +204,10 @@ module calibration #(
             count <= '0;
             broken <= 1'b0;
             missed <= 1'b0;
+            relock <= 1'b0;
+            halves <= '0;
+            last_half <= '0;
+            older_half <= '0;
             band <= 7'd64;
             icp <= 6'd35;
             frc <= 1'b1;
@@ -169,8 +222,10 @@ module calibration #(
             count_high <= '0;
             trim_code <= '0;
             trim_remainder <= '0;
+            trim_divisor <= '0;
+            trim_bit <= '0;
             trim_busy <= 1'b0;
-            gain_counts <= '0;
+            icp_written <= 1'b0;
         end else if (!enabled || manual) begin
             if (enabled) begin
                 state <= MANUAL;
@@ -179,7 +234,7 @@ module calibration #(
             end else begin
                 state <= IDLE;
             end
-            frc <= !enabled;
+            frc <= !enabled || !pump_ready;
             fsel <= FORCE_HALF;
             gate <= 1'b0;
             clr <= 1'b1;
@@ -191,6 +246,8 @@ module calibration #(
             timer <= 12'(START_CYCLES);
             step <= '0;
             missed <= 1'b0;
+            relock <= 1'b0;
+            halves <= '0;
             band <= 7'd64;
             frc <= 1'b1;
             fsel <= FORCE_HALF;
@@ -203,11 +260,22 @@ module calibration #(
             // trim ends, so a saturated trim that never locks still shows between retries.
             if (new_calibration)
                 trim_saturated <= 1'b0;
+        end else if (relock_start) begin
+            state <= VERIFY;
+            phase <= SETTLE;
+            timer <= 12'(START_CYCLES);
+            missed <= 1'b0;
+            relock <= 1'b1;
+            halves <= '0;
+            frc <= 1'b1;
+            fsel <= FORCE_HALF;
+            gate <= 1'b0;
+            clr <= 1'b1;
         end else begin
             case (state)
                 SEARCH, VERIFY, GAIN_LOW, GAIN_HIGH: begin
-                    // a reference gap seen while the window runs spoils its count
-                    if (gap && phase != SETTLE)
+                    // a reference gap or stop seen while the window runs spoils its count
+                    if ((gap || stall_event) && phase != SETTLE)
                         broken <= 1'b1;
 
                     case (phase)
@@ -223,7 +291,7 @@ module calibration #(
 
                         CLEAR: begin
                             gate <= 1'b1;
-                            timer <= window - 12'd1;
+                            timer <= gate_window - 12'd1;
                             phase <= COUNT;
                         end
 
@@ -250,82 +318,112 @@ module calibration #(
                         default: begin
                             phase <= SETTLE;
                             timer <= '0;
-                            if (state == SEARCH || state == VERIFY)
-                                search_count <= count;
 
-                            if (broken || gap) begin
+                            if (broken || gap || stall_event) begin
                                 // count the same window again, the forced node is already settled
-                            end else if ((state == SEARCH && search_miss)
-                                         || (state == VERIFY && count_error > 17'(ERR_COUNTS))) begin
-                                if (missed || (state == VERIFY && end_band)) begin
-                                    state <= FAIL;
-                                    err <= 1'b1;
-                                end else begin
-                                    missed <= 1'b1;
-                                    state <= SEARCH;
-                                    step <= '0;
-                                    band <= 7'd64;
-                                end
+                            end else if (halved && !near_last && !near_older) begin
+                                older_half <= last_half;
+                                last_half <= count;
+                                halves <= (halves == 2'd0) ? 2'd1 : 2'd2;
                             end else begin
-                                case (state)
-                                    SEARCH: begin
-                                        if (step == 3'd6) begin
-                                            band <= band_kept;
-                                            state <= VERIFY;
-                                        end else begin
-                                            band <= band_kept | (7'd1 << (search_bit - 3'd1));
-                                            step <= step + 3'd1;
-                                        end
-                                    end
+                                halves <= '0;
+                                if (state == SEARCH || state == VERIFY)
+                                    search_count <= measured[13:0];
 
-                                    VERIFY: begin
-                                        state <= GAIN_LOW;
-                                        fsel <= FORCE_LOW;
-                                        timer <= 12'(GAIN_SETTLE_CYCLES);
-                                    end
-
-                                    GAIN_LOW: begin
-                                        count_low <= count;
-                                        state <= GAIN_HIGH;
-                                        fsel <= FORCE_HIGH;
-                                        timer <= 12'(GAIN_SETTLE_CYCLES);
-                                    end
-
-                                    default: begin
-                                        count_high <= count;
-                                        gain_fault <= (count <= count_low);
-                                        gain_counts <= (count > count_low) ? count - count_low : '0;
-                                        trim_code <= '0;
-                                        trim_remainder <= 17'(2 * K) + ((count > count_low) ? {3'b000, count - count_low} : '0);
-                                        trim_busy <= 1'b1;
+                                if (state == VERIFY && relock) begin
+                                    relock <= 1'b0;
+                                    if (count_error > 17'(ERR_COUNTS)) begin
+                                        state <= SEARCH;
+                                        step <= '0;
+                                        band <= 7'd64;
+                                    end else begin
+                                        // band and trim kept, VTUNE has sat at mid-rail through the count
                                         state <= TRIM;
-                                        fsel <= FORCE_HALF;
-                                        timer <= 12'(RELEASE_SETTLE_CYCLES);
+                                        icp_written <= 1'b1;
                                     end
-                                endcase
+                                end else if ((state == SEARCH && search_miss)
+                                             || (state == VERIFY && count_error > 17'(ERR_COUNTS))) begin
+                                    if (missed || (state == VERIFY && end_band)) begin
+                                        state <= FAIL;
+                                        err <= 1'b1;
+                                    end else begin
+                                        missed <= 1'b1;
+                                        state <= SEARCH;
+                                        step <= '0;
+                                        band <= 7'd64;
+                                    end
+                                end else begin
+                                    case (state)
+                                        SEARCH: begin
+                                            if (step == 3'd6) begin
+                                                band <= band_kept;
+                                                state <= VERIFY;
+                                            end else begin
+                                                band <= band_kept | (7'd1 << (search_bit - 3'd1));
+                                                step <= step + 3'd1;
+                                            end
+                                        end
+
+                                        VERIFY: begin
+                                            state <= GAIN_LOW;
+                                            fsel <= FORCE_LOW;
+                                            timer <= 12'(GAIN_SETTLE_CYCLES);
+                                        end
+
+                                        GAIN_LOW: begin
+                                            count_low <= measured[13:0];
+                                            state <= GAIN_HIGH;
+                                            fsel <= FORCE_HIGH;
+                                            timer <= 12'(GAIN_SETTLE_CYCLES);
+                                        end
+
+                                        default: begin
+                                            count_high <= measured[13:0];
+                                            gain_fault <= measured[13:0] <= count_low;
+                                            trim_code <= '0;
+                                            trim_remainder <= 21'(2 * K) + {7'd0, gain};
+                                            trim_divisor <= {gain, 1'b0};
+                                            trim_bit <= 3'd6;
+                                            trim_busy <= 1'b1;
+                                            icp_written <= 1'b0;
+                                            state <= TRIM;
+                                            fsel <= FORCE_HALF;
+                                        end
+                                    endcase
+                                end
                             end
                         end
                     endcase
                 end
 
-                // the forced node settles back to mid-rail while the code is worked out
+                // The forced node settles back to mid-rail while the code is worked out, and
+                // the release waits its full time after the new code reaches the pump.
                 TRIM: begin
                     if (trim_busy) begin
-                        if (trim_keep) begin
-                            trim_remainder <= trim_remainder - trim_divisor;
-                            trim_code <= trim_code + 6'd1;
-                        end else begin
-                            trim_busy <= 1'b0;
-                            icp <= (trim_code == '0) ? 6'd1 : trim_code;
-                            trim_saturated <= trim_code <= 6'd1 || trim_code == 6'd63;
+                        if (trim_bit == 3'd6) begin
+                            if (trim_fits) begin
+                                trim_code <= 6'd63;
+                                trim_busy <= 1'b0;
+                            end
+                        end else if (trim_fits) begin
+                            trim_remainder <= trim_remainder - trim_shifted;
+                            trim_code[trim_bit] <= 1'b1;
                         end
-                    end
-                    if (timer == '0 && !trim_busy) begin
+                        if (trim_bit == '0)
+                            trim_busy <= 1'b0;
+                        else
+                            trim_bit <= trim_bit - 3'd1;
+                    end else if (!icp_written) begin
+                        icp <= (trim_code == '0) ? 6'd1 : trim_code;
+                        trim_saturated <= trim_code <= 6'd1 || trim_code == 6'd63;
+                        icp_written <= 1'b1;
+                        timer <= 12'(RELEASE_SETTLE_CYCLES - 1);
+                    end else if (timer != '0) begin
+                        timer <= timer - 12'd1;
+                    end else if (pump_ready) begin
                         frc <= 1'b0;
                         state <= TRACK;
                         timer <= 12'(ACQUIRE_CYCLES);
-                    end else if (timer != '0) begin
-                        timer <= timer - 12'd1;
                     end
                 end
 

@@ -12,7 +12,7 @@ module lock_detect #(
     input  logic track,
     output logic locked,
     output logic lost,
-    output logic slip,
+    output logic window_error,
     output logic stall_event,
     output logic gap,
     output logic lock_out
@@ -152,7 +152,7 @@ module lock_detect #(
     logic [4:0]         window_count;
     logic [2:0]         exact;
     logic [5:0]         slip_windows;
-    logic               counting, miscount;
+    logic               counting, miscount, slip;
 
     assign delta = gray_to_binary(gray_sync) - count_last;
     assign sum = $signed({{6{error[7]}}, error}) + $signed({2'b00, delta}) - 14'sd2;
@@ -166,6 +166,7 @@ module lock_detect #(
     assign lost = counting && miscount
                   && (error_next >= 8'sd2 || error_next <= -8'sd2 || slip_windows != '0);
     assign slip = counting && miscount && !lost;
+    assign window_error = counting && miscount;
 
     always_ff @(posedge lclk or negedge lclk_rst_n) begin
         if (!lclk_rst_n) begin

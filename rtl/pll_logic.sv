@@ -54,7 +54,7 @@ module pll_logic #(
     logic       restart, loss;
     logic [7:0] slip_count;
 
-    logic        locked, lost, slip, stall_event, gap, track;
+    logic        locked, lost, window_error, stall_event, gap, track;
     logic        gain_fault, trim_saturated;
     logic [3:0]  state_code;
     logic [13:0] search_count, count_low, count_high;
@@ -90,10 +90,10 @@ module pll_logic #(
             else if (write_status && REG_WDATA[2])
                 loss <= 1'b0;
 
-            // slips in lock, saturating, cleared by any write
+            // slips in lock, the one that drops LOCK included, saturating, cleared by any write
             if (write_slip_count)
                 slip_count <= '0;
-            else if (slip && slip_count != 8'hFF)
+            else if (window_error && slip_count != 8'hFF)
                 slip_count <= slip_count + 8'd1;
         end
     end
@@ -141,6 +141,7 @@ module pll_logic #(
         .rst_n(rst_n),
         .enabled(enable_bias && enable_vco && enable_cp),
         .manual(manual),
+        .pump_enabled(EN_BIAS && EN_CP),
         .manual_band(manual_band),
         .manual_icp(manual_icp),
         .restart(restart),
@@ -173,7 +174,7 @@ module pll_logic #(
         .track(track),
         .locked(locked),
         .lost(lost),
-        .slip(slip),
+        .window_error(window_error),
         .stall_event(stall_event),
         .gap(gap),
         .lock_out(LOCK)

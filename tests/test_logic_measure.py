@@ -3,7 +3,8 @@ import math
 import pytest
 
 from verif import measure
-from verif.measure import NoLock, band_steps, count_difference, gain_window, lock_time, trim_code
+from verif.measure import (NoLock, band_steps, count_difference, gain_window, half_match, lock_time,
+                           paired_total, trim_code)
 
 
 def trace(rise, stop, step=10e-9, start=0.0):
@@ -85,44 +86,89 @@ def test_bad_release_raises():
 
 
 def counts(low, high):
-    return [dict(fsel=0, count=1024), dict(fsel=1, count=low), dict(fsel=2, count=high)]
+    """Halves of N3 and N5, the odd count in the second half."""
+    return [dict(fsel=0, count=1024), dict(fsel=0, count=1024),
+            dict(fsel=1, count=low // 2), dict(fsel=1, count=low - low // 2),
+            dict(fsel=2, count=high // 2), dict(fsel=2, count=high - high // 2)]
 
 
 def test_trim_code_known_answers():
-    assert trim_code(counts(6123, 6181), constant=2000) == 34
-    assert trim_code(counts(6000, 6057), constant=2000) == 35
-    assert trim_code(counts(6000, 6040), constant=2000) == 50
-    assert trim_code(counts(6000, 6080), constant=4000) == 50
+    assert trim_code(counts(6123, 6181), constant=2000, match=2) == 34
+    assert trim_code(counts(6000, 6057), constant=2000, match=2) == 35
+    assert trim_code(counts(6000, 6040), constant=2000, match=2) == 50
+    assert trim_code(counts(6000, 6080), constant=4000, match=2) == 50
 
 
 def test_trim_code_rounds_half_up():
-    assert trim_code(counts(6000, 6016), constant=24) == 2
-    assert trim_code(counts(6000, 6016), constant=23) == 1
+    assert trim_code(counts(6000, 6016), constant=24, match=2) == 2
+    assert trim_code(counts(6000, 6016), constant=23, match=2) == 1
 
 
 def test_trim_code_clamps():
-    assert trim_code(counts(6000, 6010)) == 63
-    assert trim_code(counts(6000, 6000)) == 63
-    assert trim_code(counts(6100, 6000)) == 63
-    assert trim_code(counts(0, 16000), constant=2000) == 1
+    assert trim_code(counts(6000, 6010), constant=2590, match=2) == 63
+    assert trim_code(counts(6000, 6000), constant=2590, match=2) == 63
+    assert trim_code(counts(6100, 6000), constant=2590, match=2) == 63
+    assert trim_code(counts(0, 16000), constant=2000, match=2) == 1
 
 
 def test_trim_code_takes_the_last_counts():
     measured = counts(5000, 5100) + counts(6000, 6040)
-    assert trim_code(measured, constant=2000) == 50
+    assert trim_code(measured, constant=2000, match=2) == 50
+
+
+def test_paired_total_known_answers():
+    assert paired_total([3000, 3001], match=2) == 6001
+    assert paired_total([3002, 3000], match=2) == 6002
+
+
+@pytest.mark.parametrize("halves", [[3004, 3000, 3001], [3000, 3004, 3001]])
+def test_paired_total_drops_the_long_half_in_either_order(halves):
+    # a missing reference edge adds four counts to one half
+    assert paired_total(halves, match=2) == 6001
+
+
+def test_paired_total_follows_a_moving_count():
+    # a count still settling pairs the first two halves that agree
+    assert paired_total([2900, 2950, 2990, 2991], match=2) == 5981
+
+
+def test_paired_total_in_the_trim():
+    # the long half at the upper tap would give 2000 / 44 = 45 rather than 50
+    measured = counts(6000, 6040)
+    measured.insert(5, dict(fsel=2, count=measured[4]["count"] + 4))
+    assert trim_code(measured, constant=2000, match=2) == 50
+
+
+@pytest.mark.parametrize("halves", [[3000], [3000, 3010], [], [3000, 3001, 3001], [3000, "3001"],
+                                    [3000, 3000.5], [-1, 0], [True, 1]])
+def test_paired_total_garbled_raises(halves):
+    with pytest.raises(ValueError):
+        paired_total(halves, match=2)
+
+
+def test_half_match_read_from_the_logic(tmp_path):
+    assert half_match() == 2
+    source = tmp_path / "calibration.sv"
+    source.write_text("module calibration;\nendmodule\n")
+    with pytest.raises(ValueError):
+        half_match(source)
 
 
 @pytest.mark.parametrize("measured", [
     [dict(fsel=1, count=6000)],
     [dict(fsel=2, count=6000)],
     [],
-    counts(6000, "6040"),
-    counts(6000, 60.5),
-    counts(-1, 6040),
+    counts(6000, 6040)[:5],
+    [dict(fsel=1, count=3000), dict(fsel=1, count="3000"), dict(fsel=2, count=3020),
+     dict(fsel=2, count=3020)],
+    [dict(fsel=1, count=3000), dict(fsel=1, count=3000.5), dict(fsel=2, count=3020),
+     dict(fsel=2, count=3020)],
+    [dict(fsel=1, count=-1), dict(fsel=1, count=0), dict(fsel=2, count=3020),
+     dict(fsel=2, count=3020)],
 ])
 def test_trim_code_garbled_raises(measured):
     with pytest.raises(ValueError):
-        trim_code(measured)
+        trim_code(measured, constant=2590, match=2)
 
 
 def linear_bank(band, vtune):

@@ -9,7 +9,7 @@ from model.params import load
 from model.span import scale_gain
 from verif import sim
 from verif.harness import Harness
-from verif.measure import NoLock, band_steps, lock_time, trim_code
+from verif.measure import NoLock, band_steps, last_run, lock_time, paired_total, trim_code
 from verif.registers import register_case
 
 LOCK_LIMIT = 40e-6
@@ -25,7 +25,13 @@ GAIN_FAULT = 0x8
 SATURATED = 0x100
 ENABLES = 0x7
 RESTART = 0x10
-TRACKING = 6
+SEARCH, VERIFY, GAIN_LOW, GAIN_HIGH, TRACKING = 1, 2, 3, 4, 6
+HALF_WINDOWS = {VERIFY: 128, GAIN_LOW: 384, GAIN_HIGH: 384}
+RELOCK_LIMIT = 15e-6
+PUMP_START = 1.2e-6
+MANUAL_BAND = 0x1
+MANUAL_ICP = 0x2
+MANUAL = 0x8
 TUNING_RANGE = (0.3, 0.9)
 BAND_TOLERANCE = 2
 
@@ -153,10 +159,15 @@ async def error_case(dut, case):
     return result
 
 
-async def restarted(harness, after, cycles=8):
-    """True when the search restarts (FRC high, BAND 64) within a few cycles of after."""
+async def restarted(harness, after, cycles=8, search_within=0.0):
+    """True when the calibration starts again (FRC high) within a few cycles of after, and the
+    search (BAND 64) within search_within more.
+    """
     await harness.run_cycles(cycles)
     frc = harness.first_rise("FRC", after)
+    if search_within:
+        await harness.run_until(harness.loop.time + search_within,
+                                stop=lambda h: h.outputs.get("BAND") == 64)
     band = next((time for time, value in harness.traces["BAND"] if time >= after and value == 64), None)
     return frc is not None and band is not None
 
@@ -174,8 +185,9 @@ async def drift_case(dut, case):
     if fall is None:
         problems.append(f"LOCK stayed high for {case['within'] * 1e6:.1f} us")
     else:
-        if not await restarted(harness, fall):
-            problems.append("the search did not restart")
+        # the present band is counted first, and misses by the drift
+        if not await restarted(harness, fall, search_within=case["search_within"]):
+            problems.append("the search did not restart after the verifying count")
         if not await harness.read_register(STATUS) & LOSS:
             problems.append("loss-of-lock bit not set")
     result = summary(harness)
@@ -264,18 +276,24 @@ async def into_search(harness, window, fraction):
 
 
 def searches(harness, after=0.0):
-    """Band searches started after a time, seen as windows at band 64 with VTUNE at mid-rail."""
+    """Band searches started after a time, seen as search windows at band 64."""
     return sum(1 for item in harness.counts
-               if item["start"] >= after and item["band"] == 64 and item["fsel"] == 0
+               if item["start"] >= after and item["band"] == 64 and item["state"] == SEARCH
                and item["window"] == 128)
 
 
 def repeated(harness):
-    """Windows counted twice in a row at one band and tap."""
-    pairs = zip(harness.counts, harness.counts[1:])
-    return [second for first, second in pairs
-            if (first["band"], first["fsel"], first["window"]) ==
-            (second["band"], second["fsel"], second["window"])]
+    """Windows counted again: past one at a search step, or past the two halves of a verifying
+    or gain count, at one band and tap.
+    """
+    runs = []
+    for item in harness.counts:
+        key = (item["state"], item["band"], item["fsel"], item["window"])
+        if runs and runs[-1][0] == key:
+            runs[-1][1].append(item)
+        else:
+            runs.append((key, [item]))
+    return [item for key, items in runs for item in items[2 if key[0] in HALF_WINDOWS else 1:]]
 
 
 async def relock(harness, since, stop_time):
@@ -396,16 +414,20 @@ async def double_slip_case(dut, case):
     else:
         if fall < second:
             problems.append(f"LOCK fell {(second - fall) * 1e9:.0f} ns before the second slip")
-        if not await restarted(harness, fall):
-            problems.append("the search did not restart")
+        await harness.run_cycles(8)
+        if harness.first_rise("FRC", fall) is None:
+            problems.append("the calibration did not start again")
         if not await harness.read_register(STATUS) & LOSS:
             problems.append("loss-of-lock bit not set")
+    slips = await harness.read_register(SLIP_COUNT)
+    if slips != 2:
+        problems.append(f"slip count {slips}, not 2")
     result = summary(harness)
     result["fall_ns"] = None if fall is None else (fall - second) * 1e9
     result["passed"] = not problems
     result["detail"] = "; ".join(problems) or (f"edges {(second - first) * 1e9:.0f} ns apart left out; "
                                                f"LOCK fell {result['fall_ns']:.0f} ns after the second, "
-                                               f"search restarted")
+                                               f"calibration started again, slip count 2")
     return result
 
 
@@ -490,11 +512,13 @@ async def trim_saturated_case(dut, case):
         harness, trim_s = await trimmed(dut, dict(case, gain=gain), reference_hz)
         wanted = 63 if gain < 1 else 1
         icp = harness.outputs.get("ICP")
-        low = [item["count"] for item in harness.counts if item["fsel"] == 1]
-        high = [item["count"] for item in harness.counts if item["fsel"] == 2]
-        difference = high[-1] - low[-1] if low and high else None
-        run = dict(gain=gain, icp=icp, difference=difference,
-                   trim_us=None if trim_s is None else trim_s * 1e6)
+        try:
+            difference = (paired_total(last_run(harness.counts, 2))
+                          - paired_total(last_run(harness.counts, 1)))
+        except ValueError:
+            difference = None
+        run = dict(gain=gain, icp=icp, difference=difference, halves_low=last_run(harness.counts, 1),
+                   halves_high=last_run(harness.counts, 2), trim_us=None if trim_s is None else trim_s * 1e6)
         runs.append(run)
         problems += harness.violations[:3]
         if trim_s is None:
@@ -524,12 +548,186 @@ async def trim_saturated_case(dut, case):
     return result
 
 
+async def into_window(harness, state, index, fraction):
+    """Run from the release into a count of the first calibration.
+
+    state is the sequencer's state code, index counts that state's windows
+    from zero (a verifying or gain count has two halves) and fraction is the
+    part of the window to run into. Returns False when the window never started.
+    """
+    def started(h):
+        return (h.outputs.get("GATE") == 1 and h.state() == state
+                and sum(1 for item in h.counts if item["state"] == state) == index)
+
+    if not await harness.run_until(RELEASE + LOCK_LIMIT, stop=started):
+        return False
+    cycles = HALF_WINDOWS[state] if state in HALF_WINDOWS else search_window(index)
+    await harness.run_cycles(round(fraction * cycles))
+    return True
+
+
+UNDISTURBED = {}
+
+
+def gain_difference(harness):
+    """N5 - N3 of the last gain measurement, or None when it is incomplete."""
+    try:
+        return paired_total(last_run(harness.counts, 2)) - paired_total(last_run(harness.counts, 1))
+    except ValueError:
+        return None
+
+
+async def undisturbed(dut, case):
+    """ICP and lock time of the same case with a clean reference, run once a seed."""
+    keys = ("params", "gain", "reference_hz", "seed", "lclk_parity", "oscillator_phase")
+    key = tuple(case.get(name) for name in keys)
+    if key not in UNDISTURBED:
+        harness, lock_us = await acquire(dut, {name: case[name] for name in keys if name in case},
+                                         case["reference_hz"])
+        UNDISTURBED[key] = dict(icp=harness.outputs.get("ICP"), band=harness.outputs.get("BAND"),
+                                lock_us=lock_us, difference=gain_difference(harness))
+    return UNDISTURBED[key]
+
+
+async def disturbed_case(dut, case):
+    """One missing edge, a short gap or a stop of the reference inside one calibration window."""
+    reference_hz = case["reference_hz"]
+    clean = await undisturbed(dut, case)
+    loop = new_loop(case, reference_hz)
+    harness = Harness(dut, loop, lclk_parity=case.get("lclk_parity", 0), seed=case.get("seed", 1))
+    await harness.start()
+    harness.release_reset(RELEASE)
+    if not await into_window(harness, case["state"], case["window"], case["fraction"]):
+        return dict(passed=False, detail=f"the calibration never reached window {case['window']} "
+                                         f"of state {case['state']}")
+    start = loop.time
+    length = 0.0
+    if case["disturbance"] == "edge":
+        start = drop_edge(loop, start)
+    elif case["disturbance"] == "gap":
+        start += 1e-9
+        length = case["length"]
+        loop.drop_reference(start, start + length)
+    else:
+        length = case["length"]
+        loop.set_reference(None)
+        await harness.run_until(start + length)
+        loop.set_reference(reference_hz)
+    limit = LOCK_LIMIT + length
+    await harness.run_until(RELEASE + 1.5 * limit, stop=lambda h: h.outputs.get("LOCK") == 1)
+    if harness.outputs.get("LOCK") == 1:
+        await harness.run_until(loop.time + HOLD + MARGIN)
+    try:
+        lock_us = lock_time(harness.lock_samples, RELEASE, hold=HOLD) * 1e6
+    except (NoLock, ValueError):
+        lock_us = None
+    result = judge(dut, harness, reference_hz, lock_us, timed=False)
+    problems = result["problems"]
+    if lock_us is not None and lock_us > limit * 1e6:
+        problems.append(f"lock took {lock_us:.2f} us against {limit * 1e6:.2f} us")
+    again = [item for item in repeated(harness) if item["stop"] > start]
+    if not again:
+        problems.append("no window was counted again")
+    if searches(harness) != 1:
+        problems.append(f"{searches(harness)} band searches")
+    if case["disturbance"] == "edge" and result["icp"] != clean["icp"]:
+        problems.append(f"ICP {result['icp']} against {clean['icp']} undisturbed")
+    result.update(repeated=len(again), undisturbed=clean, passed=not problems,
+                  difference=gain_difference(harness))
+    what = {"edge": "one missing edge", "gap": f"{length * 1e9:.0f} ns gap",
+            "stall": f"{length * 1e6:.2f} us stop"}[case["disturbance"]]
+    lock_text = "no lock" if lock_us is None else f"locked in {lock_us:.2f} us"
+    clean_text = "no lock" if clean["lock_us"] is None else f"{clean['lock_us']:.2f} us"
+    result["detail"] = "; ".join(problems + [
+        f"{what} {(start - RELEASE) * 1e6:.2f} us after the release; {len(again)} window counted again; "
+        f"{lock_text} at band {result['band']}, ICP {result['icp']}, N5 - N3 = {result['difference']} "
+        f"(undisturbed {clean_text}, ICP {clean['icp']}, N5 - N3 = {clean['difference']})"])
+    return result
+
+
+async def manual_release_case(dut, case):
+    """Manual mode entered from the disabled state by one write, then EN_CP cleared and set again."""
+    loop = new_loop(case, case["reference_hz"])
+    harness = Harness(dut, loop, seed=case.get("seed", 1))
+    await harness.start()
+    harness.release_reset(RELEASE)
+    await harness.run_until(RELEASE)
+    await harness.run_cycles(8)
+    await harness.write_register(CONTROL, 0)
+    await harness.run_until(loop.time + case["off"])
+    await harness.write_register(MANUAL_BAND, case["band"])
+    await harness.write_register(MANUAL_ICP, case["icp"])
+    problems = list(harness.violations[:3])
+    waits = []
+    for control in (MANUAL | ENABLES, MANUAL | (ENABLES & ~0x4), MANUAL | ENABLES):
+        written = loop.time
+        await harness.write_register(CONTROL, control)
+        if not control & 0x4:
+            await harness.run_until(loop.time + case["off"])
+            continue
+        await harness.run_until(written + 3 * PUMP_START, stop=lambda h: h.outputs.get("FRC") == 0)
+        rise = harness.first_rise("EN_CP", written)
+        fall = harness.first_fall("FRC", written)
+        if rise is None or fall is None:
+            problems.append(f"EN_CP rose at {rise}, FRC fell at {fall}")
+            continue
+        waits.append(fall - rise)
+        if fall - rise < PUMP_START:
+            problems.append(f"FRC fell {(fall - rise) * 1e6:.2f} us after EN_CP rose")
+        if harness.outputs.get("BAND") != case["band"] or harness.outputs.get("ICP") != case["icp"]:
+            problems.append("the manual codes were not driven")
+    problems += harness.violations[:3]
+    result = dict(waits_us=[wait * 1e6 for wait in waits], passed=not problems and len(waits) == 2)
+    result["detail"] = "; ".join(problems) or ("FRC fell " + " and ".join(f"{wait * 1e6:.2f}" for wait in waits)
+                                               + " us after EN_CP rose")
+    return result
+
+
+async def relock_after_loss_case(dut, case):
+    """Two slips close together with the band still right: relock on the same band."""
+    harness, lock_us = await acquire(dut, case, case["reference_hz"])
+    if lock_us is None:
+        return dict(passed=False, detail="no lock before the slips")
+    loop = harness.loop
+    band = harness.outputs["BAND"]
+    first = drop_edge(loop, loop.time + case["delay"])
+    second = drop_edge(loop, first + case["spacing"])
+    await harness.run_until(second + 1e-6, stop=lambda h: h.outputs.get("LOCK") == 0)
+    fall = harness.first_fall("LOCK", first - 1e-6)
+    problems = list(harness.violations[:3])
+    relock_us = None
+    if fall is None:
+        problems.append("LOCK did not fall")
+    else:
+        relock_us = await relock(harness, fall, fall + 2 * RELOCK_LIMIT)
+        if relock_us is None:
+            problems.append("no relock")
+        elif relock_us > RELOCK_LIMIT * 1e6:
+            problems.append(f"relock took {relock_us:.2f} us")
+        if searches(harness, fall):
+            problems.append("the band was searched again")
+    if harness.outputs.get("BAND") != band:
+        problems.append(f"band {harness.outputs.get('BAND')} after the relock, {band} before")
+    slips = await harness.read_register(SLIP_COUNT)
+    if slips != 2:
+        problems.append(f"slip count {slips}, not 2")
+    if not await harness.read_register(STATUS) & LOSS:
+        problems.append("loss-of-lock bit not set")
+    result = summary(harness)
+    result.update(relock_us=relock_us, slips=slips, passed=not problems)
+    result["detail"] = "; ".join(problems) or (
+        f"edges {case['spacing'] * 1e6:.2f} us apart left out; relocked {relock_us:.2f} us after LOCK fell, "
+        f"band {band} kept, slip count 2")
+    return result
+
+
 CASES = dict(lock=lock_case, end_band=end_band_case, error=error_case, drift=drift_case,
              stopped=stopped_case, bin_change=bin_change_case,
              bin_change_search=bin_change_search_case,
              reference_gap_search=reference_gap_search_case, single_slip=single_slip_case,
              double_slip=double_slip_case, oscillator_off=oscillator_off_case,
-             trim_saturated=trim_saturated_case,
+             trim_saturated=trim_saturated_case, disturbed=disturbed_case,
+             manual_release=manual_release_case, relock_after_loss=relock_after_loss_case,
              registers=lambda dut, case: register_case(dut))
 
 

@@ -42,6 +42,7 @@ class Harness:
         self.counts = []
         self.last_fsel_change = 0.0
         self.last_frc_change = 0.0
+        self.last_icp_change = 0.0
         self.samples = 0
         self.read_only = False
         self.held = {}
@@ -195,7 +196,8 @@ class Harness:
             count = self.loop.count(self.gate_start, time)
             window = self.samples - self.gate_sample
             self.counts.append(dict(start=self.gate_start, stop=time, window=window,
-                                    fsel=now["FSEL"], band=now["BAND"], count=count))
+                                    fsel=now["FSEL"], band=now["BAND"], count=count,
+                                    state=self.state()))
             self.schedule(time + 1e-9, "Q", self.generator.getrandbits(14))
             self.schedule(time + Q_DELAY, "Q", count % 2**14)
 
@@ -207,6 +209,8 @@ class Harness:
             self.last_fsel_change = time
         if now["FRC"] != previous["FRC"]:
             self.last_frc_change = time
+        if now["ICP"] != previous["ICP"]:
+            self.last_icp_change = time
         if now["FSEL"] != 0 and not now["FRC"]:
             self.violations.append(f"FSEL {now['FSEL']} with FRC low at {time * 1e6:.3f} us")
         if now["GATE"] and now["CLR"]:
@@ -222,13 +226,18 @@ class Harness:
                                        f"at {time * 1e6:.3f} us")
             if not now["EN_CP"]:
                 self.violations.append(f"FRC released with the pump disabled at {time * 1e6:.3f} us")
-            if now["ICP"] != previous["ICP"]:
-                self.violations.append(f"ICP changed as the pump was released at {time * 1e6:.3f} us")
+            if time - self.last_icp_change < RELEASE_SETTLE_TIME:
+                self.violations.append(f"pump released {(time - self.last_icp_change) * 1e9:.0f} ns after "
+                                       f"ICP changed, at {time * 1e6:.3f} us")
         if not now["FRC"] and not previous["FRC"]:
             for port in ("ICP", "BAND"):
                 if now[port] != previous[port]:
                     self.violations.append(f"{port} changed with the pump running at "
                                            f"{time * 1e6:.3f} us")
+
+    def state(self):
+        """The sequencer's state code, as the STATUS register shows it."""
+        return int(self.dut.sequencer.state.value)
 
     # register bus
 

@@ -94,21 +94,64 @@ def pump_code(difference, constant=None):
     return min(63, max(1, math.floor(constant / difference + 0.5)))
 
 
-def trim_code(counts, constant=None):
-    """Pump code by the trim rule, round(constant / (N5 - N3)) clamped to 1..63.
+def half_match(source=None):
+    """Largest difference in counts between the two halves of a count, from the calibration block."""
+    source = Path(source) if source else Path(__file__).resolve().parent.parent / "rtl" / "calibration.sv"
+    found = re.findall(r"parameter\s+int\s+HALF_MATCH\s*=\s*(\d+)", source.read_text())
+    if len(found) != 1:
+        raise ValueError(f"{source} does not give HALF_MATCH exactly once")
+    return int(found[0])
 
-    counts holds dicts with fsel and count, in the order measured. The last
-    count at each tap (fsel 1 for 3VDD/8, 2 for 5VDD/8) is used, and a
-    difference of zero or less gives the top code.
+
+def paired_total(halves, match=None):
+    """A verifying or gain count from its halves, paired as the logic pairs them.
+
+    halves holds the half counts of one measurement in the order taken. A half
+    within match of either of the two halves before it completes the count
+    with that one, and a half that matches neither is kept for the next, so a
+    half lengthened by a missing reference edge is left out.
     """
-    low = [item["count"] for item in counts if item["fsel"] == 1]
-    high = [item["count"] for item in counts if item["fsel"] == 2]
-    if not low or not high:
-        raise ValueError("no count at one of the forced taps")
-    for value in (low[-1], high[-1]):
+    match = half_match() if match is None else match
+    last = older = None
+    for index, value in enumerate(halves):
         if isinstance(value, bool) or not isinstance(value, int) or value < 0:
             raise ValueError(f"count {value!r} is not a count")
-    return pump_code(high[-1] - low[-1], constant)
+        if last is not None and abs(value - last) <= match:
+            total = last + value
+        elif older is not None and abs(value - older) <= match:
+            total = older + value
+        else:
+            older, last = last, value
+            continue
+        if index != len(halves) - 1:
+            raise ValueError(f"{len(halves) - index - 1} halves follow the pair that completed the count")
+        return total
+    raise ValueError(f"no two of the halves {list(halves)} lie within {match} counts")
+
+
+def last_run(counts, fsel):
+    """Counts of the last measurement at one tap: the last unbroken run of windows at fsel."""
+    run = []
+    for item in reversed(counts):
+        if item.get("fsel") == fsel:
+            run.append(item["count"])
+        elif run:
+            break
+    return run[::-1]
+
+
+def trim_code(counts, constant=None, match=None):
+    """Pump code by the trim rule, round(constant / (N5 - N3)) clamped to 1..63.
+
+    counts holds dicts with fsel and count, in the order measured. N3 and N5
+    are the last measurements at each tap (fsel 1 for 3VDD/8, 2 for 5VDD/8),
+    each made of halves paired by paired_total, and a difference of zero or
+    less gives the top code.
+    """
+    low, high = last_run(counts, 1), last_run(counts, 2)
+    if not low or not high:
+        raise ValueError("no count at one of the forced taps")
+    return pump_code(paired_total(high, match) - paired_total(low, match), constant)
 
 
 def band_steps(frequency, band, vtune, target_hz):

@@ -54,8 +54,13 @@ async def divided_clock(dut, running):
 
 
 async def ideal_fcount(dut, log, gain):
-    """Counts of exactly 8W at mid-rail, and gain["counts"] more at the upper tap than the lower."""
+    """Counts of exactly 8W at mid-rail, and gain["counts"] more at the upper tap than the lower.
+
+    The gain count is taken in two halves, so the upper tap's extra counts are
+    split between them, the odd one in the second.
+    """
     cycles = 0
+    halves = 0
     while True:
         await RisingEdge(dut.LCLK)
         await ReadOnly()
@@ -63,10 +68,16 @@ async def ideal_fcount(dut, log, gain):
         await FallingEdge(dut.LCLK)
         if clear:
             dut.Q.value = 0
+        if fsel != 2:
+            halves = 0
         if gate:
             cycles += 1
         elif cycles:
-            value = 8 * cycles + (gain["counts"] if fsel == 2 else 0)
+            extra = 0
+            if fsel == 2:
+                extra = gain["counts"] // 2 if halves % 2 == 0 else gain["counts"] - gain["counts"] // 2
+                halves += 1
+            value = 8 * cycles + extra
             log.append((cycles, fsel, value))
             dut.Q.value = value
             cycles = 0
@@ -135,7 +146,8 @@ async def register_case(dut):
     await bus.write(STATUS, 0xFFFF ^ LOSS)
     expect("status after writing its read-only bits", await bus.read(STATUS), status)
 
-    # manual mode drives the codes and closes the loop at once
+    # manual mode from the disabled state drives the codes at once and releases the pump
+    # once it has had its start time
     await bus.write(MANUAL_BAND, 0x55)
     await bus.write(MANUAL_ICP, 0x2A)
     await bus.write(CONTROL, 0x000F)
@@ -144,6 +156,9 @@ async def register_case(dut):
     await ReadOnly()
     expect("BAND port in manual mode", int(dut.BAND.value), 0x55)
     expect("ICP port in manual mode", int(dut.ICP.value), 0x2A)
+    expect("FRC port as manual mode starts", int(dut.FRC.value), 1)
+    if not await wait_for(dut, "FRC", 0, 200):
+        failures.append("FRC stayed high in manual mode")
     expect("FRC port in manual mode", int(dut.FRC.value), 0)
     expect("band register in manual mode", await bus.read(BAND), 0x55)
     expect("pump register in manual mode", await bus.read(ICP), 0x2A)
