@@ -887,8 +887,8 @@ corners, the figure stands under its corner and the other corners read met.
      - 0 of 27 cases
      - one run without a corner
      - one run without a corner
-     - logic bench, cocotb in Icarus around five parameter sets that span
-       the corners' fits
+     - logic bench, cocotb in Icarus around the three corners' parameter
+       sets and two that lie beyond them
      - RTL and model
    * - logic_reset
      - 0 unknown outputs after reset
@@ -1453,6 +1453,61 @@ table's charge for its error, scaled to the code in use and to VCP by the
 pump's DC currents, and beyond +/-300 ps the charge grows at the gain of the
 table's outer 100 ps. The linear loop that gives the bandwidth and peaking
 takes the table's slope over +/-25 ps about zero error as the pump current.
+
+The logic bench runs once, without a corner, around five parameter sets of
+the loop model. Three are the fits at the corners (``make model-fit``). The
+other two are written from those fits by ``python3 -m model.span``, so that
+the logic also meets a band position and an oscillator gain that no corner's
+fit reaches. The low-bank set is the ss fit with every band 0.57% lower and
+the gain raised to 1.27 times the highest of the corners. The high-bank set
+is the ff fit with every band 0.57% higher and the gain lowered to 1/1.27 of
+the lowest. Both margins are the largest changes of band position and gain
+in the corners' drift runs, at ss_1v14_125c cooled to -40 C. The band margin
+is nearly twice the oscillator's spread over the mismatch samples of bench
+iq (at most 0.31% from 6.4 GHz), and it nearly uses up the top of the slow
+corner's bank, so the 200 MHz search of the low-bank set ends on band 0. No
+run gives the spread of the gain under mismatch. The gain below is the local
+gain at VDD/2 of the band searched at 200 MHz, and the lock cases come from
+the logic bench (RTL of a858088 around the loop model, not yet from a
+clean-clone run):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 14 14 26 26
+
+   * - Set
+     - Gain
+     - Band 64 at VDD/2
+     - 200 MHz: band, ICP, lock time
+     - 193.75 MHz: band, ICP, lock time
+   * - tt_1v20_25c
+     - 216.4 MHz/V
+     - 6.2405 GHz
+     - 41, 41, 33.16 us
+     - 69, 44, 34.23 us
+   * - ss_1v14_125c
+     - 223.6 MHz/V
+     - 5.9494 GHz
+     - 3, 41, 32.84 us
+     - 28, 46, 33.89 us
+   * - ff_1v26_m40c
+     - 197.1 MHz/V
+     - 6.5517 GHz
+     - 86, 43, 32.84 us
+     - 118, 46, 33.89 us
+   * - span_low_bank
+     - 283.9 MHz/V
+     - 5.9157 GHz
+     - 0, 33, 32.84 us
+     - 24, 36, 34.23 us
+   * - span_high_bank
+     - 155.3 MHz/V
+     - 6.5888 GHz
+     - 91, 54, 32.84 us
+     - 123, 59, 34.23 us
+
+Every case locked on a band within two steps of the target with the ICP that
+the trim rule gives.
 
 ngspice has no periodic noise analysis and its devices are silent in
 transient. The jitter and phase-noise figures are therefore estimates. Block

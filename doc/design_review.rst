@@ -315,7 +315,8 @@ read once more against the linear loop. The cases below changed the design.
      - blocks lock_time and logic_bench as planned
      - Bench ``model`` runs the logic around each corner's own fit for the
        lock time. The logic bench runs around the parameter sets in
-       tests/cases, fitted at tt, ss and ff, and two that span them.
+       tests/cases, fitted at tt, ss and ff, and two that lie beyond them
+       in band position and oscillator gain (P8).
      - Rows lock_time and logic_bench.
 
 Review of the corners and the drawn divider
@@ -502,7 +503,7 @@ The third review swept the pump's pulse over -300 to +300 ps into the real
 filter at three codes and three corners, read the force ladder, the release
 and the parameter sets, and ran the logic around the model with reference
 edges missing and the reference stopped during the calibration (82 cases at
-tt_1v20_25c). P1, P2 and P9 are covered below. P3 to P8 concern the
+tt_1v20_25c). P1, P2, P8 and P9 are covered below. P3 to P7 concern the
 calibration logic and the disabled state and stand open under
 review-disturbance in signoff/pending.
 
@@ -542,6 +543,22 @@ review-disturbance in signoff/pending.
        trimmed codes of 34 to 50 at the drift ends. Peaking after drift
        reaches 2.42 dB at ss cooled to -40 C, listed as drift-peaking in
        signoff/pending.
+   * - P8
+     - The two span parameter sets equal the ss and ff sets apart from their
+       labels, so the logic bench closes its loops around three distinct
+       models, not five.
+     - risks the logic bench's reach
+     - The span sets move every band 0.57% below the lowest and above the
+       highest bank of the corners' fits, and the oscillator gain to 1.27
+       times the highest and 1/1.27 of the lowest. These are the largest
+       changes in the corners' drift runs, and the band margin is nearly
+       twice the oscillator's spread over bench iq's mismatch samples.
+     - Logic bench lock cases on the five sets (RTL of a858088 around the
+       loop model, outside CI): all ten lock in 32.84 to 34.23 us, the
+       low-bank set (283.9 MHz/V, band 64 at 5.9157 GHz) on bands 0 and 24
+       at ICP 33 and 36, and the high-bank set (155.3 MHz/V, 6.5888 GHz) on
+       bands 91 and 123 at ICP 54 and 59. A test checks that the written
+       sets lie outside the corners on both axes.
    * - P9
      - The planted fault spur_c1_to_vtune is no longer caught.
      - the second planted circuit fault is missing
@@ -551,12 +568,11 @@ review-disturbance in signoff/pending.
        segment's drains swapped) fails row pump_match_cold with 143% against
        at most 1.5 (clean-clone run of 6bb6a62). spur_c1_to_vtune reads
        -50.33 dBc against -60.60 without it and stays a listed miss.
-   * - P3 to P8
+   * - P3 to P7
      - The force ladder draws while disabled, one missing reference edge in
        a count window is not caught, the release can come before the pump's
-       bias settles, a reference stop restarts the search, one repeated
-       gain window takes lock past 40 us, and the span parameter sets equal
-       the ss and ff sets.
+       bias settles, a reference stop restarts the search, and one repeated
+       gain window takes lock past 40 us.
      - risks power, bandwidth and lock_time
      - As the review gives them, in the calibration logic and the force
        ladder.
