@@ -1599,8 +1599,8 @@ iq (at most 0.31% from 6.4 GHz), and it nearly uses up the top of the slow
 corner's bank, so the 200 MHz search of the low-bank set ends on band 0. No
 run gives the spread of the gain under mismatch. The gain below is the local
 gain at VDD/2 of the band searched at 200 MHz, and the lock cases come from
-the logic bench (RTL of a858088 around the loop model, not yet from a
-clean-clone run):
+the logic bench (RTL with the halved counts around the loop model, outside
+CI, before the clean-clone run):
 
 .. list-table::
    :header-rows: 1
@@ -1614,28 +1614,28 @@ clean-clone run):
    * - tt_1v20_25c
      - 216.4 MHz/V
      - 6.2405 GHz
-     - 41, 41, 33.16 us
-     - 69, 44, 34.23 us
+     - 41, 41, 33.41 us
+     - 69, 44, 34.48 us
    * - ss_1v14_125c
      - 223.6 MHz/V
      - 5.9494 GHz
-     - 3, 41, 32.84 us
-     - 28, 46, 33.89 us
+     - 3, 41, 33.09 us
+     - 28, 45, 34.15 us
    * - ff_1v26_m40c
      - 197.1 MHz/V
      - 6.5517 GHz
-     - 86, 43, 32.84 us
-     - 118, 46, 33.89 us
+     - 86, 43, 33.09 us
+     - 118, 46, 34.15 us
    * - span_low_bank
      - 283.9 MHz/V
      - 5.9157 GHz
-     - 0, 33, 32.84 us
-     - 24, 36, 34.23 us
+     - 0, 33, 33.09 us
+     - 24, 36, 34.48 us
    * - span_high_bank
      - 155.3 MHz/V
      - 6.5888 GHz
-     - 91, 54, 32.84 us
-     - 123, 59, 34.23 us
+     - 91, 54, 33.09 us
+     - 123, 59, 34.48 us
 
 Every case locked on a band within two steps of the target with the ICP that
 the trim rule gives.

@@ -503,9 +503,9 @@ The third review swept the pump's pulse over -300 to +300 ps into the real
 filter at three codes and three corners, read the force ladder, the release
 and the parameter sets, and ran the logic around the model with reference
 edges missing and the reference stopped during the calibration (82 cases at
-tt_1v20_25c). P1, P2, P8 and P9 are covered below. P3 to P7 concern the
-calibration logic and the disabled state and stand open under
-review-disturbance in signoff/pending.
+tt_1v20_25c). Every case is covered below. The logic bench runs named
+below are of the RTL around the loop model, outside CI unless a clean-clone
+run is named.
 
 .. list-table::
    :header-rows: 1
@@ -543,6 +543,69 @@ review-disturbance in signoff/pending.
        trimmed codes of 34 to 50 at the drift ends. Peaking after drift
        reaches 2.42 dB at ss cooled to -40 C, listed as drift-peaking in
        signoff/pending.
+   * - P3
+     - The force ladder draws about 0.5 mA whenever FRC is high, and the
+       logic holds FRC high whenever the IP is disabled, so a disabled
+       channel draws about 0.65 mW. The benches of the disabled pump tied FRC
+       low, a state the logic never produces.
+     - risks power per channel
+     - The force ladder, its decode and the reference ladder are gated by
+       EN, so they are off while EN_CP is low whatever FRC is, and the
+       disabled pump is benched with FRC high.
+     - Row pump_disabled_supply (bench pump, at most 10 uA at every corner):
+       @@P3@@
+   * - P4
+     - One missing reference edge in a count window is not caught. In the
+       gain counts the trim ended at ICP 57 and 50 against 53, and in the
+       verifying count the search restarted (47.4 us from reset).
+     - risks bandwidth and lock_time
+     - The verifying count and each gain count are taken in two halves, and
+       a half more than two counts from both halves before it is counted
+       again (a missing edge adds four). The review's own fix, an LCLK
+       period of three FDIVL cycles read as a missing edge, was run first
+       and repeated the count at 5VDD/8 without end, because the oscillator
+       forced off target makes such periods by itself
+       (doc/failures/missing-edge-three-fdiv-cycles.md).
+     - Logic bench cases edge_verify_first and edge_verify_second (lock 34.75
+       and 35.87 us, trim as undisturbed) and edge_gain_low_first,
+       edge_gain_low_second, edge_gain_high_first and edge_gain_high_second
+       (lock 37.31 to 38.51 us, the long half left out in each). Two of the
+       gain cases end one code below the undisturbed run, N5 - N3 one count
+       apart from the shifted gates' rounding, and stand as listed misses of
+       the logic bench and in signoff/pending (logic-edge-gain-trim).
+   * - P5
+     - The pump can be released before its bias settles: in manual mode FRC
+       fell on the edge where EN_CP rose, and after the trim ICP was written
+       as little as 10 ns before FRC fell.
+     - risks a VTUNE kick at release
+     - FRC stays high until 128 LCLK cycles (1.28 us) have passed with
+       EN_BIAS and EN_CP high, on every path, and the release wait of 64
+       cycles starts at the ICP write, after a division of seven cycles.
+     - Logic bench case manual_release: FRC fell 1.29 us after EN_CP rose,
+       from the disabled state and after EN_CP was cleared and set again in
+       manual mode. The bench's harness flags any release less than 0.64 us
+       after an ICP change in every case. The release step in the pump's
+       start deck: @@P5@@
+   * - P6
+     - A reference stop of 150 ns or more during the calibration restarts
+       the search from band 64 (lock 40.1 to 62.2 us from reset).
+     - risks lock_time
+     - While VTUNE is forced a watchdog stall marks the window broken and
+       it is counted again; only a stall in tracking restarts the search.
+     - Logic bench cases stall_search_second (2 us stop, 37.54 us from
+       reset), stall_search_last (150 ns, 35.86 us), stall_verify (2 us,
+       36.43 us), stall_gain_low (2 us, 40.51 us against 42 us) and
+       stall_gain_high (400 ns, 37.39 us), each with one band search.
+   * - P7
+     - One repeated gain window takes lock to 40.95 us from reset.
+     - blocks lock_time with one repeated window
+     - The repeated unit of a gain count is now a half of 384 cycles
+       (3.90 us at 200 MHz), and the trim takes 72 cycles with its wait. The
+       undisturbed calibration takes 3305 cycles with lock detection.
+     - Logic bench cases gap_gain_low (60 ns gap, 37.37 us from reset) and
+       gap_gain_high (30 ns, 38.21 us); the lock cases of the five parameter
+       sets lock in 33.09 to 34.48 us, and one repeated half adds at most
+       4.03 us at 193.75 MHz. Bench model's lock_time: @@P7@@
    * - P8
      - The two span parameter sets equal the ss and ff sets apart from their
        labels, so the logic bench closes its loops around three distinct
@@ -553,8 +616,8 @@ review-disturbance in signoff/pending.
        times the highest and 1/1.27 of the lowest. These are the largest
        changes in the corners' drift runs, and the band margin is nearly
        twice the oscillator's spread over bench iq's mismatch samples.
-     - Logic bench lock cases on the five sets (RTL of a858088 around the
-       loop model, outside CI): all ten lock in 32.84 to 34.23 us, the
+     - Logic bench lock cases on the five sets (RTL with the halved counts
+       around the loop model, outside CI): all ten lock in 33.09 to 34.48 us, the
        low-bank set (283.9 MHz/V, band 64 at 5.9157 GHz) on bands 0 and 24
        at ICP 33 and 36, and the high-bank set (155.3 MHz/V, 6.5888 GHz) on
        bands 91 and 123 at ICP 54 and 59. A test checks that the written
@@ -568,12 +631,3 @@ review-disturbance in signoff/pending.
        segment's drains swapped) fails row pump_match_cold with 143% against
        at most 1.5 (clean-clone run of 6bb6a62). spur_c1_to_vtune reads
        -50.33 dBc against -60.60 without it and stays a listed miss.
-   * - P3 to P7
-     - The force ladder draws while disabled, one missing reference edge in
-       a count window is not caught, the release can come before the pump's
-       bias settles, a reference stop restarts the search, and one repeated
-       gain window takes lock past 40 us.
-     - risks power, bandwidth and lock_time
-     - As the review gives them, in the calibration logic and the force
-       ladder.
-     - open: review-disturbance in signoff/pending.

@@ -86,18 +86,20 @@ module calibration #(
     assign halved = state == VERIFY || state == GAIN_LOW || state == GAIN_HIGH;
 
     function automatic logic near(input logic [13:0] a, input logic [13:0] b);
-        return (a > b ? a - b : b - a) <= 14'(HALF_MATCH);
+        logic [14:0] offset;
+        offset = {1'b0, a} - {1'b0, b} + 15'(HALF_MATCH);
+        return offset <= 15'(2 * HALF_MATCH);
     endfunction
 
+    logic [13:0] pair_half;
     assign near_last = halves != 2'd0 && near(count, last_half);
     assign near_older = halves == 2'd2 && near(count, older_half);
-    assign measured = !halved ? {1'b0, count}
-                      : near_last ? {1'b0, last_half} + {1'b0, count}
-                      : {1'b0, older_half} + {1'b0, count};
+    assign pair_half = !halved ? '0 : near_last ? last_half : older_half;
+    assign measured = {1'b0, pair_half} + {1'b0, count};
 
     logic [5:0]  trim_code;
-    logic [20:0] trim_remainder;
-    logic [14:0] trim_divisor;
+    logic [14:0] trim_remainder;
+    logic [20:0] trim_step;
     logic [2:0]  trim_bit;
     logic        trim_busy;
     logic        icp_written;
@@ -138,8 +140,10 @@ module calibration #(
     logic [2:0] search_bit;
     logic [6:0] band_kept;
     logic       above;
+    logic [17:0] offset_from_target;
     assign search_bit = 3'd6 - step;
-    assign above = {2'b00, measured} > target;
+    assign offset_from_target = {3'b000, measured} - {1'b0, target};
+    assign above = !offset_from_target[17] && offset_from_target != '0;
 
     always_comb begin
         band_kept = band;
@@ -149,7 +153,7 @@ module calibration #(
 
     // distance of the count from its target
     logic [16:0] count_error;
-    assign count_error = above ? {2'b00, measured} - target : target - {2'b00, measured};
+    assign count_error = offset_from_target[17] ? 17'(-offset_from_target) : offset_from_target[16:0];
 
     // A search count may miss its target by no more than the remaining steps can still
     // cover, 2^bit band steps of at most W / STEP_DIVISOR counts each (10 MHz at 200 MHz),
@@ -180,12 +184,14 @@ module calibration #(
     assign end_band = band == 7'd0 || band == 7'd127;
 
     // pump code, round(K / gain) as floor((2K + gain) / (2 gain)), one quotient bit a cycle
-    logic [20:0] trim_shifted;
+    logic [15:0] trim_difference;
     logic        trim_fits;
+    logic [14:0] gain_difference;
     logic [13:0] gain;
-    assign trim_shifted = {6'd0, trim_divisor} << trim_bit;
-    assign trim_fits = trim_remainder >= trim_shifted;
-    assign gain = measured[13:0] > count_low ? measured[13:0] - count_low : '0;
+    assign trim_difference = {1'b0, trim_remainder} - {1'b0, trim_step[14:0]};
+    assign trim_fits = trim_step[20:15] == '0 && !trim_difference[15];
+    assign gain_difference = {1'b0, measured[13:0]} - {1'b0, count_low};
+    assign gain = gain_difference[14] ? '0 : gain_difference[13:0];
 
     // While VTUNE is forced a stopped reference only spoils the window, which is counted again.
     // A loss of lock counts the present band before any search.
@@ -222,7 +228,7 @@ module calibration #(
             count_high <= '0;
             trim_code <= '0;
             trim_remainder <= '0;
-            trim_divisor <= '0;
+            trim_step <= '0;
             trim_bit <= '0;
             trim_busy <= 1'b0;
             icp_written <= 1'b0;
@@ -379,10 +385,10 @@ module calibration #(
 
                                         default: begin
                                             count_high <= measured[13:0];
-                                            gain_fault <= measured[13:0] <= count_low;
+                                            gain_fault <= gain == '0;
                                             trim_code <= '0;
-                                            trim_remainder <= 21'(2 * K) + {7'd0, gain};
-                                            trim_divisor <= {gain, 1'b0};
+                                            trim_remainder <= 15'(2 * K) + {1'b0, gain};
+                                            trim_step <= {gain, 7'd0};
                                             trim_bit <= 3'd6;
                                             trim_busy <= 1'b1;
                                             icp_written <= 1'b0;
@@ -400,19 +406,17 @@ module calibration #(
                 // the release waits its full time after the new code reaches the pump.
                 TRIM: begin
                     if (trim_busy) begin
-                        if (trim_bit == 3'd6) begin
-                            if (trim_fits) begin
-                                trim_code <= 6'd63;
-                                trim_busy <= 1'b0;
-                            end
-                        end else if (trim_fits) begin
-                            trim_remainder <= trim_remainder - trim_shifted;
-                            trim_code[trim_bit] <= 1'b1;
-                        end
-                        if (trim_bit == '0)
+                        if (trim_fits)
+                            trim_remainder <= trim_difference[14:0];
+                        if (trim_bit != 3'd6)
+                            trim_code <= {trim_code[4:0], trim_fits};
+                        trim_step <= trim_step >> 1;
+                        if (trim_bit == '0 || (trim_bit == 3'd6 && trim_fits))
                             trim_busy <= 1'b0;
                         else
                             trim_bit <= trim_bit - 3'd1;
+                        if (trim_bit == 3'd6 && trim_fits)
+                            trim_code <= 6'd63;
                     end else if (!icp_written) begin
                         icp <= (trim_code == '0) ? 6'd1 : trim_code;
                         trim_saturated <= trim_code <= 6'd1 || trim_code == 6'd63;
