@@ -21,6 +21,8 @@ xfrc frc vdd vss sg13g2_tielo
 xfsel1 fsel1 vdd vss sg13g2_tielo
 xfsel0 fsel0 vdd vss sg13g2_tielo
 xen en vdd vss sg13g2_tiehi
+* the logic holds FRC high while EN is low
+xfrcoff frcoff vdd vss sg13g2_tiehi
 xhigh high vdd vss sg13g2_tiehi
 xlow low vdd vss sg13g2_tielo
 
@@ -43,7 +45,7 @@ xoffup offup low vdd vss sg13g2_inv_1
 xoffupb offupb high vdd vss sg13g2_inv_1
 xoffdn offdn high vdd vss sg13g2_inv_1
 xoffdnb offdnb low vdd vss sg13g2_inv_1
-xcpoff offup offupb offdn offdnb vcpoff icp5 icp4 icp3 icp2 icp1 icp0 frc fsel1 fsel0 low ibcp vdd vss cp
+xcpoff offup offupb offdn offdnb vcpoff icp5 icp4 icp3 icp2 icp1 icp0 frcoff fsel1 fsel0 low ibcp vdd vss cp
 vmeasoff vcp vcpoff 0
 
 * the static pumps' operating point is taken at vdd/2, where the pulse gain's dc current is read

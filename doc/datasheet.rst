@@ -547,8 +547,9 @@ Enables and restart
 
 Each enable bit of CONTROL drives its block's enable (EN_BIAS, EN_VCO or
 EN_CP) one LCLK cycle later. The sequencer runs only while all three are set,
-and otherwise sits idle (state 0) with the pump parked. Setting the last of
-them again starts a calibration. Writing 1 to CONTROL bit [4] restarts the
+and otherwise sits idle (state 0) with the pump parked. With EN_CP clear the
+pump draws under 0.7 uA at every corner, whatever FRC is (row
+pump_disabled_supply). Setting the last of them again starts a calibration. Writing 1 to CONTROL bit [4] restarts the
 calibration from the band search in any state except manual, and also leaves
 the error state.
 
@@ -1206,15 +1207,30 @@ of pulse shares.
 While EN is low a 0.5 um PMOS holds vbp, the gate of the up sources, at VDD.
 Without it vbp floated on leakage, and at ss, 1.14 V and -40 C the disabled
 pump put 0.29 to 0.49 uA into VCP and gave ngspice no operating point
-(``make crossings``, schematic). With it the disabled pump puts 2.6 pA into
-VCP there and the enabled pumps match within 0.87% over codes 25 to 63
-(rows pump_match_cold and pump_disabled_cold, ``signoff sim`` of bench pump,
-schematic). The replica loop then starts from the rail, and the pump is
-ready 864 to 1158 ns after EN at the three corners (benches/cp_start.sp,
-schematic), well inside the first 30 us in which calibration keeps it parked.
-At ff, 1.14 V and 125 C up and down still differ by +1.58% at code 25 and
-0.9 V (``make crossings``, schematic), and that case stands open in
-signoff/pending.
+(``make crossings``, schematic). With it the disabled pump puts 5.1 pA into
+VCP there and the enabled pumps match within 1.37% over codes 25 to 63
+(rows pump_match_cold and pump_disabled_cold, ``python3 -m pump.bench`` at
+ss_1v14_125c and -40 C, schematic, the disabled pump with FRC high). The
+replica loop then starts from the rail, and the pump is ready 848 to
+1138 ns after EN at the three corners (benches/cp_start.sp, schematic), well
+inside the first 30 us in which calibration keeps it parked. At ff, 1.14 V
+and 125 C up and down still differ by +1.58% at code 25 and 0.9 V (``make
+crossings``, schematic), and that case stands open in signoff/pending.
+
+The logic holds FRC high while EN_CP is low, so EN gates the force ladder,
+its select gates and the ratio ladder. The disabled pump draws at most 0.52,
+0.68 and 0.62 uA at tt, ss and ff and 0.33 uA at ss and -40 C, most of it in
+a 2.4 Mohm divider that holds the idle force ladder at VDD/2, so that the off
+force switches keep their reverse gate drive (row pump_disabled_supply, at
+most 10 uA; ``python3 -m pump.bench``, schematic, codes 35 and 63, VCP 0.3 V,
+VDD/2 and 0.9 V). Before the gating the force ladder ran in the disabled
+state and held VCP at VDD/2, about 0.53 mA at tt. VCP is now left to leakage
+while the pump is disabled, so after a long disable the filter starts near a
+rail, and 1.2 us of forcing after EN_CP rises leaves C2 48 and 67 mV from
+VDD/2 at tt and ss. VTUNE takes that lag as a step when FRC falls. The
+pump's own release, with the filter at VDD/2 and ICP written 0.64 us before
+FRC falls, moves VTUNE by under 0.7 mV (benches/cp_start.sp at the three
+corners, schematic; doc/pump.rst).
 
 Loop filter
 -----------
@@ -1389,7 +1405,8 @@ they trim alike.
 
 While FRC is high the pump forces VCP from a second ladder of eight rppd
 units of about 300 ohm, powered through a PMOS head and an NMOS foot only
-then (about 0.5 mA, none in lock), through wide transmission gates. The
+then and only while EN_CP is high (about 0.5 mA, none in lock or while
+disabled), through wide transmission gates. The
 source is 0.72, 0.85 and 0.61 kohm at the middle tap at tt, ss and ff,
 against 9.5 kohm at tt from the 30 kohm reference ladder before. C2 still
 charges through R2, but VCP now sits within about a tenth of C2's lag from

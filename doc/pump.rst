@@ -40,8 +40,8 @@ gate, so UP, UPB, DN and DNB leave the pfd alike.
      - force VCP to a tap of the force ladder and park both currents in the
        dummy branch
    * - EN
-     - enable; with EN and FRC low only the ratio ladder draws current
-       (39.7 uA)
+     - enable; with EN low the pump draws under 0.7 uA whatever FRC is
+       (section "Disabled state")
    * - IBCP
      - 20 uA bias from the constant-gm block
    * - VDD, VSS
@@ -55,11 +55,12 @@ stays within about a tenth of the lag of C2 behind R2 from the first cycle
 after a tap change. The switches are now half as wide, to take load off VCP,
 which puts the taps near 0.9 to 1.2 kohm against R2's 20 kohm; with them VCP
 holds each tap within 0.73 mV (benches/cp_force.sp at tt_1v20_25c, schematic,
-at the output cascodes' first version). The ladder draws about 0.5 mA while FRC is high and
-nothing in lock, when a 20 kohm resistor to the reference ladder holds it at
-VDD/2, so every off switch has at least 0.3 V of reverse gate drive. The pump
-is released together with FRC. The trim sets the code from the oscillator
-gain. With K = 2590 the logic bench's lock cases trim to codes 41 to 46 and
+at the output cascodes' first version). The ladder draws about 0.5 mA while FRC and
+EN are both high and nothing in lock, when a 20 kohm resistor to the ratio
+ladder holds it at VDD/2, so every off switch has at least 0.3 V of reverse
+gate drive. The pump is released together with FRC, which the logic holds
+high for at least 1.2 us after EN rises (section "Start-up and release"). The
+trim sets the code from the oscillator gain. With K = 2590 the logic bench's lock cases trim to codes 41 to 46 and
 bench model to codes 42 to 46 (clean-clone run of 6bb6a62), mid-range; rows pump_match_cold and pump_disabled_cold
 cover codes 25 to 63 at ss, 1.14 V and -40 C.
 
@@ -139,8 +140,14 @@ cycle of a pulse through the real pfd, over the DC current at VDD/2:
 The worst up to down mismatch over VCP 0.3 to 0.9 V and codes 25 to 63 is
 1.11% at tt, 3.10% at ss, 0.48% at ff and 1.37% at ss and -40 C (row
 pump_match_cold, at most 1.5), always at 0.9 V, where the up path leaves
-saturation. The disabled pump puts at most 0.005 nA into VCP at ss and -40 C
-(row pump_disabled_cold) and 6.98 nA at ss and 125 C.
+saturation. With the disabled state of section "Disabled state" (bench pump,
+``python3 -m pump.bench``, schematic, at the three corners and at ss and
+-40 C) the least gains are 0.7855, 0.7576, 0.7940 and 0.8175, no lower than
+before, the worst match is 1.11, 3.09, 0.48 and 1.37%, and the DC currents at
+VDD/2 are 0.05 to 0.07% lower because of the ratio ladder's head switch. The
+disabled pump, benched with FRC high as the logic holds it, puts at most
+0.0051 nA into VCP at ss and -40 C (row pump_disabled_cold) and 6.98 nA at ss
+and 125 C, the same as with FRC low before.
 
 Row pump_pulse_gain asks for 0.85 at every code and corner and is out of
 reach with this pump (doc/failures/cp-pulse-gain-output-cascodes.md and the
@@ -217,13 +224,82 @@ With the 2 um by 1 um pair the same runs gave 2.56 to 6.21 MHz and 64 to
 82 degrees, and the loop gain at 0.9 V and ff_1v14_125c was 24 dB against
 28 dB now.
 
+Disabled state
+--------------
+
+The logic holds FRC high while EN is low, so everything that FRC powers is
+also gated by EN. The force-select NANDs take EN as one more input, so no
+force switch closes while the pump is disabled, and the force ladder's head
+and foot are driven from a NAND of FRC and EN. A 96 um PMOS head, gated by
+the inverted enable, switches the ratio ladder. It drops 0.7 to 1.0 mV at
+40 uA over the three corners, so tap1 moves by under 0.1%. The reference
+switch, the bias clamps and the pull-up on vbp already held the rest of the
+pump off.
+
+With the ratio ladder off, tap4 falls to VSS. The 20 kohm rest resistor,
+which holds the idle force ladder at VDD/2 in lock, is therefore opened by a
+transmission gate while EN is low, and two 1.2 Mohm rhigh resistors hold the
+idle ladder near VDD/2, so that the off force switches on VCP keep their
+reverse gate drive. The divider draws about 0.5 uA at tt_1v20_25c whether or
+not the pump is enabled. Without it the idle ladder followed tap4 to VSS, the NMOS force
+switches sat at zero gate drive, and the disabled pump put 1.45 nA into VCP
+at 0.9 V and tt_1v20_25c against 0.29 nA with it (a diagnostic copy of the
+disabled deck, schematic).
+
+Bench pump reads the disabled pump's supply in benches/cp_disabled.sp: EN
+low, FRC high, FSEL 00, UP and DN idle, at codes 35 (the logic's code after
+reset) and 63 (every bit switch closed), with VCP held at 0.3 V, VDD/2 and
+0.9 V. The current counted is that of the pump's VDD pin and its IBCP pin.
+The 20 uA in the bench's bias diode belongs to the bias block and is not
+counted. The largest of the six points is pump.disabled_supply_ua (row
+pump_disabled_supply, at most 10 uA at every corner). Figures in uA from
+``python3 -m pump.bench`` (schematic), with the same deck run on the pump
+before the gating in the last column:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 19 19 20 20
+
+   * - Case
+     - largest
+     - at VDD/2
+     - current into VCP (nA, bench pump's disabled_na)
+     - before the gating, at VDD/2
+   * - tt_1v20_25c
+     - 0.516
+     - 0.516
+     - 0.296
+     - 526
+   * - ss_1v14_125c
+     - 0.680
+     - 0.678
+     - 6.98
+     - 449
+   * - ff_1v26_m40c
+     - 0.622
+     - 0.622
+     - 0.078
+     - 615
+   * - ss_1v14_125c, -40 C
+     - 0.329
+     - 0.329
+     - 0.0051
+     - not run
+
+The hold divider takes most of the present figure. Before the gating the
+force ladder ran and forced VCP to VDD/2, and the ratio ladder drew its
+40 uA, so a disabled channel took about 0.63 mW at tt_1v20_25c. The pump now
+leaves VCP to its own leakage while disabled, so the filter drifts toward a
+rail before EN rises (section "Start-up and release").
+
 Results
 -------
 
 The figures of this section were run before the output cascodes, the 8.8 uA
 unit, the halved force switches and the present loop filter, and were not
 repeated; section "Output cascodes and charge in pulses" gives bench pump's
-figures for the present pump. Every figure below is a schematic simulation of
+figures for the present pump. Subsection "Start-up and release" was run again
+with the present pump and filter. Every figure below is a schematic simulation of
 the pump, from the deck
 benches/NAME.sp run with the header and block netlists that ``python3 -m
 base.bench benches/NAME.sp --corner CORNER`` writes, at the corner named in
@@ -503,9 +579,10 @@ corner, and within 1.42% for code 63.
      - +1.07
      - +1.07 at 0.6 V
 
-With EN and FRC low the pump draws the ladder current alone (39.7 uA at
-tt_1v20_25c) and puts at most 0.73, 9.6 and 0.14 nA into VCP between 0.25 and
-0.95 V at tt, ss and ff over codes 25 to 63 (same runs). Bench pump
+With EN and FRC low this pump drew the ratio ladder's current alone (39.7 uA
+at tt_1v20_25c), before the gating of section "Disabled state", and put at
+most 0.73, 9.6 and 0.14 nA into VCP between 0.25 and 0.95 V at tt, ss and ff
+over codes 25 to 63 (same runs). Bench pump
 (benches/cp_match.sp, ``signoff sim`` at each corner's own temperature with
 ``--at``, schematic)
 gives a worst match of 0.91, 1.42 and 1.07% over codes 25 to 63 and 0.3 to
@@ -1048,14 +1125,16 @@ and 184 fF at 0.3, 0.6 and 0.9 V against 97, 93 and 117 fF before (an AC run
 at 10 MHz in a copy of benches/cp_leak.sp, tt_1v20_25c, schematic). The loop
 model leaves the pump's own capacitance out.
 
-Start-up
-~~~~~~~~
+Start-up and release
+~~~~~~~~~~~~~~~~~~~~
 
 Time in ns from EN rising until vbp and vbn are within 1 mV of their final
 values and the dummy is within 1 mV of its final offset from VCP, with VCP
 forced to VDD/2 through the filter, code 39 and UP and DN idle
-(benches/cp_start.sp, schematic). The pump is ready when the last of the
-three has settled.
+(benches/cp_start.sp, first run, ``make bench DECK=benches/cp_start.sp`` at
+each corner, schematic). The filter is held at VDD/2 until EN rises, and
+VTUNE carries the varactor and wire loads of pll_core. The pump is ready when
+the last of the three has settled.
 
 .. list-table::
    :header-rows: 1
@@ -1066,24 +1145,114 @@ three has settled.
      - vbn
      - dummy
    * - tt_1v20_25c
-     - 999
-     - 824
-     - 1069
+     - 938
+     - 726
+     - 1009
    * - ss_1v14_125c
-     - 1105
-     - 899
-     - 1197
+     - 1043
+     - 810
+     - 1138
    * - ff_1v26_m40c
-     - 828
-     - 693
-     - 881
+     - 795
+     - 621
+     - 848
+
+The pump before the gating of section "Disabled state" gave the same times
+within 0.5 ns in the same deck. An earlier pump gave 999, 824 and 1069 ns at
+tt_1v20_25c and 1105, 899 and 1197 ns at ss_1v14_125c.
 
 vbp is held at VDD while EN is low, because at ss and -40 C it otherwise
 floated on leakage (failure note "Disabled pump leaves its up-source gate
 floating when slow and cold"), so the replica loop starts from the rail.
 Before that device the pump was ready after 584, 614 and 574 ns, and with the
 replica amplifier's earlier 2 um by 1 um NMOS pair after 1044, 1158 and
-864 ns. It is parked for the first 30 us of calibration in any case.
+864 ns.
+
+The logic holds FRC high for at least 1.2 us after EN rises and writes ICP
+64 LCLK cycles (0.64 us) before FRC falls. The release runs of the same deck
+follow that sequence with UP and DN idle. EN rises at 10 ns, ICP steps from
+35 to 63 (the largest step of the DAC) at 570 ns and FRC falls at 1210 ns.
+In the first run VCP starts where the disabled pump's leakage leaves it. In
+the second the filter is held at VDD/2 until EN rises, which leaves the
+pump's own release. The table gives VCP when EN rises, C2's lag behind the
+tap when FRC falls, the range of VCP in the 50 ns after release, VTUNE's
+step from just before release to 100 ns and 1 us after it, and VTUNE's drift
+from 100 ns to 1.2 us after release, in mV unless marked (same runs).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 12 16 12 12 12
+
+   * - Corner
+     - filter
+     - VCP at EN (V)
+     - C2 lag
+     - VCP after release
+     - VTUNE, 100 ns
+     - VTUNE, 1 us
+     - drift
+   * - tt_1v20_25c
+     - as left
+     - 0.098
+     - -47.6
+     - -44.8 to +9.5
+     - -49.6
+     - -54.3
+     - -5.13
+   * - tt_1v20_25c
+     - held
+     - 0.600
+     - -0.19
+     - -1.1 to +9.5
+     - +0.14
+     - +0.20
+     - +0.06
+   * - ss_1v14_125c
+     - as left
+     - 1.020
+     - +67.1
+     - -0.3 to +57.4
+     - +66.7
+     - +72.4
+     - +6.23
+   * - ss_1v14_125c
+     - held
+     - 0.570
+     - -0.14
+     - -1.3 to +7.1
+     - +0.33
+     - +0.65
+     - +0.38
+   * - ff_1v26_m40c
+     - as left
+     - 0.606
+     - -0.82
+     - -1.3 to +11.1
+     - -1.41
+     - -1.59
+     - -0.19
+   * - ff_1v26_m40c
+     - held
+     - 0.630
+     - +0.42
+     - -0.8 to +11.1
+     - +0.01
+     - +0.01
+     - +0.01
+
+The pump's own release moves VTUNE by under 0.7 mV, with a spike of about
+10 mV on VCP that C2 absorbs within tens of nanoseconds. From a filter left to
+drift while the pump was disabled, 1.2 us of forcing is short of R2 and C2's
+time constant of about 0.5 us (0.6 us at ss_1v14_125c) by a wide margin. C2
+still lags the tap by 48 and 67 mV at tt and ss when FRC falls, VTUNE steps
+by that much. It keeps moving by 5 to 6 mV over the next microsecond,
+because the 4 pF of the replica's low pass, which still lags the forced VCP
+(by 151 mV at tt_1v20_25c when FRC falls), charges from the filter through
+250 kohm (the first run again with vcpslow printed, schematic). A start
+0.5 V from the tap needs about 3.2 us of forcing at tt_1v20_25c and 3.9 us at
+ss_1v14_125c to bring C2 within 1 mV. In calibration FRC stays high for the
+first 30 us in any case, so only a release without the search, as in manual
+mode, meets the lag.
 
 While the replica loop settles, the up and down currents parked in the dummy
 differ by hundreds of microamperes, so the dummy swings by several hundred

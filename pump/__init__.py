@@ -1,1 +1,1 @@
-"""Charge pump bench: static match and leakage, and the pulse gain into the filter."""
+"""Charge pump bench: static match and leakage, the pulse gain into the filter and the disabled supply."""

@@ -3,11 +3,13 @@
     python3 -m pump.bench
 
 Runs benches/cp_match.sp (match over VCP, the disabled pump's current and the
-DC current at VDD/2) and benches/cp_pulse_gain.sp (charge of a pulse into the
-filter through the pfd) side by side, each in its own ngspice, re-prints the
-static deck's match_pct and disabled_na, and adds pulse_gain. Under signoff
-the corner, header and netlist come from its variables and the run folder is
-$SIGNOFF_DIR; SIGNOFF_CORNER picks the corner by hand.
+DC current at VDD/2), benches/cp_pulse_gain.sp (charge of a pulse into the
+filter through the pfd) and benches/cp_disabled.sp (supply current of the
+disabled pump), two at a time, each in its own ngspice. It re-prints the
+static deck's match_pct and disabled_na, and adds pulse_gain and
+disabled_supply_ua. Under signoff the corner, header and netlist come from its
+variables and the run folder is $SIGNOFF_DIR; SIGNOFF_CORNER picks the corner
+by hand.
 """
 
 import os
@@ -19,7 +21,9 @@ from base import kit
 from base.kit import cpu_seconds
 from pump import measure
 
-DECKS = {"match": "benches/cp_match.sp", "pulse": "benches/cp_pulse_gain.sp"}
+DECKS = {"match": "benches/cp_match.sp", "pulse": "benches/cp_pulse_gain.sp",
+         "disabled": "benches/cp_disabled.sp"}
+WORKERS = 2
 BLOCKS = ("cp", "pfd", "lpf")
 # kit cells that the decks place themselves; signoff's netlist holds only
 # those that the listed blocks use
@@ -63,7 +67,7 @@ def main():
     texts = {name: deck_text((kit.ROOT / path).read_text(), includes) for name, path in DECKS.items()}
     mark = cpu_seconds()
 
-    with ThreadPoolExecutor(len(texts)) as pool:
+    with ThreadPoolExecutor(WORKERS) as pool:
         futures = {name: pool.submit(run_deck, folder, name, text) for name, text in texts.items()}
         logs = {name: future.result() for name, future in futures.items()}
 
@@ -71,6 +75,8 @@ def main():
     dc = measure.parse_dc(logs["match"])
     charges = measure.parse_pulse(logs["pulse"])
     result = measure.pulse_gain(dc, charges)
+    supplies = measure.parse_supply(logs["disabled"])
+    supply = measure.disabled_supply(supplies, corner["vdd"])
 
     for line in logs["match"].splitlines():
         if line.startswith("note: code "):
@@ -81,10 +87,18 @@ def main():
               f"secant current {row['secant_ua']:.2f} uA from {measure.LOW_PS} to +{measure.HIGH_PS} ps "
               f"({charges[(code, measure.LOW_PS)]:.3f} to {charges[(code, measure.HIGH_PS)]:.3f} fC, "
               f"second cycle into the filter), gain {row['gain']:.4f}")
+    for code in measure.SUPPLY_CODES:
+        for place in measure.SUPPLY_PLACES:
+            vcp, current = supplies[(code, place)]
+            print(f"note: disabled pump, EN low, FRC high, FSEL 00, code {code}: supply {current:.4g} uA "
+                  f"at VCP {vcp:.3f} V ({place})")
     for name in STATIC_FIGURES:
         print(f"{name} = {static[name]}")
     print(f"pulse_gain = {result['least']:.4f}")
     print(f"note: least pulse gain at code {result['least_code']}")
+    print(f"disabled_supply_ua = {supply['worst']:.4g}")
+    print(f"note: largest disabled supply at code {supply['worst_code']}, VCP {supply['worst_place']}; "
+          f"{supply['mid']:.4g} uA at VDD/2")
     print(f"note: cpu time of this bench {cpu_seconds() - mark:.1f} s in ngspice")
     return 0
 

@@ -3,7 +3,9 @@
 benches/cp_match.sp prints `dc CODE UP_UA DOWN_UA`, the up and down DC
 currents at VCP = VDD/2; benches/cp_pulse_gain.sp prints
 `pulse CODE OFFSET_PS CHARGE_FC`, the charge into the filter in the second
-cycle, negative when the feedback leads.
+cycle, negative when the feedback leads; benches/cp_disabled.sp prints
+`supply CODE PLACE VCP_V CURRENT_UA`, the disabled pump's supply current with
+VCP low (0.3 V), mid (VDD/2) or high (0.9 V).
 """
 
 import math
@@ -14,6 +16,9 @@ GAIN_CODES = (25, 39, 63)
 OFFSETS_PS = (-100, 100)
 LOW_PS = -100
 HIGH_PS = 100
+SUPPLY_CODES = (35, 63)
+SUPPLY_PLACES = {"low": 0.3, "mid": None, "high": 0.9}
+VCP_TOLERANCE_V = 1e-3
 
 
 def _lines(text):
@@ -73,6 +78,49 @@ def parse_pulse(text):
             raise MeasurementError(f"pulse line for code {key[0]} at {key[1]} ps appears twice")
         charges[key] = charge
     return charges
+
+
+def parse_supply(text):
+    """{(code, place): (vcp_v, current_ua)} from the disabled deck's `supply` lines."""
+    supplies = {}
+    for line, (code, place, vcp, current) in _records(text, "supply", 4):
+        code = _number(code, line, int)
+        if place not in SUPPLY_PLACES:
+            raise MeasurementError(f"line '{line.strip()}' does not parse")
+        vcp, current = _number(vcp, line), _number(current, line)
+        if (code, place) in supplies:
+            raise MeasurementError(f"supply line for code {code} at VCP {place} appears twice")
+        supplies[(code, place)] = (vcp, current)
+    return supplies
+
+
+def disabled_supply(supplies, vdd, codes=SUPPLY_CODES):
+    """The largest supply current of the disabled pump over codes and VCP.
+
+    supplies maps (code, place) to (vcp_v, current_ua) as parse_supply gives
+    them. Every code needs all three places, each at its own VCP (the mid
+    place at vdd / 2), and every current must be positive: a supply current
+    at or below zero is a swapped sign or a wrong pin, not a quiet pump.
+    """
+    if not codes:
+        raise MeasurementError("no code to read the supply at")
+    wanted = dict(SUPPLY_PLACES, mid=vdd / 2)
+    worst = None
+    for code in codes:
+        for place, vcp_wanted in wanted.items():
+            if (code, place) not in supplies:
+                raise MeasurementError(f"code {code}: no supply line at VCP {place}")
+            vcp, current = supplies[(code, place)]
+            if not (math.isfinite(vcp) and math.isfinite(current)):
+                raise MeasurementError(f"code {code}: supply at VCP {place} is not finite")
+            if abs(vcp - vcp_wanted) > VCP_TOLERANCE_V:
+                raise MeasurementError(f"code {code}: VCP {place} is {vcp} V, not {vcp_wanted:.4g} V")
+            if current <= 0:
+                raise MeasurementError(f"code {code}: supply current {current} uA at VCP {place} is not positive")
+            if worst is None or current > worst[0]:
+                worst = (current, code, place)
+    mid = max(supplies[(code, "mid")][1] for code in codes)
+    return dict(worst=worst[0], worst_code=worst[1], worst_place=worst[2], mid=mid)
 
 
 def figure(text, name):

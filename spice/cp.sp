@@ -64,8 +64,9 @@ xmpbref pbias nbias VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4
 xmpbdiode pbias pbias VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ pmos tail reference at 10 uA
 xmpboff pbias EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ holds the pmos tails off
 
-* ratio ladder
-xrladder7 VDD tap7 VSS rppd w=1u l=14.5u  $ 3.75 kohm unit, 40 uA through 30 kohm
+* ratio ladder, off while disabled
+xmladderhead laddertop enb VDD VDD sg13_lv_pmos w=96u l=0.13u ng=12 as=20.64p ad=18.24p ps=117.2u pd=100.6u  $ under 1 mV at 40 uA, so tap1 moves by under 0.1%
+xrladder7 laddertop tap7 VSS rppd w=1u l=14.5u  $ 3.75 kohm unit, 40 uA through 30 kohm
 xrladder6 tap7 tap6 VSS rppd w=1u l=14.5u  $ equal units keep the taps exact
 xrladder5 tap6 tap5 VSS rppd w=1u l=14.5u  $ equal units keep the taps exact
 xrladder4 tap5 tap4 VSS rppd w=1u l=14.5u  $ equal units keep the taps exact
@@ -260,13 +261,13 @@ xrcasndrop casnfoot VSS VSS rppd w=0.5u l=58u  $ 30 kohm, 0.3 V for the down dac
 xmcasndiode vcasn vcasn casnfoot VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ one down unit of the cascode at 10 uA
 xccasn vcasn VSS cap_cmim w=25.8u l=25.8u  $ 1 pF holds the gate through the cascodes' source steps
 
-* force select
+* force select, only while enabled
 xinvsel1 fsel1b FSEL1 VDD VSS sg13g2_inv_1
 xinvsel0 fsel0b FSEL0 VDD VSS sg13g2_inv_1
-xnandlow forcelowb FRC fsel1b FSEL0 VDD VSS sg13g2_nand3_1
-xnandhigh forcehighb FRC FSEL1 fsel0b VDD VSS sg13g2_nand3_1
+xnandlow forcelowb FRC fsel1b FSEL0 EN VDD VSS sg13g2_nand4_1
+xnandhigh forcehighb FRC FSEL1 fsel0b EN VDD VSS sg13g2_nand4_1
 xxnormid selmid FSEL1 FSEL0 VDD VSS sg13g2_xnor2_1
-xnandmid forcemidb FRC selmid VDD VSS sg13g2_nand2_1
+xnandmid forcemidb FRC selmid EN VDD VSS sg13g2_nand3_1
 xinvlow forcelow forcelowb VDD VSS sg13g2_inv_1
 xinvhigh forcehigh forcehighb VDD VSS sg13g2_inv_1
 xinvmid forcemid forcemidb VDD VSS sg13g2_inv_1
@@ -278,9 +279,9 @@ xmforcepmid VCP forcemidb force4 VDD sg13_lv_pmos w=17u l=0.13u ng=2 as=5.78p ad
 xmforcenhigh VCP forcehigh force5 VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ little gate drive at the 5/8 tap
 xmforcephigh VCP forcehighb force5 VDD sg13_lv_pmos w=24u l=0.13u ng=3 as=5.76p ad=5.76p ps=33.44u pd=33.44u  $ carries the 5/8 tap, about 0.5 kohm
 
-* force ladder, powered only while FRC is high
+* force ladder, powered only while FRC and EN are high
 * 0.6 to 0.9 kohm at each tap with its switch, so VCP holds its tap within a tenth of the lag of C2 behind R2
-xinvforceoff forceoff FRC VDD VSS sg13g2_inv_2  $ drives the 128 um head
+xnandforceoff forceoff FRC EN VDD VSS sg13g2_nand2_2  $ drives the 128 um head
 xinvforceon forceon forceoff VDD VSS sg13g2_inv_2  $ drives the 40 um foot
 xmforcehead forcetop forceoff VDD VDD sg13_lv_pmos w=128u l=0.13u ng=16 as=26.21p ad=24.32p ps=150.6u pd=134.1u  $ about 20 ohm, off in lock
 xrforce7 forcetop force7 VSS rppd w=4u l=4.2u  $ 20 ohm short of the unit for the head, so the taps stay within 1 mV
@@ -292,5 +293,13 @@ xrforce2 force3 force2 VSS rppd w=4u l=4.5u  $ equal units keep the taps at eigh
 xrforce1 force2 force1 VSS rppd w=4u l=4.5u  $ equal units keep the taps at eighths of vdd
 xrforce0 force1 forcebottom VSS rppd w=4u l=4.2u  $ 20 ohm short of the unit for the foot
 xmforcefoot forcebottom forceon VSS VSS sg13_lv_nmos w=40u l=0.13u ng=4 as=10.92p ad=7.6p ps=62.18u pd=41.52u  $ about 20 ohm like the head
-xrforcerest force4 tap4 VSS rppd w=0.5u l=38.5u  $ 20 kohm holds the idle ladder at vdd/2, so each off switch has 0.3 V or more of reverse gate drive
+xrforcerest force4 restfoot VSS rppd w=0.5u l=38.5u  $ 20 kohm holds the idle ladder at vdd/2, so each off switch has 0.3 V or more of reverse gate drive
+xmrestn restfoot EN tap4 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ a few kohm beside the 20 kohm, carries only leakage
+xmrestp restfoot enb tap4 VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ a few kohm beside the 20 kohm, carries only leakage
+
+* idle ladder hold while disabled
+* with the ratio ladder off, tap4 sits at vss and would leave the nmos force switches with no reverse gate
+* drive, so the rest resistor is opened and a 2.4 Mohm divider holds the idle ladder near vdd/2 for 0.5 uA
+xrholdhigh VDD force4 VSS rhigh w=0.5u l=368u  $ 1.2 Mohm, rhigh for the highest sheet resistance in the kit
+xrholdlow force4 VSS VSS rhigh w=0.5u l=368u  $ equal halves, so the divider pulls nothing from the running ladder
 .ends cp

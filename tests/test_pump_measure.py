@@ -203,3 +203,101 @@ def test_missing_block_is_reported(tmp_path):
         bench.check_blocks(netlist)
     netlist.write_text(netlist.read_text() + ".subckt pfd a\n.ends\n")
     bench.check_blocks(netlist)
+
+
+SUPPLY_TEXT = """note: something before
+supply 35 low 0.3 0.5
+supply 63 low 0.3 0.6
+supply 35 mid 0.6 0.4
+supply 63 mid 0.6 0.45
+supply 35 high 0.9 0.3
+supply 63 high 0.9 0.35
+"""
+
+
+def supply_of(text, vdd=1.2, codes=measure.SUPPLY_CODES):
+    return measure.disabled_supply(measure.parse_supply(text), vdd, codes)
+
+
+def test_supply_known_answer():
+    result = supply_of(SUPPLY_TEXT)
+    assert result["worst"] == pytest.approx(0.6, rel=1e-12)
+    assert (result["worst_code"], result["worst_place"]) == (63, "low")
+    assert result["mid"] == pytest.approx(0.45, rel=1e-12)
+
+
+def test_supply_factor_of_two_shows():
+    doubled = SUPPLY_TEXT.replace("supply 63 low 0.3 0.6", "supply 63 low 0.3 1.2")
+    assert supply_of(doubled)["worst"] == pytest.approx(1.2)
+
+
+@pytest.mark.parametrize("first, second", [(0.7, 0.2), (0.2, 0.7)])
+def test_supply_worst_in_both_orders(first, second):
+    # the larger of two unequal currents wins whichever code or place holds it
+    text = (SUPPLY_TEXT.replace("supply 35 high 0.9 0.3", f"supply 35 high 0.9 {first}")
+            .replace("supply 63 mid 0.6 0.45", f"supply 63 mid 0.6 {second}"))
+    result = supply_of(text)
+    assert result["worst"] == pytest.approx(0.7)
+    assert (result["worst_code"], result["worst_place"]) == ((35, "high") if first > second else (63, "mid"))
+    reversed_result = supply_of(text, codes=tuple(reversed(measure.SUPPLY_CODES)))
+    assert reversed_result["worst"] == pytest.approx(0.7)
+
+
+def test_supply_mid_follows_vdd():
+    text = SUPPLY_TEXT.replace("mid 0.6", "mid 0.57")
+    assert supply_of(text, vdd=1.14)["worst"] == pytest.approx(0.6)
+    with pytest.raises(MeasurementError, match="VCP mid"):
+        supply_of(text, vdd=1.2)
+
+
+def test_supply_swapped_vcp_fails():
+    text = SUPPLY_TEXT.replace("supply 35 low 0.3", "supply 35 low 0.9")
+    with pytest.raises(MeasurementError, match="code 35: VCP low"):
+        supply_of(text)
+
+
+@pytest.mark.parametrize("place", ["low", "mid", "high"])
+def test_supply_missing_place_fails(place):
+    text = "".join(line + "\n" for line in SUPPLY_TEXT.splitlines() if not line.startswith(f"supply 63 {place}"))
+    with pytest.raises(MeasurementError, match=f"code 63: no supply line at VCP {place}"):
+        supply_of(text)
+
+
+def test_supply_missing_deck_output_fails():
+    with pytest.raises(MeasurementError, match="no supply line"):
+        supply_of("note: ngspice printed nothing\n")
+    with pytest.raises(MeasurementError, match="no code"):
+        supply_of(SUPPLY_TEXT, codes=())
+
+
+@pytest.mark.parametrize("line", ["supply 35 low 0.3", "supply 35 low 0.3 0.5 0.5", "supply x low 0.3 0.5",
+                                  "supply 35 middle 0.6 0.5", "supply 35 low 0.3 0.5uA", "supply 35.0 low 0.3 0.5"])
+def test_garbled_supply_line_fails(line):
+    with pytest.raises(MeasurementError, match="does not parse"):
+        measure.parse_supply(SUPPLY_TEXT + line + "\n")
+
+
+@pytest.mark.parametrize("value", ["0", "-0.6", "-1e-3"])
+def test_supply_not_positive_fails(value):
+    # a current out of the supply pin is a sign or pin slip, never a quiet pump
+    text = SUPPLY_TEXT.replace("supply 35 mid 0.6 0.4", f"supply 35 mid 0.6 {value}")
+    with pytest.raises(MeasurementError, match="not positive"):
+        supply_of(text)
+
+
+@pytest.mark.parametrize("word", ["nan", "inf"])
+def test_supply_not_finite_fails(word):
+    with pytest.raises(MeasurementError, match="not finite"):
+        measure.parse_supply(SUPPLY_TEXT.replace("supply 63 high 0.9 0.35", f"supply 63 high 0.9 {word}"))
+    with pytest.raises(MeasurementError, match="not finite"):
+        measure.disabled_supply({(35, "low"): (0.3, math.nan)}, 1.2, codes=(35,))
+
+
+def test_supply_duplicate_fails():
+    with pytest.raises(MeasurementError, match="twice"):
+        measure.parse_supply(SUPPLY_TEXT + "supply 35 low 0.3 0.5\n")
+
+
+def test_supply_other_lines_ignored():
+    text = "supplyvdd 1.2\nnote: supply 35 low 0.3 9\n" + SUPPLY_TEXT
+    assert supply_of(text)["worst"] == pytest.approx(0.6)

@@ -219,7 +219,7 @@ Other targets, each at `CORNER` (default tt_1v20_25c) where it has one:
 | loop/ | bench loop, its figures and their tests, the behavioural loop and the loop plots |
 | osc/ | bench osc, the sweep of every band and the tuning-curve plot |
 | spur/ | bench spur |
-| pump/ | bench pump: the match deck and the pulse deck side by side, and the pulse-gain measurement |
+| pump/ | bench pump: the match, pulse and disabled-supply decks, two at a time, and their measurements |
 | layout/ | the klayout.db script that draws iqdiv, and its plot |
 | iq/ | benches iqdiv and iq and the spacing and duty measurement |
 | signoff/ | the sign-off configuration, its locked limits and the pending list |
