@@ -82,8 +82,9 @@ echo "start vbp_settle_ns $&vbp_ns vbn_settle_ns $&vbn_ns dummy_settle_ns $&dumm
 destroy all
 
 * release
-* the logic holds frc high for 1.2 us after en and writes icp 64 lclk cycles (0.64 us) before frc
-* falls; code 35 is held from reset and the write goes to full scale, the largest step of the dac
+* the logic holds frc high for 400 lclk cycles (4.01 us at 200 MHz) after en and writes icp 64 lclk
+* cycles (0.64 us) before frc falls; code 35 is held from reset and the write goes to full scale, the
+* largest step of the dac
 foreach held 0 1
   alterparam heldfilter = $held
   alterparam before5 = 1
@@ -98,20 +99,20 @@ foreach held 0 1
   alterparam after2 = 1
   alterparam after1 = 1
   alterparam after0 = 1
-  alterparam icpstep = 570n
-  alterparam frcfall = 1210n
+  alterparam icpstep = 3380n
+  alterparam frcfall = 4020n
   reset
-  tran 0.2n 2.5u 0 0.2n
+  tran 0.2n 5.4u 0 0.2n
   let tap = 0.5 * v(vdd)[0]
   meas tran vcpstart find v(vcp) at=5n
-  meas tran vcpbefore find v(vcp) at=1200n
-  meas tran c2before find v(xlpf.nz) at=1200n
-  meas tran tunebefore find v(vtune) at=1200n
-  meas tran vcphigh max v(vcp) from=1210n to=1260n
-  meas tran vcplow min v(vcp) from=1210n to=1260n
-  meas tran tune100 find v(vtune) at=1310n
-  meas tran tune1us find v(vtune) at=2210n
-  meas tran tune1u2 find v(vtune) at=2410n
+  meas tran vcpbefore find v(vcp) at=4010n
+  meas tran c2before find v(xlpf.nz) at=4010n
+  meas tran tunebefore find v(vtune) at=4010n
+  meas tran vcphigh max v(vcp) from=4020n to=4070n
+  meas tran vcplow min v(vcp) from=4020n to=4070n
+  meas tran tune100 find v(vtune) at=4120n
+  meas tran tune1us find v(vtune) at=5020n
+  meas tran tune1u2 find v(vtune) at=5220n
   let start_v = vcpstart
   let forced_mv = 1000 * (vcpbefore - tap)
   let lag_mv = 1000 * (c2before - tap)

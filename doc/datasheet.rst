@@ -568,13 +568,16 @@ Manual mode
 -----------
 
 With CONTROL bit [3] set, BAND and ICP take MANUAL_BAND and MANUAL_ICP and
-lock detection runs without the search. FRC falls once the pump has had its
-start time, PUMP_START_CYCLES (128 LCLK cycles, 1.28 us at 200 MHz and
-1.32 us at 193.75 MHz) after EN_BIAS and EN_CP are both high, against 0.83 to
-1.2 us that the pump needs (benches/cp_start.sp). Case manual_release of the
-logic bench enters manual mode from the disabled state with one write, and
-then clears EN_CP and sets it again: FRC fell 1.29 us after EN_CP rose both
-times (RTL around the loop model). A loss of lock then drops
+lock detection runs without the search. FRC falls PUMP_START_CYCLES (400
+LCLK cycles, 4.00 us at 200 MHz and 4.13 us at 193.75 MHz) after EN_BIAS and
+EN_CP are both high. The pump needs 0.85 to 1.14 us to start, and a disabled
+pump leaves VCP floating, so C2 may sit near a rail. Forced from 0.5 V away
+through R2, C2 comes within 1 mV of its tap in about 3.2 us at tt and 3.9 us
+at ss (benches/cp_start.sp, schematic), and released after only 1.2 us VTUNE
+stepped by 50 to 72 mV at tt and ss in the same deck. Case manual_release of
+the logic bench enters manual mode from the disabled state with one write,
+and then clears EN_CP and sets it again: FRC fell 4.01 us after EN_CP
+rose both times (RTL around the loop model). A loss of lock then drops
 LOCK and sets the loss bit, but no search follows. A write to a manual
 register takes effect one LCLK cycle later. Leaving manual mode starts a new
 calibration.

@@ -578,14 +578,20 @@ run is named.
        fell on the edge where EN_CP rose, and after the trim ICP was written
        as little as 10 ns before FRC fell.
      - risks a VTUNE kick at release
-     - FRC stays high until 128 LCLK cycles (1.28 us) have passed with
-       EN_BIAS and EN_CP high, on every path, and the release wait of 64
-       cycles starts at the ICP write, after a division of seven cycles.
-     - Logic bench case manual_release: FRC fell 1.29 us after EN_CP rose,
+     - FRC stays high until 400 LCLK cycles (4.0 us) have passed with
+       EN_BIAS and EN_CP high, on every path, which covers the pump's start
+       and C2 forced back from near a rail after a disable, and the release
+       wait of 64 cycles starts at the ICP write, after a division of seven
+       cycles.
+     - Logic bench case manual_release: FRC fell 4.01 us after EN_CP rose,
        from the disabled state and after EN_CP was cleared and set again in
        manual mode. The bench's harness flags any release less than 0.64 us
        after an ICP change in every case. The release step in the pump's
-       start deck: @@P5@@
+       start deck (benches/cp_start.sp at tt, ss and ff, schematic, ICP 35
+       to 63 written 0.64 us before FRC falls 4.01 us after EN): VTUNE moved
+       at most 0.44 mV with the filter held at VDD/2 and 2.99 mV from the
+       filter as a disabled pump leaves it, against 50 to 72 mV with a
+       hold of 1.2 us.
    * - P6
      - A reference stop of 150 ns or more during the calibration restarts
        the search from band 64 (lock 40.1 to 62.2 us from reset).

@@ -59,7 +59,7 @@ at the output cascodes' first version). The ladder draws about 0.5 mA while FRC 
 EN are both high and nothing in lock, when a 20 kohm resistor to the ratio
 ladder holds it at VDD/2, so every off switch has at least 0.3 V of reverse
 gate drive. The pump is released together with FRC, which the logic holds
-high for at least 1.2 us after EN rises (section "Start-up and release"). The
+high for 4.01 us after EN rises (section "Start-up and release"). The
 trim sets the code from the oscillator gain. With K = 2590 the logic bench's lock cases trim to codes 41 to 46 and
 bench model to codes 42 to 46 (clean-clone run of 6bb6a62), mid-range; rows pump_match_cold and pump_disabled_cold
 cover codes 25 to 63 at ss, 1.14 V and -40 C.
@@ -1168,16 +1168,17 @@ Before that device the pump was ready after 584, 614 and 574 ns, and with the
 replica amplifier's earlier 2 um by 1 um NMOS pair after 1044, 1158 and
 864 ns.
 
-The logic holds FRC high for at least 1.2 us after EN rises and writes ICP
-64 LCLK cycles (0.64 us) before FRC falls. The release runs of the same deck
-follow that sequence with UP and DN idle. EN rises at 10 ns, ICP steps from
-35 to 63 (the largest step of the DAC) at 570 ns and FRC falls at 1210 ns.
-In the first run VCP starts where the disabled pump's leakage leaves it. In
-the second the filter is held at VDD/2 until EN rises, which leaves the
-pump's own release. The table gives VCP when EN rises, C2's lag behind the
-tap when FRC falls, the range of VCP in the 50 ns after release, VTUNE's
-step from just before release to 100 ns and 1 us after it, and VTUNE's drift
-from 100 ns to 1.2 us after release, in mV unless marked (same runs).
+The logic holds FRC high for 400 LCLK cycles (4.01 us at 200 MHz) after EN
+rises and writes ICP 64 LCLK cycles (0.64 us) before FRC falls. The release
+runs of the same deck follow that sequence with UP and DN idle. EN rises at
+10 ns, ICP steps from 35 to 63 (the largest step of the DAC) at 3380 ns and
+FRC falls at 4020 ns. In the first run VCP starts where the disabled pump's
+leakage leaves it. In the second the filter is held at VDD/2 until EN rises,
+which leaves the pump's own release. The table gives VCP when EN rises, C2's
+lag behind the tap when FRC falls, the range of VCP in the 50 ns after
+release, VTUNE's step from just before release to 100 ns and 1 us after it,
+and VTUNE's drift from 100 ns to 1.2 us after release, in mV unless marked
+(same runs, schematic).
 
 .. list-table::
    :header-rows: 1
@@ -1194,65 +1195,65 @@ from 100 ns to 1.2 us after release, in mV unless marked (same runs).
    * - tt_1v20_25c
      - as left
      - 0.098
-     - -47.6
-     - -44.8 to +9.5
-     - -49.6
-     - -54.3
-     - -5.13
+     - -0.47
+     - -1.2 to +9.5
+     - -0.85
+     - -1.20
+     - -0.38
    * - tt_1v20_25c
      - held
      - 0.600
-     - -0.19
+     - -0.24
      - -1.1 to +9.5
-     - +0.14
-     - +0.20
-     - +0.06
+     - 0.00
+     - -0.01
+     - 0.00
    * - ss_1v14_125c
      - as left
      - 1.020
-     - +67.1
-     - -0.3 to +57.4
-     - +66.7
-     - +72.4
-     - +6.23
+     - +0.63
+     - -1.2 to +7.1
+     - +2.11
+     - +2.99
+     - +1.01
    * - ss_1v14_125c
      - held
      - 0.570
-     - -0.14
+     - -0.21
      - -1.3 to +7.1
-     - +0.33
-     - +0.65
-     - +0.38
+     - +0.17
+     - +0.44
+     - +0.32
    * - ff_1v26_m40c
      - as left
      - 0.606
-     - -0.82
-     - -1.3 to +11.1
-     - -1.41
-     - -1.59
-     - -0.19
+     - +0.42
+     - -0.8 to +11.1
+     - -0.09
+     - -0.16
+     - -0.07
    * - ff_1v26_m40c
      - held
      - 0.630
-     - +0.42
+     - +0.43
      - -0.8 to +11.1
-     - +0.01
-     - +0.01
-     - +0.01
+     - -0.07
+     - -0.14
+     - -0.06
 
-The pump's own release moves VTUNE by under 0.7 mV, with a spike of about
-10 mV on VCP that C2 absorbs within tens of nanoseconds. From a filter left to
-drift while the pump was disabled, 1.2 us of forcing is short of R2 and C2's
-time constant of about 0.5 us (0.6 us at ss_1v14_125c) by a wide margin. C2
-still lags the tap by 48 and 67 mV at tt and ss when FRC falls, VTUNE steps
-by that much. It keeps moving by 5 to 6 mV over the next microsecond,
-because the 4 pF of the replica's low pass, which still lags the forced VCP
-(by 151 mV at tt_1v20_25c when FRC falls), charges from the filter through
-250 kohm (the first run again with vcpslow printed, schematic). A start
-0.5 V from the tap needs about 3.2 us of forcing at tt_1v20_25c and 3.9 us at
-ss_1v14_125c to bring C2 within 1 mV. In calibration FRC stays high for the
-first 30 us in any case, so only a release without the search, as in manual
-mode, meets the lag.
+The pump's own release moves VTUNE by under 0.5 mV, with a spike of about
+10 mV on VCP that C2 absorbs within tens of nanoseconds. The hold was first
+1.2 us, the pump's start time alone, and from a filter left to drift while
+the pump was disabled C2 then still lagged the tap by 48 and 67 mV at tt and
+ss when FRC fell, and VTUNE stepped by 50 to 72 mV (the same deck with ICP
+at 570 ns and FRC at 1210 ns). R2 and C2's time constant is about 0.5 us
+(0.6 us at ss_1v14_125c), and a start 0.5 V from the tap needs about 3.2 us
+of forcing at tt_1v20_25c and 3.9 us at ss_1v14_125c to bring C2 within
+1 mV. The 4 pF of the replica's low pass, which lags the forced VCP and
+charges from the filter through 250 kohm, added 5 to 6 mV of drift after a
+1.2 us hold and adds at most 1 mV now. In calibration FRC stays high for the
+first 30 us in any case, so the hold matters for a release without the
+search, as in manual mode.
 
 While the replica loop settles, the up and down currents parked in the dummy
 differ by hundreds of microamperes, so the dummy swings by several hundred

@@ -3,7 +3,7 @@ module calibration #(
     parameter int START_CYCLES = 50,
     parameter int GAIN_SETTLE_CYCLES = 16,
     parameter int RELEASE_SETTLE_CYCLES = 64,
-    parameter int PUMP_START_CYCLES = 128,
+    parameter int PUMP_START_CYCLES = 400,
     parameter int GAIN_WINDOW = 768,
     parameter int VERIFY_WINDOW = 256,
     parameter int READ_DELAY = 3,
@@ -104,10 +104,11 @@ module calibration #(
     logic        trim_busy;
     logic        icp_written;
 
-    // pump start after its enable
-    logic [7:0]  pump_age;
+    // The pump needs 1.2 us to start after its enable, and C2, left near a rail by a
+    // disabled pump, needs about 4 us of forcing through R2 to come within a millivolt.
+    logic [8:0]  pump_age;
     logic        pump_ready;
-    assign pump_ready = pump_age == 8'(PUMP_START_CYCLES);
+    assign pump_ready = pump_age == 9'(PUMP_START_CYCLES);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
@@ -115,7 +116,7 @@ module calibration #(
         else if (!pump_enabled)
             pump_age <= '0;
         else if (!pump_ready)
-            pump_age <= pump_age + 8'd1;
+            pump_age <= pump_age + 9'd1;
     end
 
     // window of the whole count

@@ -665,7 +665,7 @@ async def manual_release_case(dut, case):
         if not control & 0x4:
             await harness.run_until(loop.time + case["off"])
             continue
-        await harness.run_until(written + 3 * PUMP_START, stop=lambda h: h.outputs.get("FRC") == 0)
+        await harness.run_until(written + 8e-6, stop=lambda h: h.outputs.get("FRC") == 0)
         rise = harness.first_rise("EN_CP", written)
         fall = harness.first_fall("FRC", written)
         if rise is None or fall is None:

@@ -157,7 +157,7 @@ async def register_case(dut):
     expect("BAND port in manual mode", int(dut.BAND.value), 0x55)
     expect("ICP port in manual mode", int(dut.ICP.value), 0x2A)
     expect("FRC port as manual mode starts", int(dut.FRC.value), 1)
-    if not await wait_for(dut, "FRC", 0, 200):
+    if not await wait_for(dut, "FRC", 0, 600):
         failures.append("FRC stayed high in manual mode")
     expect("FRC port in manual mode", int(dut.FRC.value), 0)
     expect("band register in manual mode", await bus.read(BAND), 0x55)

@@ -50,7 +50,7 @@ A reference gap during a count stretches its window, so such windows are counted
 
 A single missing reference edge adds one FDIVL cycle to one LCLK period, which the detector cannot tell from the phase slip of an oscillator a fraction of a percent off frequency (doc/failures/missing-edge-three-fdiv-cycles.md). The verifying count (VERIFY_WINDOW, 256) and each gain count (GAIN_WINDOW, 768) are therefore taken in two halves of equal length. At a forced VTUNE two halves agree within one count, and a missing edge lengthens its half by a reference period, four counts. A half completes the count when it lies within HALF_MATCH (2) counts of either of the two halves before it. Otherwise it is kept with the one before it and another half is counted, so one long half in either position costs one half, and a count still moving with the forced node completes once two halves in a row agree. The whole count is the sum of the pair. In the search a missing edge cannot be told from an oscillator off target, and the verifying count catches what it spoils.
 
-The gain is measured with VTUNE forced to 3VDD/8 and then 5VDD/8, a 768-cycle count at each in two halves (N3 and N5). VTUNE is then forced back to VDD/2 and ICP is set to round(K / (N5 - N3)), with halves rounded up and the result held to 1..63, by a restoring division of one quotient bit a cycle (seven cycles, the first finding 64 or more), and written to ICP in the eighth. A difference of zero or less gives 63 and sets the gain fault bit. A trim that ends at code 1 or 63, after a gain fault too, sets the saturation bit of STATUS. The bit is cleared when a calibration is started by reset, a restart, setting the enables again or leaving manual mode. A search after a loss of lock keeps it until its own trim ends, so that a saturated trim which never locks still shows between the retries. Each count at a new tap starts GAIN_SETTLE_CYCLES (16) after the tap changes, and FRC falls RELEASE_SETTLE_CYCLES (64) after ICP is written, so the DAC has settled at the new code. FSEL is always 00 when FRC falls, so the pump is released together with VTUNE. On every path, manual mode included, FRC also stays high until PUMP_START_CYCLES (128) have passed with EN_BIAS and EN_CP both high, the pump's start time of up to 1.2 us with margin.
+The gain is measured with VTUNE forced to 3VDD/8 and then 5VDD/8, a 768-cycle count at each in two halves (N3 and N5). VTUNE is then forced back to VDD/2 and ICP is set to round(K / (N5 - N3)), with halves rounded up and the result held to 1..63, by a restoring division of one quotient bit a cycle (seven cycles, the first finding 64 or more), and written to ICP in the eighth. A difference of zero or less gives 63 and sets the gain fault bit. A trim that ends at code 1 or 63, after a gain fault too, sets the saturation bit of STATUS. The bit is cleared when a calibration is started by reset, a restart, setting the enables again or leaving manual mode. A search after a loss of lock keeps it until its own trim ends, so that a saturated trim which never locks still shows between the retries. Each count at a new tap starts GAIN_SETTLE_CYCLES (16) after the tap changes, and FRC falls RELEASE_SETTLE_CYCLES (64) after ICP is written, so the DAC has settled at the new code. FSEL is always 00 when FRC falls, so the pump is released together with VTUNE. On every path, manual mode included, FRC also stays high until PUMP_START_CYCLES (400) have passed with EN_BIAS and EN_CP both high: the pump needs up to 1.2 us to start, and C2, which a disabled pump leaves floating, needs about 4 us of forcing through R2 to come back from near a rail.
 
 | Step | LCLK cycles | Time at 200 MHz |
 |---|---|---|
@@ -116,7 +116,7 @@ Unlisted bits read 0 and ignore writes. The sequencer runs only while all three 
 
 The waits are counted in LCLK cycles. The pump forces VCP through a low-impedance tap source, so VCP, and through R3 VTUNE, sits within about a tenth of the lag of C2 from the first cycle and a gain count needs no wait for C2. Before the release the loop waits about 2.5 time constants of C2 through R2, so that it starts close to mid-rail.
 
-The calibration block also holds PUMP_START_CYCLES (128), VERIFY_WINDOW (256), GAIN_WINDOW (768), HALF_MATCH (2), ERR_COUNTS (5, the verifying count's limit), STEP_DIVISOR (80) and REACH_SPARE (2), which set the search counts' limits, and ACQUIRE_CYCLES (1024). The lock detector holds WINDOW (32), EXACT_WINDOWS (4), SLIP_WINDOWS (32), GAP_CYCLES (3) and WATCHDOG_CYCLES (16).
+The calibration block also holds PUMP_START_CYCLES (400), VERIFY_WINDOW (256), GAIN_WINDOW (768), HALF_MATCH (2), ERR_COUNTS (5, the verifying count's limit), STEP_DIVISOR (80) and REACH_SPARE (2), which set the search counts' limits, and ACQUIRE_CYCLES (1024). The lock detector holds WINDOW (32), EXACT_WINDOWS (4), SLIP_WINDOWS (32), GAP_CYCLES (3) and WATCHDOG_CYCLES (16).
 
 ## Timing exceptions
 
