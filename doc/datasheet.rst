@@ -16,11 +16,11 @@ the calibration logic picks the band, measures the oscillator gain and trims
 the pump current, so the closed-loop bandwidth sits near 7.8 MHz in either
 bin. The IP runs from 1.2 V plus or minus 5% over -40 to 125 C.
 
-In the clean-clone run of commit 6bb6a62 the analog blocks drew 13.00 mW at
+In the clean-clone run of commit 96e13b8 the analog blocks drew 13.00 mW at
 tt_1v20_25c in lock while driving the strobe-path load (bench loop, transistor
 run, whole transistor deck with the extracted iqdiv). The calibration logic is
-not in that deck. Routed by the kit's OpenROAD flow it holds 2626 standard
-cells with 41011 um2 of cell area (bench flow). The quadrature divider
+not in that deck. Routed by the kit's OpenROAD flow it holds 3640 standard
+cells with 52625 um2 of cell area (bench flow). The quadrature divider
 with its four buffers (iqdiv) is the one drawn block, at 75.4 by 82.05 um
 (6187 um2). The coil stays a pi model outside the layout and the other blocks
 have no layout yet, so the area of the IP is not known.
@@ -379,8 +379,8 @@ The user must do the following:
    so the reference must be running.
 3. Wait for LOCK. The specification allows 40 us from reset. The lock cases
    of the logic bench took 33.09 to 34.48 us over the parameter sets in
-   tests/cases at both bins (RTL around the loop model, logic bench run at
-   the commit that brought the halved counts, before its clean-clone run).
+   tests/cases at both bins (RTL around the loop model, logic bench in the
+   clean-clone run of 96e13b8).
 4. Read STATUS. A calibrated part reads state 6 with bits [1], [3] and [8]
    clear.
    ERR high, or state 7, means that no band reaches the reference.
@@ -589,7 +589,8 @@ Each enable bit of CONTROL drives its block's enable (EN_BIAS, EN_VCO or
 EN_CP) one LCLK cycle later. The sequencer runs only while all three are set,
 and otherwise sits idle (state 0) with FRC high. With EN_CP clear the pump's
 force ladder, its decode and its reference ladder are off whatever FRC is,
-and the pump draws under 0.7 uA at every corner (row pump_disabled_supply).
+and the pump draws under 0.7 uA at every corner (row pump_disabled_supply,
+clean-clone run of 96e13b8).
 On every path FRC stays high for at least PUMP_START_CYCLES after EN_BIAS
 and EN_CP are both high (see Manual mode); in automatic mode the
 calibration takes far longer than that. Setting the last of the enables
@@ -696,7 +697,8 @@ Disturbances during the calibration
 -----------------------------------
 
 The logic bench places one disturbance of the reference in a window of the
-first calibration (typical set, RTL around the loop model) and compares the
+first calibration (typical set, RTL around the loop model, clean-clone run
+of 96e13b8) and compares the
 lock with the same seed undisturbed (33.09 us and ICP 42 at 200 MHz, 34.15 us
 and ICP 45 at 193.75 MHz). A missing edge must leave the trim code unchanged
 and lock within 40 us of reset, a gap within 40 us, and a stop within 40 us
@@ -844,7 +846,7 @@ iqdiv_spacing at -40 and 125 C.
      - -40 C
      - bcs
 
-The figures below come from the clean-clone run of commit 6bb6a62
+The figures below come from the clean-clone run of commit 96e13b8
 (``make test``, that is ``signoff run`` on signoff/iqdiv.toml and
 signoff/topquadclock.toml, with iqdiv extracted from its layout, capacitance
 only, in every bench). Where that run records only the worst figure over the
@@ -884,11 +886,11 @@ corners, the figure stands under its corner and the other corners read met.
      - schematic oscillator, extracted iqdiv
    * - bandwidth
      - 6 to 10 MHz after trim
-     - 8.119 MHz at 200 MHz, 7.628 MHz at 193.75 MHz
-     - 7.007 and 6.881 MHz
-     - 8.682 and 8.524 MHz
-     - bench model, after the logic's trim (codes 42 and 44, 42 and 45, 44
-       and 46)
+     - 7.968 MHz at 200 MHz, 7.627 MHz at 193.75 MHz
+     - 7.009 and 6.883 MHz
+     - 8.349 and 8.673 MHz
+     - bench model, after the logic's trim (codes 41 and 44, 42 and 45, 42
+       and 47)
      - model fitted from schematic blocks and the extracted iqdiv
    * - bandwidth_centred
      - 6.8 to 8.8 MHz after trim (project row)
@@ -899,30 +901,30 @@ corners, the figure stands under its corner and the other corners read met.
      - as bandwidth
    * - peaking
      - at most 2 dB after trim
-     - 1.397 and 1.212 dB
-     - 1.520 and 1.456 dB (worst)
-     - 1.103 and 1.064 dB
+     - 1.338 and 1.212 dB
+     - 1.521 and 1.457 dB (worst)
+     - 1.025 and 1.100 dB
      - bench model
      - model, as above
    * - jitter
      - at most 2 ps rms, 10 kHz to 100 MHz, 3.2 and 3.1 GHz outputs
-     - 0.433 and 0.424 ps
-     - 0.741 and 0.737 ps (worst)
-     - 0.291 and 0.294 ps
+     - 0.431 and 0.424 ps
+     - 0.740 and 0.737 ps (worst)
+     - 0.288 and 0.295 ps
      - bench model, estimate from .noise and the impulse sensitivity
        function, reference taken as -150 dBc/Hz
      - model with schematic noise sources
    * - lock_time
      - at most 40 us from reset
-     - 32.83 and 34.23 us (worst)
-     - 32.83 and 33.90 us
-     - 32.83 and 34.23 us
+     - 33.08 and 34.48 us (worst)
+     - 33.08 and 34.15 us
+     - 33.08 and 34.48 us
      - bench model, logic in Icarus around the corner's fit
      - model and RTL
    * - ref_spur
      - at most -40 dBc at ss_1v14_125c
      - not judged
-     - -60.60 dBc
+     - -60.61 dBc
      - not judged
      - bench spur, pump in lock at band 2 and code 42
      - schematic pfd, cp, lpf, bias and refbuf, oscillator gain with the
@@ -930,7 +932,7 @@ corners, the figure stands under its corner and the other corners read met.
    * - ref_spur_stretch
      - at most -45 dBc (stretch, gates nothing)
      - not judged
-     - -60.60 dBc, met
+     - -60.61 dBc, met
      - not judged
      - as ref_spur
      - as ref_spur
@@ -952,8 +954,8 @@ corners, the figure stands under its corner and the other corners read met.
      - as iq_spacing
    * - lock_typical, lock_corners
      - at most 10 ps (lock_typical at tt alone)
-     - 0.331 ps
-     - 0.485 ps
+     - 0.330 ps
+     - 0.484 ps
      - 0.190 ps
      - bench loop, settling run, 600 ns from a 190 ps error
      - schematic pfd, cp, lpf, bias and refbuf, behavioural oscillator and
@@ -968,7 +970,7 @@ corners, the figure stands under its corner and the other corners read met.
    * - static_offset_drift
      - at most 25 ps (project row)
      - 14.12 ps
-     - 17.81 ps
+     - 17.83 ps
      - 8.58 ps
      - bench model, pump pulse bench started at VCP 0.35 and 0.85 V
      - schematic refbuf, pfd, cp, lpf and bias
@@ -997,9 +999,9 @@ corners, the figure stands under its corner and the other corners read met.
      - whole transistor deck, extracted iqdiv
    * - model_agreement
      - at most 20%
-     - 6.79%
-     - 9.53%
-     - 4.29%
+     - 6.70%
+     - 9.34%
+     - 4.28%
      - bench loop, model with the pump's charge table against the settling
        run, cycle by cycle
      - model against the schematic settling run
@@ -1019,7 +1021,7 @@ corners, the figure stands under its corner and the other corners read met.
      - as power
    * - logic_bench
      - 0 failed cases
-     - 0 of 27 cases
+     - 0 of 43 cases, 2 listed misses
      - one run without a corner
      - one run without a corner
      - logic bench, cocotb in Icarus around the three corners' parameter
@@ -1034,17 +1036,17 @@ corners, the figure stands under its corner and the other corners read met.
      - RTL
    * - logic_setup
      - setup slack at least 0 ns
-     - 0.2503 ns
-     - slow_1p08V_125C Liberty, 0.2503 ns
-     - fast_1p32V_m40C Liberty, 1.8756 ns
+     - 0.2755 ns
+     - slow_1p08V_125C Liberty, 0.2755 ns
+     - fast_1p32V_m40C Liberty, 1.8816 ns
      - bench flow, the ORFS flow on sg13g2_stdcell to a routed block, 5%
        derate early and late, one corner loaded at a time
      - routed logic with OpenRCX parasitics
    * - logic_hold
      - hold slack at least 0 ns
-     - 0.0982 ns
-     - slow_1p08V_125C Liberty, 0.3058 ns
-     - fast_1p32V_m40C Liberty, 0.0982 ns
+     - 0.1151 ns
+     - slow_1p08V_125C Liberty, 0.3535 ns
+     - fast_1p32V_m40C Liberty, 0.1151 ns
      - bench flow
      - as logic_setup
    * - logic_route
@@ -1327,15 +1329,19 @@ The loop model takes the pump as its measured charge per reference cycle
 against the edge error at each corner and code. The trim constant is
 K = 2590, with R2 at 20 kohm, so that the trimmed codes sit mid-range and the
 bandwidth inside 6.8 to 8.8 MHz (row bandwidth_centred). In the clean-clone
-run of 6bb6a62 bench model trims to codes 42 and 44 at tt, 42 and 45 at ss and
-44 and 46 at ff at 200 and 193.75 MHz, with 8.119 and 7.628, 7.007 and 6.881,
-and 8.682 and 8.524 MHz and at most 1.52 dB of peaking (schematic blocks and
-the extracted iqdiv, model). With K = 2640 the same bench gave 8.848 MHz at
+run of 96e13b8 bench model trims to codes 41 and 44 at tt, 42 and 45 at ss and
+42 and 47 at ff at 200 and 193.75 MHz, with 7.968 and 7.627, 7.009 and 6.883,
+and 8.349 and 8.673 MHz and at most 1.52 dB of peaking (schematic blocks and
+the extracted iqdiv, model). The run of 6bb6a62, before the gain counts were
+taken in halves, trimmed to 42 and 44, 42 and 45, and 44 and 46: the halves
+can read N5 - N3 up to two counts apart from one whole count, because each
+half rounds on its own (at ff and 200 MHz 3060 + 3060 and 3090 + 3091 counts
+against 6121 and 6180, so 61 against 59). With K = 2640 the same bench gave 8.848 MHz at
 ff, above the row's 8.8 (doc/failures/bandwidth-centred-extracted-ff.md). The
 trim constants that would give 7.8 MHz spread from 2273 to 3060 over the six
 cases, so one K holds them inside 6.8 to 8.8 MHz with about 1% to spare at
-each end. Row model_agreement reads 6.79, 9.53 and 4.29% at tt, ss and ff in
-the same run, against 13.35, 23.12 and 15.81% with the first pump and a fit
+each end. Row model_agreement reads 6.70, 9.34 and 4.28% at tt, ss and ff in
+the run of 96e13b8, against 13.35, 23.12 and 15.81% with the first pump and a fit
 of pulse shares.
 
 While EN is low a 0.5 um PMOS holds vbp, the gate of the up sources, at VDD.
@@ -1353,18 +1359,21 @@ crossings``, schematic), and that case stands open in signoff/pending.
 
 The logic holds FRC high while EN_CP is low, so EN gates the force ladder,
 its select gates and the ratio ladder. The disabled pump draws at most 0.52,
-0.68 and 0.62 uA at tt, ss and ff and 0.33 uA at ss and -40 C, most of it in
+0.68 and 0.62 uA at tt, ss and ff (clean-clone run of 96e13b8) and 0.33 uA
+at ss and -40 C (by hand), most of it in
 a 2.4 Mohm divider that holds the idle force ladder at VDD/2, so that the off
 force switches keep their reverse gate drive (row pump_disabled_supply, at
 most 10 uA; ``python3 -m pump.bench``, schematic, codes 35 and 63, VCP 0.3 V,
 VDD/2 and 0.9 V). Before the gating the force ladder ran in the disabled
 state and held VCP at VDD/2, about 0.53 mA at tt. VCP is now left to leakage
 while the pump is disabled, so after a long disable the filter starts near a
-rail, and 1.2 us of forcing after EN_CP rises leaves C2 48 and 67 mV from
-VDD/2 at tt and ss. VTUNE takes that lag as a step when FRC falls. The
-pump's own release, with the filter at VDD/2 and ICP written 0.64 us before
-FRC falls, moves VTUNE by under 0.7 mV (benches/cp_start.sp at the three
-corners, schematic; doc/pump.rst).
+rail. 1.2 us of forcing after EN_CP rises left C2 48 and 67 mV from VDD/2 at
+tt and ss, and VTUNE took that lag as a step when FRC fell, so the logic now
+holds FRC for 4.01 us. Then VTUNE moves by at most 3.0 mV at release from a
+filter as the disabled pump leaves it, and by under 0.5 mV from a filter at
+VDD/2, with ICP written 0.64 us before FRC falls (benches/cp_start.sp at the
+three corners, schematic; the pump document, section "Start-up and
+release").
 
 Loop filter
 -----------
@@ -1619,8 +1628,7 @@ iq (at most 0.31% from 6.4 GHz), and it nearly uses up the top of the slow
 corner's bank, so the 200 MHz search of the low-bank set ends on band 0. No
 run gives the spread of the gain under mismatch. The gain below is the local
 gain at VDD/2 of the band searched at 200 MHz, and the lock cases come from
-the logic bench (RTL with the halved counts around the loop model, outside
-CI, before the clean-clone run):
+the logic bench (RTL around the loop model, clean-clone run of 96e13b8):
 
 .. list-table::
    :header-rows: 1

@@ -504,8 +504,8 @@ filter at three codes and three corners, read the force ladder, the release
 and the parameter sets, and ran the logic around the model with reference
 edges missing and the reference stopped during the calibration (82 cases at
 tt_1v20_25c). Every case is covered below. The logic bench runs named
-below are of the RTL around the loop model, outside CI unless a clean-clone
-run is named.
+below are of the RTL around the loop model, and the logic bench's figures
+come from the clean-clone run of 96e13b8.
 
 .. list-table::
    :header-rows: 1
@@ -553,7 +553,10 @@ run is named.
        EN, so they are off while EN_CP is low whatever FRC is, and the
        disabled pump is benched with FRC high.
      - Row pump_disabled_supply (bench pump, at most 10 uA at every corner):
-       @@P3@@
+       0.52, 0.68 and 0.62 uA at tt, ss and ff in the clean-clone run of
+       96e13b8 (schematic), against about 0.53 mA at tt before. Row
+       pump_disabled_cold, now benched with FRC high, reads 5.1 pA at ss and
+       -40 C in the same run.
    * - P4
      - One missing reference edge in a count window is not caught. In the
        gain counts the trim ended at ICP 57 and 50 against 53, and in the
@@ -611,7 +614,8 @@ run is named.
      - Logic bench cases gap_gain_low (60 ns gap, 37.37 us from reset) and
        gap_gain_high (30 ns, 38.21 us); the lock cases of the five parameter
        sets lock in 33.09 to 34.48 us, and one repeated half adds at most
-       4.03 us at 193.75 MHz. Bench model's lock_time: @@P7@@
+       4.03 us at 193.75 MHz. Bench model's lock_time: 33.08
+       to 34.48 us at the three corners in the clean-clone run of 96e13b8.
    * - P8
      - The two span parameter sets equal the ss and ff sets apart from their
        labels, so the logic bench closes its loops around three distinct
@@ -622,8 +626,8 @@ run is named.
        times the highest and 1/1.27 of the lowest. These are the largest
        changes in the corners' drift runs, and the band margin is nearly
        twice the oscillator's spread over bench iq's mismatch samples.
-     - Logic bench lock cases on the five sets (RTL with the halved counts
-       around the loop model, outside CI): all ten lock in 33.09 to 34.48 us, the
+     - Logic bench lock cases on the five sets (RTL around the loop model,
+       clean-clone run of 96e13b8): all ten lock in 33.09 to 34.48 us, the
        low-bank set (283.9 MHz/V, band 64 at 5.9157 GHz) on bands 0 and 24
        at ICP 33 and 36, and the high-bank set (155.3 MHz/V, 6.5888 GHz) on
        bands 91 and 123 at ICP 54 and 59. A test checks that the written
@@ -635,5 +639,6 @@ run is named.
        planted in the pump's output cascodes.
      - signoff's fault check: pump_cascode_drains (largest down cascode
        segment's drains swapped) fails row pump_match_cold with 143% against
-       at most 1.5 (clean-clone run of 6bb6a62). spur_c1_to_vtune reads
-       -50.33 dBc against -60.60 without it and stays a listed miss.
+       at most 1.5 (clean-clone runs of 6bb6a62 and 96e13b8). spur_c1_to_vtune
+       reads -50.33 dBc against -60.61 without it (96e13b8) and stays a
+       listed miss.

@@ -399,15 +399,27 @@ async def single_slip_case(dut, case):
     return result
 
 
-async def double_slip_case(dut, case):
+async def two_slips(dut, case, within):
+    """Lock, then leave out two REF edges case["spacing"] apart and run until LOCK falls.
+
+    Returns the harness, the two edges and the fall of LOCK (None when it held
+    for within past the second edge), or None when the loop never locked.
+    """
     harness, lock_us = await acquire(dut, case, case["reference_hz"])
     if lock_us is None:
-        return dict(passed=False, detail="no lock before the slips")
+        return None
     loop = harness.loop
     first = drop_edge(loop, loop.time + case["delay"])
     second = drop_edge(loop, first + case["spacing"])
-    await harness.run_until(second + case["within"], stop=lambda h: h.outputs.get("LOCK") == 0)
-    fall = harness.first_fall("LOCK", first - 1e-6)
+    await harness.run_until(second + within, stop=lambda h: h.outputs.get("LOCK") == 0)
+    return harness, first, second, harness.first_fall("LOCK", first - 1e-6)
+
+
+async def double_slip_case(dut, case):
+    slipped = await two_slips(dut, case, case["within"])
+    if slipped is None:
+        return dict(passed=False, detail="no lock before the slips")
+    harness, first, second, fall = slipped
     problems = list(harness.violations[:3])
     if fall is None:
         problems.append(f"LOCK stayed high {case['within'] * 1e6:.1f} us past the second slip")
@@ -614,13 +626,7 @@ async def disturbed_case(dut, case):
         await harness.run_until(start + length)
         loop.set_reference(reference_hz)
     limit = LOCK_LIMIT + length
-    await harness.run_until(RELEASE + 1.5 * limit, stop=lambda h: h.outputs.get("LOCK") == 1)
-    if harness.outputs.get("LOCK") == 1:
-        await harness.run_until(loop.time + HOLD + MARGIN)
-    try:
-        lock_us = lock_time(harness.lock_samples, RELEASE, hold=HOLD) * 1e6
-    except (NoLock, ValueError):
-        lock_us = None
+    lock_us = await relock(harness, RELEASE, RELEASE + 1.5 * limit)
     result = judge(dut, harness, reference_hz, lock_us, timed=False)
     problems = result["problems"]
     if lock_us is not None and lock_us > limit * 1e6:
@@ -685,15 +691,11 @@ async def manual_release_case(dut, case):
 
 async def relock_after_loss_case(dut, case):
     """Two slips close together with the band still right: relock on the same band."""
-    harness, lock_us = await acquire(dut, case, case["reference_hz"])
-    if lock_us is None:
+    slipped = await two_slips(dut, case, 1e-6)
+    if slipped is None:
         return dict(passed=False, detail="no lock before the slips")
-    loop = harness.loop
-    band = harness.outputs["BAND"]
-    first = drop_edge(loop, loop.time + case["delay"])
-    second = drop_edge(loop, first + case["spacing"])
-    await harness.run_until(second + 1e-6, stop=lambda h: h.outputs.get("LOCK") == 0)
-    fall = harness.first_fall("LOCK", first - 1e-6)
+    harness, first, second, fall = slipped
+    band = next(value for time, value in reversed(harness.traces["BAND"]) if time < first)
     problems = list(harness.violations[:3])
     relock_us = None
     if fall is None:

@@ -46,22 +46,23 @@ def lock_time(samples, release, hold=0.0):
     return rise - release
 
 
+def rtl_parameter(name, module, source=None):
+    """Default of an integer parameter of one of the logic's modules, given exactly once."""
+    source = Path(source) if source else Path(__file__).resolve().parent.parent / "rtl" / f"{module}.sv"
+    found = re.findall(rf"parameter\s+int\s+{name}\s*=\s*(\d+)", source.read_text())
+    if len(found) != 1:
+        raise ValueError(f"{source} does not give {name} exactly once")
+    return int(found[0])
+
+
 def trim_constant(source=None):
     """The trim constant K, the default of the parameter in the logic's top module."""
-    source = Path(source) if source else Path(__file__).resolve().parent.parent / "rtl" / "pll_logic.sv"
-    found = re.findall(r"parameter\s+int\s+K\s*=\s*(\d+)", source.read_text())
-    if len(found) != 1:
-        raise ValueError(f"{source} does not give the trim constant K exactly once")
-    return int(found[0])
+    return rtl_parameter("K", "pll_logic", source)
 
 
 def gain_window(source=None):
     """LCLK cycles of each count of the gain measurement, from the logic's calibration block."""
-    source = Path(source) if source else Path(__file__).resolve().parent.parent / "rtl" / "calibration.sv"
-    found = re.findall(r"parameter\s+int\s+GAIN_WINDOW\s*=\s*(\d+)", source.read_text())
-    if len(found) != 1:
-        raise ValueError(f"{source} does not give GAIN_WINDOW exactly once")
-    return int(found[0])
+    return rtl_parameter("GAIN_WINDOW", "calibration", source)
 
 
 def count_difference(low_hz, high_hz, reference_hz, window=None):
@@ -96,11 +97,7 @@ def pump_code(difference, constant=None):
 
 def half_match(source=None):
     """Largest difference in counts between the two halves of a count, from the calibration block."""
-    source = Path(source) if source else Path(__file__).resolve().parent.parent / "rtl" / "calibration.sv"
-    found = re.findall(r"parameter\s+int\s+HALF_MATCH\s*=\s*(\d+)", source.read_text())
-    if len(found) != 1:
-        raise ValueError(f"{source} does not give HALF_MATCH exactly once")
-    return int(found[0])
+    return rtl_parameter("HALF_MATCH", "calibration", source)
 
 
 def paired_total(halves, match=None):

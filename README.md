@@ -33,46 +33,42 @@ the corners it is judged at (tt_1v20_25c, ss_1v14_125c and ff_1v26_m40c
 unless the row names one), the run that made it and what it comes from. The
 figures come from `make test` (`signoff run` of signoff/iqdiv.toml and
 signoff/topquadclock.toml) on a clean clone, with iqdiv extracted from
-build/layout/iqdiv.gds (capacitance only) in every bench, at commit 6bb6a62.
-That run (`.ci/run`, empty HOME) took 1849 s and 154.2 CPU minutes on eight
+build/layout/iqdiv.gds (capacitance only) in every bench, at commit 96e13b8.
+That run (`.ci/run`, empty HOME) took 1847 s and 152.1 CPU minutes on eight
 cores and exited 0: signoff/iqdiv.toml ended SIGNOFF PASS and
 signoff/topquadclock.toml SIGNOFF OPEN, with every failing item on the
 pending list (rows iq_spacing, duty and pump_pulse_gain, and the planted
-fault spur_c1_to_vtune, which is not caught). A run of 26fd63c, which changed only
-documents and the pending list, gave the same figures in 2010 s and 170.4 CPU
-minutes. The last clean-clone run, of 3e2883b (the pulse deck without its
-unused zero-offset pulse), gave the same figures in 1835 s and 145.6 CPU
-minutes and exited 0, but the 150 CPU minutes that CI may use are not held on
-every run, and that stands in signoff/pending. The oscillator, iq
-and iqdiv figures equal those of the clean-clone run of 50b5d94, whose
-blocks they use.
+fault spur_c1_to_vtune, which is not caught). The 150 CPU minutes that CI may
+use are not held (145.6 to 170.4 on the last runs), and that stands in
+signoff/pending. The oscillator, iq and iqdiv figures equal those of the
+clean-clone run of 50b5d94, whose blocks they use.
 
 | Row | Figure | Worst (per corner tt / ss / ff) | Limit | Run | From |
 |---|---|---|---|---|---|
 | tuning_low | osc.f_low_ghz | 6.0860 GHz (ff, -40 C) | at most 6.15 GHz | bench osc, bank end at 0.3 V, -40/25/125 C | schematic oscillator, extracted iqdiv |
 | tuning_high | osc.f_high_ghz | 6.4966 GHz (ss, 125 C) | at least 6.45 GHz | bench osc, bank end at 0.9 V | as above |
 | band_overlap | osc.overlap_pct | 1620% of a step at the MSB join (ff, 125 C) | at least 30% | bench osc (every pair, schematic iqdiv: least 1251%, `make osc-sweep`, doc/oscillator_bands.rst) | as above |
-| bandwidth | model.bw_mhz | 8.119 / 7.007 / 8.682 MHz at 200 MHz, 7.628 / 6.881 / 8.524 MHz at 193.75 MHz | 6 to 10 MHz | bench model, after the logic's trim (codes 42 / 42 / 44 and 44 / 45 / 46) | model fitted from schematic blocks and the extracted iqdiv |
+| bandwidth | model.bw_mhz | 7.968 / 7.009 / 8.349 MHz at 200 MHz, 7.627 / 6.883 / 8.673 MHz at 193.75 MHz | 6 to 10 MHz | bench model, after the logic's trim (codes 41 / 42 / 42 and 44 / 45 / 47) | model fitted from schematic blocks and the extracted iqdiv |
 | peaking | model.peaking_db | 1.52 dB (ss, 200 MHz) | at most 2 dB | bench model | as above |
 | jitter | model.jitter_ps | 0.74 ps (ss, 3.2 GHz) | at most 2 ps | bench model; an estimate from .noise and the impulse sensitivity function, reference taken as -150 dBc/Hz | model with schematic noise sources |
-| lock_time | model.lock_us | 34.23 us (tt and ff, 193.75 MHz) | at most 40 us | bench model, logic in Icarus around the corner's fit, from reset | model and RTL |
-| ref_spur | spur.spur_dbc | -60.60 dBc (ss) | at most -40 dBc (stretch -45) | bench spur, pump in lock at band 2, code 42 | schematic pfd, cp, lpf, bias, refbuf; oscillator gain with the extracted iqdiv |
-| lock_typical, lock_corners | loop.phase_error_ps | 0.331 / 0.485 / 0.190 ps | at most 10 ps | bench loop, settling run (600 ns from a 190 ps error) | schematic pfd, cp, lpf, bias, refbuf; behavioural oscillator and dividers fitted at the corner |
+| lock_time | model.lock_us | 34.48 us (tt and ff, 193.75 MHz) | at most 40 us | bench model, logic in Icarus around the corner's fit, from reset | model and RTL |
+| ref_spur | spur.spur_dbc | -60.61 dBc (ss) | at most -40 dBc (stretch -45) | bench spur, pump in lock at band 2, code 42 | schematic pfd, cp, lpf, bias, refbuf; oscillator gain with the extracted iqdiv |
+| lock_typical, lock_corners | loop.phase_error_ps | 0.330 / 0.484 / 0.190 ps | at most 10 ps | bench loop, settling run (600 ns from a 190 ps error) | schematic pfd, cp, lpf, bias, refbuf; behavioural oscillator and dividers fitted at the corner |
 | static_offset | loop.offset_ps | 5.02 / 2.03 / 1.52 ps | at most 25 ps | bench loop, settling run | as above |
 | ratio_typical, ratio_corners | loop.ratio | 32.0009 / 31.9906 / 31.9969 | 31.99 to 32.01 | bench loop, transistor run (10 cycles started in lock, first edge aimed 3 ps early) | whole transistor deck, iqdiv extracted |
 | correction | loop.correction_sign | 1 / 1 / 1 | 1 | bench loop, transistor run | as above |
-| static_offset_drift | model.offset_drift_ps | 14.12 / 17.81 / 8.58 ps | at most 25 ps | bench model, pump pulse bench started at VCP 0.35 and 0.85 V | schematic refbuf, pfd, cp, lpf and bias, fitted in the model's block runs |
+| static_offset_drift | model.offset_drift_ps | 14.12 / 17.83 / 8.58 ps | at most 25 ps | bench model, pump pulse bench started at VCP 0.35 and 0.85 V | schematic refbuf, pfd, cp, lpf and bias, fitted in the model's block runs |
 | pump_pulse_gain | pump.pulse_gain | out of reach: 0.785 / 0.758 / 0.794, at code 63 | at least 0.85 | bench pump, second cycle of a pulse through the real pfd into the real filter, codes 25, 39 and 63 | schematic pfd, cp, lpf |
-| bandwidth_centred | model.bw_mhz | 6.881 to 8.682 MHz | 6.8 to 8.8 MHz | bench model, as row bandwidth | as row bandwidth |
-| model_agreement | loop.model_error_pct | 6.79 / 9.53 / 4.29% | at most 20% | bench loop, model with the pump's charge table against the settling run cycle by cycle (23.12% at ss in the run of b43d064, with the first pump and a fit of pulse shares) | model against the settling run |
+| bandwidth_centred | model.bw_mhz | 6.883 to 8.673 MHz | 6.8 to 8.8 MHz | bench model, as row bandwidth | as row bandwidth |
+| model_agreement | loop.model_error_pct | 6.70 / 9.34 / 4.28% | at most 20% | bench loop, model with the pump's charge table against the settling run cycle by cycle (23.12% at ss in the run of b43d064, with the first pump and a fit of pulse shares) | model against the settling run |
 | power | loop.power_mw | 13.00 mW (tt; 10.47 at ss, 15.29 at ff) | at most 30 mW (stretch 18 mW) | bench loop, transistor run | whole transistor deck, iqdiv extracted |
 | iq_spacing | iq.phase_deg | missed: 84.89 to 95.28 deg at tt, 85.92 to 95.02 at ff (sigma 3.32 and 3.06), 71.28 to 115.71 at ss (29 samples; sample 25 skips a cycle) | 88.5 to 91.5 deg, every sample | bench iq, 30 mismatch samples a corner, oscillator at the band nearest 6.4 GHz | extracted iqdiv, schematic oscillator and loads |
 | duty | iq.duty_pct | 49.34 to 50.86% at tt, 50.47 to 51.09% at ff; missed at ss (37.11 to 56.30% in the 29 samples that divide) | 48 to 52%, every sample | bench iq, the same runs | as above |
 | iqdiv_spacing | iqdiv.phase_deg | 90.53 deg (tt, -40 C); 90.53 / 90.25, 90.39 / 90.20, 90.35 / 90.21 at -40 / 125 C (at ss the block still wobbles by about 0.5 degree, doc/failures/iqdiv-block-slow-cold-settle.md) | 88.5 to 91.5 deg | bench iqdiv in signoff/iqdiv.toml, the block alone at 6.4 GHz, no mismatch | extracted iqdiv |
-| logic_bench | logic.required_failures | 0 of 27 cases | 0 | logic bench, cocotb in Icarus around five parameter sets | RTL and model |
+| logic_bench | logic.required_failures | 0 of 43 cases, with 2 listed misses (edge_gain_low_first and edge_gain_high_second, in signoff/pending) | 0 | logic bench, cocotb in Icarus around five parameter sets | RTL and model |
 | logic_reset | logic.reset_unknown_outputs | 0 | 0 | logic bench, reset test in Icarus | RTL |
-| logic_setup | flow.setup_slack_ns | 0.2503 ns | at least 0 ns | bench flow, ORFS on sg13g2_stdcell, 5% derate early and late, one Liberty corner at a time | routed logic, OpenRCX parasitics |
-| logic_hold | flow.hold_slack_ns | 0.0982 ns | at least 0 ns | bench flow | as above |
+| logic_setup | flow.setup_slack_ns | 0.2755 ns | at least 0 ns | bench flow, ORFS on sg13g2_stdcell, 5% derate early and late, one Liberty corner at a time | routed logic, OpenRCX parasitics |
+| logic_hold | flow.hold_slack_ns | 0.1151 ns | at least 0 ns | bench flow | as above |
 | logic_route | flow.route_violations | 0 | 0 | bench flow, detailed route | routed logic |
 
 Rows iq_spacing and duty are open in signoff/pending with their attempts.
@@ -87,7 +83,8 @@ switches at 0.54 mA) gave 84.83 to 95.31 degrees (sigma 3.27) and a duty cycle
 of 49.35 to 50.83%, much as at 6.4 GHz.
 
 The logic's figures come from the same clean-clone run (bench flow). The
-routed logic holds 2626 cells with 41011 um2 of cell area, and its register
+routed logic holds 3640 cells with 52625 um2 of cell area (2626 cells and
+41011 um2 before the counts in halves, the relock and the trim's division), and its register
 bus is timed against LCLK (3.5 ns setup, 0 ns hold, REG_RDATA valid 0.2 to
 2.5 ns after the edge), as the [datasheet](doc/datasheet.rst) states.
 
@@ -100,7 +97,10 @@ still locks 133.4 mV inside 0.3 to 0.9 V at the other (at least 0 mV).
 Two more keep the slow and cold crossing of the pump (bench pump at ss and
 1.14 V moved to -40 C, schematic, same run): up and down currents within
 1.37% over VCP 0.3 to 0.9 V and codes 25 to 63 (at most 1.5%), and 5.1 pA
-from the disabled pump into VCP (at most 1.1 nA). Row pump_pulse_gain stands
+from the disabled pump into VCP (at most 1.1 nA), now with FRC high as the
+logic drives a disabled channel. Row pump_disabled_supply holds the disabled
+pump's whole supply current with EN low and FRC high to 0.52 / 0.68 /
+0.62 uA at tt / ss / ff (at most 10 uA; bench pump, schematic, same run). Row pump_pulse_gain stands
 out of reach with its three attempts (doc/failures/cp-pulse-gain-*.md), and
 row bandwidth_centred keeps the trimmed bandwidth clear of row bandwidth's
 ends.
@@ -139,11 +139,11 @@ the pump's DC currents.
 Five planted faults are run by `signoff run`, each a patch applied to a
 copy: C2 drawn at a sixth of its area (row peaking, bench model), the drains
 of the largest down cascode segment of the pump swapped between VCP and the
-dummy (row pump_match_cold, bench pump; 143% at ss_1v14_125c and -40 C by
-hand against at most 1.5), C1's
+dummy (row pump_match_cold, bench pump; 143% at ss_1v14_125c and -40 C in
+the clean-clone run of 96e13b8, against at most 1.5), C1's
 lower plate drawn on VTUNE in place of ground (row ref_spur, bench spur;
 -38.29 dBc at ss_1v14_125c with the first pump, but -50.33 dBc against
--60.60 without it in the clean-clone run of 6bb6a62, so it is a listed miss), a
+-60.61 without it in the clean-clone run of 96e13b8, so it is a listed miss), a
 lock detector that forgets a slip at the end of its own window (row
 logic_bench),
 and a via left out of the layout script under the slave latch's IP input
