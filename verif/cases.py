@@ -261,20 +261,6 @@ def search_window(window):
     return 128 if window < 5 else 256
 
 
-async def into_search(harness, window, fraction):
-    """Run from the release into the given window of the first band search.
-
-    Returns False when the search never reached that window.
-    """
-    def started(h):
-        return sum(1 for _, value in h.traces["GATE"] if value) > window
-
-    if not await harness.run_until(RELEASE + LOCK_LIMIT, stop=started):
-        return False
-    await harness.run_cycles(round(fraction * search_window(window)))
-    return True
-
-
 def searches(harness, after=0.0):
     """Band searches started after a time, seen as search windows at band 64."""
     return sum(1 for item in harness.counts
@@ -315,7 +301,7 @@ async def bin_change_search_case(dut, case):
     harness = Harness(dut, loop, seed=case.get("seed", 1))
     await harness.start()
     harness.release_reset(RELEASE)
-    if not await into_search(harness, case["window"], case["fraction"]):
+    if not await into_window(harness, SEARCH, case["window"], case["fraction"]):
         return dict(passed=False, detail=f"the search never reached window {case['window']}")
     change = loop.time
     loop.set_reference(second)
@@ -342,7 +328,7 @@ async def reference_gap_search_case(dut, case):
     harness = Harness(dut, loop, seed=case.get("seed", 1))
     await harness.start()
     harness.release_reset(RELEASE)
-    if not await into_search(harness, case["window"], case["fraction"]):
+    if not await into_window(harness, SEARCH, case["window"], case["fraction"]):
         return dict(passed=False, detail=f"the search never reached window {case['window']}")
     start = loop.time + 1e-9
     loop.drop_reference(start, start + case["gap"])
