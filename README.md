@@ -38,9 +38,10 @@ That run (`.ci/run`, empty HOME) took 1847 s and 152.1 CPU minutes on eight
 cores and exited 0: signoff/iqdiv.toml ended SIGNOFF PASS and
 signoff/topquadclock.toml SIGNOFF OPEN, with every failing item on the
 pending list (rows iq_spacing, duty and pump_pulse_gain, and the planted
-fault spur_c1_to_vtune, which is not caught). The 150 CPU minutes that CI may
-use are not held (145.6 to 170.4 on the last runs), and that stands in
-signoff/pending. The oscillator, iq and iqdiv figures equal those of the
+fault spur_c1_to_vtune, which is not caught). A run of 9f5774c, which changed
+documents and two test helpers, gave the same figures in 1876 s and 155.5 CPU
+minutes. The 150 CPU minutes that CI may use are not held (145.6 to 170.4 on
+the last runs), and that stands in signoff/pending. The oscillator, iq and iqdiv figures equal those of the
 clean-clone run of 50b5d94, whose blocks they use.
 
 | Row | Figure | Worst (per corner tt / ss / ff) | Limit | Run | From |
